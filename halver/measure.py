@@ -1,0 +1,291 @@
+from collections import namedtuple
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Input that cannot be measured: a bad file, too few edges, no bracket."""
+
+
+Lock = namedtuple("Lock", "locked drift period_ppm final")
+Divider = namedtuple("Divider", "ok error_pct first_edge")
+Edge = namedtuple("Edge", "locked unlocked calls")
+
+DRIFT_LIMIT = 2.0  # degrees over the lock window
+PERIOD_LIMIT = 100.0  # ppm
+SETTLE_BAND = 5.0  # degrees
+DIVIDER_LIMIT = 0.5  # percent
+SLOW_BAND = 0.02  # fraction of the final value
+
+
+# SIMULATOR OUTPUT
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into {name: array}.
+
+    A row whose time equals the time of the row before exactly is dropped,
+    because ngspice can write a breakpoint twice. The first copy is kept.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0]
+    if _is_number(names[0]):
+        raise MeasureError(f"{path}: no header line (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector name in header")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: header but no data")
+
+    rows = []
+    for number, tokens in enumerate(lines[1:], start=2):
+        if len(tokens) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(tokens)} columns, header has {len(names)}")
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric token in {' '.join(tokens)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        rows.append(values)
+    data = np.array(rows)
+
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        number = int(np.argmax(step < 0)) + 3
+        raise MeasureError(f"{path}:{number}: time goes backward")
+    data = data[np.concatenate(([True], step > 0))]
+
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+# CROSSINGS AND PHASE
+
+def crossings(time, signal, edge, level=0.0):
+    """Interpolated times where signal crosses level; edge is "rising" or "falling"."""
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(signal, dtype=float) - level
+    high = offset >= 0
+    if edge == "rising":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    elif edge == "falling":
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    else:
+        raise ValueError(f"edge must be 'rising' or 'falling', not {edge!r}")
+    before, after = offset[index], offset[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def output_phase(out_rising, f_in, t_ref=0.0):
+    """Phase in degrees [0, 360) of each output rising crossing against the input."""
+    cycles = (np.asarray(out_rising, dtype=float) - t_ref) * f_in / 2
+    return 360.0 * (cycles - np.floor(cycles))
+
+
+def wrap(degrees):
+    """Fold a phase difference into (-90, 90]; the two lock states are 180 apart."""
+    degrees = np.asarray(degrees, dtype=float)
+    return degrees - 180.0 * np.ceil((degrees - 90.0) / 180.0)
+
+
+def final_phase(phase):
+    """Circular mean of phases modulo 180, in [0, 180)."""
+    doubled = np.exp(2j * np.radians(phase))
+    return float(np.degrees(np.angle(doubled.mean())) / 2 % 180.0)
+
+
+# LOCK AND SETTLE
+
+def judge_lock(out_rising, f_in, t_ref, t_end, window_ns=20.0):
+    """Lock verdict over the last window_ns before t_end: Lock(locked, drift, period_ppm, final)."""
+    out_rising = np.asarray(out_rising, dtype=float)
+    inside = out_rising[(out_rising > t_end - window_ns * 1e-9) & (out_rising <= t_end)]
+    if len(inside) < 4:
+        raise MeasureError(
+            f"{len(inside)} output crossings in the last {window_ns} ns, need 4")
+
+    phase = output_phase(inside, f_in, t_ref)
+    final = final_phase(phase)
+    difference = wrap(phase - final)
+    drift = float(difference.max() - difference.min())
+
+    # Take the mean period as the fitted slope of crossing time against cycle
+    # count. The end-point estimate carries the jitter of two single crossings,
+    # and 1 ps at each end is already 100 ppm over 20 ns.
+    period = np.polyfit(np.arange(len(inside)), inside, 1)[0]
+    period_ppm = float((period * f_in / 2 - 1) * 1e6)
+
+    locked = drift < DRIFT_LIMIT and abs(period_ppm) <= PERIOD_LIMIT
+    return Lock(locked, drift, period_ppm, final)
+
+
+def settle_time(out_rising, f_in, t_ref, t_start, t_end, window_ns=20.0):
+    """Seconds from t_start until the wrapped phase stays within 5 degrees of final.
+
+    Returns None when the run is not locked, since there is no final value.
+    """
+    lock = judge_lock(out_rising, f_in, t_ref, t_end, window_ns)
+    if not lock.locked:
+        return None
+
+    out_rising = np.asarray(out_rising, dtype=float)
+    after = out_rising[(out_rising >= t_start) & (out_rising <= t_end)]
+    difference = wrap(output_phase(after, f_in, t_ref) - lock.final)
+    outside = np.flatnonzero(np.abs(difference) > SETTLE_BAND)
+    first = outside[-1] + 1 if len(outside) else 0
+    return float(after[first] - t_start)
+
+
+# SWING
+
+def swing_mv(time, v_p, v_n, t_start, t_stop):
+    """Least differential peak-to-peak in mV over the whole cycles in [t_start, t_stop]."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(v_p, dtype=float) - np.asarray(v_n, dtype=float)
+    keep = (time >= t_start) & (time <= t_stop)
+    time, differential = time[keep], differential[keep]
+
+    edges = crossings(time, differential, "rising")
+    if len(edges) < 2:
+        raise MeasureError(f"no whole output cycle between {t_start} and {t_stop}")
+    swings = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        cycle = differential[(time >= begin) & (time <= end)]
+        swings.append(cycle.max() - cycle.min())
+    return float(min(swings) * 1e3)
+
+
+# DIVIDER
+
+def divider_check(rising, f_in, t_start, t_stop, periods=4):
+    """Mean of the last periods in [t_start, t_stop] against 32/f_in: Divider(ok, error_pct, first_edge)."""
+    if periods < 2:
+        raise ValueError("need at least 2 periods")
+    rising = np.asarray(rising, dtype=float)
+    inside = rising[(rising > t_start) & (rising <= t_stop)]
+    if len(inside) < periods + 1:
+        raise MeasureError(
+            f"{len(inside)} converter edges after {t_start}, need {periods + 1}")
+
+    period = (inside[-1] - inside[-1 - periods]) / periods
+    error_pct = float((period * f_in / 32 - 1) * 100)
+    return Divider(abs(error_pct) <= DIVIDER_LIMIT, error_pct, float(inside[0]))
+
+
+# SLOW SIGNALS
+
+def settle_to_final(time, signal, t0, final=None, tolerance=SLOW_BAND):
+    """Seconds after t0 at which signal enters and stays within tolerance of final.
+
+    The final value defaults to the time average over the last 10% of the
+    record. Returns None when the record ends outside the band.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if final is None:
+        tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+        tail_time, tail_signal = time[tail], signal[tail]
+        area = np.sum(np.diff(tail_time) * (tail_signal[1:] + tail_signal[:-1]) / 2)
+        final = area / (tail_time[-1] - tail_time[0])
+    band = tolerance * abs(final)
+
+    after = time >= t0
+    time, signal = time[after], signal[after]
+    outside = np.flatnonzero(np.abs(signal - final) > band)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(signal) - 1:
+        return None
+
+    # interpolate the entry into the band
+    edge = final + math.copysign(band, signal[last] - final)
+    fraction = (signal[last] - edge) / (signal[last] - signal[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - t0)
+
+
+# WORST OF
+
+def largest_stress(named):
+    """Largest absolute value over named arrays: (name, value)."""
+    peaks = {name: float(np.max(np.abs(values))) for name, values in dict(named).items()}
+    return largest(peaks)
+
+
+def least(values):
+    """Smallest of named values (a mapping or (name, value) pairs): (name, value)."""
+    return _pick(values, min)
+
+
+def largest(values):
+    """Largest of named values (a mapping or (name, value) pairs): (name, value)."""
+    return _pick(values, max)
+
+
+def _pick(values, choose):
+    # Sort by name first so that a tie goes to the same name whatever the input order.
+    items = sorted(dict(values).items())
+    if not items:
+        raise MeasureError("nothing to choose from")
+    for name, value in items:
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name}: {value} is not a number")
+    return choose(items, key=lambda item: item[1])
+
+
+# LOCK WINDOW SEARCH
+
+def find_edge(locks, f_lock, f_guess, widenings=4, steps=5):
+    """One edge of a lock window by bisection: Edge(locked, unlocked, calls).
+
+    locks is a callable f -> bool. f_lock must lock, and f_guess lies toward the
+    edge. While the far end also locks, the bracket moves outward with a
+    doubling step, at most widenings times.
+    """
+    if f_guess == f_lock:
+        raise ValueError("f_guess must differ from f_lock")
+    calls = 0
+
+    def probe(frequency):
+        nonlocal calls
+        calls += 1
+        return locks(frequency)
+
+    near_locks = probe(f_lock)
+    far_locks = probe(f_guess)
+    if not near_locks:
+        raise MeasureError(f"near end {f_lock} does not lock")
+
+    near, far, step = f_lock, f_guess, f_guess - f_lock
+    widened = 0
+    while far_locks:
+        if widened == widenings:
+            raise MeasureError(
+                f"no unlocked end found after {widenings} widenings (last {far})")
+        step *= 2
+        near, far = far, far + step
+        far_locks = probe(far)
+        widened += 1
+
+    for _ in range(steps):
+        middle = (near + far) / 2
+        if probe(middle):
+            near = middle
+        else:
+            far = middle
+    return Edge(near, far, calls)

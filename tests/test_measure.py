@@ -1,0 +1,257 @@
+import os
+import shutil
+import tempfile
+import unittest
+
+import numpy as np
+
+from halver import measure
+from halver.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+SAMPLE = os.path.join(CASES, "rc_sine.txt")
+F_IN = 4.5e9
+T_OUT = 2 / F_IN
+
+
+def output_edges(phase, t_ref=0.0):
+    """Output rising crossings with the given phase (degrees) on each cycle."""
+    phase = np.asarray(phase, dtype=float)
+    return t_ref + (np.arange(len(phase)) + phase / 360.0) * T_OUT
+
+
+class ReadTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        with open(SAMPLE) as handle:
+            self.lines = handle.read().splitlines()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, lines):
+        path = os.path.join(self.folder, "case.txt")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+    def test_ngspice_sample(self):
+        data = measure.read_wrdata(SAMPLE)
+        self.assertEqual(list(data), ["time", "v(in)", "v(out)"])
+        self.assertEqual(len(data["time"]), 108)
+        self.assertTrue(np.all(np.diff(data["time"]) > 0))
+        expected = np.sin(2 * np.pi * 100e6 * data["time"])
+        self.assertLess(np.max(np.abs(data["v(in)"] - expected)), 1e-6)
+
+    def test_repeated_time_dropped(self):
+        lines = self.lines[:5] + [self.lines[4]] + self.lines[5:]
+        data = measure.read_wrdata(self.write(lines))
+        self.assertEqual(len(data["time"]), 108)
+
+    def test_bad_input_raises(self):
+        row = self.lines[3].split()
+        backward = self.lines[:3] + [self.lines[4], self.lines[3]] + self.lines[5:]
+        bad = {
+            "empty": [],
+            "no header": self.lines[1:],
+            "column count": self.lines[:3] + [" ".join(row[:2])] + self.lines[4:],
+            "garbled": self.lines[:3] + [" ".join([row[0], "1.2.3e-3", row[2]])],
+            "nan": self.lines[:3] + [" ".join([row[0], "nan", row[2]])],
+            "backward": backward,
+        }
+        for name, lines in bad.items():
+            with self.subTest(name):
+                with self.assertRaises(MeasureError):
+                    measure.read_wrdata(self.write(lines))
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata(os.path.join(self.folder, "missing.txt"))
+
+
+class PhaseTest(unittest.TestCase):
+    def test_divided_sine(self):
+        time = np.arange(0, 40e-9, 1e-12)
+        vin = np.sin(2 * np.pi * F_IN * time + 0.3)
+        t_ref = (2 * np.pi - 0.3) / (2 * np.pi * F_IN)
+        vout = np.sin(np.pi * F_IN * (time - t_ref) - np.radians(37.0))
+
+        input_edges = measure.crossings(time, vin, "rising")
+        self.assertAlmostEqual(input_edges[0], t_ref, delta=1e-15)
+        phase = measure.output_phase(measure.crossings(time, vout, "rising"), F_IN, input_edges[0])
+        self.assertLess(np.max(np.abs(phase - 37.0)), 0.1)
+
+        falling = measure.output_phase(measure.crossings(time, vout, "falling"), F_IN, input_edges[0])
+        self.assertLess(np.max(np.abs(falling - 217.0)), 0.1)
+
+    def test_wrap(self):
+        wrapped = measure.wrap([90.0, -90.0, 90.5, 270.0, 179.5, -181.0])
+        np.testing.assert_allclose(wrapped, [90.0, 90.0, -89.5, 90.0, -0.5, -1.0])
+
+    def test_final_across_seam(self):
+        self.assertAlmostEqual(measure.final_phase([179.0, 1.0, 359.0, 181.0]), 0.0, delta=1e-9)
+        self.assertAlmostEqual(measure.final_phase([10.0, 190.0]), 10.0, delta=1e-9)
+
+
+class LockTest(unittest.TestCase):
+    def test_locked_across_seam(self):
+        # 30 cycles far from lock, then 179.5 degrees with seeded jitter that straddles 180
+        jitter = np.random.default_rng(7).uniform(-0.9, 0.9, 195)
+        phase = np.concatenate((np.full(30, 120.0), 179.5 + jitter))
+        edges = output_edges(phase, t_ref=1e-9)
+        lock = measure.judge_lock(edges, F_IN, 1e-9, t_end=edges[-1])
+        self.assertTrue(lock.locked)
+        self.assertLess(lock.drift, 2.0)
+        self.assertAlmostEqual(lock.final, 179.5, delta=0.3)
+        settle = measure.settle_time(edges, F_IN, 1e-9, 0.5e-9, edges[-1])
+        self.assertAlmostEqual(settle, edges[30] - 0.5e-9, delta=1e-15)
+
+    def test_drift_across_seam(self):
+        # 0.5 degrees at mid-window, 3 degrees per 20 ns, passing through 0
+        edges = np.arange(225) * T_OUT
+        phase = 0.5 - 3.0 * (edges - edges[-1] + 10e-9) / 20e-9
+        edges = output_edges(phase % 360.0)
+        lock = measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1])
+        self.assertFalse(lock.locked)
+        self.assertAlmostEqual(lock.drift, 3.0, delta=0.15)
+        self.assertIsNone(measure.settle_time(edges, F_IN, 0.0, 0.0, edges[-1]))
+
+    def test_settle_step_and_hold(self):
+        phase = np.concatenate((np.full(100, 30.0), np.full(125, 10.0)))
+        edges = output_edges(phase)
+        self.assertAlmostEqual(measure.settle_time(edges, F_IN, 0.0, 2e-9, edges[-1]),
+                               edges[100] - 2e-9, delta=1e-15)
+        phase[150] = 16.0  # one excursion past 5 degrees restarts the clock
+        edges = output_edges(phase)
+        self.assertAlmostEqual(measure.settle_time(edges, F_IN, 0.0, 2e-9, edges[-1]),
+                               edges[151] - 2e-9, delta=1e-15)
+
+    def test_period_error(self):
+        for ppm, locked in ((150.0, False), (50.0, True), (-150.0, False)):
+            edges = np.arange(225) * T_OUT * (1 + ppm * 1e-6)
+            lock = measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1])
+            with self.subTest(ppm=ppm):
+                self.assertAlmostEqual(lock.period_ppm, ppm, delta=0.5)
+                self.assertEqual(lock.locked, locked)
+
+        # over 10 ns the 150 ppm drift stays under 2 degrees, so only the period fails it
+        edges = np.arange(225) * T_OUT * (1 + 150e-6)
+        lock = measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1], window_ns=10.0)
+        self.assertLess(lock.drift, 2.0)
+        self.assertFalse(lock.locked)
+
+    def test_too_few_crossings(self):
+        edges = np.arange(225) * T_OUT
+        with self.assertRaises(MeasureError):
+            measure.judge_lock(edges[:3], F_IN, 0.0, t_end=edges[-1])
+        with self.assertRaises(MeasureError):
+            measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1], window_ns=1.0)
+
+
+class SwingTest(unittest.TestCase):
+    def test_sine_pair(self):
+        time = np.arange(0, 20e-9, 1e-12)
+        wave = np.sin(np.pi * F_IN * time)
+        amplitude = np.where(time < 10e-9, 0.15, 0.3)
+        swing = measure.swing_mv(time, 0.9 + amplitude * wave, 0.9 - amplitude * wave, 2e-9, 18e-9)
+        self.assertAlmostEqual(swing, 600.0, delta=1.0)
+        swing = measure.swing_mv(time, 0.9 + amplitude * wave, 0.9 - amplitude * wave, 11e-9, 18e-9)
+        self.assertAlmostEqual(swing, 1200.0, delta=1.0)
+
+    def test_no_whole_cycle(self):
+        time = np.arange(0, 20e-9, 1e-12)
+        wave = 0.1 * np.sin(np.pi * F_IN * time)
+        with self.assertRaises(MeasureError):
+            measure.swing_mv(time, wave, -wave, 1e-9, 1.3e-9)
+
+
+class DividerTest(unittest.TestCase):
+    def test_divide_by_32_and_30(self):
+        exact = 3e-9 + np.arange(15) * 32 / F_IN
+        result = measure.divider_check(exact, F_IN, t_start=12e-9, t_stop=100e-9)
+        self.assertTrue(result.ok)
+        self.assertAlmostEqual(result.error_pct, 0.0, delta=1e-9)
+        self.assertAlmostEqual(result.first_edge, exact[2], delta=1e-18)
+
+        short = 3e-9 + np.arange(16) * 30 / F_IN
+        result = measure.divider_check(short, F_IN, t_start=10e-9, t_stop=100e-9)
+        self.assertFalse(result.ok)
+        self.assertAlmostEqual(result.error_pct, -6.25, delta=1e-9)
+
+    def test_too_few_edges(self):
+        edges = 3e-9 + np.arange(4) * 32 / F_IN
+        with self.assertRaises(MeasureError):
+            measure.divider_check(edges, F_IN, t_start=0.0, t_stop=100e-9, periods=4)
+
+
+class SlowSettleTest(unittest.TestCase):
+    def test_exponential(self):
+        time = np.arange(0, 100e-9, 10e-12)
+        rise = np.where(time > 10e-9, 1 - np.exp(-(time - 10e-9) / 2e-9), 0.0)
+        expected = 2e-9 * np.log(50)
+        self.assertAlmostEqual(measure.settle_to_final(time, 0.6 * rise, 10e-9), expected, delta=1e-11)
+        self.assertAlmostEqual(measure.settle_to_final(time, rise, 10e-9, final=1.0), expected, delta=1e-11)
+
+    def test_never_settles(self):
+        time = np.arange(0, 100e-9, 10e-12)
+        self.assertIsNone(measure.settle_to_final(time, time / 100e-9, 0.0))
+
+
+class WorstTest(unittest.TestCase):
+    def test_both_orders(self):
+        swings = [("ss_cold", 380.0), ("tt", 410.0)]
+        settles = [("ff_hot", 9e-9), ("tt", 12e-9)]
+        for order in (1, -1):
+            with self.subTest(order=order):
+                self.assertEqual(measure.least(swings[::order]), ("ss_cold", 380.0))
+                self.assertEqual(measure.largest(settles[::order]), ("tt", 12e-9))
+                stress = dict([("vgs_tail", np.array([0.4, 1.1])),
+                               ("vds_core", np.array([0.2, -1.6]))][::order])
+                self.assertEqual(measure.largest_stress(stress), ("vds_core", 1.6))
+
+    def test_missing_value(self):
+        with self.assertRaises(MeasureError):
+            measure.largest([("tt", 1.0), ("ss", None)])
+
+
+class EdgeSearchTest(unittest.TestCase):
+    def setUp(self):
+        self.calls = 0
+
+    def window(self, frequency):
+        self.calls += 1
+        return 4.3 <= frequency <= 4.6
+
+    def test_both_edges(self):
+        lower = measure.find_edge(self.window, 4.45, 4.25, steps=8)
+        self.assertTrue(lower.unlocked < 4.3 <= lower.locked)
+        self.assertLess(lower.locked - lower.unlocked, 1e-3)
+        self.assertEqual(lower.calls, 10)
+
+        upper = measure.find_edge(self.window, 4.45, 4.65, steps=8)
+        self.assertTrue(upper.locked <= 4.6 < upper.unlocked)
+        self.assertLess(upper.unlocked - upper.locked, 1e-3)
+        self.assertEqual(self.calls, 20)
+
+    def test_guess_inside_window(self):
+        edge = measure.find_edge(self.window, 4.45, 4.4, widenings=4, steps=8)
+        self.assertTrue(edge.unlocked < 4.3 <= edge.locked)
+        self.assertLess(edge.locked - edge.unlocked, 1e-3)
+        self.assertEqual(edge.calls, 2 + 2 + 8)
+
+    def test_no_edge_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.find_edge(lambda f: self.window(4.5), 4.45, 4.5, widenings=3)
+        self.assertEqual(self.calls, 2 + 3)
+
+    def test_near_end_unlocked_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.find_edge(self.window, 4.7, 4.8)
+
+    def test_predicate_error_propagates(self):
+        def broken(frequency):
+            raise RuntimeError("simulation failed")
+        with self.assertRaises(RuntimeError):
+            measure.find_edge(broken, 4.45, 4.25)
+
+
+if __name__ == "__main__":
+    unittest.main()
