@@ -219,6 +219,18 @@ def settle_to_final(time, signal, t0, final=None, tolerance=SLOW_BAND):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - t0)
 
 
+def moving_average(time, signal, width, step=10e-12):
+    """Boxcar average over width seconds, on a uniform grid of step: (time, average)."""
+    time = np.asarray(time, dtype=float)
+    if width <= 0 or time[-1] - time[0] < width:
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is shorter than the {width:.3g} s average")
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, np.asarray(signal, dtype=float))
+    count = max(1, int(round(width / step)))
+    average = np.convolve(samples, np.ones(count) / count, mode="valid")
+    return grid[count - 1:], average
+
+
 # WORST OF
 
 def largest_stress(named):

@@ -195,6 +195,23 @@ class SlowSettleTest(unittest.TestCase):
         self.assertIsNone(measure.settle_to_final(time, time / 100e-9, 0.0))
 
 
+class MovingAverageTest(unittest.TestCase):
+    def test_ripple_removed_and_level_kept(self):
+        time = np.arange(0, 20e-9, 2e-12)
+        level = 1e-4 * (1 - np.exp(-time / 2e-9))
+        ripple = 1e-5 * np.sin(2 * np.pi * 2.5e9 * time)
+        grid, average = measure.moving_average(time, level + ripple, 2e-9)
+        self.assertLess(np.ptp(average[grid > 15e-9]), 1e-6)
+        self.assertAlmostEqual(average[-1] / 1e-4, 1.0, delta=0.01)
+        # the average lags a ramp by half its width, not a whole width
+        slope, _ = measure.moving_average(time, time, 2e-9)
+        self.assertAlmostEqual(float(slope[-1] - measure.moving_average(time, time, 2e-9)[1][-1]), 1e-9, delta=2e-11)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.moving_average([0.0, 1e-9], [0.0, 1.0], 2e-9)
+
+
 class WorstTest(unittest.TestCase):
     def test_both_orders(self):
         swings = [("ss_cold", 380.0), ("tt", 410.0)]

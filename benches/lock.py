@@ -1,0 +1,184 @@
+"""Lock bench: the whole macro from pd release at 4.2, 4.5 and 4.8 GHz.
+
+Until the real-number model lands, each run's code is the one whose free-running
+frequency, from the sweep at the same corner, lies nearest half the input.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from halver import bench, measure  # noqa: E402
+
+INPUTS = {"4g2": 4.2e9, "4g5": 4.5e9, "4g8": 4.8e9}
+LOCK_TSTOP = 100e-9
+STRESS_TSTOP = 60e-9
+WINDOW = 20e-9
+
+DEVICE = "msky130_fd_pr__nfet_01v8"
+LINES = {
+    "ib_inbuf": f"@m.xdut.xinbuf.xmdio.{DEVICE}[id]",
+    "vbias_inj": f"@m.xdut.xcore.xmrep.{DEVICE}[id]",
+    "ib_pre1": f"@m.xdut.xpre.xdb1.{DEVICE}[id]",
+    "ib_pre2": f"@m.xdut.xpre.xdb2.{DEVICE}[id]",
+    "ib_pre3": f"@m.xdut.xpre.xdb3.{DEVICE}[id]",
+    "ib_pre4": f"@m.xdut.xpre.xdb4.{DEVICE}[id]",
+    "ib_c2c": f"@m.xdut.xc2c.xdb.{DEVICE}[id]",
+}
+INJ_CURRENT = f"@m.xdut.xcore.xminj.{DEVICE}[id]"
+INJ_VDSAT = f"@m.xdut.xcore.xminj.{DEVICE}[vdsat]"
+
+# drain, gate, source of every device that the 1.95 V stress goal covers
+STRESSED = {
+    "pair_p": ("out_p", "out_n", "xdut.cs"),
+    "pair_n": ("out_n", "out_p", "xdut.cs"),
+    "m_inj": ("xdut.inj_d", "xdut.xcore.inj_g", "0"),
+}
+for _bit in range(4):
+    STRESSED[f"bank{_bit}"] = (f"xdut.xcore.b{_bit}p", f"code{_bit}", f"xdut.xcore.b{_bit}n")
+for _latch, (_gate1, _gate2) in {"xl1m": ("ck1_p", "ck1_n"), "xl1s": ("ck1_n", "ck1_p")}.items():
+    STRESSED[f"clock_{_latch}_1"] = (f"xdut.xpre.{_latch}.track", f"xdut.xpre.{_gate1}", f"xdut.xpre.{_latch}.cs")
+    STRESSED[f"clock_{_latch}_2"] = (f"xdut.xpre.{_latch}.hold", f"xdut.xpre.{_gate2}", f"xdut.xpre.{_latch}.cs")
+
+STRESS_NODES = sorted({node for nodes in STRESSED.values() for node in nodes if node != "0"})
+VECTORS = ([f"v({node})" for node in STRESS_NODES]
+           + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", "i(vdd)", INJ_CURRENT, INJ_VDSAT]
+           + list(LINES.values()))
+
+
+def node(data, name):
+    if name == "0":
+        return np.zeros_like(data["time"])
+    return data[f"v({name})"]
+
+
+def stress(data, t_from):
+    """Largest |Vgd|, |Vgs| or |Vds| of the stressed devices after t_from: (name, volts)."""
+    keep = data["time"] >= t_from
+    named = {}
+    for device, (drain, gate, source) in STRESSED.items():
+        d, g, s = (node(data, name)[keep] for name in (drain, gate, source))
+        named[f"{device}.vgd"] = g - d
+        named[f"{device}.vgs"] = g - s
+        named[f"{device}.vds"] = d - s
+    return measure.largest_stress(named)
+
+
+def sweep(corner, densities):
+    def one(code):
+        folder = os.path.join(corner.folder, f"free{code:02d}")
+        frequency, data = bench.free_run(corner, densities, folder, code, seed=corner.seed * 100 + code)
+        swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"], 30e-9, 40e-9)
+        return frequency, swing
+    return bench.parallel(one, range(16))
+
+
+def lock_case(corner, densities, label, f_in, code, seed, tstop=LOCK_TSTOP):
+    folder = os.path.join(corner.folder, label)
+    data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=tstop,
+                          seed=seed, vectors=VECTORS)
+    time = data["time"]
+    result = {"code": code, "stress": stress(data, bench.PD_RELEASE)}
+    lock = bench.judge(data, f_in, tstop)
+    result["lock"] = lock
+    result["settle"] = measure.settle_time(bench.tank_edges(data), f_in, 0.0, bench.PD_RELEASE, tstop)
+    result["swing"] = measure.swing_mv(time, data["v(xdut.xpre.ck1_p)"], data["v(xdut.xpre.ck1_n)"],
+                                       tstop - WINDOW, tstop)
+    converter = measure.crossings(time, data["v(div_clk)"], "rising", level=corner.vdd / 2)
+    result["divider"] = measure.divider_check(converter, f_in, bench.PD_RELEASE, tstop, periods=2)
+    last = time >= tstop - WINDOW
+    result["idd"] = -np.mean(data["i(vdd)"][last])
+    result["inj_dc"] = np.mean(data[INJ_CURRENT][last])
+    result["headroom"] = np.min(data["v(xdut.inj_d)"][last] - data[INJ_VDSAT][last])
+    # Each line carries its blocks' switching ripple, so settling is judged on a 1 ns average,
+    # which lags by 0.5 ns.
+    result["lines"] = {}
+    for line, vector in LINES.items():
+        grid, average = measure.moving_average(time, data[vector], 1e-9)
+        result["lines"][line] = measure.settle_to_final(grid, average, bench.PD_RELEASE)
+    return result
+
+
+def report(label, result):
+    lock = result["lock"]
+    bench.figure(f"code_{label}", result["code"])
+    bench.figure(f"drift_deg_{label}", lock.drift)
+    bench.figure(f"period_ppm_{label}", lock.period_ppm)
+    bench.figure(f"swing_mvpp_{label}", result["swing"])
+    bench.figure(f"div_err_pct_{label}", result["divider"].error_pct)
+    bench.figure(f"div_first_ns_{label}", result["divider"].first_edge * 1e9)
+    bench.figure(f"stress_v_{label}", result["stress"][1])
+    bench.note(f"{label}: largest stress {result['stress'][0]}")
+    if result["settle"] is None:
+        bench.note(f"{label}: not locked, so no settle time")
+    else:
+        bench.figure(f"settle_ns_{label}", result["settle"] * 1e9)
+
+
+def body(corner):
+    densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
+    for source, density in densities.items():
+        bench.figure(f"noise_{source}_pa_rthz", density * 1e12)
+
+    # FREE-RUNNING SWEEP
+    free = sweep(corner, densities)
+    for code, (frequency, swing) in enumerate(free):
+        bench.figure(f"free_ghz_code{code}", frequency / 1e9)
+        bench.figure(f"free_swing_mvpp_code{code}", swing)
+    frequencies = np.array([frequency for frequency, _ in free])
+    bench.figure("free_min_ghz", frequencies.min() / 1e9)
+    bench.figure("free_max_ghz", frequencies.max() / 1e9)
+
+    # LOCK RUNS
+    cases = []
+    for index, (label, f_in) in enumerate(INPUTS.items()):
+        code = bench.pick_code(frequencies, f_in)
+        cases.append((label, f_in, code, corner.seed * 10 + index))
+    if corner.name == "tt":
+        # two more seeds at 4.5 GHz show that the prescaler leaves power-down the same way
+        code = cases[1][2]
+        cases += [("4g5_seed2", 4.5e9, code, corner.seed * 10 + 7),
+                  ("4g5_seed3", 4.5e9, code, corner.seed * 10 + 8)]
+    results = dict(zip([case[0] for case in cases],
+                       bench.parallel(lambda case: lock_case(corner, densities, *case), cases)))
+
+    # code 0 with the clock running is the highest swing a tester's scan can give
+    stress_case = lock_case(corner, densities, "code0_4g8", 4.8e9, 0, corner.seed * 10 + 9,
+                            tstop=STRESS_TSTOP)
+    bench.figure("stress_v_code0_4g8", stress_case["stress"][1])
+    bench.note(f"code0_4g8: largest stress {stress_case['stress'][0]}")
+
+    for label, result in results.items():
+        report(label, result)
+
+    # SUMMARY
+    main = [label for label in INPUTS]
+    for label in main:
+        bench.figure(f"locked_{label}", int(results[label]["lock"].locked))
+    bench.figure("swing_mvpp", measure.least({label: results[label]["swing"] for label in main})[1])
+    settles = {label: results[label]["settle"] for label in main}
+    if all(value is not None for value in settles.values()):
+        bench.figure("settle_ns", measure.largest(settles)[1] * 1e9)
+    else:
+        bench.note("settle_ns not printed: a run did not lock")
+    chain = all(result["lock"].locked and result["divider"].ok for result in results.values())
+    bench.figure("chain_ok", int(chain))
+    bench.figure("idd_ma", results["4g5"]["idd"] * 1e3)
+    bench.figure("inj_dc_ma", results["4g5"]["inj_dc"] * 1e3)
+    bench.figure("inj_headroom_mv", min(result["headroom"] for result in results.values()) * 1e3)
+    worst = measure.largest({**{label: result["stress"][1] for label, result in results.items()},
+                             "code0_4g8": stress_case["stress"][1]})
+    bench.figure("stress_max_v", worst[1])
+
+    # BIAS LINES AFTER PD RELEASE
+    for line in LINES:
+        times = [result["lines"][line] for result in results.values()]
+        if any(value is None for value in times):
+            bench.note(f"{line} had not settled by the end of a run")
+        else:
+            bench.figure(f"t98_ns_{line}", max(times) * 1e9)
+
+
+if __name__ == "__main__":
+    bench.main(body)

@@ -1,0 +1,31 @@
+"""Code 8 lock window with the peaking coil and with it shorted in the same netlist."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from halver import bench  # noqa: E402
+
+CODE = 8
+
+
+def body(corner):
+    densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
+    f_free, _ = bench.free_run(corner, densities, os.path.join(corner.folder, "free"), CODE)
+    bench.figure("free_ghz", f_free / 1e9)
+
+    def one(peak):
+        folder = os.path.join(corner.folder, f"peak{peak}")
+        return bench.window(corner, densities, folder, CODE, f_free, peak=peak)
+
+    ranges = {}
+    for peak, (low, high) in zip((1, 0), bench.parallel(one, (1, 0))):
+        name = "peaking" if peak else "shorted"
+        ranges[name] = bench.range_pct(low, high)
+        bench.figure(f"low_ghz_{name}", low / 1e9)
+        bench.figure(f"high_ghz_{name}", high / 1e9)
+        bench.figure(f"range_pct_{name}", ranges[name])
+    bench.figure("range_ratio", ranges["peaking"] / ranges["shorted"])
+
+
+if __name__ == "__main__":
+    bench.main(body)

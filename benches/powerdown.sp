@@ -1,0 +1,43 @@
+power-down current of the whole macro with the clock running
+
+.include $ROOT/ip/prescaler.spice
+.include $ROOT/ip/halver.spice
+.include $ROOT/benches/lane_load.spice
+.include $ROOT/benches/logic_load.spice
+
+* MACRO, code 15 so every bank bit's driver is in its leakier state
+xdut clk_p clk_n pd c15 c15 c15 c15 out_p out_n div_clk vdda 0 halver
+vdd vdda 0 {vdd}
+
+* LOADS
+vlane vlane 0 {vdd}
+xlane out_p out_n vlane 0 lane_load
+xlogic div_clk vlane 0 logic_load
+
+* CLOCK, 50 ohm a side, 600 mVppd at 4.5 GHz
+vclk_p src_p 0 dc 0.9 sin(0.9 0.15 4.5e9 0 0 0)
+rclk_p src_p clk_p 50
+vclk_n src_n 0 dc 0.9 sin(0.9 0.15 4.5e9 0 0 180)
+rclk_n src_n clk_n 50
+
+* PINS
+vpd pd_src 0 {vdd}
+rpd pd_src pd 100
+vcode c15_src 0 {vdd}
+rcode c15_src c15 1k
+
+.tran 10p 200n 0 10p
+.control
+save i(vdd) v(div_clk)
+run
+let idd = -i(vdd)
+meas tran idd_avg avg idd from=100n to=200n
+meas tran div_max max v(div_clk) from=100n to=200n
+if idd_avg > 0
+  let idd_ua = idd_avg * 1e6
+  print idd_ua
+end
+let div_clk_max_mv = div_max * 1e3
+print div_clk_max_mv
+.endc
+.end

@@ -1,0 +1,328 @@
+import os
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from halver import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# Latch output pairs that get a noise current. The last slave drives the prescaler's ports.
+LATCHES = [f"s{stage}{side}" for stage in range(1, 5) for side in ("m", "")]
+LATCH_NETS = {latch: (f"xdut.xpre.{latch}_p", f"xdut.xpre.{latch}_n") for latch in LATCHES}
+LATCH_NETS["s4"] = ("xdut.pre_p", "xdut.pre_n")
+
+PD_RELEASE = 2e-9  # s; the bias is off before this
+NOISE_STEP = 10e-12  # s between noise samples
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave no output."""
+
+
+class Corner:
+    """The corner that signoff runs us at, from its environment."""
+
+    def __init__(self, environ=os.environ):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(key)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.folder = environ["SIGNOFF_DIR"]
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = int(environ.get("SIGNOFF_SEED") or 1)
+
+
+def workers():
+    """Our share of the cores; signoff runs the corners of a bench side by side."""
+    if os.environ.get("HALVER_JOBS"):
+        return max(1, int(os.environ["HALVER_JOBS"]))
+    return max(1, (os.cpu_count() or 2) // 3)
+
+
+# Searches nest pools of threads, so a semaphore holds the count of ngspice runs to our share.
+_SLOTS = threading.BoundedSemaphore(workers())
+
+
+def parallel(function, items):
+    items = list(items)
+    with ThreadPoolExecutor(len(items) or 1) as pool:
+        return list(pool.map(function, items))
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def note(text):
+    print(f"note: {text}", flush=True)
+
+
+# DECKS
+
+def code_bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"code {code} is not a 4-bit code")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def pick_code(frequencies, f_in):
+    """The code whose free-running frequency lies nearest half the input (lowest code on a tie)."""
+    distance = np.abs(np.asarray(frequencies, dtype=float) - f_in / 2)
+    return int(np.flatnonzero(distance == distance.min())[0])
+
+
+def noise_pwl(rng, sigma, tstop):
+    """A seeded PWL of white noise with rms sigma, one sample every NOISE_STEP."""
+    times = np.arange(0.0, tstop + NOISE_STEP, NOISE_STEP)
+    values = rng.normal(0.0, sigma, len(times))
+    pairs = " ".join(f"{t:.4e} {v:.4e}" for t, v in zip(times, values))
+    return f"pwl({pairs})"
+
+
+def noise_sigma(density):
+    """rms of the PWL samples that gives a one-sided density (A/sqrt(Hz)) below a few GHz."""
+    return density / np.sqrt(2 * NOISE_STEP)
+
+
+def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEASE,
+              clock=True):
+    """The macro with its bench loads, sources and supplies."""
+    bits = code_bits(code)
+    vdd = corner.vdd
+    if clock:
+        phase_p = f"sin(0.9 {amplitude} {f_in:.6e} 0 0 0)"
+        phase_n = f"sin(0.9 {amplitude} {f_in:.6e} 0 0 180)"
+    else:
+        phase_p = phase_n = "dc 0.9"
+    lines = [
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/ip/prescaler.spice",
+        f".include {ROOT}/ip/halver.spice",
+        f".include {ROOT}/benches/lane_load.spice",
+        f".include {ROOT}/benches/logic_load.spice",
+        "",
+        "* MACRO",
+        f"xdut clk_p clk_n pd code0 code1 code2 code3 out_p out_n div_clk vdda 0 halver peak={peak}",
+        f"vdd vdda 0 {vdd}",
+        "",
+        "* LOADS",
+        f"vlane vlane 0 {vdd}",
+        "xlane out_p out_n vlane 0 lane_load",
+        f"vlogic vlogic 0 {vdd}",
+        "xlogic div_clk vlogic 0 logic_load",
+        "",
+        "* CLOCK, 50 ohm a side",
+        f"vclk_p src_p 0 {phase_p}",
+        "rclk_p src_p clk_p 50",
+        f"vclk_n src_n 0 {phase_n}",
+        "rclk_n src_n clk_n 50",
+        "",
+        "* PINS",
+        f"vpd pd_src 0 pwl(0 {vdd} {pd_release:.4e} {vdd} {pd_release + 100e-12:.4e} 0)",
+        "rpd pd_src pd 100",
+    ]
+    for bit, value in enumerate(bits):
+        lines.append(f"vcode{bit} code{bit}_src 0 {value * vdd}")
+        lines.append(f"rcode{bit} code{bit}_src code{bit} 1k")
+    return lines
+
+
+def noise_lines(densities, tstop, seed):
+    """Seeded noise currents across the tank and each latch's output pair."""
+    rng = np.random.default_rng(seed)
+    lines = ["", "* NOISE CURRENTS, sized from .noise"]
+    lines.append(f"inoise_tank out_p out_n {noise_pwl(rng, noise_sigma(densities['tank']), tstop)}")
+    for latch in LATCHES:
+        sigma = noise_sigma(densities[latch])
+        positive, negative = LATCH_NETS[latch]
+        lines.append(f"inoise_{latch} {positive} {negative} {noise_pwl(rng, sigma, tstop)}")
+    return lines
+
+
+def transient(lines, *, tstop, vectors, output, step=2e-12, title="halver bench"):
+    """A whole transient deck that writes vectors to output with wrdata."""
+    deck = [f"* {title}"] + lines + [
+        "",
+        f".tran {step:.3e} {tstop:.4e} 0 {step:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(vectors),
+        "run",
+        f"wrdata {output} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+# RUNNING
+
+def run_deck(folder, text, name="run"):
+    """Run one deck in its own folder; return the folder. Any error raises."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with _SLOTS:
+        result = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=folder,
+                                stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3] or [result.stderr[-300:]]))
+    return folder
+
+
+def read(folder, output):
+    return measure.read_wrdata(os.path.join(folder, output))
+
+
+# NOISE SIZING
+
+def noise_deck(corner, code=8):
+    """Input-referred noise current densities across the tank and each latch's outputs."""
+    lines = dut_lines(corner, f_in=4.5e9, code=code, clock=False, pd_release=0.0)
+    lines = [line for line in lines if not line.startswith("vpd")]
+    lines.append("vpd pd_src 0 0")
+    lines.append("itank out_p out_n dc 0 ac 1")
+    for latch in LATCHES:
+        lines.append(f"i{latch} {' '.join(LATCH_NETS[latch])} dc 0 ac 0")
+    control = [".control", "op"]
+    frequencies = {"tank": 2.25e9}
+    frequencies.update({latch: 1e9 for latch in LATCHES})
+    for source, frequency in frequencies.items():
+        name = "itank" if source == "tank" else f"i{source}"
+        output = "out_p, out_n" if source == "tank" else ", ".join(LATCH_NETS[source])
+        control.append(f"noise v({output}) {name} lin 1 {frequency:.4e} {frequency:.4e}")
+        control.append(f"let density_{source} = inoise_spectrum")
+        control.append(f"print density_{source}")
+    control += [".endc", ".end"]
+    return "\n".join(["* halver noise sizing"] + lines + [""] + control) + "\n"
+
+
+def noise_densities(corner, folder):
+    run_deck(folder, noise_deck(corner), "noise")
+    with open(os.path.join(folder, "noise.log")) as handle:
+        text = handle.read()
+    densities = {}
+    for source in ["tank"] + LATCHES:
+        found = re.search(rf"^density_{source} = (\S+)", text, re.M)
+        if not found:
+            raise BenchError(f"no noise density for {source} in {folder}/noise.log")
+        value = float(found.group(1))
+        if not np.isfinite(value) or value <= 0:
+            raise BenchError(f"noise density for {source} is {value}")
+        densities[source] = value
+    return densities
+
+
+def main(body):
+    """Run a bench body; any failure exits non-zero with its reason."""
+    try:
+        body(Corner())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+# LOCK RUNS
+
+TANK = ["v(out_p)", "v(out_n)"]
+
+
+def lock_run(corner, densities, folder, *, f_in, code, tstop, seed, peak=1, vectors=(),
+             clock=True):
+    """The macro from pd release with the clock running; returns its waveforms."""
+    lines = dut_lines(corner, f_in=f_in, code=code, peak=peak, clock=clock)
+    lines += noise_lines(densities, tstop, seed)
+    names = list(dict.fromkeys(TANK + list(vectors)))
+    text = transient(lines, tstop=tstop, vectors=names, output="wave.txt")
+    run_deck(folder, text)
+    return read(folder, "wave.txt")
+
+
+def tank_edges(data):
+    return measure.crossings(data["time"], data["v(out_p)"] - data["v(out_n)"], "rising")
+
+
+def judge(data, f_in, tstop):
+    return measure.judge_lock(tank_edges(data), f_in, 0.0, tstop)
+
+
+OSCILLATING_MV = 100.0  # least tank swing that counts as oscillation
+
+
+def free_frequency(data, tstop, window=10e-9):
+    """Free-running frequency from the tank's rising crossings in the last window."""
+    swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"], tstop - window, tstop)
+    if swing < OSCILLATING_MV:
+        raise measure.MeasureError(f"tank swing {swing:.1f} mVpp: not oscillating")
+    edges = tank_edges(data)
+    edges = edges[edges > tstop - window]
+    if len(edges) < 5:
+        raise measure.MeasureError(f"{len(edges)} tank crossings in the last {window * 1e9:g} ns")
+    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    return 1.0 / period
+
+
+def free_run(corner, densities, folder, code, tstop=40e-9, seed=1, peak=1):
+    data = lock_run(corner, densities, folder, f_in=4.5e9, code=code, tstop=tstop,
+                    seed=seed, peak=peak, clock=False)
+    return free_frequency(data, tstop), data
+
+
+# LOCK WINDOWS
+
+SEARCH_TSTOP = 60e-9
+
+
+def window(corner, densities, folder, code, f_free, *, peak=1, seed=1, first_step=0.02,
+           widenings=3, steps=5):
+    """Lock window of one code: (low edge, high edge) as the last locked input frequencies.
+
+    The search starts at twice the free-running frequency and steps out by first_step,
+    doubling, until each side has an unlocked end; both ends of every bracket are run.
+    """
+    results = {}
+
+    def locks(f_in):
+        key = round(f_in / 1e3)
+        if key not in results:
+            run_folder = os.path.join(folder, f"f{f_in / 1e6:.3f}")
+            data = lock_run(corner, densities, run_folder, f_in=f_in, code=code,
+                            tstop=SEARCH_TSTOP, seed=seed, peak=peak)
+            results[key] = judge(data, f_in, SEARCH_TSTOP).locked
+        return results[key]
+
+    center = 2 * f_free
+    if not locks(center):
+        raise measure.MeasureError(f"code {code} does not lock at twice its free-running frequency")
+    low, high = parallel(lambda sign: measure.find_edge(locks, center, center * (1 + sign * first_step),
+                                                        widenings, steps), (-1, 1))
+    return low.locked, high.locked
+
+
+def range_pct(low, high):
+    return 100 * (high - low) / ((high + low) / 2)

@@ -1,0 +1,32 @@
+* FUJIN-HALVER TOP LEVEL
+* peak = 0 shorts the lumped peaking coil, for the peaking comparison only.
+.subckt halver clk_in_p clk_in_n pd code0 code1 code2 code3 out_p out_n div_clk vdda vssa
++ peak=1
+
+* BIAS
+xbias pd vdda vssa ib_inbuf vbias_inj ib_pre1 ib_pre2 ib_pre3 ib_pre4 ib_c2c bias
+
+* INJECTION PATH
+xinbuf clk_in_p clk_in_n inj_in ib_inbuf vbias_inj vdda vssa inbuf
+xcore out_p out_n cs inj_d inj_in vbias_inj code0 code1 code2 code3 vdda vssa ilfd_core
+xcoils out_p out_n vdda inj_d cs coils peak={peak}
+
+* PRESCALER AND CONVERTER
+xpre out_p out_n pre_p pre_n ib_pre1 ib_pre2 ib_pre3 ib_pre4 vdda vssa prescaler
+xc2c pre_p pre_n div_clk pd ib_c2c vdda vssa cml2cmos
+
+* ESTIMATED WIRE LOADS
+* bias lines run about 200 um to their blocks; the tank and injection wires are short
+cwire_ib_inbuf ib_inbuf vssa 20f
+cwire_vbias_inj vbias_inj vssa 20f
+cwire_ib_pre1 ib_pre1 vssa 20f
+cwire_ib_pre2 ib_pre2 vssa 20f
+cwire_ib_pre3 ib_pre3 vssa 20f
+cwire_ib_pre4 ib_pre4 vssa 20f
+cwire_ib_c2c ib_c2c vssa 20f
+cwire_inj_in inj_in vssa 10f
+cwire_out_p out_p vssa 15f
+cwire_out_n out_n vssa 15f
+cwire_pre_p pre_p vssa 5f
+cwire_pre_n pre_n vssa 5f
+.ends halver

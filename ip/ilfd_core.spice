@@ -1,0 +1,73 @@
+* ILFD CORE
+.subckt ilfd_core out_p out_n cs inj_d inj_in vbias_inj code0 code1 code2 code3 vdda vssa
+
+* CROSS-COUPLED PAIR
+* 32 um still starts code 15 at ss_cold, where the tail runs at 0.55x
+XMp out_p out_n cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.64 ps=43.48
+XMn out_n out_p cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.64 ps=43.48
+
+* INJECTION DEVICE
+* M_inj is the tail and the injector; 1.5 mA at tt from a 15:1 replica
+XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=26.32 ps=33.16
+XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* coupling cap 6x the gate so 85% of the buffer swing reaches it
+XCinj inj_in inj_g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 10k against 235 fF settles in 2.4 ns after wake-up and loses nothing at 4.5 GHz
+XRinj vbias_inj inj_g vssa sky130_fd_pr__res_high_po w=0.35 l=9
+* drain trim sets the resonance of inj_d with the peaking coil
+XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* CAPACITOR BANK
+* binary, 45 fF per side for the LSB; each bit is a series pair of MIMs across the tank
+* with a switch between them, so the switch sees half the tank swing from each side
+XCb0p out_p b0p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XCb0n out_n b0n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XMb0 b0p code0 b0n vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XCb1p out_p b1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCb1n out_n b1n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XMb1 b1p code1 b1n vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XCb2p out_p b2p sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XCb2n out_n b2n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XMb2 b2p code2 b2n vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XCb3p out_p b3p sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
+XCb3n out_n b3n sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
+XMb3 b3p code3 b3n vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+
+* BANK NODE BIAS
+* An off bit rests at vmid, so its switch never sees more than the single-ended swing from
+* gate to drain. Each bit's driver runs from vmid, and nothing draws DC from vmid but leakage.
+XRm1 vdda vmid vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRm2 vmid vssa vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XCm vmid vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XPk0 bk0 code0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk0 bk0 code0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRb0p b0p bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XRb0n b0n bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XPk1 bk1 code1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk1 bk1 code1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRb1p b1p bk1 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XRb1n b1n bk1 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XPk2 bk2 code2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk2 bk2 code2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRb2p b2p bk2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XRb2n b2n bk2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XPk3 bk3 code3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk3 bk3 code3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRb3p b3p bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XRb3n b3n bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+
+* FIXED TANK CAPACITANCE
+XCfp out_p vssa sky130_fd_pr__cap_mim_m3_1 w=18.25 l=18.25
+XCfn out_n vssa sky130_fd_pr__cap_mim_m3_1 w=18.25 l=18.25
+
+* TANK SHUNT
+* flattens the coil's f^2 parallel resistance across the band and lowers Q for a wider window
+XRsh out_p out_n vssa sky130_fd_pr__res_high_po w=1.41 l=9.7
+
+* ESTIMATED WIRE LOADS
+cwire_out_p out_p vssa 30f
+cwire_out_n out_n vssa 30f
+cwire_cs cs vssa 15f
+cwire_inj_d inj_d vssa 10f
+cwire_inj_g inj_g vssa 5f
+.ends ilfd_core

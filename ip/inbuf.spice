@@ -1,0 +1,40 @@
+* INPUT BUFFER
+.subckt inbuf in_p in_n out_p ib_inbuf vbias_inj vdda vssa
+
+* INPUT COUPLING
+* 200 fF is 8x the gate, and 20k against it settles in 4 ns
+XCin_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCin_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRin_p vcm g_p vssa sky130_fd_pr__res_high_po w=0.35 l=18
+XRin_n vcm g_n vssa sky130_fd_pr__res_high_po w=0.35 l=18
+* Input common mode near 1.3 V leaves the tail 0.36 V. The divider stays on in power-down,
+* so the gates hold their level and wake-up waits for nothing here; it costs 1.2 uA.
+XRcm1 vdda vcm vssa sky130_fd_pr__res_high_po w=0.35 l=400
+XRcm2 vcm vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XCcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* DIFFERENTIAL PAIR
+* 0.55 mA a side into 600 ohm puts 0.2 V at the injection gate from 600 mVppd at 4.5 GHz
+XM1 out_n g_p tail vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
+XM2 out_p g_n tail vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
+XRL_p vdda out_p vssa sky130_fd_pr__res_high_po w=2.85 l=4
+XRL_n vdda out_n vssa sky130_fd_pr__res_high_po w=2.85 l=4
+
+* TAIL
+* 100 uA line into a 4 um diode, mirrored 12:1 for 1.1 mA
+XMdio ib_inbuf ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMtail tail ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=55.16 ps=57.74
+
+* DUMMY INJECTION GATE
+* out_n sees the same load as out_p. The dummy's channel is tied to vssa, where it is only
+* moderately inverted, so it takes 40 um to match M_inj's gate and Miller load (AC, 4.3 GHz).
+XCdum out_n g_dum sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRdum vbias_inj g_dum vssa sky130_fd_pr__res_high_po w=0.35 l=9
+XMdum vssa g_dum vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=43.16 ps=50.32
+
+* ESTIMATED WIRE LOADS
+cwire_out_p out_p vssa 15f
+cwire_out_n out_n vssa 15f
+cwire_g_p g_p vssa 5f
+cwire_g_n g_n vssa 5f
+.ends inbuf

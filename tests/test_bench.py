@@ -1,0 +1,111 @@
+import importlib.util
+import os
+import unittest
+
+import numpy as np
+
+from halver import bench, measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def load_lock_bench():
+    spec = importlib.util.spec_from_file_location("lock", os.path.join(ROOT, "benches", "lock.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def tank(frequency, amplitude, tstop=40e-9, step=2e-12):
+    time = np.arange(0, tstop, step)
+    wave = amplitude / 2 * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "v(out_p)": 1.8 + wave, "v(out_n)": 1.8 - wave}
+
+
+class FreeRunning(unittest.TestCase):
+    def test_known_frequency(self):
+        frequency = bench.free_frequency(tank(2.2e9, 0.8), 40e-9)
+        self.assertAlmostEqual(frequency / 2.2e9, 1.0, delta=1e-4)
+
+    def test_half_and_double_are_not_confused(self):
+        self.assertAlmostEqual(bench.free_frequency(tank(1.1e9, 0.8), 40e-9) / 1.1e9, 1.0, delta=1e-4)
+
+    def test_no_oscillation_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.free_frequency(tank(2.2e9, 0.02), 40e-9)
+
+    def test_too_short_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.free_frequency(tank(2.2e9, 0.8, tstop=1e-9), 1e-9)
+
+
+class CodePick(unittest.TestCase):
+    def test_nearest_half_input(self):
+        frequencies = [2.55e9, 2.40e9, 2.26e9, 2.12e9]
+        self.assertEqual(bench.pick_code(frequencies, 4.5e9), 2)
+        self.assertEqual(bench.pick_code(frequencies, 4.2e9), 3)
+
+    def test_order_of_codes_matters_only_by_index(self):
+        self.assertEqual(bench.pick_code([2.0e9, 2.3e9], 4.5e9), 1)
+        self.assertEqual(bench.pick_code([2.3e9, 2.0e9], 4.5e9), 0)
+
+    def test_bits(self):
+        self.assertEqual(bench.code_bits(8), [0, 0, 0, 1])
+        self.assertEqual(bench.code_bits(1), [1, 0, 0, 0])
+        with self.assertRaises(ValueError):
+            bench.code_bits(16)
+
+
+class NoiseSizing(unittest.TestCase):
+    def test_density_of_samples(self):
+        # White samples every NOISE_STEP have a one-sided density of 2 sigma^2 dt.
+        density = 1e-11
+        sigma = bench.noise_sigma(density)
+        self.assertAlmostEqual(2 * sigma ** 2 * bench.NOISE_STEP / density ** 2, 1.0, places=9)
+
+    def test_seeded(self):
+        first = bench.noise_pwl(np.random.default_rng(3), 1e-6, 1e-10)
+        again = bench.noise_pwl(np.random.default_rng(3), 1e-6, 1e-10)
+        other = bench.noise_pwl(np.random.default_rng(4), 1e-6, 1e-10)
+        self.assertEqual(first, again)
+        self.assertNotEqual(first, other)
+
+
+class Windows(unittest.TestCase):
+    def test_range(self):
+        self.assertAlmostEqual(bench.range_pct(4.3e9, 4.6e9), 100 * 0.3 / 4.45, places=9)
+        self.assertLess(bench.range_pct(4.6e9, 4.3e9), 0)
+
+
+class Stress(unittest.TestCase):
+    def setUp(self):
+        self.lock = load_lock_bench()
+        time = np.linspace(0, 10e-9, 101)
+        self.data = {"time": time}
+        for name in self.lock.STRESS_NODES:
+            self.data[f"v({name})"] = np.full_like(time, 1.0)
+
+    def test_gate_drain_sign(self):
+        # the off pair device: gate low, drain high
+        self.data["v(out_n)"][50] = 0.2
+        self.data["v(out_p)"][50] = 2.3
+        name, value = self.lock.stress(self.data, 0.0)
+        self.assertAlmostEqual(value, 2.1)
+        self.assertIn(name, ("pair_p.vgd", "pair_n.vgd"))
+
+    def test_only_after_release(self):
+        self.data["v(xdut.inj_d)"][10] = 3.0
+        self.data["v(xdut.inj_d)"][60] = 2.0
+        name, value = self.lock.stress(self.data, 5e-9)
+        self.assertEqual(name, "m_inj.vds")
+        self.assertAlmostEqual(value, 2.0)
+
+
+class Environment(unittest.TestCase):
+    def test_missing_corner_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.Corner({"SIGNOFF_HEADER": "h"})
+
+
+if __name__ == "__main__":
+    unittest.main()
