@@ -36,7 +36,10 @@ STRESSED = {
     "m_inj": ("xdut.inj_d", "xdut.xcore.inj_g", "0"),
 }
 for _bit in range(4):
-    STRESSED[f"bank{_bit}"] = (f"xdut.xcore.b{_bit}p", f"code{_bit}", f"xdut.xcore.b{_bit}n")
+    _gate = f"xdut.xcore.cg{_bit}"
+    STRESSED[f"bank{_bit}"] = (f"xdut.xcore.b{_bit}p", _gate, f"xdut.xcore.b{_bit}n")
+    STRESSED[f"bank{_bit}_down_p"] = (f"xdut.xcore.b{_bit}p", _gate, "0")
+    STRESSED[f"bank{_bit}_down_n"] = (f"xdut.xcore.b{_bit}n", _gate, "0")
 for _latch, (_gate1, _gate2) in {"xl1m": ("ck1_p", "ck1_n"), "xl1s": ("ck1_n", "ck1_p")}.items():
     STRESSED[f"clock_{_latch}_1"] = (f"xdut.xpre.{_latch}.track", f"xdut.xpre.{_gate1}", f"xdut.xpre.{_latch}.cs")
     STRESSED[f"clock_{_latch}_2"] = (f"xdut.xpre.{_latch}.hold", f"xdut.xpre.{_gate2}", f"xdut.xpre.{_latch}.cs")
@@ -87,6 +90,7 @@ def lock_case(corner, densities, label, f_in, code, seed, tstop=LOCK_TSTOP):
                                        tstop - WINDOW, tstop)
     converter = measure.crossings(time, data["v(div_clk)"], "rising", level=corner.vdd / 2)
     result["divider"] = measure.divider_check(converter, f_in, bench.PD_RELEASE, tstop, periods=2)
+    result["divider_settle"] = measure.divider_settle(converter, f_in, bench.PD_RELEASE)
     last = time >= tstop - WINDOW
     result["idd"] = -np.mean(data["i(vdd)"][last])
     result["inj_dc"] = np.mean(data[INJ_CURRENT][last])
@@ -108,6 +112,10 @@ def report(label, result):
     bench.figure(f"swing_mvpp_{label}", result["swing"])
     bench.figure(f"div_err_pct_{label}", result["divider"].error_pct)
     bench.figure(f"div_first_ns_{label}", result["divider"].first_edge * 1e9)
+    if result["divider_settle"] is None:
+        bench.note(f"{label}: the converter never settled to f_in/32")
+    else:
+        bench.figure(f"div_settle_ns_{label}", result["divider_settle"] * 1e9)
     bench.figure(f"stress_v_{label}", result["stress"][1])
     bench.note(f"{label}: largest stress {result['stress'][0]}")
     if result["settle"] is None:

@@ -187,6 +187,23 @@ def divider_check(rising, f_in, t_start, t_stop, periods=4):
     return Divider(abs(error_pct) <= DIVIDER_LIMIT, error_pct, float(inside[0]))
 
 
+def divider_settle(rising, f_in, t_start, periods=2):
+    """Seconds from t_start to the converter edge after which every period is 32/f_in within 0.5%.
+
+    Returns None when fewer than periods good periods close the record.
+    """
+    rising = np.asarray(rising, dtype=float)
+    rising = rising[rising > t_start]
+    if len(rising) < 2:
+        raise MeasureError(f"{len(rising)} converter edges after {t_start}")
+    error = np.abs(np.diff(rising) * f_in / 32 - 1) * 100
+    bad = np.flatnonzero(error > DIVIDER_LIMIT)
+    first = bad[-1] + 1 if len(bad) else 0
+    if len(error) - first < periods:
+        return None
+    return float(rising[first] - t_start)
+
+
 # SLOW SIGNALS
 
 def settle_to_final(time, signal, t0, final=None, tolerance=SLOW_BAND):

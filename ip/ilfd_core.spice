@@ -18,20 +18,41 @@ XRinj vbias_inj inj_g vssa sky130_fd_pr__res_high_po w=0.35 l=9
 XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * CAPACITOR BANK
-* binary, 45 fF per side for the LSB; each bit is a series pair of MIMs across the tank
-* with a switch between them, so the switch sees half the tank swing from each side
+* Binary, about 48 fF a side for the LSB. Each bit is a series pair of MIMs across the tank
+* with its switch between them. Small pull-downs ground both bank nodes of an on bit, so the
+* tank's common-mode swing at 2f cannot lift them and add to the switch's gate stress.
 XCb0p out_p b0p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XCb0n out_n b0n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XMb0 b0p code0 b0n vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMb0 b0p cg0 b0n vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMd0p b0p cg0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMd0n b0n cg0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCb1p out_p b1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCb1n out_n b1n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XMb1 b1p code1 b1n vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMb1 b1p cg1 b1n vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMd1p b1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMd1n b1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCb2p out_p b2p sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XCb2n out_n b2n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XMb2 b2p code2 b2n vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XMb2 b2p cg2 b2n vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XMd2p b2p cg2 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMd2n b2n cg2 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XCb3p out_p b3p sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
 XCb3n out_n b3n sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
-XMb3 b3p code3 b3n vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XMb3 b3p cg3 b3n vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XMd3p b3p cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMd3n b3n cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+
+* CODE INPUTS
+* 10k and 100 fF on each code line keep the switch gates still against their own Cgd, so an
+* on gate stays at the supply and not above it.
+XRc0 code0 cg0 vssa sky130_fd_pr__res_high_po w=0.35 l=9
+XCc0 cg0 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRc1 code1 cg1 vssa sky130_fd_pr__res_high_po w=0.35 l=9
+XCc1 cg1 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRc2 code2 cg2 vssa sky130_fd_pr__res_high_po w=0.35 l=9
+XCc2 cg2 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRc3 code3 cg3 vssa sky130_fd_pr__res_high_po w=0.35 l=9
+XCc3 cg3 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * BANK NODE BIAS
 * An off bit rests at vmid, so its switch never sees more than the single-ended swing from
@@ -39,20 +60,20 @@ XMb3 b3p code3 b3n vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.8
 XRm1 vdda vmid vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XRm2 vmid vssa vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XCm vmid vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XPk0 bk0 code0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk0 bk0 code0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk0 bk0 cg0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk0 bk0 cg0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRb0p b0p bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb0n b0n bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=100
-XPk1 bk1 code1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk1 bk1 code1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk1 bk1 cg1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk1 bk1 cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRb1p b1p bk1 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb1n b1n bk1 vssa sky130_fd_pr__res_high_po w=0.35 l=100
-XPk2 bk2 code2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk2 bk2 code2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk2 bk2 cg2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk2 bk2 cg2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRb2p b2p bk2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb2n b2n bk2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
-XPk3 bk3 code3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk3 bk3 code3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk3 bk3 cg3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk3 bk3 cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRb3p b3p bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb3n b3n bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 

@@ -182,6 +182,24 @@ class DividerTest(unittest.TestCase):
             measure.divider_check(edges, F_IN, t_start=0.0, t_stop=100e-9, periods=4)
 
 
+class DividerSettleTest(unittest.TestCase):
+    def test_known_start(self):
+        period = 32 / 4.5e9
+        # a spurious edge at release, a short period, then the right period from 12 ns on
+        edges = np.concatenate(([2.2e-9, 9.0e-9], 12e-9 + period * np.arange(10)))
+        self.assertAlmostEqual(measure.divider_settle(edges, 4.5e9, 2e-9), 10e-9, delta=1e-15)
+
+    def test_wrong_ratio_never_settles(self):
+        edges = 30 / 4.5e9 * np.arange(12)
+        self.assertIsNone(measure.divider_settle(edges, 4.5e9, 0.0))
+        # the same record is right for an input 30/32 as fast
+        self.assertAlmostEqual(measure.divider_settle(edges, 4.5e9 * 32 / 30, -1e-9), 1e-9, delta=1e-15)
+
+    def test_too_few_edges_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.divider_settle([1e-9], 4.5e9, 0.0)
+
+
 class SlowSettleTest(unittest.TestCase):
     def test_exponential(self):
         time = np.arange(0, 100e-9, 10e-12)

@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff typical sim clean
+
+# unit tests, then the whole sign-off on every configuration
+test: unit signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# the whole circuit at typical, including its 4.5 GHz lock run
+typical:
+	signoff sim signoff/halver.toml lock --corner tt
+
+# one bench at one corner: make sim BENCH=lockrange CORNER=ss_cold
+BENCH ?= lock
+CORNER ?= tt
+sim:
+	signoff sim signoff/halver.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build runs
