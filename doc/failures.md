@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is a failure that a simulation showed, with its cause and the fix that now stands.
+
+## ILFD core and input buffer
+
+- **Range ratio compressed at the planned drive.** With 0.4 V at the injection input the code 8 window was 9.6% with Lp and 8.4% with Lp shorted, a ratio of 1.14. The tail was already driven hard enough that the window saturated. We lowered the injection to about 0.2 V at the M_inj gate and raised the inj_d trim from 50 fF to 98 fF, which gave 8.1% against 5.0% in the scratch runs.
+- **Code 15 would not start at ss_cold.** With a 16 um pair and the tail at 0.55x, the loop gain at 1.9 GHz was under one. The pair is now 32 um, and the fixed tank MIM was cut to return the frequency.
+- **2.4 GHz fell outside the tuning range at ss_cold.** Code 0 ran at 2.49 GHz at tt, and the high MIM corner pulls it about 5.5% lower. We cut the fixed MIM and enlarged the bank by 3.7%, so code 0 runs at 2.62 GHz at tt.
+- **On bank switches saw 1.88 V at tt.** The on switch's gate sits at the supply while its bank nodes followed the tank's common-mode swing at 2f, and the code pins bounced through the switch's Cgd. Pull-down nfets now ground both bank nodes of an on bit, and a 10k, 100 fF filter holds each switch gate. The worst stress at ff_hot is now 1.93 V.
+- **The input buffer's tail sat in triode.** With the input common mode at 1.08 V the tail had 0.18 V. The divider now sets 1.29 V.
+
+## Prescaler and converter
+
+- **The first latch did not hold a state.** With 6 um sense and cross pairs at 0.8 mA, the cross pair's gain with its load was only about one at 0.4 V swing. The pairs were widened.
+- **Stage 1 self-oscillated at ff_hot.** With 18 um sense and cross pairs it oscillated near an 8 GHz input equivalent, and at 400 mVppd it locked to the wrong ratio below 2.4 GHz. A 4 um sense pair with a 24 um cross pair moves the self-oscillation to about 5.5 GHz.
+- **The stage-1 tail was squeezed.** The clock common mode at 0.62 vdda left 0.24 V across the tail, so stage 1 drew 1.32 mA instead of 1.6 mA. The common mode is now 0.75 vdda, with 17 tail fingers.
+- **The converter's mirror failed at ss_cold.** A 2 um pfet diode needed 1.25 V, which pushed the input pair into triode. The mirror is now 8 um.
+- **The first converter power-down drew 300 uA.** The stage-4 outputs rest at vdda in power-down, so current flowed from the mirror through both input devices into the grounded output. A pfet now opens the mirror's supply in power-down.
+
+## Benches and measurement
+
+- **The free-running sweep read noise as oscillation.** A tank that had not started still gave zero crossings from the noise currents. A run now counts as oscillating only with at least 100 mVpp of tank swing.
+- **A noise current went to a net that does not exist.** The last slave latch drives the prescaler's ports, so its outputs are the top level's pre_p and pre_n, not s4_p and s4_n. ngspice made a floating node without a word. The noise sizing run now rejects a zero density, which caught it.
