@@ -10,6 +10,14 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **On bank switches saw 1.88 V at tt.** The on switch's gate sits at the supply while its bank nodes followed the tank's common-mode swing at 2f, and the code pins bounced through the switch's Cgd. Pull-down nfets now ground both bank nodes of an on bit, and a 10k, 100 fF filter holds each switch gate. The worst stress at ff_hot is now 1.93 V.
 - **The input buffer's tail sat in triode.** With the input common mode at 1.08 V the tail had 0.18 V. The divider now sets 1.29 V.
 
+## Bias
+
+- **Start-up lockup at ss_cold.** The first start-up device pulled pref toward nref, but at ss_cold pref must sit below nref, so the multiplier rested at 0.6 uA. The kick now pulls pref to vssa and lifts nref through a follower.
+- **Wake-up took 60 ns.** The lines hung on the multiplier's own pfet gate, which put about 400 fF inside its loop. The lines now hang on a separate distribution diode, and three kicks fire together at release.
+- **Kit bins that abort.** The pfet bin for W of 5 to 7 um at L of 0.25 to 0.5 um aborts with a negative Vsat, and a 0.42 by 20 um pfet aborts at ss with a negative Pclm. Only L = 0.5 um units and a 10 um pull-up are used.
+- **Line ratios drifted over corners.** Line pfets of different total width fell into different model bins, so the 100 to 50 uA ratio moved from 1.62 to 1.77. Every line is now built from identical unit devices.
+- **A slow low-current sample.** One ss_cold mismatch sample took 10.6 ns to settle. A stronger XMS2 ends the kick sooner, and the worst sample now takes 8.1 ns.
+
 ## Prescaler and converter
 
 - **The first latch did not hold a state.** With 6 um sense and cross pairs at 0.8 mA, the cross pair's gain with its load was only about one at 0.4 V swing. The pairs were widened.
