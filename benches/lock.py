@@ -1,8 +1,3 @@
-"""Lock bench: the whole macro from pd release at 4.2, 4.5 and 4.8 GHz.
-
-Until the real-number model lands, each run's code is the one whose free-running
-frequency, from the sweep at the same corner, lies nearest half the input.
-"""
 import os
 import sys
 
@@ -26,7 +21,7 @@ LINES = {
     "ib_pre4": f"@m.xdut.xpre.xdb4.{DEVICE}[id]",
     "ib_c2c": f"@m.xdut.xc2c.xdb.{DEVICE}[id]",
 }
-INJ_CURRENT = f"@m.xdut.xcore.xminj.{DEVICE}[id]"
+INJ_CURRENT = bench.INJ_CURRENT
 INJ_VDSAT = f"@m.xdut.xcore.xminj.{DEVICE}[vdsat]"
 
 # drain, gate, source of every device that the 1.95 V stress goal covers
@@ -73,7 +68,7 @@ def sweep(corner, densities):
         folder = os.path.join(corner.folder, f"free{code:02d}")
         frequency, data = bench.free_run(corner, densities, folder, code, seed=corner.seed * 100 + code)
         swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"], 30e-9, 40e-9)
-        return frequency, swing
+        return frequency, swing, bench.tail_current(data, 40e-9)
     return bench.parallel(one, range(16))
 
 
@@ -131,14 +126,18 @@ def body(corner):
 
     # FREE-RUNNING SWEEP
     free = sweep(corner, densities)
-    for code, (frequency, swing) in enumerate(free):
+    for code, (frequency, swing, _) in enumerate(free):
         bench.figure(f"free_ghz_code{code}", frequency / 1e9)
         bench.figure(f"free_swing_mvpp_code{code}", swing)
-    frequencies = np.array([frequency for frequency, _ in free])
+    # the window bench prints the same figure, so the two benches' tails can be compared
+    bench.figure("inj_dc_ma_free8", free[8][2] * 1e3)
+    frequencies = np.array([frequency for frequency, _, _ in free])
     bench.figure("free_min_ghz", frequencies.min() / 1e9)
     bench.figure("free_max_ghz", frequencies.max() / 1e9)
 
     # LOCK RUNS
+    # Until the real-number model exists, each run takes the code whose free-running frequency
+    # in this sweep lies nearest half the input, in place of the model's choice.
     cases = []
     for index, (label, f_in) in enumerate(INPUTS.items()):
         code = bench.pick_code(frequencies, f_in)

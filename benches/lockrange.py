@@ -1,8 +1,3 @@
-"""Lock windows of codes 0, 8 and 15.
-
-Until the real-number model lands, each search brackets from twice the code's
-free-running frequency outward and then bisects; both ends of a bracket are run.
-"""
 import os
 import sys
 
@@ -15,13 +10,16 @@ CODES = (0, 8, 15)
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
 
+    # Until the real-number model exists, each search starts from twice the code's
+    # free-running frequency and widens a coarse bracket outward, in place of the model's edges.
     def one(code):
         folder = os.path.join(corner.folder, f"code{code:02d}")
-        f_free, _ = bench.free_run(corner, densities, os.path.join(folder, "free"), code)
-        return f_free, bench.window(corner, densities, folder, code, f_free)
+        f_free, data = bench.free_run(corner, densities, os.path.join(folder, "free"), code)
+        return f_free, bench.window(corner, densities, folder, code, f_free), bench.tail_current(data, 40e-9)
 
     windows = dict(zip(CODES, bench.parallel(one, CODES)))
-    for code, (f_free, (low, high)) in windows.items():
+    bench.figure("inj_dc_ma_free8", windows[8][2] * 1e3)
+    for code, (f_free, (low, high), _) in windows.items():
         bench.figure(f"free_ghz_code{code}", f_free / 1e9)
         bench.figure(f"low_ghz_code{code}", low / 1e9)
         bench.figure(f"high_ghz_code{code}", high / 1e9)

@@ -1,4 +1,3 @@
-"""Code 8 lock window with the peaking coil and with it shorted in the same netlist."""
 import os
 import sys
 

@@ -26,6 +26,19 @@ rpd pd_src pd 100
 vcode c15_src 0 {vdd}
 rcode c15_src c15 1k
 
+* NOISE CURRENTS
+* Seeded, 10 ps a sample, sized from the lock bench's .noise densities at tt (tank 11 pA/rtHz,
+* stage-1 latches 12, later latches 15 to 20), as sigma = density / sqrt(2 x 10 ps).
+inoise_tank out_p out_n dc 0 trrandom(2 10p 0 2.6u 0)
+inoise_s1m xdut.xpre.s1m_p xdut.xpre.s1m_n dc 0 trrandom(2 10p 0 2.7u 0)
+inoise_s1 xdut.xpre.s1_p xdut.xpre.s1_n dc 0 trrandom(2 10p 0 2.7u 0)
+inoise_s2m xdut.xpre.s2m_p xdut.xpre.s2m_n dc 0 trrandom(2 10p 0 4.5u 0)
+inoise_s2 xdut.xpre.s2_p xdut.xpre.s2_n dc 0 trrandom(2 10p 0 4.5u 0)
+inoise_s3m xdut.xpre.s3m_p xdut.xpre.s3m_n dc 0 trrandom(2 10p 0 4.0u 0)
+inoise_s3 xdut.xpre.s3_p xdut.xpre.s3_n dc 0 trrandom(2 10p 0 4.0u 0)
+inoise_s4m xdut.xpre.s4m_p xdut.xpre.s4m_n dc 0 trrandom(2 10p 0 4.0u 0)
+inoise_s4 xdut.pre_p xdut.pre_n dc 0 trrandom(2 10p 0 4.0u 0)
+
 .tran 10p 200n 0 10p
 .control
 save i(vdd) v(div_clk)

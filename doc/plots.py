@@ -1,0 +1,83 @@
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from halver import measure  # noqa: E402
+
+RUN = os.path.join(ROOT, "build", "signoff", "halver", "spec")
+OUT = os.path.join(ROOT, "doc")
+CORNERS = ("ss_cold", "tt", "ff_hot")
+
+
+def figures(bench, corner):
+    path = os.path.join(RUN, bench, corner, "command.log")
+    with open(path) as handle:
+        found = re.findall(r"^(\w+) = (\S+)$", handle.read(), re.M)
+    if not found:
+        raise SystemExit(f"no figures in {path}")
+    return {name: float(value) for name, value in found}
+
+
+def tuning():
+    fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        values = figures("lock", corner)
+        codes = range(16)
+        axis.plot(codes, [values[f"free_ghz_code{code}"] for code in codes], "o-", ms=3, label=corner)
+    axis.axhspan(2.1, 2.4, color="0.9", label="output band")
+    axis.set_xlabel("bank code")
+    axis.set_ylabel("free-running frequency (GHz)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "tuning.png"))
+
+
+def windows():
+    values = figures("lockrange", "tt")
+    peaking = figures("peaking", "tt")
+    fig, axis = plt.subplots(figsize=(5, 2.6), dpi=100)
+    rows = [(f"code {code}", values[f"low_ghz_code{code}"], values[f"high_ghz_code{code}"]) for code in (0, 8, 15)]
+    rows.append(("code 8, Lp shorted", peaking["low_ghz_shorted"], peaking["high_ghz_shorted"]))
+    for index, (label, low, high) in enumerate(rows):
+        axis.barh(index, high - low, left=low, height=0.5, color="0.5" if "shorted" in label else "C0")
+    axis.set_yticks(range(len(rows)), [row[0] for row in rows])
+    axis.axvspan(4.2, 4.8, color="0.9", zorder=0)
+    axis.set_xlabel("input frequency (GHz), tt")
+    axis.grid(alpha=0.3, axis="x")
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "windows.png"))
+
+
+def wake():
+    data = measure.read_wrdata(os.path.join(RUN, "lock", "tt", "4g5", "wave.txt"))
+    f_in = 4.5e9
+    edges = measure.crossings(data["time"], data["v(out_p)"] - data["v(out_n)"], "rising")
+    phase = measure.output_phase(edges, f_in)
+    final = measure.final_phase(phase[edges > edges[-1] - 20e-9])
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    top.plot(data["time"] * 1e9, data["v(out_p)"] - data["v(out_n)"], lw=0.4)
+    top.set_ylabel("tank (V)")
+    bottom.plot(edges * 1e9, measure.wrap(phase - final), ".", ms=2)
+    bottom.axhspan(-5, 5, color="0.9")
+    bottom.set_ylim(-90, 90)
+    bottom.set_ylabel("phase error (deg)")
+    bottom.set_xlabel("time (ns); pd falls at 2 ns")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "wake.png"))
+
+
+if __name__ == "__main__":
+    tuning()
+    windows()
+    wake()

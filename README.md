@@ -1,0 +1,37 @@
+# fujin-halver
+
+fujin-halver is a divide-by-two injection-locked frequency divider hard macro on SKY130. It takes the 4.2 to 4.8 GHz differential clock of a SerDes PLL and gives the 2.1 to 2.4 GHz half-rate clock of a 5 Gb/s optical lane. An NMOS cross-coupled LC oscillator with a 4-bit MIM bank is locked by tail injection through a series peaking coil. A CML divide-by-16 prescaler and a CML-to-CMOS converter give the test logic a clock at f_in/32, so a tester can map which bank codes lock. The macro runs from one 1.71 to 1.89 V supply from -40 to 95 C, and it has a power-down pin.
+
+```
+ clk_in_p/n --> [inbuf] --AC--> M_inj gate                     vdda
+                   ^               |                              |
+ pd --> [bias] ----+ tail lines    | inj_d               [tank coil, centre tap]
+          |                  [peaking coil Lp]             |               |
+          |                        | cs                  out_p           out_n ---> lane clock buffer
+          v                        +---- [ilfd_core: pair, 4-bit bank, M_inj] <-- code[3:0]
+     [cml2cmos] <-- [prescaler /16] <--AC-- out_p/out_n
+          |
+          v div_clk (f_in/32)
+```
+
+Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The two coils are lumped models in `ip/coils.spice`. The top level is `ip/halver.spice`. The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.rst`, and the design failures met so far `doc/failures.md`.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Run the whole circuit at typical, from pd release, at 4.2, 4.5 and 4.8 GHz (about 12 minutes on three cores):
+
+    make typical
+
+Run the unit tests and then the whole sign-off on every configuration in `signoff/`:
+
+    make test
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which CI prints.
+
+The plots in `doc/` are made by `python3 doc/plots.py` from the outputs of a signoff run in `build/`, with matplotlib.
