@@ -2,18 +2,20 @@
 .subckt ilfd_core out_p out_n cs inj_d inj_in vbias_inj code0 code1 code2 code3 vdda vssa
 
 * CROSS-COUPLED PAIR
-* 32 um still starts code 15 at ss_cold, where the tail runs at 0.55x
+* 32 um still starts code 15 with the low tail current of ss_cold
 XMp out_p out_n cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.64 ps=43.48
 XMn out_n out_p cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.64 ps=43.48
 
 * INJECTION DEVICE
-* M_inj is the tail and the injector; 1.5 mA at tt from a 15:1 replica
+* M_inj is the tail and the injector, mirrored 15:1 from the replica. Under drive it
+* rectifies, so it carries about 1.8 mA at tt.
 XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=26.32 ps=33.16
 XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* coupling cap 6x the gate so 85% of the buffer swing reaches it
+* coupling cap 6x the gate, so 85% of the buffer swing reaches it
 XCinj inj_in inj_g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 10k against 235 fF settles in 2.4 ns after wake-up and loses nothing at 4.5 GHz
-XRinj vbias_inj inj_g vssa sky130_fd_pr__res_high_po w=0.35 l=9
+* 4k against 235 fF settles in 1 ns and loses under 1% at 4.5 GHz. The vbias_inj line still
+* charges this network and the dummy's at wake-up, which makes it the slowest line.
+XRinj vbias_inj inj_g vssa sky130_fd_pr__res_high_po w=0.35 l=3.3
 * drain trim sets the resonance of inj_d with the peaking coil
 XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

@@ -8,7 +8,7 @@ XCin_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRin_p vcm g_p vssa sky130_fd_pr__res_high_po w=0.35 l=18
 XRin_n vcm g_n vssa sky130_fd_pr__res_high_po w=0.35 l=18
 * Input common mode near 1.3 V leaves the tail 0.36 V. The divider stays on in power-down,
-* so the gates hold their level and wake-up waits for nothing here; it costs 1.2 uA.
+* so the gates hold their level and wake-up waits for nothing here; it costs 1.3 uA.
 XRcm1 vdda vcm vssa sky130_fd_pr__res_high_po w=0.35 l=400
 XRcm2 vcm vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 XCcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -29,7 +29,7 @@ XMtail tail ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=24 ad=6.96 
 * out_n sees the same load as out_p. The dummy's channel is tied to vssa, where it is only
 * moderately inverted, so it takes 40 um to match M_inj's gate and Miller load (AC, 4.3 GHz).
 XCdum out_n g_dum sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRdum vbias_inj g_dum vssa sky130_fd_pr__res_high_po w=0.35 l=9
+XRdum vbias_inj g_dum vssa sky130_fd_pr__res_high_po w=0.35 l=3.3
 XMdum vssa g_dum vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=43.16 ps=50.32
 
 * ESTIMATED WIRE LOADS
