@@ -22,7 +22,7 @@ LATCH_NETS = {latch: (f"xdut.xpre.{latch}_p", f"xdut.xpre.{latch}_n") for latch 
 LATCH_NETS["s4"] = ("xdut.pre_p", "xdut.pre_n")
 
 PD_RELEASE = 2e-9  # s; the bias is off before this
-NOISE_STEP = 10e-12  # s between noise samples
+NOISE_STEP = 20e-12  # s between noise samples; flat to about 10 GHz
 
 
 class BenchError(RuntimeError):
@@ -155,7 +155,9 @@ def noise_lines(densities, tstop, seed):
     return lines
 
 
-def transient(lines, *, tstop, vectors, output, step=2e-12, title="halver bench"):
+# A 5 ps step moved the final phase of a 4.5 GHz lock by 0.3 degrees against a 2 ps step and
+# ran 2.3 times faster, with drift and settle time unchanged.
+def transient(lines, *, tstop, vectors, output, step=5e-12, title="halver bench"):
     """A whole transient deck that writes vectors to output with wrdata."""
     deck = [f"* {title}"] + lines + [
         "",
