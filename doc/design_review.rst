@@ -25,7 +25,7 @@ yet closed by it; "not built" means the part it concerns does not exist yet.
        parallel resistance. The swing row runs at every corner, ss_cold included.
      - The lock bench prints the largest \|Vgd\|, \|Vgs\| and \|Vds\| of the pair, M_inj, the bank
        switches and the stage-1 clock pair (stress_max_v), held to 1.95 V by a goal.
-     - STATUS_R1
+     - closed on the schematic: worst stress 1.93 V at ff_hot (bank switch gate to drain), least swing 1310 mV at ss_cold
    * - R2
      - high
      - Peaking tuned against the cs node does almost nothing, because M_inj drives inj_d as a
@@ -34,7 +34,7 @@ yet closed by it; "not built" means the part it concerns does not exist yet.
        network.
      - The injection bench gives the pair current with Lp in over Lp shorted at 4.2, 4.5 and
        4.8 GHz, held to 1.3 by a goal. The lock bench prints the least V(inj_d) minus M_inj's Vdsat.
-     - STATUS_R2
+     - closed on the schematic: least current gain ratio 1.79 at tt, range ratio 1.61, least M_inj headroom 411 mV at ss_cold
    * - R3
      - high
      - A model built from a derived injection ratio cannot meet 15% agreement or a clean lock map.
@@ -55,7 +55,7 @@ yet closed by it; "not built" means the part it concerns does not exist yet.
      - Seeded noise currents, sized from .noise, across the tank and every latch output pair.
      - The lock bench prints the first div_clk edge after pd release, and at tt runs 4.5 GHz with
        three seeds, each of which must give f_in/32.
-     - STATUS_R5
+     - closed: the three seeds at tt each give f_in/32, with the converter settled 12.6 to 15.0 ns after pd release; its first edge, 0.2 ns after release, is a spurious one
    * - R6
      - medium
      - The lock judge breaks at the 0/180 degree seam.
@@ -70,7 +70,7 @@ yet closed by it; "not built" means the part it concerns does not exist yet.
        corner.
      - Bias near 0.5 mA; line settling budgeted at ss_cold.
      - The lock bench prints each line's time to 98% after pd release (t98_ns_*), at every corner.
-     - STATUS_R7
+     - open: six lines settle in 8.1 to 8.8 ns at ss_cold, but vbias_inj takes 20.9 ns because it charges both injection coupling networks; wake-up is still 19.8 ns
    * - R8
      - medium
      - The window and peaking benches left out the bias and the buffer, so ideal sources stood
@@ -79,20 +79,20 @@ yet closed by it; "not built" means the part it concerns does not exist yet.
        is shorted by a parameter of the same netlist.
      - Every bench instantiates the top level. M_inj's DC current is printed by the lock bench
        (inj_dc_ma).
-     - STATUS_R8
+     - closed: M_inj carries 1.71 mA in code 8 free-running in both the lock and window benches at tt
    * - R9
      - medium
      - The CPU budget was about 60% low.
      - Searches start near the edge and take a fixed count of steps; each command bench runs
        only its share of the cores.
      - A whole timed run on eight cores, with each bench's time, in the datasheet.
-     - STATUS_R9
+     - closed: the whole run and each bench are timed in the datasheet
    * - R10
      - low
      - The fixed-capacitance bound was stated against the smallest tank capacitance.
      - Stated against the largest.
      - The free-running sweep at each corner (free_min_ghz, free_max_ghz) covers 2.1 to 2.4 GHz.
-     - STATUS_R10
+     - closed at tt (1.99 to 2.60 GHz); at ff_hot code 15 runs at 2.10 GHz, with no margin below the band
    * - S1
      - high
      - The stress goal never saw code 0 with the input driven, the highest swing a tester's scan
@@ -100,7 +100,7 @@ yet closed by it; "not built" means the part it concerns does not exist yet.
      - The lock bench runs code 0 at 4.8 GHz with full drive at every corner, and its stress is in
        the goal.
      - stress_v_code0_4g8 in the lock bench.
-     - STATUS_S1
+     - closed on the schematic: 1.79 V at ff_hot for that run
    * - S2
      - high
      - A sine relation for the model puts lock edges over 10 MHz off, against a 1 MHz budget.

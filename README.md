@@ -18,7 +18,35 @@ Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a f
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run: `.ci/run` on a clean clone of commit c5b73bb, which ran `signoff run signoff/halver.toml` at tt, ss_cold and ff_hot and ended SIGNOFF OPEN (not signed off). All are schematic simulations with junction areas and estimated wire loads. The core is not drawn yet, so the rows that the specification sets on the extracted core are met on the schematic only. The worst corner is given.
+
+| row | limit | worst | where |
+| --- | --- | --- | --- |
+| lock at 4.2, 4.5 and 4.8 GHz, from pd release | locked | locked | every corner |
+| whole circuit: locked with f_in/32 at div_clk | 1 | 1 | every corner |
+| locking range, code 0 / 8 / 15 | at least 5% | 8.3% / 10.6% / 11.1% | tt |
+| code 8 range with Lp over Lp shorted | at least 1.5 | 1.61 | tt |
+| differential swing at the prescaler input | at least 400 mVpp | 1310 mVpp | ss_cold |
+| pd release to phase within 5 degrees | at most 50 ns | 19.8 ns | ss_cold |
+| supply current, locked at 4.5 GHz | at most 18 mA | 7.24 mA | tt |
+| power-down current | at most 10 uA | 5.76 uA | ff_hot |
+| reference current after a supply ramp, 10 samples | at least 5 uA | 8.68 uA | ss_cold |
+| reference current 20 ns after wake-up, 10 samples | at least 5 uA | 8.68 uA | ss_cold |
+| model against transistors, codes 0, 8, 15 | at most 15% | not built | |
+| lock map against per-code sweeps | 0 | not built | |
+| test logic bench, reset test, slack, routing | | not built | |
+
+Stretch rows and the project's own goals:
+
+| row | limit | worst | where |
+| --- | --- | --- | --- |
+| band covered, low edge (code 15) | at most 4.0 GHz | 3.734 GHz | tt |
+| band covered, high edge (code 0) | at least 5.0 GHz | 5.400 GHz | tt |
+| wake-up | at most 25 ns | 13.97 ns | tt |
+| largest device voltage (goal) | at most 1.95 V | 1.927 V | ff_hot |
+| pair current with Lp over Lp shorted (goal) | at least 1.3 | 1.79 | tt |
+
+What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
