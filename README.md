@@ -50,7 +50,7 @@ What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-Run the whole circuit at typical, from pd release, at 4.2, 4.5 and 4.8 GHz (about 12 minutes on three cores):
+Run the whole circuit at typical, from pd release, at 4.2, 4.5 and 4.8 GHz, after its free-running sweep (15 minutes in the run named above, beside the other benches):
 
     make typical
 
