@@ -30,3 +30,4 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 
 - **The free-running sweep read noise as oscillation.** A tank that had not started still gave zero crossings from the noise currents. A run now counts as oscillating only with at least 100 mVpp of tank swing.
 - **A noise current went to a net that does not exist.** The last slave latch drives the prescaler's ports, so its outputs are the top level's pre_p and pre_n, not s4_p and s4_n. ngspice made a floating node without a word. The noise sizing run now rejects a zero density, which caught it.
+- **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
