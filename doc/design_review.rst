@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation. The first
 review gave R1 to R10 and the second gave S1 to S3. Each finding is kept here with the run or
 test that now covers it. A status of "open" means the covering run exists but the finding is not
-yet closed by it; "not built" means the part it concerns does not exist yet.
+yet closed by it; "not built" means the part it concerns does not exist yet. Figures in the
+status column are from the run named in the README (.ci/run on a clean clone of commit c5b73bb).
 
 .. list-table::
    :header-rows: 1
