@@ -67,12 +67,13 @@ def sweep(corner, densities):
     def one(code):
         folder = os.path.join(corner.folder, f"free{code:02d}")
         frequency, data = bench.free_run(corner, densities, folder, code, seed=corner.seed * 100 + code)
-        swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"], 30e-9, 40e-9)
-        return frequency, swing, bench.tail_current(data, 40e-9)
+        swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"],
+                                 bench.FREE_TSTOP - 10e-9, bench.FREE_TSTOP)
+        return frequency, swing, bench.tail_current(data)
     return bench.parallel(one, range(16))
 
 
-def lock_case(corner, densities, label, f_in, code, seed, tstop=LOCK_TSTOP):
+def lock_case(corner, densities, label, f_in, code, seed, tstop):
     folder = os.path.join(corner.folder, label)
     data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=tstop,
                           seed=seed, vectors=VECTORS)
@@ -88,7 +89,7 @@ def lock_case(corner, densities, label, f_in, code, seed, tstop=LOCK_TSTOP):
     result["divider_settle"] = measure.divider_settle(converter, f_in, bench.PD_RELEASE)
     last = time >= tstop - WINDOW
     result["idd"] = -np.mean(data["i(vdd)"][last])
-    result["inj_dc"] = np.mean(data[INJ_CURRENT][last])
+    result["inj_dc"] = bench.tail_current(data, WINDOW)
     result["headroom"] = np.min(data["v(xdut.inj_d)"][last] - data[INJ_VDSAT][last])
     # Each line carries its blocks' switching ripple, so settling is judged on a 1 ns average,
     # which lags by 0.5 ns.
@@ -141,18 +142,17 @@ def body(corner):
     cases = []
     for index, (label, f_in) in enumerate(INPUTS.items()):
         code = bench.pick_code(frequencies, f_in)
-        cases.append((label, f_in, code, corner.seed * 10 + index))
+        cases.append((label, f_in, code, corner.seed * 10 + index, LOCK_TSTOP))
     if corner.name == "tt":
         # two more seeds at 4.5 GHz show that the prescaler leaves power-down the same way
         code = cases[1][2]
-        cases += [("4g5_seed2", 4.5e9, code, corner.seed * 10 + 7),
-                  ("4g5_seed3", 4.5e9, code, corner.seed * 10 + 8)]
+        cases += [("4g5_seed2", 4.5e9, code, corner.seed * 10 + 7, LOCK_TSTOP),
+                  ("4g5_seed3", 4.5e9, code, corner.seed * 10 + 8, LOCK_TSTOP)]
+    # code 0 with the clock running is the highest swing a tester's scan can give
+    cases.append(("code0_4g8", 4.8e9, 0, corner.seed * 10 + 9, STRESS_TSTOP))
     results = dict(zip([case[0] for case in cases],
                        bench.parallel(lambda case: lock_case(corner, densities, *case), cases)))
-
-    # code 0 with the clock running is the highest swing a tester's scan can give
-    stress_case = lock_case(corner, densities, "code0_4g8", 4.8e9, 0, corner.seed * 10 + 9,
-                            tstop=STRESS_TSTOP)
+    stress_case = results.pop("code0_4g8")
     bench.figure("stress_v_code0_4g8", stress_case["stress"][1])
     bench.note(f"code0_4g8: largest stress {stress_case['stress'][0]}")
 

@@ -15,7 +15,7 @@ def body(corner):
     def one(code):
         folder = os.path.join(corner.folder, f"code{code:02d}")
         f_free, data = bench.free_run(corner, densities, os.path.join(folder, "free"), code)
-        return f_free, bench.window(corner, densities, folder, code, f_free), bench.tail_current(data, 40e-9)
+        return f_free, bench.window(corner, densities, folder, code, f_free), bench.tail_current(data)
 
     windows = dict(zip(CODES, bench.parallel(one, CODES)))
     bench.figure("inj_dc_ma_free8", windows[8][2] * 1e3)

@@ -290,17 +290,18 @@ def free_frequency(data, tstop, window=10e-9):
 
 
 INJ_CURRENT = "@m.xdut.xcore.xminj.msky130_fd_pr__nfet_01v8[id]"
+FREE_TSTOP = 40e-9
 
 
-def free_run(corner, densities, folder, code, tstop=40e-9, seed=1, peak=1, vectors=(INJ_CURRENT,)):
+def free_run(corner, densities, folder, code, tstop=FREE_TSTOP, seed=1, peak=1, vectors=(INJ_CURRENT,)):
     data = lock_run(corner, densities, folder, f_in=4.5e9, code=code, tstop=tstop,
                     seed=seed, peak=peak, clock=False, vectors=vectors)
     return free_frequency(data, tstop), data
 
 
-def tail_current(data, tstop, window=10e-9):
+def tail_current(data, window=10e-9):
     """M_inj's mean drain current over the last window of a run."""
-    keep = data["time"] >= tstop - window
+    keep = data["time"] >= data["time"][-1] - window
     return float(np.mean(data[INJ_CURRENT][keep]))
 
 
