@@ -14,7 +14,7 @@ WINDOW = 20e-9
 DEVICE = "msky130_fd_pr__nfet_01v8"
 LINES = {
     "ib_inbuf": f"@m.xdut.xinbuf.xmdio.{DEVICE}[id]",
-    "vbias_inj": f"@m.xdut.xcore.xmrep.{DEVICE}[id]",
+    "vbias_inj": f"@m.xdut.xsupport.xmrep.{DEVICE}[id]",
     "ib_pre1": f"@m.xdut.xpre.xdb1.{DEVICE}[id]",
     "ib_pre2": f"@m.xdut.xpre.xdb2.{DEVICE}[id]",
     "ib_pre3": f"@m.xdut.xpre.xdb3.{DEVICE}[id]",
@@ -28,10 +28,10 @@ INJ_VDSAT = f"@m.xdut.xcore.xminj.{DEVICE}[vdsat]"
 STRESSED = {
     "pair_p": ("out_p", "out_n", "xdut.cs"),
     "pair_n": ("out_n", "out_p", "xdut.cs"),
-    "m_inj": ("xdut.inj_d", "xdut.xcore.inj_g", "0"),
+    "m_inj": ("xdut.inj_d", "xdut.inj_g", "0"),
 }
 for _bit in range(4):
-    _gate = f"xdut.xcore.cg{_bit}"
+    _gate = f"xdut.cg{_bit}"
     STRESSED[f"bank{_bit}"] = (f"xdut.xcore.b{_bit}p", _gate, f"xdut.xcore.b{_bit}n")
     STRESSED[f"bank{_bit}_down_p"] = (f"xdut.xcore.b{_bit}p", _gate, "0")
     STRESSED[f"bank{_bit}_down_n"] = (f"xdut.xcore.b{_bit}n", _gate, "0")

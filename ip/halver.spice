@@ -8,7 +8,9 @@ xbias pd vdda vssa ib_inbuf vbias_inj ib_pre1 ib_pre2 ib_pre3 ib_pre4 ib_c2c bia
 
 * INJECTION PATH
 xinbuf clk_in_p clk_in_n inj_in ib_inbuf vbias_inj vdda vssa inbuf
-xcore out_p out_n cs inj_d inj_in vbias_inj code0 code1 code2 code3 vdda vssa ilfd_core
+xcore out_p out_n cs inj_d inj_g cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 vssa ilfd_core
+xsupport code0 code1 code2 code3 cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 inj_in inj_g vbias_inj vdda vssa
++ ilfd_support
 xcoils out_p out_n vdda inj_d cs coils peak={peak}
 
 * PRESCALER AND CONVERTER
@@ -29,4 +31,11 @@ cwire_out_p out_p vssa 15f
 cwire_out_n out_n vssa 15f
 cwire_pre_p pre_p vssa 5f
 cwire_pre_n pre_n vssa 5f
+
+* CORE WIRE LOADS
+* estimated inside the core until it is drawn
+cwire_core_out_p out_p vssa 30f
+cwire_core_out_n out_n vssa 30f
+cwire_core_cs cs vssa 15f
+cwire_core_inj_d inj_d vssa 10f
 .ends halver

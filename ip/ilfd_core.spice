@@ -1,5 +1,4 @@
-* ILFD CORE
-.subckt ilfd_core out_p out_n cs inj_d inj_in vbias_inj code0 code1 code2 code3 vdda vssa
+.subckt ilfd_core out_p out_n cs inj_d inj_g cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 vssa
 
 * CROSS-COUPLED PAIR
 * 32 um still starts code 15 with the low tail current of ss_cold
@@ -7,15 +6,9 @@ XMp out_p out_n cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 
 XMn out_n out_p cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.64 ps=43.48
 
 * INJECTION DEVICE
-* M_inj is the tail and the injector, mirrored 15:1 from the replica. Under drive it
-* rectifies, so it carries about 1.8 mA at tt.
+* M_inj is the tail and the injector. Its gate is AC-coupled from the buffer and biased by
+* the replica in ilfd_support.
 XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=26.32 ps=33.16
-XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* coupling cap 6x the gate, so 85% of the buffer swing reaches it
-XCinj inj_in inj_g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 4k against 235 fF settles in 1 ns and loses under 1% at 4.5 GHz. The vbias_inj line still
-* charges this network and the dummy's at wake-up, which makes it the slowest line.
-XRinj vbias_inj inj_g vssa sky130_fd_pr__res_high_po w=0.35 l=3.3
 * drain trim sets the resonance of inj_d with the peaking coil
 XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -44,38 +37,14 @@ XMb3 b3p cg3 b3n vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 
 XMd3p b3p cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMd3n b3n cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
-* CODE INPUTS
-* 10k and 100 fF on each code line keep the switch gates still against their own Cgd, so an
-* on gate stays at the supply and not above it.
-XRc0 code0 cg0 vssa sky130_fd_pr__res_high_po w=0.35 l=9
-XCc0 cg0 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRc1 code1 cg1 vssa sky130_fd_pr__res_high_po w=0.35 l=9
-XCc1 cg1 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRc2 code2 cg2 vssa sky130_fd_pr__res_high_po w=0.35 l=9
-XCc2 cg2 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRc3 code3 cg3 vssa sky130_fd_pr__res_high_po w=0.35 l=9
-XCc3 cg3 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
 * BANK NODE BIAS
-* An off bit rests at vmid, so its switch never sees more than the single-ended swing from
-* gate to drain. Each bit's driver runs from vmid, and nothing draws DC from vmid but leakage.
-XRm1 vdda vmid vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRm2 vmid vssa vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XCm vmid vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XPk0 bk0 cg0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk0 bk0 cg0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* An off bit rests at vmid through these, from its driver in ilfd_support
 XRb0p b0p bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb0n b0n bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=100
-XPk1 bk1 cg1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk1 bk1 cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRb1p b1p bk1 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb1n b1n bk1 vssa sky130_fd_pr__res_high_po w=0.35 l=100
-XPk2 bk2 cg2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk2 bk2 cg2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRb2p b2p bk2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb2n b2n bk2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
-XPk3 bk3 cg3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk3 bk3 cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRb3p b3p bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb3n b3n bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 
@@ -86,11 +55,4 @@ XCfn out_n vssa sky130_fd_pr__cap_mim_m3_1 w=18.25 l=18.25
 * TANK SHUNT
 * flattens the coil's f^2 parallel resistance across the band and lowers Q for a wider window
 XRsh out_p out_n vssa sky130_fd_pr__res_high_po w=1.41 l=9.7
-
-* ESTIMATED WIRE LOADS
-cwire_out_p out_p vssa 30f
-cwire_out_n out_n vssa 30f
-cwire_cs cs vssa 15f
-cwire_inj_d inj_d vssa 10f
-cwire_inj_g inj_g vssa 5f
 .ends ilfd_core
