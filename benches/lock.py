@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench, measure  # noqa: E402
 
 INPUTS = {"4g2": 4.2e9, "4g5": 4.5e9, "4g8": 4.8e9}
-LOCK_TSTOP = 100e-9
+LOCK_TSTOP = 80e-9
 STRESS_TSTOP = 60e-9
 WINDOW = 20e-9
 
@@ -21,8 +21,6 @@ LINES = {
     "ib_pre4": f"@m.xdut.xpre.xdb4.{DEVICE}[id]",
     "ib_c2c": f"@m.xdut.xc2c.xdb.{DEVICE}[id]",
 }
-INJ_CURRENT = bench.INJ_CURRENT
-INJ_VDSAT = f"@m.xdut.xcore.xminj.{DEVICE}[vdsat]"
 
 # drain, gate, source of every device that the 1.95 V stress goal covers
 STRESSED = {
@@ -41,7 +39,7 @@ for _latch, (_gate1, _gate2) in {"xl1m": ("ck1_p", "ck1_n"), "xl1s": ("ck1_n", "
 
 STRESS_NODES = sorted({node for nodes in STRESSED.values() for node in nodes if node != "0"})
 VECTORS = ([f"v({node})" for node in STRESS_NODES]
-           + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", "i(vdd)", INJ_CURRENT, INJ_VDSAT]
+           + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", "i(vdd)", bench.COIL_CURRENT]
            + list(LINES.values()))
 
 
@@ -63,6 +61,10 @@ def stress(data, t_from):
     return measure.largest_stress(named)
 
 
+# The ends of the bank fix the tuning line that the codes are picked from.
+SWEEP_CODES = (0, 15)
+
+
 def sweep(corner, densities):
     def one(code):
         folder = os.path.join(corner.folder, f"free{code:02d}")
@@ -70,13 +72,14 @@ def sweep(corner, densities):
         swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"],
                                  bench.FREE_TSTOP - 10e-9, bench.FREE_TSTOP)
         return frequency, swing, bench.tail_current(data)
-    return bench.parallel(one, range(16))
+    return dict(zip(SWEEP_CODES, bench.parallel(one, SWEEP_CODES)))
 
 
 def lock_case(corner, densities, label, f_in, code, seed, tstop):
     folder = os.path.join(corner.folder, label)
+    vdsat = bench.device_probe(corner.netlist, "ilfd_core", "inj_d", "inj_g", "vdsat")
     data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=tstop,
-                          seed=seed, vectors=VECTORS)
+                          seed=seed, vectors=VECTORS + [vdsat])
     time = data["time"]
     result = {"code": code, "stress": stress(data, bench.PD_RELEASE)}
     lock = bench.judge(data, f_in, tstop)
@@ -90,7 +93,7 @@ def lock_case(corner, densities, label, f_in, code, seed, tstop):
     last = time >= tstop - WINDOW
     result["idd"] = -np.mean(data["i(vdd)"][last])
     result["inj_dc"] = bench.tail_current(data, WINDOW)
-    result["headroom"] = np.min(data["v(xdut.inj_d)"][last] - data[INJ_VDSAT][last])
+    result["headroom"] = np.min(data["v(xdut.inj_d)"][last] - data[vdsat][last])
     # Each line carries its blocks' switching ripple, so settling is judged on a 1 ns average,
     # which lags by 0.5 ns.
     result["lines"] = {}
@@ -125,20 +128,20 @@ def body(corner):
     for source, density in densities.items():
         bench.figure(f"noise_{source}_pa_rthz", density * 1e12)
 
-    # FREE-RUNNING SWEEP
+    # FREE-RUNNING ENDS
     free = sweep(corner, densities)
-    for code, (frequency, swing, _) in enumerate(free):
+    for code, (frequency, swing, tail) in free.items():
         bench.figure(f"free_ghz_code{code}", frequency / 1e9)
         bench.figure(f"free_swing_mvpp_code{code}", swing)
-    # the window bench prints the same figure, so the two benches' tails can be compared
-    bench.figure("inj_dc_ma_free8", free[8][2] * 1e3)
-    frequencies = np.array([frequency for frequency, _, _ in free])
+        # the window bench prints the same figure, so the two benches' tails can be compared
+        bench.figure(f"inj_dc_ma_free{code}", tail * 1e3)
+    frequencies = bench.fit_tuning(list(free), [frequency for frequency, _, _ in free.values()])
     bench.figure("free_min_ghz", frequencies.min() / 1e9)
     bench.figure("free_max_ghz", frequencies.max() / 1e9)
 
     # LOCK RUNS
     # Until the real-number model exists, each run takes the code whose free-running frequency
-    # in this sweep lies nearest half the input, in place of the model's choice.
+    # on the fitted tuning line lies nearest half the input, in place of the model's choice.
     cases = []
     for index, (label, f_in) in enumerate(INPUTS.items()):
         code = bench.pick_code(frequencies, f_in)

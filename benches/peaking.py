@@ -5,6 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench  # noqa: E402
 
 CODE = 8
+# With the coil shorted the window is about two thirds as wide.
+SHORTED_BRACKETS = {-1: (0.025, 0.05), 1: (0.02, 0.045)}
 
 
 def body(corner):
@@ -14,7 +16,8 @@ def body(corner):
 
     def one(peak):
         folder = os.path.join(corner.folder, f"peak{peak}")
-        return bench.window(corner, densities, folder, CODE, f_free, peak=peak)
+        brackets = bench.EDGE_BRACKETS if peak else SHORTED_BRACKETS
+        return bench.window(corner, densities, folder, CODE, f_free, peak=peak, brackets=brackets)
 
     ranges = {}
     for peak, (low, high) in zip((1, 0), bench.parallel(one, (1, 0))):

@@ -1,9 +1,11 @@
+import fcntl
 import os
 import re
 import subprocess
 import sys
-import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 
 import numpy as np
 
@@ -23,6 +25,9 @@ LATCH_NETS["s4"] = ("xdut.pre_p", "xdut.pre_n")
 
 PD_RELEASE = 2e-9  # s; the bias is off before this
 NOISE_STEP = 20e-12  # s between noise samples; flat to about 10 GHz
+# The noise only has to break the tank's and the latches' symmetry at start-up, and its
+# breakpoints cost more than half of a run, so it stops here.
+NOISE_END = 30e-9  # s
 
 
 class BenchError(RuntimeError):
@@ -34,7 +39,7 @@ class Corner:
 
     def __init__(self, environ=os.environ):
         missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                                   "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not environ.get(key)]
         if missing:
             raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -42,20 +47,45 @@ class Corner:
         self.netlist = environ["SIGNOFF_NETLIST"]
         self.folder = environ["SIGNOFF_DIR"]
         self.name = environ["SIGNOFF_CORNER"]
+        self.process = environ["SIGNOFF_PROCESS"]
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.seed = int(environ.get("SIGNOFF_SEED") or 1)
 
 
 def workers():
-    """Our share of the cores; signoff runs the corners of a bench side by side."""
+    """ngspice runs at once over every command bench: the cores, or HALVER_JOBS."""
     if os.environ.get("HALVER_JOBS"):
         return max(1, int(os.environ["HALVER_JOBS"]))
-    return max(1, (os.cpu_count() or 2) // 3)
+    return os.cpu_count() or 2
 
 
-# Searches nest pools of threads, so a semaphore holds the count of ngspice runs to our share.
-_SLOTS = threading.BoundedSemaphore(workers())
+# POOL
+# signoff runs benches and corners side by side, so every ngspice run of every command bench
+# takes one of workers() slots, each a file lock in the project's build folder.
+SLOT_FOLDER = os.path.join(ROOT, "build", "slots")
+SLOT_WAIT = 0.5  # s between tries when every slot is taken
+
+
+@contextmanager
+def slot(folder=SLOT_FOLDER, count=None):
+    count = count or workers()
+    os.makedirs(folder, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(os.path.join(folder, f"slot{index}.lock"), "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT)
 
 
 def parallel(function, items):
@@ -87,9 +117,12 @@ def pick_code(frequencies, f_in):
 
 
 def noise_pwl(rng, sigma, tstop):
-    """A seeded PWL of white noise with rms sigma, one sample every NOISE_STEP."""
-    times = np.arange(0.0, tstop + NOISE_STEP, NOISE_STEP)
-    values = rng.normal(0.0, sigma, len(times))
+    """A seeded PWL of white noise with rms sigma, one sample every NOISE_STEP up to NOISE_END, then zero."""
+    times = list(np.arange(0.0, min(tstop, NOISE_END) + NOISE_STEP / 2, NOISE_STEP))
+    values = list(rng.normal(0.0, sigma, len(times)))
+    if times[-1] < tstop:
+        times.append(times[-1] + NOISE_STEP)
+        values.append(0.0)
     pairs = " ".join(f"{t:.4e} {v:.4e}" for t, v in zip(times, values))
     return f"pwl({pairs})"
 
@@ -185,7 +218,7 @@ def run_deck(folder, text, name="run"):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
-    with _SLOTS:
+    with slot():
         result = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=folder,
                                 stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     with open(log, errors="replace") as handle:
@@ -289,11 +322,13 @@ def free_frequency(data, tstop, window=10e-9):
     return 1.0 / period
 
 
-INJ_CURRENT = "@m.xdut.xcore.xminj.msky130_fd_pr__nfet_01v8[id]"
+# M_inj's drain current all flows through the peaking coil, which stays a schematic model
+# when the core is extracted; ngspice gives the branch current from inj_d toward cs.
+COIL_CURRENT = "l.xdut.xcoils.lpeak#branch"
 FREE_TSTOP = 40e-9
 
 
-def free_run(corner, densities, folder, code, tstop=FREE_TSTOP, seed=1, peak=1, vectors=(INJ_CURRENT,)):
+def free_run(corner, densities, folder, code, tstop=FREE_TSTOP, seed=1, peak=1, vectors=(COIL_CURRENT,)):
     data = lock_run(corner, densities, folder, f_in=4.5e9, code=code, tstop=tstop,
                     seed=seed, peak=peak, clock=False, vectors=vectors)
     return free_frequency(data, tstop), data
@@ -302,21 +337,45 @@ def free_run(corner, densities, folder, code, tstop=FREE_TSTOP, seed=1, peak=1, 
 def tail_current(data, window=10e-9):
     """M_inj's mean drain current over the last window of a run."""
     keep = data["time"] >= data["time"][-1] - window
-    return float(np.mean(data[INJ_CURRENT][keep]))
+    return -float(np.mean(data[COIL_CURRENT][keep]))
+
+
+def device_probe(netlist, subckt, drain, gate, parameter):
+    """ngspice vector of a MOS parameter, for the device of subckt with this drain and gate.
+
+    Extraction renames devices, so the name is read from the netlist that is simulated.
+    """
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            tokens = line.split()
+            if not tokens:
+                continue
+            keyword = tokens[0].lower()
+            if keyword == ".subckt":
+                inside = tokens[1] == subckt
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("x") and len(tokens) > 5:
+                if tokens[1] == drain and tokens[2] == gate:
+                    model = tokens[5]
+                    return f"@m.xdut.xcore.{keyword}.m{model.lower()}[{parameter}]"
+    raise BenchError(f"no device of {subckt} in {netlist} has drain {drain} and gate {gate}")
 
 
 # LOCK WINDOWS
 
-SEARCH_TSTOP = 60e-9
+# Two 20 ns lock windows after the slowest wake-up, so that a slip 2 MHz past an edge shows.
+SEARCH_TSTOP = 80e-9
+# Every window measured so far has its low edge 4.4 to 6.2% and its high edge 3.7 to 5.0%
+# from twice the free-running frequency; an edge outside its bracket costs one bracket more.
+EDGE_BRACKETS = {-1: (0.04, 0.065), 1: (0.035, 0.06)}
+EDGE_STEPS = 6  # a 2.5% bracket resolved to 0.04%, about 2 MHz
 
 
-def window(corner, densities, folder, code, f_free, *, peak=1, seed=1, first_step=0.02,
-           widenings=3, steps=5):
-    """Lock window of one code: (low edge, high edge) as the last locked input frequencies.
-
-    The search starts at twice the free-running frequency and steps out by first_step,
-    doubling, until each side has an unlocked end; both ends of every bracket are run.
-    """
+def edges(corner, densities, folder, code, f_free, *, sides=(-1, 1), brackets=EDGE_BRACKETS,
+          peak=1, seed=1, steps=EDGE_STEPS):
+    """Edges of one code's lock window by bisection: {side: measure.Edge}, side -1 low and 1 high."""
     results = {}
 
     def locks(f_in):
@@ -328,13 +387,38 @@ def window(corner, densities, folder, code, f_free, *, peak=1, seed=1, first_ste
             results[key] = judge(data, f_in, SEARCH_TSTOP).locked
         return results[key]
 
-    center = 2 * f_free
-    if not locks(center):
-        raise measure.MeasureError(f"code {code} does not lock at twice its free-running frequency")
-    low, high = parallel(lambda sign: measure.find_edge(locks, center, center * (1 + sign * first_step),
-                                                        widenings, steps), (-1, 1))
-    return low.locked, high.locked
+    def one(side):
+        inner, outer = brackets[side]
+        center = 2 * f_free
+        return measure.find_edge(locks, center * (1 + side * inner), center * (1 + side * outer), steps)
+
+    return dict(zip(sides, parallel(one, sides)))
+
+
+def window(corner, densities, folder, code, f_free, **options):
+    """Lock window of one code: (low edge, high edge) as the last locked input frequencies."""
+    found = edges(corner, densities, folder, code, f_free, **options)
+    return found[-1].locked, found[1].locked
 
 
 def range_pct(low, high):
     return 100 * (high - low) / ((high + low) / 2)
+
+
+# CODE PICK
+
+def fit_tuning(codes, frequencies):
+    """Free-running frequency of every code from a few, with 1/f^2 linear in code: array of 16.
+
+    The bank is binary, so the tank capacitance, and with it 1/f^2, steps evenly with the code.
+    """
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(codes) < 2 or len(set(codes)) != len(codes) or len(codes) != len(frequencies):
+        raise measure.MeasureError("need free-running frequencies of two or more distinct codes")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise measure.MeasureError(f"free-running frequencies {frequencies} are not all positive")
+    slope, offset = np.polyfit(codes, frequencies ** -2.0, 1)
+    if slope <= 0:
+        raise measure.MeasureError("free-running frequency does not fall with the code")
+    return (offset + slope * np.arange(16)) ** -0.5

@@ -111,22 +111,34 @@ def final_phase(phase):
 
 # LOCK AND SETTLE
 
-def judge_lock(out_rising, f_in, t_ref, t_end, window_ns=20.0):
-    """Lock verdict over the last window_ns before t_end: Lock(locked, drift, period_ppm, final)."""
-    out_rising = np.asarray(out_rising, dtype=float)
-    inside = out_rising[(out_rising > t_end - window_ns * 1e-9) & (out_rising <= t_end)]
-    if len(inside) < 4:
-        raise MeasureError(
-            f"{len(inside)} output crossings in the last {window_ns} ns, need 4")
+def judge_lock(out_rising, f_in, t_ref, t_end, window_ns=20.0, windows=2):
+    """Lock verdict over the last windows of window_ns before t_end: Lock(locked, drift, period_ppm, final).
 
-    phase = output_phase(inside, f_in, t_ref)
-    final = final_phase(phase)
-    difference = wrap(phase - final)
-    drift = float(difference.max() - difference.min())
+    Every window must hold its phase within DRIFT_LIMIT, and every window must sit within
+    DRIFT_LIMIT of the last one. A slip whose slow bottleneck fills the last window then
+    still fails on the window before it.
+    """
+    if windows < 1:
+        raise ValueError("need at least one window")
+    out_rising = np.asarray(out_rising, dtype=float)
+    width = window_ns * 1e-9
+    starts = [t_end - (count + 1) * width for count in reversed(range(windows))]
+    chunks = [out_rising[(out_rising > start) & (out_rising <= start + width)] for start in starts]
+    for chunk in chunks:
+        if len(chunk) < 4:
+            raise MeasureError(f"{len(chunk)} output crossings in a {window_ns} ns lock window, need 4")
+
+    final = final_phase(output_phase(chunks[-1], f_in, t_ref))
+    drift = 0.0
+    for chunk in chunks:
+        difference = wrap(output_phase(chunk, f_in, t_ref) - final)
+        offset = float(wrap(final_phase(output_phase(chunk, f_in, t_ref)) - final))
+        drift = max(drift, float(difference.max() - difference.min()), abs(offset))
 
     # Take the mean period as the fitted slope of crossing time against cycle
     # count. The end-point estimate carries the jitter of two single crossings,
     # and 1 ps at each end is already 100 ppm over 20 ns.
+    inside = np.concatenate(chunks)
     period = np.polyfit(np.arange(len(inside)), inside, 1)[0]
     period_ppm = float((period * f_in / 2 - 1) * 1e6)
 
@@ -134,12 +146,12 @@ def judge_lock(out_rising, f_in, t_ref, t_end, window_ns=20.0):
     return Lock(locked, drift, period_ppm, final)
 
 
-def settle_time(out_rising, f_in, t_ref, t_start, t_end, window_ns=20.0):
+def settle_time(out_rising, f_in, t_ref, t_start, t_end, window_ns=20.0, windows=2):
     """Seconds from t_start until the wrapped phase stays within 5 degrees of final.
 
     Returns None when the run is not locked, since there is no final value.
     """
-    lock = judge_lock(out_rising, f_in, t_ref, t_end, window_ns)
+    lock = judge_lock(out_rising, f_in, t_ref, t_end, window_ns, windows)
     if not lock.locked:
         return None
 
@@ -279,42 +291,39 @@ def _pick(values, choose):
 
 # LOCK WINDOW SEARCH
 
-def find_edge(locks, f_lock, f_guess, widenings=4, steps=5):
+def find_edge(locks, inside, outside, steps=6, moves=3):
     """One edge of a lock window by bisection: Edge(locked, unlocked, calls).
 
-    locks is a callable f -> bool. f_lock must lock, and f_guess lies toward the
-    edge. While the far end also locks, the bracket moves outward with a
-    doubling step, at most widenings times.
+    locks is a callable f -> bool. The bracket's ends are taken on trust: inside to lock
+    and outside not. After the bisection each end that no run has confirmed is run, and
+    if it proves wrong the bracket moves past it by its own width and the bisection starts
+    again, at most moves times. The returned ends are always simulated points.
     """
-    if f_guess == f_lock:
-        raise ValueError("f_guess must differ from f_lock")
+    if inside == outside:
+        raise ValueError("inside must differ from outside")
     calls = 0
 
     def probe(frequency):
         nonlocal calls
         calls += 1
-        return locks(frequency)
+        return bool(locks(frequency))
 
-    near_locks = probe(f_lock)
-    far_locks = probe(f_guess)
-    if not near_locks:
-        raise MeasureError(f"near end {f_lock} does not lock")
+    width = outside - inside
+    for _ in range(moves + 1):
+        near, far = inside, outside
+        near_seen = far_seen = False
+        for _ in range(steps):
+            middle = (near + far) / 2
+            if probe(middle):
+                near, near_seen = middle, True
+            else:
+                far, far_seen = middle, True
 
-    near, far, step = f_lock, f_guess, f_guess - f_lock
-    widened = 0
-    while far_locks:
-        if widened == widenings:
-            raise MeasureError(
-                f"no unlocked end found after {widenings} widenings (last {far})")
-        step *= 2
-        near, far = far, far + step
-        far_locks = probe(far)
-        widened += 1
-
-    for _ in range(steps):
-        middle = (near + far) / 2
-        if probe(middle):
-            near = middle
-        else:
-            far = middle
-    return Edge(near, far, calls)
+        if not far_seen and probe(far):
+            inside, outside = far, far + width
+            continue
+        if not near_seen and not probe(near):
+            inside, outside = near - width, near
+            continue
+        return Edge(near, far, calls)
+    raise MeasureError(f"no edge found after moving the bracket {moves} times (last {inside} to {outside})")

@@ -63,12 +63,50 @@ class NoiseSizing(unittest.TestCase):
         sigma = bench.noise_sigma(density)
         self.assertAlmostEqual(2 * sigma ** 2 * bench.NOISE_STEP / density ** 2, 1.0, places=9)
 
+    def test_noise_stops(self):
+        long = bench.noise_pwl(np.random.default_rng(3), 1e-6, 100e-9)
+        short = bench.noise_pwl(np.random.default_rng(3), 1e-6, 40e-9)
+        values = [float(token) for token in long[4:-1].split()]
+        times, currents = values[0::2], values[1::2]
+        self.assertAlmostEqual(times[-2], bench.NOISE_END, delta=1e-15)
+        self.assertAlmostEqual(times[-1], bench.NOISE_END + bench.NOISE_STEP, delta=1e-15)
+        self.assertEqual(currents[-1], 0.0)
+        self.assertTrue(np.all(np.diff(times) > 0))
+        # the same seed gives the same noise, whatever the run's length
+        self.assertEqual(long, short)
+
     def test_seeded(self):
         first = bench.noise_pwl(np.random.default_rng(3), 1e-6, 1e-10)
         again = bench.noise_pwl(np.random.default_rng(3), 1e-6, 1e-10)
         other = bench.noise_pwl(np.random.default_rng(4), 1e-6, 1e-10)
         self.assertEqual(first, again)
         self.assertNotEqual(first, other)
+
+
+class Tuning(unittest.TestCase):
+    def line(self, codes):
+        # 1/f^2 = 1/(2.6 GHz)^2 + 0.05 (1/(2.6 GHz)^2) code
+        unit = 2.6e9 ** -2
+        return [(unit * (1 + 0.05 * code)) ** -0.5 for code in codes]
+
+    def test_known_line(self):
+        fitted = bench.fit_tuning([0, 15], self.line([0, 15]))
+        np.testing.assert_allclose(fitted, self.line(range(16)), rtol=1e-12)
+        self.assertEqual(bench.pick_code(fitted, 2 * self.line([9])[0]), 9)
+
+    def test_order_of_points(self):
+        forward = bench.fit_tuning([0, 8, 15], self.line([0, 8, 15]))
+        backward = bench.fit_tuning([15, 8, 0], self.line([15, 8, 0]))
+        np.testing.assert_allclose(forward, backward, rtol=1e-12)
+        self.assertGreater(forward[0], forward[15])
+
+    def test_bad_points_fail(self):
+        for codes, frequencies in (([0], [2.6e9]), ([0, 0], [2.6e9, 2.5e9]), ([0, 15], [2.6e9]),
+                                   ([0, 15], [2.6e9, float("nan")]), ([0, 15], [2.0e9, 2.6e9]),
+                                   ([0, 15], [2.6e9, -2.0e9])):
+            with self.subTest(codes=codes, frequencies=frequencies):
+                with self.assertRaises(measure.MeasureError):
+                    bench.fit_tuning(codes, frequencies)
 
 
 class Windows(unittest.TestCase):

@@ -14,6 +14,18 @@ F_IN = 4.5e9
 T_OUT = 2 / F_IN
 
 
+def adler_edges(detune, lock, tstop, steps_per_cycle=20):
+    """Output crossings of Adler's equation from zero phase: d(psi)/dt = 2 pi (detune - lock sin psi)."""
+    step = T_OUT / steps_per_cycle
+    count = int(tstop / step) + 1
+    psi = np.zeros(count)
+    for index in range(1, count):
+        psi[index] = psi[index - 1] + step * 2 * np.pi * (detune - lock * np.sin(psi[index - 1]))
+    cycles = np.arange(int(tstop / T_OUT) - 1)
+    phase = np.degrees(np.interp(cycles * T_OUT, np.arange(count) * step, psi))
+    return (cycles + phase / 360.0) * T_OUT
+
+
 def output_edges(phase, t_ref=0.0):
     """Output rising crossings with the given phase (degrees) on each cycle."""
     phase = np.asarray(phase, dtype=float)
@@ -82,6 +94,19 @@ class PhaseTest(unittest.TestCase):
         falling = measure.output_phase(measure.crossings(time, vout, "falling"), F_IN, input_edges[0])
         self.assertLess(np.max(np.abs(falling - 217.0)), 0.1)
 
+    def test_crossings_at_a_level(self):
+        # 0.9 + 0.5 sin(2 pi f t) passes 1.15 rising at 1/12 of a period and falling at 5/12
+        period = 1e-9
+        time = np.arange(0, 3 * period, 1e-13)
+        signal = 0.9 + 0.5 * np.sin(2 * np.pi * time / period)
+        rising = measure.crossings(time, signal, "rising", level=1.15)
+        falling = measure.crossings(time, signal, "falling", level=1.15)
+        np.testing.assert_allclose(rising, (np.arange(3) + 1 / 12) * period, atol=1e-15)
+        np.testing.assert_allclose(falling, (np.arange(3) + 5 / 12) * period, atol=1e-15)
+        self.assertEqual(len(measure.crossings(time, signal, "rising", level=1.5)), 0)
+        with self.assertRaises(ValueError):
+            measure.crossings(time, signal, "both")
+
     def test_wrap(self):
         wrapped = measure.wrap([90.0, -90.0, 90.5, 270.0, 179.5, -181.0])
         np.testing.assert_allclose(wrapped, [90.0, 90.0, -89.5, 90.0, -0.5, -1.0])
@@ -119,10 +144,10 @@ class LockTest(unittest.TestCase):
         edges = output_edges(phase)
         self.assertAlmostEqual(measure.settle_time(edges, F_IN, 0.0, 2e-9, edges[-1]),
                                edges[100] - 2e-9, delta=1e-15)
-        phase[150] = 16.0  # one excursion past 5 degrees restarts the clock
+        phase[120] = 16.0  # one excursion past 5 degrees, before the lock windows, restarts the clock
         edges = output_edges(phase)
         self.assertAlmostEqual(measure.settle_time(edges, F_IN, 0.0, 2e-9, edges[-1]),
-                               edges[151] - 2e-9, delta=1e-15)
+                               edges[121] - 2e-9, delta=1e-15)
 
     def test_period_error(self):
         for ppm, locked in ((150.0, False), (50.0, True), (-150.0, False)):
@@ -137,6 +162,23 @@ class LockTest(unittest.TestCase):
         lock = measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1], window_ns=10.0)
         self.assertLess(lock.drift, 2.0)
         self.assertFalse(lock.locked)
+
+    def test_adler_locked(self):
+        edges = adler_edges(90e6, 100e6, 100e-9)
+        lock = measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1])
+        self.assertTrue(lock.locked)
+        self.assertAlmostEqual(lock.final, np.degrees(np.arcsin(0.9)), delta=0.2)
+
+    def test_adler_slip_in_bottleneck(self):
+        # 0.1 MHz past the edge the phase dwells near 90 degrees through the last window, which
+        # alone reads as locked; the window before it still shows the approach
+        edges = adler_edges(100.1e6, 100e6, 100e-9)
+        alone = measure.judge_lock(edges, F_IN, 0.0, t_end=65e-9, windows=1)
+        self.assertTrue(alone.locked)
+        lock = measure.judge_lock(edges, F_IN, 0.0, t_end=65e-9)
+        self.assertFalse(lock.locked)
+        self.assertGreater(lock.drift, 2.0)
+        self.assertIsNone(measure.settle_time(edges, F_IN, 0.0, 0.0, 65e-9))
 
     def test_too_few_crossings(self):
         edges = np.arange(225) * T_OUT
@@ -155,6 +197,13 @@ class SwingTest(unittest.TestCase):
         self.assertAlmostEqual(swing, 600.0, delta=1.0)
         swing = measure.swing_mv(time, 0.9 + amplitude * wave, 0.9 - amplitude * wave, 11e-9, 18e-9)
         self.assertAlmostEqual(swing, 1200.0, delta=1.0)
+
+    def test_least_cycle_in_either_order(self):
+        time = np.arange(0, 20e-9, 1e-12)
+        wave = np.sin(np.pi * F_IN * time)
+        for amplitude in (np.where(time < 10e-9, 0.3, 0.15), np.where(time < 10e-9, 0.15, 0.3)):
+            swing = measure.swing_mv(time, 0.9 + amplitude * wave, 0.9 - amplitude * wave, 0.0, 20e-9)
+            self.assertAlmostEqual(swing, 600.0, delta=1.0)
 
     def test_no_whole_cycle(self):
         time = np.arange(0, 20e-9, 1e-12)
@@ -256,30 +305,49 @@ class EdgeSearchTest(unittest.TestCase):
         return 4.3 <= frequency <= 4.6
 
     def test_both_edges(self):
-        lower = measure.find_edge(self.window, 4.45, 4.25, steps=8)
+        lower = measure.find_edge(self.window, 4.35, 4.25, steps=8)
         self.assertTrue(lower.unlocked < 4.3 <= lower.locked)
-        self.assertLess(lower.locked - lower.unlocked, 1e-3)
-        self.assertEqual(lower.calls, 10)
+        self.assertLess(lower.locked - lower.unlocked, 0.1 / 2**8 * 1.01)
+        self.assertEqual(lower.calls, 8)
 
-        upper = measure.find_edge(self.window, 4.45, 4.65, steps=8)
+        upper = measure.find_edge(self.window, 4.55, 4.65, steps=8)
         self.assertTrue(upper.locked <= 4.6 < upper.unlocked)
-        self.assertLess(upper.unlocked - upper.locked, 1e-3)
-        self.assertEqual(self.calls, 20)
+        self.assertLess(upper.unlocked - upper.locked, 0.1 / 2**8 * 1.01)
+        self.assertEqual(self.calls, 16)
 
-    def test_guess_inside_window(self):
-        edge = measure.find_edge(self.window, 4.45, 4.4, widenings=4, steps=8)
+    def test_edge_beyond_outside_end(self):
+        # the whole bracket locks, so its outside end is run and the bracket moves out
+        edge = measure.find_edge(self.window, 4.45, 4.55, steps=6)
+        self.assertTrue(edge.locked <= 4.6 < edge.unlocked)
+        self.assertEqual(edge.calls, 6 + 1 + 6)
+
+    def test_edge_inside_inner_end(self):
+        # no point of the bracket locks, so its inside end is run and the bracket moves in
+        edge = measure.find_edge(self.window, 4.25, 4.15, steps=6)
         self.assertTrue(edge.unlocked < 4.3 <= edge.locked)
-        self.assertLess(edge.locked - edge.unlocked, 1e-3)
-        self.assertEqual(edge.calls, 2 + 2 + 8)
+        self.assertEqual(edge.calls, 6 + 1 + 6)
+
+    def test_ends_are_simulated(self):
+        # an edge just past the outside end: the last locked point is that end, and it was run
+        seen = []
+        def locks(frequency):
+            seen.append(frequency)
+            return frequency <= 4.6001
+        edge = measure.find_edge(locks, 4.5, 4.6, steps=4)
+        self.assertIn(edge.locked, seen)
+        self.assertIn(edge.unlocked, seen)
+        self.assertTrue(edge.locked <= 4.6001 < edge.unlocked)
 
     def test_no_edge_fails(self):
         with self.assertRaises(MeasureError):
-            measure.find_edge(lambda f: self.window(4.5), 4.45, 4.5, widenings=3)
-        self.assertEqual(self.calls, 2 + 3)
-
-    def test_near_end_unlocked_fails(self):
+            measure.find_edge(lambda f: self.window(4.5), 4.45, 4.5, steps=3, moves=2)
+        self.assertEqual(self.calls, 3 * (3 + 1))
         with self.assertRaises(MeasureError):
-            measure.find_edge(self.window, 4.7, 4.8)
+            measure.find_edge(lambda f: False, 4.45, 4.5, steps=3, moves=1)
+
+    def test_same_ends_fail(self):
+        with self.assertRaises(ValueError):
+            measure.find_edge(self.window, 4.5, 4.5)
 
     def test_predicate_error_propagates(self):
         def broken(frequency):
