@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean
+.PHONY: test unit signoff typical sim clean layout layout-png
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -24,6 +25,13 @@ BENCH ?= lock
 CORNER ?= tt
 sim:
 	signoff sim signoff/halver.toml $(BENCH) --corner $(CORNER)
+
+# the drawn core; PYTHON_EXE must have the klayout module
+layout:
+	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds
+
+layout-png:
+	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png
 
 clean:
 	rm -rf build runs
