@@ -10,20 +10,20 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
 # the whole circuit at typical, including its 4.5 GHz lock run
-typical:
+typical: layout
 	signoff sim signoff/halver.toml lock --corner tt
 
 # one bench at one corner: make sim BENCH=lockrange CORNER=ss_cold
 BENCH ?= lock
 CORNER ?= tt
-sim:
+sim: layout
 	signoff sim signoff/halver.toml $(BENCH) --corner $(CORNER)
 
 # the drawn core; PYTHON_EXE must have the klayout module

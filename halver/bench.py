@@ -51,6 +51,9 @@ class Corner:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.seed = int(environ.get("SIGNOFF_SEED") or 1)
+        # block files that the bench includes itself, and bench lines around the macro
+        self.includes = []
+        self.extra = []
 
 
 def workers():
@@ -145,6 +148,7 @@ def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEA
     lines = [
         f".include {corner.header}",
         f".include {corner.netlist}",
+        *[f".include {ROOT}/{path}" for path in corner.includes],
         f".include {ROOT}/ip/prescaler.spice",
         f".include {ROOT}/ip/halver.spice",
         f".include {ROOT}/benches/lane_load.spice",
@@ -153,6 +157,7 @@ def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEA
         "* MACRO",
         f"xdut clk_p clk_n pd code0 code1 code2 code3 out_p out_n div_clk vdda 0 halver peak={peak}",
         f"vdd vdda 0 {vdd}",
+        *corner.extra,
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",

@@ -31,11 +31,4 @@ cwire_out_p out_p vssa 15f
 cwire_out_n out_n vssa 15f
 cwire_pre_p pre_p vssa 5f
 cwire_pre_n pre_n vssa 5f
-
-* CORE WIRE LOADS
-* estimated inside the core until it is drawn
-cwire_core_out_p out_p vssa 30f
-cwire_core_out_n out_n vssa 30f
-cwire_core_cs cs vssa 15f
-cwire_core_inj_d inj_d vssa 10f
 .ends halver
