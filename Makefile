@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean layout layout-png
+.PHONY: test unit signoff typical sim clean layout layout-png tuning crossed
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -32,6 +32,14 @@ layout:
 
 layout-png:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png
+
+# outside CI: every code's free-running frequency, schematic and extracted (make tuning CORNER=ss_cold)
+tuning: layout
+	python3 sweeps/run.py tuning $(CORNER)
+
+# outside CI: each block's shortest bench at the crossed corners
+crossed: layout
+	python3 sweeps/run.py crossed
 
 clean:
 	rm -rf build runs

@@ -5,21 +5,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench  # noqa: E402
 
 CODE = 8
-# The core's wiring as estimated before it was drawn; the comparison stays on its schematic.
-CORE_WIRES = [
-    "cwire_core_out_p out_p 0 30f",
-    "cwire_core_out_n out_n 0 30f",
-    "cwire_core_cs xdut.cs 0 15f",
-    "cwire_core_inj_d xdut.inj_d 0 10f",
-]
 # With the coil shorted the window is about two thirds as wide, and lies mostly above
 # twice the free-running frequency (edges -2.4% and +4.3% at tt).
 SHORTED_BRACKETS = {-1: (0.01, 0.035), 1: (0.03, 0.055)}
 
 
 def body(corner):
+    # the comparison stays on the core's schematic, with its estimated wiring
     corner.includes = ["ip/ilfd_core.spice"]
-    corner.extra = ["", "* CORE WIRE LOADS, ESTIMATED"] + CORE_WIRES
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
     f_free, _ = bench.free_run(corner, densities, os.path.join(corner.folder, "free"), CODE)
     bench.figure("free_ghz", f_free / 1e9)

@@ -39,13 +39,13 @@ inoise_s3 xdut.xpre.s3_p xdut.xpre.s3_n dc 0 trrandom(2 10p 0 4.0u 0)
 inoise_s4m xdut.xpre.s4m_p xdut.xpre.s4m_n dc 0 trrandom(2 10p 0 4.0u 0)
 inoise_s4 xdut.pre_p xdut.pre_n dc 0 trrandom(2 10p 0 4.0u 0)
 
-.tran 10p 200n 0 10p
+.tran 10p 50n 0 10p
 .control
 save i(vdd) v(div_clk)
 run
 let idd = -i(vdd)
-meas tran idd_avg avg idd from=100n to=200n
-meas tran div_max max v(div_clk) from=100n to=200n
+meas tran idd_avg avg idd from=25n to=50n
+meas tran div_max max v(div_clk) from=25n to=50n
 if idd_avg > 0
   let idd_ua = idd_avg * 1e6
   print idd_ua

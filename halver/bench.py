@@ -51,9 +51,8 @@ class Corner:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.seed = int(environ.get("SIGNOFF_SEED") or 1)
-        # block files that the bench includes itself, and bench lines around the macro
+        # block files that the bench includes itself
         self.includes = []
-        self.extra = []
 
 
 def workers():
@@ -135,6 +134,34 @@ def noise_sigma(density):
     return density / np.sqrt(2 * NOISE_STEP)
 
 
+# The core's wiring as estimated before it was drawn. A bench that simulates the core's
+# schematic adds it; an extracted core carries its own.
+CORE_WIRES = [
+    "cwire_core_out_p out_p 0 30f",
+    "cwire_core_out_n out_n 0 30f",
+    "cwire_core_cs xdut.cs 0 15f",
+    "cwire_core_inj_d xdut.inj_d 0 10f",
+]
+
+
+def extracted_core(netlist):
+    """True when the netlist defines ilfd_core with extracted wiring capacitance in it."""
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            tokens = line.split()
+            if not tokens:
+                continue
+            keyword = tokens[0].lower()
+            if keyword == ".subckt":
+                inside = tokens[1] == "ilfd_core"
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("c"):
+                return True
+    return False
+
+
 def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEASE,
               clock=True):
     """The macro with its bench loads, sources and supplies."""
@@ -157,7 +184,7 @@ def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEA
         "* MACRO",
         f"xdut clk_p clk_n pd code0 code1 code2 code3 out_p out_n div_clk vdda 0 halver peak={peak}",
         f"vdd vdda 0 {vdd}",
-        *corner.extra,
+        *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import tempfile
 import unittest
 
 import numpy as np
@@ -137,6 +138,32 @@ class Stress(unittest.TestCase):
         name, value = self.lock.stress(self.data, 5e-9)
         self.assertEqual(name, "m_inj.vds")
         self.assertAlmostEqual(value, 2.0)
+
+
+class CoreNetlist(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_schematic_and_extracted(self):
+        schematic = ".subckt ilfd_core out_p out_n vssa\nXMp out_p out_n cs vssa sky130_fd_pr__nfet_01v8 w=4\n.ends\n"
+        extracted = schematic.replace(".ends", "Cw1 out_p vssa 4.1e-14\n.ends")
+        elsewhere = schematic + ".subckt bias pd\nCwire pd 0 5f\n.ends\n"
+        self.assertFalse(bench.extracted_core(self.write(schematic)))
+        self.assertTrue(bench.extracted_core(self.write(extracted)))
+        self.assertFalse(bench.extracted_core(self.write(elsewhere)))
+
+    def test_device_probe(self):
+        netlist = self.write(".subckt ilfd_core inj_d inj_g vssa\n"
+                             "X4 vssa inj_g inj_d vssa sky130_fd_pr__nfet_01v8 w=4\n"
+                             "X33 inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=4\n.ends\n")
+        self.assertEqual(bench.device_probe(netlist, "ilfd_core", "inj_d", "inj_g", "vdsat"),
+                         "@m.xdut.xcore.x33.msky130_fd_pr__nfet_01v8[vdsat]")
+        with self.assertRaises(bench.BenchError):
+            bench.device_probe(netlist, "ilfd_core", "inj_g", "inj_d", "vdsat")
 
 
 class Environment(unittest.TestCase):
