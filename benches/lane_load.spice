@@ -1,7 +1,6 @@
-* LANE CLOCK BUFFER, BENCH LOAD
+.subckt lane_load in_p in_n vlane vssa
 * The lane's first CML buffer as the tank sees it: AC coupling into an nfet pair with its
 * own bias. It runs from the bench's own supply so that the macro's current excludes it.
-.subckt lane_load in_p in_n vlane vssa
 XCc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XRb_p vcm g_p vssa sky130_fd_pr__res_high_po w=0.35 l=25

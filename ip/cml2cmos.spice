@@ -2,7 +2,7 @@
 
 * BIAS
 xdb ib_c2c ib_c2c vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt cs ib_c2c vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 200 uA
+xmt cs ib_c2c vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 200 uA
 
 * PAIR AND MIRROR
 * The pair runs at a large overdrive, which pulls cs and the low level of amp well down. The mirror
@@ -23,7 +23,7 @@ cwire_out out vssa 3f
 * POWER-DOWN
 * pd opens the mirror supply before it grounds amp. With the supply still closed, the stage-4
 * outputs sit at vdda in power-down, and xm1 and xm2 would carry current from the mirror into amp.
-xms supply pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 ; 26 mV drop at ss_cold
+xms supply pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 $ 26 mV drop at ss_cold
 xmpd amp pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmoff ib_c2c pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; tail off
+xmoff ib_c2c pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail off
 .ends cml2cmos

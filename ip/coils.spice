@@ -1,8 +1,7 @@
-* LUMPED COIL MODELS
+.subckt coils out_p out_n vdda inj_d cs peak=1
 * Neither coil is drawn. Each is an inductance with the series resistance that gives its
 * quality factor at its own frequency, so the parallel resistance rises as f^2 off that point.
 * peak = 0 shorts the peaking coil in the same netlist, for the peaking comparison.
-.subckt coils out_p out_n vdda inj_d cs peak=1
 
 * TANK COIL, 8 nH differential, Q = 10 at 2.25 GHz
 Ltank_p out_p tap_p 4n

@@ -1,7 +1,6 @@
-* FUJIN-HALVER TOP LEVEL
-* peak = 0 shorts the lumped peaking coil, for the peaking comparison only.
 .subckt halver clk_in_p clk_in_n pd code0 code1 code2 code3 out_p out_n div_clk vdda vssa
 + peak=1
+* peak = 0 shorts the lumped peaking coil, for the peaking comparison only
 
 * BIAS
 xbias pd vdda vssa ib_inbuf vbias_inj ib_pre1 ib_pre2 ib_pre3 ib_pre4 ib_c2c bias
@@ -18,7 +17,7 @@ xpre out_p out_n pre_p pre_n ib_pre1 ib_pre2 ib_pre3 ib_pre4 vdda vssa prescaler
 xc2c pre_p pre_n div_clk pd ib_c2c vdda vssa cml2cmos
 
 * ESTIMATED WIRE LOADS
-* bias lines run about 200 um to their blocks; the tank and injection wires are short
+* bias lines run about 200 um to their blocks, and the tank and injection wires are short
 cwire_ib_inbuf ib_inbuf vssa 20f
 cwire_vbias_inj vbias_inj vssa 20f
 cwire_ib_pre1 ib_pre1 vssa 20f

@@ -1,14 +1,13 @@
-* INPUT BUFFER
 .subckt inbuf in_p in_n out_p ib_inbuf vbias_inj vdda vssa
 
 * INPUT COUPLING
-* 200 fF is 8x the gate, and 20k against it settles in 4 ns
+* 200 fF is 8x the gate, and with 20k it makes a 4 ns time constant
 XCin_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCin_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRin_p vcm g_p vssa sky130_fd_pr__res_high_po w=0.35 l=18
 XRin_n vcm g_n vssa sky130_fd_pr__res_high_po w=0.35 l=18
 * Input common mode near 1.3 V leaves the tail 0.36 V. The divider stays on in power-down,
-* so the gates hold their level and wake-up waits for nothing here; it costs 1.3 uA.
+* so the gates hold their level and wake-up waits for nothing here. It costs 1.3 uA.
 XRcm1 vdda vcm vssa sky130_fd_pr__res_high_po w=0.35 l=400
 XRcm2 vcm vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 XCcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -21,7 +20,7 @@ XRL_p vdda out_p vssa sky130_fd_pr__res_high_po w=2.85 l=4
 XRL_n vdda out_n vssa sky130_fd_pr__res_high_po w=2.85 l=4
 
 * TAIL
-* 100 uA line into a 4 um diode, mirrored 12:1 for 1.1 mA
+* 100 uA line into a 4 um diode, mirrored 12:1 for 1.2 mA
 XMdio ib_inbuf ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMtail tail ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=55.16 ps=57.74
 
