@@ -18,6 +18,13 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **Line ratios drifted over corners.** Line pfets of different total width fell into different model bins, so the 100 to 50 uA ratio moved from 1.62 to 1.77. Every line is now built from identical unit devices.
 - **A slow low-current sample.** One ss_cold mismatch sample took 10.6 ns to settle. A stronger XMS2 ends the kick sooner, and the worst sample now takes 8.1 ns.
 
+## Drawn core
+
+- **Vias drawn 0.155 um tall.** Each corner of a via cut was rounded to the 5 nm grid on its own, so some cuts lost 5 nm (KLayout via.1a_b and via.2, Magic via1 spacing). The script now rounds the array's start and adds the exact cut size.
+- **Overlapping via1 at M_inj's tap strip.** The strip's own via1 row met the vssa stack's via1. The stack now starts at met2.
+- **The first planted bank fault also failed DRC.** The enlarged MIM grew over its own outer tab's via2 (Magic capm.8). The fault now enlarges the MIM through the script's size table, so its tabs move with it and only LVS catches it.
+- **The extracted tank runs 4% slower at code 0.** Magic puts the met4-over-met3 overlap of every MIM in parallel with the device, about 40 fF to ground a side besides the coupling to the bank nodes, against the 30 fF estimated before drawing. Code 0 fell from 2.603 to 2.498 GHz at tt and to 2.385 GHz at ss_cold, below the band's top. The band is still covered there, because 4.8 GHz locks inside code 0's window, and the lockrange bench now prints that margin at the slow corner.
+
 ## Prescaler and converter
 
 - **The first latch did not hold a state.** With 6 um sense and cross pairs at 0.8 mA, the cross pair's gain with its load was only about one at 0.4 V swing. The pairs were widened.
@@ -30,4 +37,7 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 
 - **The free-running sweep read noise as oscillation.** A tank that had not started still gave zero crossings from the noise currents. A run now counts as oscillating only with at least 100 mVpp of tank swing.
 - **A noise current went to a net that does not exist.** The last slave latch drives the prescaler's ports, so its outputs are the top level's pre_p and pre_n, not s4_p and s4_n. ngspice made a floating node without a word. The noise sizing run now rejects a zero density, which caught it.
+- **Search runs passed points that slip later.** A 60 ns run judged on its last 20 ns passed code 0 at 5.400 GHz at tt. A 200 ns run of the same deck slips at 95 ns and again at 165 ns, and through the 20 ns before each slip its phase moves under 2 degrees. A verdict now needs two 20 ns windows at one phase, and search runs are 80 ns long. Judged at 70 ns, 3 of the 36 verdicts of the extracted core's search at tt turned, all on points 2 MHz inside an edge that were still settling, so the runs stay at 80 ns.
+- **CI took 348 CPU minutes.** The whole macro's runs cost most where the noise currents' 20 ps breakpoints are, and lockrange searched three codes at three corners with one-sided widening. The noise now stops 28 ns after pd release, the lock bench fits the tuning line to codes 0 and 15 in place of a 16-code sweep, each edge is bisected inside a bracket set from the windows measured so far, away from tt lockrange searches only the band's end that the corner moves toward, and every ngspice run of every command bench takes a slot of one pool of the cores. On the lock bench at tt, with the core's schematic, the codes and lock verdicts were unchanged, settle times moved by at most 0.44 ns, swings by 4 mV and the supply current by 0.1%, and the bench's CPU time fell from 714 s to 256 s. The code 8 window on the core's schematic came out at 4.174 to 4.643 GHz, against 4.175 to 4.640 GHz from the old search, whose last step was 5.6 MHz.
+- **The shorted-coil window missed its bracket.** The first bracket put its low edge 2.5 to 5% below twice the free-running frequency, but the window lies mostly above, with its low edge 2.4% below. The search moved the bracket once, at the cost of seven runs. The brackets now come from the measured edges.
 - **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
