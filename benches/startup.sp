@@ -7,12 +7,12 @@ rpd pd_drive pd 100
 xbias pd vdda 0 ib_inbuf vbias_inj ib_pre1 ib_pre2 ib_pre3 ib_pre4 ib_c2c bias
 
 * RECEIVING DIODES AND BENCH WIRE LOADS
-xrx_inbuf ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-xrx_inj vbias_inj vbias_inj 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrx_pre1 ib_pre1 ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-xrx_pre2 ib_pre2 ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-xrx_pre3 ib_pre3 ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrx_pre4 ib_pre4 ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrx_inbuf ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrx_inj vbias_inj vbias_inj 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56
+xrx_pre1 ib_pre1 ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrx_pre2 ib_pre2 ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrx_pre3 ib_pre3 ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrx_pre4 ib_pre4 ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xrx_c2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_bench_inbuf ib_inbuf 0 50f
 cwire_bench_inj vbias_inj 0 50f

@@ -1,23 +1,32 @@
 .subckt bias pd vdda vssa ib_inbuf vbias_inj ib_pre1 ib_pre2 ib_pre3 ib_pre4 ib_c2c
 
 * BETA MULTIPLIER
-* Short nfets keep the nref node small, which sets how fast the loop settles after wake-up.
-XM1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ W/L 4, about 0.2 V overdrive at 20 uA
-XM2A pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ K = 4 as four units of XM1
-XM2B pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XM2C pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XM2D pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XR1 rtop vssa vssa sky130_fd_pr__res_high_po w=0.69 l=7.85 $ about 4.2 kohm, sets 20 uA at tt
-XM3 pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one mirror unit
-XM4 nref pref vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one mirror unit
+* The reference spread comes from the offsets of XM1 against XM2 and of XM3 against XM4, taken
+* over only 63 mV across XR1 at ss_cold. Wide units at 72 uA hold it near 4%. L stays short
+* because at a fixed overdrive the loop's settling time grows as L squared.
+XM1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ nfet unit, W/L 16 in 4 fingers
+XM2A pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ K = 4 as four units of XM1
+XM2B pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XM2C pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XM2D pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XR1 rtop vssa vssa sky130_fd_pr__res_high_po w=2.85 l=8.867 $ about 1.2 kohm, sets 72 uA at tt; wide so that its own mismatch stays small
+XM3 pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ 16 times the area of a line unit
+XM4 nref pref vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
 Cwire_pref pref vssa 5f
 Cwire_nref nref vssa 5f
 
 * DISTRIBUTION
 * The lines hang on their own diode so that their gate load stays out of the multiplier loop.
-XMN pmirror nref vssa vssa sky130_fd_pr__nfet_01v8 w=2.48 l=0.35 ad=0.719 as=0.719 pd=5.54 ps=5.54 $ 1.77 x XM1 for 33 uA, 5% over 5/3 because the line pfets see less Vds
-XMQA pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ two mirror units, 16.7 uA each
+XMNA pmirror nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ two nfet units, twice the reference
+XMNB pmirror nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMQA pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ eight units at 18 uA each; a line unit gives 16.7 uA because it sees less Vds
 XMQB pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMQC pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMQD pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMQE pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMQF pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMQG pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMQH pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Cwire_pmirror pmirror vssa 20f
 
 * OUTPUT LINES
@@ -30,12 +39,24 @@ XMO1C ib_inbuf pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as
 XMO1D ib_inbuf pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO1E ib_inbuf pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO1F ib_inbuf pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMO2A vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 100 uA, six units
+XMO2A vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 300 uA, eighteen units, for the three-finger replica
 XMO2B vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO2C vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO2D vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO2E vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO2F vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2G vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2H vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2I vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2J vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2K vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2L vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2M vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2N vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2O vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2P vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2Q vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2R vbias_inj pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO3A ib_pre1 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 100 uA, six units
 XMO3B ib_pre1 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO3C ib_pre1 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -48,12 +69,18 @@ XMO4C ib_pre2 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=
 XMO4D ib_pre2 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO4E ib_pre2 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO4F ib_pre2 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMO5A ib_pre3 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 50 uA, three units
+XMO5A ib_pre3 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 100 uA, six units
 XMO5B ib_pre3 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO5C ib_pre3 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMO6A ib_pre4 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 50 uA, three units
+XMO5D ib_pre3 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO5E ib_pre3 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO5F ib_pre3 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO6A ib_pre4 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 100 uA, six units
 XMO6B ib_pre4 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO6C ib_pre4 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO6D ib_pre4 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO6E ib_pre4 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO6F ib_pre4 pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO7A ib_c2c pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 50 uA, three units
 XMO7B ib_c2c pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMO7C ib_c2c pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -2,9 +2,9 @@
 + vbias_inj vdda vssa
 
 * INJECTION BIAS
-* The replica sets M_inj's tail current, 15:1 from the vbias_inj line. Under drive M_inj
+* The replica sets M_inj's tail current, 5:1 from the 300 uA vbias_inj line. Under drive M_inj
 * rectifies, so it carries about 1.7 mA at tt.
-XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56 $ three times the old 1.6 um, for a 5% share of M_inj's spread
 * coupling cap 6x the gate, so 85% of the buffer swing reaches it
 XCinj inj_in inj_g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 4k against 235 fF settles in 1 ns and loses under 1% at 4.5 GHz. The vbias_inj line still
