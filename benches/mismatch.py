@@ -1,8 +1,6 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from halver import bench, measure  # noqa: E402
@@ -13,24 +11,7 @@ FIT_CODES = (0, 15)
 LOCK_TSTOP = 70e-9
 WINDOW = 20e-9
 VECTORS = ([f"v({node})" for node in lock.STRESS_NODES]
-           + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", bench.INJ_CURRENT])
-
-
-def code_for(free, f_in):
-    """The code whose free-running frequency lies nearest f_in/2, from two codes' frequencies.
-
-    free maps two codes to their free-running frequencies. The bank adds capacitance linearly
-    in code, so 1/f^2 is fitted as a straight line in code. The result is clipped to 0..15.
-    """
-    points = sorted(dict(free).items())
-    if len(points) != 2:
-        raise ValueError(f"need two codes, not {len(points)}")
-    (code_a, f_a), (code_b, f_b) = points
-    if code_a == code_b or min(f_a, f_b) <= 0 or f_a == f_b:
-        raise ValueError(f"cannot fit codes {code_a} and {code_b} at {f_a:.4g} and {f_b:.4g} Hz")
-    slope = (f_b ** -2 - f_a ** -2) / (code_b - code_a)
-    code = code_a + ((f_in / 2) ** -2 - f_a ** -2) / slope
-    return int(np.clip(np.rint(code), 0, 15))
+           + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", bench.COIL_CURRENT])
 
 
 def lock_case(corner, densities, label, f_in, code, seed):
@@ -66,9 +47,10 @@ def body(corner):
     frequencies = dict(zip(FIT_CODES, bench.parallel(free, FIT_CODES)))
     for code, frequency in frequencies.items():
         bench.figure(f"free_ghz_code{code}", frequency / 1e9)
+    tuning = bench.fit_tuning(list(frequencies), list(frequencies.values()))
 
     # LOCK RUNS AT THE BAND ENDS
-    cases = [(label, f_in, code_for(frequencies, f_in), corner.seed * 10 + index)
+    cases = [(label, f_in, bench.pick_code(tuning, f_in), corner.seed * 10 + index)
              for index, (label, f_in) in enumerate(INPUTS.items())]
     results = dict(zip(INPUTS, bench.parallel(lambda case: lock_case(corner, densities, *case), cases)))
 

@@ -34,9 +34,11 @@ cwire_ckn ck1_n vssa 3f
 * 17 tail fingers give 0.8 mA a latch, one more than the ratio because the tail sits at a lower Vds
 * than its diode. 625 ohm loads give about 0.5 V at tt.
 xl1m ck1_p ck1_n s1_n s1_p s1m_p s1m_n ib_pre1 vdda vssa cml_latch
-+ wc=12 nc=4 wd=4 nd=2 wx=24 nx=8 nt=17 rw=2.85 rl=4.2
++ clock_width=12 clock_fingers=4 sense_width=4 sense_fingers=2
++ cross_width=24 cross_fingers=8 tail_fingers=17 load_width=2.85 load_length=4.2
 xl1s ck1_n ck1_p s1m_p s1m_n s1_p s1_n ib_pre1 vdda vssa cml_latch
-+ wc=12 nc=4 wd=4 nd=2 wx=24 nx=8 nt=17 rw=2.85 rl=4.2
++ clock_width=12 clock_fingers=4 sense_width=4 sense_fingers=2
++ cross_width=24 cross_fingers=8 tail_fingers=17 load_width=2.85 load_length=4.2
 cwire_s1mp s1m_p vssa 2f
 cwire_s1mn s1m_n vssa 2f
 cwire_s1p s1_p vssa 2f
@@ -45,21 +47,27 @@ cwire_s1n s1_n vssa 2f
 * STAGE 2
 * 0.4 mA a latch, 1.25 kohm loads
 xl2m s1_p s1_n s2_n s2_p s2m_p s2m_n ib_pre2 vdda vssa cml_latch
-+ wc=9 nc=3 wd=9 nd=3 wx=9 nx=3 nt=8 rw=1.41 rl=4.2
++ clock_width=9 clock_fingers=3 sense_width=9 sense_fingers=3
++ cross_width=9 cross_fingers=3 tail_fingers=8 load_width=1.41 load_length=4.2
 xl2s s1_n s1_p s2m_p s2m_n s2_p s2_n ib_pre2 vdda vssa cml_latch
-+ wc=9 nc=3 wd=9 nd=3 wx=9 nx=3 nt=8 rw=1.41 rl=4.2
++ clock_width=9 clock_fingers=3 sense_width=9 sense_fingers=3
++ cross_width=9 cross_fingers=3 tail_fingers=8 load_width=1.41 load_length=4.2
 
 * STAGE 3
 * 0.3 mA a latch (6 fingers), 1.7 kohm loads
 xl3m s2_p s2_n s3_n s3_p s3m_p s3m_n ib_pre3 vdda vssa cml_latch
-+ wc=6 nc=2 wd=6 nd=2 wx=6 nx=2 nt=6 rw=1.41 rl=6.2
++ clock_width=6 clock_fingers=2 sense_width=6 sense_fingers=2
++ cross_width=6 cross_fingers=2 tail_fingers=6 load_width=1.41 load_length=6.2
 xl3s s2_n s2_p s3m_p s3m_n s3_p s3_n ib_pre3 vdda vssa cml_latch
-+ wc=6 nc=2 wd=6 nd=2 wx=6 nx=2 nt=6 rw=1.41 rl=6.2
++ clock_width=6 clock_fingers=2 sense_width=6 sense_fingers=2
++ cross_width=6 cross_fingers=2 tail_fingers=6 load_width=1.41 load_length=6.2
 
 * STAGE 4
 * The slave drives the ports, so out_p and out_n are the stage outputs s4_p and s4_n.
 xl4m s3_p s3_n out_n out_p s4m_p s4m_n ib_pre4 vdda vssa cml_latch
-+ wc=6 nc=2 wd=6 nd=2 wx=6 nx=2 nt=6 rw=1.41 rl=6.2
++ clock_width=6 clock_fingers=2 sense_width=6 sense_fingers=2
++ cross_width=6 cross_fingers=2 tail_fingers=6 load_width=1.41 load_length=6.2
 xl4s s3_n s3_p s4m_p s4m_n out_p out_n ib_pre4 vdda vssa cml_latch
-+ wc=6 nc=2 wd=6 nd=2 wx=6 nx=2 nt=6 rw=1.41 rl=6.2
++ clock_width=6 clock_fingers=2 sense_width=6 sense_fingers=2
++ cross_width=6 cross_fingers=2 tail_fingers=6 load_width=1.41 load_length=6.2
 .ends prescaler

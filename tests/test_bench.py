@@ -94,6 +94,13 @@ class Tuning(unittest.TestCase):
         fitted = bench.fit_tuning([0, 15], self.line([0, 15]))
         np.testing.assert_allclose(fitted, self.line(range(16)), rtol=1e-12)
         self.assertEqual(bench.pick_code(fitted, 2 * self.line([9])[0]), 9)
+        self.assertEqual(bench.pick_code(fitted, 2 * self.line([6.4])[0]), 6)
+        self.assertEqual(bench.pick_code(fitted, 2 * self.line([6.6])[0]), 7)
+
+    def test_beyond_the_bank(self):
+        fitted = bench.fit_tuning([0, 15], self.line([0, 15]))
+        self.assertEqual(bench.pick_code(fitted, 2 * self.line([-3])[0]), 0)
+        self.assertEqual(bench.pick_code(fitted, 2 * self.line([19])[0]), 15)
 
     def test_order_of_points(self):
         forward = bench.fit_tuning([0, 8, 15], self.line([0, 8, 15]))
