@@ -33,9 +33,9 @@ layout:
 layout-png:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png
 
-# outside CI: every code's free-running frequency, schematic and extracted (make tuning CORNER=ss_cold)
+# outside CI: every code's free-running frequency, schematic and extracted, at the three corners
 tuning: layout
-	python3 sweeps/run.py tuning $(CORNER)
+	python3 sweeps/run.py tuning
 
 # outside CI: each block's shortest bench at the crossed corners
 crossed: layout

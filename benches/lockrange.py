@@ -8,9 +8,11 @@ CODES = (0, 8, 15)
 BAND = (4.2e9, 4.8e9)
 
 # Away from typical only the band's end that the corner moves toward is searched: code 0's
-# high edge where the tank runs slow, code 15's low edge where it runs fast.
+# high edge where the tank runs slow, code 15's low edge where it runs fast. No row holds
+# these margins, so their last step is 4 MHz.
 BAND_ENDS = {"ss": [(0, 1)], "ff": [(15, -1)]}
 BOTH_ENDS = [(0, 1), (15, -1)]
+MARGIN_STEPS = 5
 
 
 def free(corner, densities, code):
@@ -40,7 +42,7 @@ def band_ends(corner, densities, ends):
         code, side = end
         f_free, _ = free(corner, densities, code)
         folder = os.path.join(corner.folder, f"code{code:02d}")
-        edge = bench.edges(corner, densities, folder, code, f_free, sides=(side,))[side]
+        edge = bench.edges(corner, densities, folder, code, f_free, sides=(side,), steps=MARGIN_STEPS)[side]
         return f_free, edge.locked
 
     for (code, side), (f_free, edge) in zip(ends, bench.parallel(one, ends)):
