@@ -25,9 +25,9 @@ LATCH_NETS["s4"] = ("xdut.pre_p", "xdut.pre_n")
 
 PD_RELEASE = 2e-9  # s; the bias is off before this
 NOISE_STEP = 20e-12  # s between noise samples; flat to about 10 GHz
-# The noise only has to break the tank's and the latches' symmetry at start-up, and its
-# breakpoints cost more than half of a run, so it stops here.
-NOISE_END = 30e-9  # s
+# The noise only has to seed the tank and the latches, whose asymmetry then grows by itself,
+# and its breakpoints cost more than half of a run, so it stops here.
+NOISE_END = 20e-9  # s
 
 
 class BenchError(RuntimeError):
