@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean layout layout-png tuning crossed
+.PHONY: test unit signoff typical sim clean layout layout-png tuning windows crossed
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -36,6 +36,10 @@ layout-png:
 # outside CI: every code's free-running frequency, schematic and extracted, at the three corners
 tuning: layout
 	python3 sweeps/run.py tuning
+
+# outside CI: codes 0, 8 and 15 searched on the core's schematic at tt
+windows: layout
+	python3 sweeps/run.py windows
 
 # outside CI: each block's shortest bench at the crossed corners
 crossed: layout

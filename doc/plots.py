@@ -6,19 +6,19 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from halver import measure  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "halver", "spec")
+SWEEPS = os.path.join(ROOT, "build", "sweeps")
 OUT = os.path.join(ROOT, "doc")
 CORNERS = ("ss_cold", "tt", "ff_hot")
 
 
-def figures(bench, corner):
-    path = os.path.join(RUN, bench, corner, "command.log")
+def figures(bench, corner, run=RUN):
+    path = os.path.join(run, bench, corner, "command.log")
     with open(path) as handle:
         found = re.findall(r"^(\w+) = (\S+)$", handle.read(), re.M)
     if not found:
@@ -28,11 +28,14 @@ def figures(bench, corner):
 
 def tuning():
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for corner in CORNERS:
-        values = figures("lock", corner)
-        codes = range(16)
-        axis.plot(codes, [values[f"free_ghz_code{code}"] for code in codes], "o-", ms=3, label=corner)
+    codes = range(16)
+    for index, corner in enumerate(CORNERS):
+        for folder, style, label in (("tuning", "o-", corner), ("tuning_schematic", "--", None)):
+            values = figures("tuning", corner, os.path.join(SWEEPS, folder, "spec"))
+            axis.plot(codes, [values[f"free_ghz_code{code}"] for code in codes], style, ms=3,
+                      color=f"C{index}", label=label, lw=1)
     axis.axhspan(2.1, 2.4, color="0.9", label="output band")
+    axis.set_title("extracted (solid) and schematic (dashed)", fontsize=9)
     axis.set_xlabel("bank code")
     axis.set_ylabel("free-running frequency (GHz)")
     axis.legend(fontsize=8)

@@ -144,8 +144,8 @@ CORE_WIRES = [
 ]
 
 
-def extracted_core(netlist):
-    """True when the netlist defines ilfd_core with extracted wiring capacitance in it."""
+def subckt_elements(netlist, subckt):
+    """Token lists of the element lines inside one subcircuit of a netlist file."""
     inside = False
     with open(netlist) as handle:
         for line in handle:
@@ -154,12 +154,16 @@ def extracted_core(netlist):
                 continue
             keyword = tokens[0].lower()
             if keyword == ".subckt":
-                inside = tokens[1] == "ilfd_core"
+                inside = tokens[1] == subckt
             elif keyword == ".ends":
                 inside = False
-            elif inside and keyword.startswith("c"):
-                return True
-    return False
+            elif inside and keyword[0].isalpha():
+                yield tokens
+
+
+def extracted_core(netlist):
+    """True when the netlist defines ilfd_core with extracted wiring capacitance in it."""
+    return any(tokens[0].lower().startswith("c") for tokens in subckt_elements(netlist, "ilfd_core"))
 
 
 def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEASE,
@@ -377,21 +381,9 @@ def device_probe(netlist, subckt, drain, gate, parameter):
 
     Extraction renames devices, so the name is read from the netlist that is simulated.
     """
-    inside = False
-    with open(netlist) as handle:
-        for line in handle:
-            tokens = line.split()
-            if not tokens:
-                continue
-            keyword = tokens[0].lower()
-            if keyword == ".subckt":
-                inside = tokens[1] == subckt
-            elif keyword == ".ends":
-                inside = False
-            elif inside and keyword.startswith("x") and len(tokens) > 5:
-                if tokens[1] == drain and tokens[2] == gate:
-                    model = tokens[5]
-                    return f"@m.xdut.xcore.{keyword}.m{model.lower()}[{parameter}]"
+    for tokens in subckt_elements(netlist, subckt):
+        if tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[1:3] == [drain, gate]:
+            return f"@m.xdut.xcore.{tokens[0].lower()}.m{tokens[5].lower()}[{parameter}]"
     raise BenchError(f"no device of {subckt} in {netlist} has drain {drain} and gate {gate}")
 
 

@@ -2,13 +2,14 @@
 + vbias_inj vdda vssa
 
 * INJECTION BIAS
-* The replica sets M_inj's tail current, 5:1 from the 300 uA vbias_inj line. Under drive M_inj
-* rectifies, so it carries about 1.7 mA at tt.
-XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56 $ three times the old 1.6 um, for a 5% share of M_inj's spread
+* The replica sets M_inj's current 5:1 from the 300 uA vbias_inj line, 1.5 mA with both drains
+* at the gate voltage. Running, M_inj's drain sits near 1 V and swings with cs at 2f, so it
+* carries about 1.7 mA at tt, free-running or locked.
+XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56 $ three 1.6 um fingers keep its share of M_inj's spread near 5%
 * coupling cap 6x the gate, so 85% of the buffer swing reaches it
 XCinj inj_in inj_g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 4k against 235 fF settles in 1 ns and loses under 1% at 4.5 GHz. The vbias_inj line still
-* charges this network and the dummy's at wake-up, which makes it the slowest line.
+* 4k against 235 fF is a 1 ns time constant and loses under 1% at 4.5 GHz. The vbias_inj line
+* still charges this network and the dummy's at wake-up, which makes it the slowest line.
 XRinj vbias_inj inj_g vssa sky130_fd_pr__res_high_po w=0.35 l=3.3
 
 * CODE INPUTS

@@ -61,6 +61,18 @@ def tuning():
     return 1 if missing else 0
 
 
+def windows():
+    """Codes 0, 8 and 15 searched on the core's schematic at tt, beside the extracted search in CI."""
+    found = simulate("lockrange", ["tt"], "windows_schematic", schematic=True)["tt"]
+    print("\n| code | low (GHz) | high (GHz) | range (%) |\n| --- | --- | --- | --- |")
+    missing = 0
+    for code in (0, 8, 15):
+        values = [found.get(f"{name}_code{code}") for name in ("low_ghz", "high_ghz", "range_pct")]
+        missing += values.count(None)
+        print(f"| {code} | " + " | ".join(cell(value, 5) for value in values) + " |")
+    return 1 if missing else 0
+
+
 def crossed():
     results = {bench: simulate(bench, CROSSED, f"crossed_{bench}") for bench in CROSSED_FIGURES}
     columns = [(bench, figure) for bench, figures in CROSSED_FIGURES.items() for figure in figures]
@@ -76,10 +88,11 @@ def crossed():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["tuning", "crossed"],
+    parser.add_argument("what", choices=["tuning", "windows", "crossed"],
                         help="tuning: every code's free-running frequency, schematic and extracted, at "
-                             "the three corners; crossed: each block's shortest bench at the crossed corners")
-    return tuning() if parser.parse_args().what == "tuning" else crossed()
+                             "the three corners; windows: codes 0, 8 and 15 searched on the core's "
+                             "schematic at tt; crossed: each block's shortest bench at the crossed corners")
+    return {"tuning": tuning, "windows": windows, "crossed": crossed}[parser.parse_args().what]()
 
 
 if __name__ == "__main__":
