@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean layout layout-png tuning windows crossed
+.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -40,6 +40,10 @@ tuning: layout
 # outside CI: codes 0, 8 and 15 searched on the core's schematic at tt
 windows: layout
 	python3 sweeps/run.py windows
+
+# outside CI: the bias currents over 100 mismatch samples at ss_cold
+spread:
+	python3 sweeps/run.py spread
 
 # outside CI: each block's shortest bench at the crossed corners
 crossed: layout

@@ -389,8 +389,9 @@ def device_probe(netlist, subckt, drain, gate, parameter):
 
 # LOCK WINDOWS
 
-# Two 20 ns lock windows after the slowest wake-up, so that a slip 2 MHz past an edge shows.
-SEARCH_TSTOP = 80e-9
+# Two 20 ns lock windows at the end of a 100 ns run. Code 0 at 5.400 GHz, under 6 MHz past its
+# high edge at tt, slips every 70 ns, and its bottleneck fills both windows of an 80 ns run.
+SEARCH_TSTOP = 100e-9
 # Every window measured so far has its low edge 4.4 to 6.2% and its high edge 3.7 to 5.0%
 # from twice the free-running frequency; an edge outside its bracket costs one bracket more.
 EDGE_BRACKETS = {-1: (0.04, 0.065), 1: (0.035, 0.06)}

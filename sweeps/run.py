@@ -21,17 +21,20 @@ CROSSED_FIGURES = {
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
 
-def simulate(bench, corners, label, schematic=False):
-    """One signoff sim of a bench at several nominal corners: {corner: {figure: value}}."""
+def simulate(bench, corners, label, schematic=False, samples=0):
+    """One signoff sim of a bench at several corners: {corner: {figure: value}}, or with samples
+    {corner_sample_N: {figure: value}}."""
     out = os.path.join(OUT, label)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", str(samples),
                "--out", out, "-j", str(os.cpu_count() or 2)]
     if schematic:
         command.append("--schematic")
     print("$ " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT)
     found = {}
-    for corner in corners:
+    runs = corners if not samples else [f"{corner}_sample_{index}" for corner in corners
+                                        for index in range(1, samples + 1)]
+    for corner in runs:
         folder = os.path.join(ROOT, out, "spec", bench, corner)
         found[corner] = {}
         for log in ("command.log", "run.log"):
@@ -73,6 +76,29 @@ def windows():
     return 1 if missing else 0
 
 
+SPREAD_SAMPLES = 100
+SPREAD_FIGURES = ["iref_ramp_ua", "i_inbuf_ua", "i_inj_ua", "i_pre1_ua", "i_pre2_ua", "i_pre3_ua",
+                  "i_pre4_ua", "i_c2c_ua", "t98_iref_ns"]
+
+
+def spread():
+    """Reference and line currents of the bias over 100 mismatch samples at ss_cold."""
+    found = simulate("startup", ["ss_cold"], "spread", samples=SPREAD_SAMPLES)
+    print(f"\n| figure | samples | mean | sigma over mean (%) | least | largest |\n| --- | --- | --- | --- | --- | --- |")
+    missing = 0
+    for figure in SPREAD_FIGURES:
+        values = [run.get(figure) for run in found.values()]
+        missing += values.count(None)
+        values = [value for value in values if value is not None]
+        if not values:
+            print(f"| {figure} | 0 | missing | missing | missing | missing |")
+            continue
+        mean = sum(values) / len(values)
+        sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+        print(f"| {figure} | {len(values)} | {mean:.4g} | {100 * sigma / mean:.3g} | {min(values):.4g} | {max(values):.4g} |")
+    return 1 if missing else 0
+
+
 def crossed():
     results = {bench: simulate(bench, CROSSED, f"crossed_{bench}") for bench in CROSSED_FIGURES}
     columns = [(bench, figure) for bench, figures in CROSSED_FIGURES.items() for figure in figures]
@@ -88,11 +114,13 @@ def crossed():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["tuning", "windows", "crossed"],
+    parser.add_argument("what", choices=["tuning", "windows", "spread", "crossed"],
                         help="tuning: every code's free-running frequency, schematic and extracted, at "
                              "the three corners; windows: codes 0, 8 and 15 searched on the core's "
-                             "schematic at tt; crossed: each block's shortest bench at the crossed corners")
-    return {"tuning": tuning, "windows": windows, "crossed": crossed}[parser.parse_args().what]()
+                             "schematic at tt; spread: the bias currents over 100 mismatch samples at "
+                             "ss_cold; crossed: each block's shortest bench at the crossed corners")
+    choices = {"tuning": tuning, "windows": windows, "spread": spread, "crossed": crossed}
+    return choices[parser.parse_args().what]()
 
 
 if __name__ == "__main__":
