@@ -45,14 +45,19 @@ def tuning():
 
 
 def windows():
-    values = figures("lockrange", "tt")
+    extracted = figures("lockrange", "tt")
+    schematic = figures("lockrange", "tt", os.path.join(SWEEPS, "windows_schematic", "spec"))
     peaking = figures("peaking", "tt")
-    fig, axis = plt.subplots(figsize=(5, 2.6), dpi=100)
-    rows = [(f"code {code}", values[f"low_ghz_code{code}"], values[f"high_ghz_code{code}"]) for code in (0, 8, 15)]
-    rows.append(("code 8, Lp shorted", peaking["low_ghz_shorted"], peaking["high_ghz_shorted"]))
-    for index, (label, low, high) in enumerate(rows):
-        axis.barh(index, high - low, left=low, height=0.5, color="0.5" if "shorted" in label else "C0")
-    axis.set_yticks(range(len(rows)), [row[0] for row in rows])
+    rows = []
+    for code in (0, 8, 15):
+        rows.append((f"code {code}, extracted", extracted[f"low_ghz_code{code}"], extracted[f"high_ghz_code{code}"], "C0"))
+        rows.append((f"code {code}, schematic", schematic[f"low_ghz_code{code}"], schematic[f"high_ghz_code{code}"], "C9"))
+    rows.append(("code 8, schematic, Lp shorted", peaking["low_ghz_shorted"], peaking["high_ghz_shorted"], "0.5"))
+    fig, axis = plt.subplots(figsize=(5.6, 3.2), dpi=100)
+    for index, (label, low, high, color) in enumerate(rows):
+        axis.barh(index, high - low, left=low, height=0.6, color=color)
+    axis.set_yticks(range(len(rows)), [row[0] for row in rows], fontsize=8)
+    axis.invert_yaxis()
     axis.axvspan(4.2, 4.8, color="0.9", zorder=0)
     axis.set_xlabel("input frequency (GHz), tt")
     axis.grid(alpha=0.3, axis="x")

@@ -16,6 +16,11 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **Wake-up took 60 ns.** The lines hung on the multiplier's own pfet gate, which put about 400 fF inside its loop. The lines now hang on a separate distribution diode, and three kicks fire together at release.
 - **Kit bins that abort.** The pfet bin for W of 5 to 7 um at L of 0.25 to 0.5 um aborts with a negative Vsat, and a 0.42 by 20 um pfet aborts at ss with a negative Pclm. Only L = 0.5 um units and a 10 um pull-up are used.
 - **Line ratios drifted over corners.** Line pfets of different total width fell into different model bins, so the 100 to 50 uA ratio moved from 1.62 to 1.77. Every line is now built from identical unit devices.
+- **The beta multiplier's offset set every tail current.** Only 63 mV lies across XR1 at ss_cold, so the 1.4 by 0.35 um units spread the reference by 18% over mismatch, and XM1's offset reached the lines a second time through the distribution nfet. The tails then spread by 22%, and in two ss_cold samples at 4.8 GHz the stage-3 and stage-4 tails fell about a third low, stage 3 ran at stage 2's rate and div_clk was 39% and 75% off. The multiplier and the distribution nfets are now one 11.2 by 0.7 um unit at 72 uA, with 9.6 by 1 um pfets and a wide resistor, which brings the line spread to 5%.
+- **Long units for matching made wake-up slow.** A 4.2 by 1.05 um nfet unit with 3.6 by 1.5 um pfets took 23 ns to settle, and with 7.2 by 3 um pfets 54 ns, because at a fixed overdrive the loop's settling time grows as L squared. The units stay short and wide at a higher current.
+- **The 1.6 um replica spread M_inj by 11% on its own.** The replica is now three such fingers on a 300 uA line.
+- **Stages 3 and 4 hung on 50 uA into one diode finger,** which added 3% to their tails' spread. Every prescaler line is now 100 uA into two fingers.
+- **The start-up bench's diodes had the wrong perimeters.** The inbuf, pre1 and pre2 receiving diodes gave pd 0.58 and ps 5.16 um. They are now 4.58 and 9.16 um, and the replica and pre3 and pre4 diodes follow the real loads.
 - **A slow low-current sample.** One ss_cold mismatch sample took 10.6 ns to settle. A stronger XMS2 ends the kick sooner, and the worst sample now takes 8.1 ns.
 
 ## Drawn core
@@ -38,6 +43,6 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The free-running sweep read noise as oscillation.** A tank that had not started still gave zero crossings from the noise currents. A run now counts as oscillating only with at least 100 mVpp of tank swing.
 - **A noise current went to a net that does not exist.** The last slave latch drives the prescaler's ports, so its outputs are the top level's pre_p and pre_n, not s4_p and s4_n. ngspice made a floating node without a word. The noise sizing run now rejects a zero density, which caught it.
 - **Search runs passed points that slip later.** A 60 ns run judged on its last 20 ns passed code 0 at 5.400 GHz at tt. A 200 ns run of the same deck slips at 95 ns and again at 165 ns, and through the 20 ns before each slip its phase moves under 2 degrees, while 5.394 GHz holds its phase for the whole 200 ns. A verdict now needs two 20 ns windows at one phase. On that 200 ns record, 5.400 GHz is judged unlocked at 70, 90 and 100 ns but locked at 80 ns, where the bottleneck fills both windows, so search runs are 100 ns long.
-- **CI took 348 CPU minutes.** The whole macro's runs cost most where the noise currents' 20 ps breakpoints are, and lockrange searched three codes at three corners with one-sided widening. The noise now stops 18 ns after pd release, the lock bench fits the tuning line to codes 0 and 15 in place of a 16-code sweep, each edge is bisected inside a bracket set from the windows measured so far, away from tt lockrange searches only the band's end that the corner moves toward, and every ngspice run of every command bench takes a slot of one pool of the cores. On the lock bench at tt, with the core's schematic, the codes and lock verdicts were unchanged, settle times moved by at most 0.44 ns, swings by 4 mV and the supply current by 0.1%, and the bench's CPU time fell from 714 s to 256 s. Stopping the noise at 20 ns in place of 30 ns then left the lock verdict, final phase, settle time and swing of a tt and an ss_cold mismatch lock run unchanged, and the code 15 free-running frequency at ss_cold within 3 kHz, while the runs took 13 to 16% less time. The code 8 window on the core's schematic came out at 4.174 to 4.643 GHz, against 4.175 to 4.640 GHz from the old search, whose last step was 5.6 MHz.
+- **CI took 348 CPU minutes.** The whole macro's runs cost most where the noise currents' 20 ps breakpoints are, and lockrange searched three codes at three corners with one-sided widening. The noise now stops 18 ns after pd release, the lock bench fits the tuning line to codes 0 and 15 in place of a 16-code sweep, each edge is bisected inside a bracket set from the windows measured so far, away from tt lockrange searches only the band's end that the corner moves toward, and every ngspice run of every command bench takes a slot of one pool of the cores. On the lock bench at tt, with the core's schematic, the codes and lock verdicts were unchanged, settle times moved by at most 0.44 ns, swings by 4 mV and the supply current by 0.1%, and the bench's CPU time fell from 714 s to 256 s. Stopping the noise at 20 ns in place of 30 ns then left the lock verdict, final phase, settle time and swing of a tt and an ss_cold mismatch lock run unchanged, and the code 15 free-running frequency at ss_cold within 3 kHz, while the runs took 13 to 16% less time. The code 8 window on the core's schematic came out at 4.176 to 4.643 GHz in 100 ns runs, against 4.175 to 4.640 GHz from the old search, whose last step was 5.6 MHz.
 - **The shorted-coil window missed its bracket.** The first bracket put its low edge 2.5 to 5% below twice the free-running frequency, but the window lies mostly above, with its low edge 2.4% below. The search moved the bracket once, at the cost of seven runs. The brackets now come from the measured edges.
 - **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
