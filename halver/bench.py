@@ -228,8 +228,11 @@ def noise_lines(densities, tstop, seed):
 # ran 2.3 times faster, with drift and settle time unchanged.
 def transient(lines, *, tstop, vectors, output, step=5e-12, title="halver bench"):
     """A whole transient deck that writes vectors to output with wrdata."""
+    # KLU gave the same crossings to 1e-17 s as ngspice's default solver, 6 to 15% sooner.
+    # It stays out of the noise sizing run, whose .noise it breaks.
     deck = [f"* {title}"] + lines + [
         "",
+        ".options klu",
         f".tran {step:.3e} {tstop:.4e} 0 {step:.3e}",
         ".control",
         "set wr_singlescale",
@@ -392,9 +395,9 @@ def device_probe(netlist, subckt, drain, gate, parameter):
 # Two 20 ns lock windows at the end of a 100 ns run. Code 0 at 5.400 GHz, under 6 MHz past its
 # high edge at tt, slips every 70 ns, and its bottleneck fills both windows of an 80 ns run.
 SEARCH_TSTOP = 100e-9
-# Every window measured so far has its low edge 4.4 to 6.2% and its high edge 3.7 to 5.0%
+# Every window measured so far has its low edge 3.9 to 6.1% and its high edge 3.7 to 5.1%
 # from twice the free-running frequency; an edge outside its bracket costs one bracket more.
-EDGE_BRACKETS = {-1: (0.04, 0.065), 1: (0.035, 0.06)}
+EDGE_BRACKETS = {-1: (0.037, 0.062), 1: (0.035, 0.06)}
 EDGE_STEPS = 6  # a 2.5% bracket resolved to 0.04%, about 2 MHz
 
 
