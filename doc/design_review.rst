@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading and hand calculation. The first
-review gave R1 to R10 and the second gave S1 to S3. Each finding is kept here with the run or
-test that now covers it. A status of "open" means the covering run exists but the finding is not
-yet closed by it; "not built" means the part it concerns does not exist yet. Figures in the
-status column are from the run named in the README (.ci/run on a clean clone of commit c5b73bb).
+review gave R1 to R10 and the second gave S1 to S3. The review of the first landing gave T1 to
+T4. Each finding is kept here with the run or test that now covers it. A status of "open" means
+the covering run exists but the finding is not yet closed by it, and "not built" means the part
+it concerns does not exist yet. Figures in the status column are from the run named in the
+README (.ci/run on a clean clone of commit 0d1e57d), with the core extracted, unless the status
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +27,11 @@ status column are from the run named in the README (.ci/run on a clean clone of 
      - Tail sized at ff_hot, code 0, 1.89 V. A res_high_po shunt across the tank flattens the
        parallel resistance. The swing row runs at every corner, ss_cold included.
      - The lock bench prints the largest \|Vgd\|, \|Vgs\| and \|Vds\| of the pair, M_inj, the bank
-       switches and the stage-1 clock pair (stress_max_v), held to 1.95 V by a goal.
-     - closed on the schematic: worst stress 1.93 V at ff_hot (bank switch gate to drain), least swing 1310 mV at ss_cold
+       switches and the stage-1 clock pair (stress_max_v), held to 1.95 V by a goal. The core
+       bench gives the swing of code 15 free-running at every corner.
+     - closed. The worst stress is 1.923 V at ff_hot (a bank switch, gate to drain), and 1.924 V
+       at the crossed corner ff_high_rc in the crossed-corner run. The least swing is 1179 mVpp
+       locked and 657 mVpp free-running at code 15, both at ss_cold.
    * - R2
      - high
      - Peaking tuned against the cs node does almost nothing, because M_inj drives inj_d as a
@@ -35,7 +40,8 @@ status column are from the run named in the README (.ci/run on a clean clone of 
        network.
      - The injection bench gives the pair current with Lp in over Lp shorted at 4.2, 4.5 and
        4.8 GHz, held to 1.3 by a goal. The lock bench prints the least V(inj_d) minus M_inj's Vdsat.
-     - closed on the schematic: least current gain ratio 1.79 at tt, range ratio 1.61, least M_inj headroom 411 mV at ss_cold
+     - closed. The least current gain ratio is 1.77 at tt, the range ratio 1.600, and the least
+       M_inj headroom 172 mV at ff_hot.
    * - R3
      - high
      - A model built from a derived injection ratio cannot meet 15% agreement or a clean lock map.
@@ -46,17 +52,20 @@ status column are from the run named in the README (.ci/run on a clean clone of 
      - medium
      - A code pulled just outside its window reads locked at short windows, and a stopped div_clk
        leaves the last count in place.
-     - Windows of 4096 reference cycles or more for the map; counter cleared from the reference
-       side before each window.
+     - Windows of 4096 reference cycles or more for the map, and a counter cleared from the
+       reference side before each window.
      - Logic bench cases.
      - not built
    * - R5
      - medium
      - Nothing breaks the latches' symmetry in a noiseless transient.
-     - Seeded noise currents, sized from .noise, across the tank and every latch output pair.
+     - Seeded noise currents, sized from .noise, across the tank and every latch output pair,
+       through the first 18 ns after pd release.
      - The lock bench prints the first div_clk edge after pd release, and at tt runs 4.5 GHz with
        three seeds, each of which must give f_in/32.
-     - closed: the three seeds at tt each give f_in/32, with the converter settled 12.6 to 15.0 ns after pd release; its first edge, 0.2 ns after release, is a spurious one
+     - closed. The three seeds at tt each give f_in/32, with the converter settled 13.1 to 18.0 ns
+       after pd release. Its first edge, 0.3 ns after release at tt and 1.3 ns at ss_cold, is a
+       spurious one.
    * - R6
      - medium
      - The lock judge breaks at the 0/180 degree seam.
@@ -69,31 +78,38 @@ status column are from the run named in the README (.ci/run on a clean clone of 
      - medium
      - The bias budget contradicted its own lines, and line settling was budgeted at the wrong
        corner.
-     - Bias near 0.5 mA; line settling budgeted at ss_cold.
+     - Bias near 0.5 mA, with line settling budgeted at ss_cold.
      - The lock bench prints each line's time to 98% after pd release (t98_ns_*), at every corner.
-     - open: six lines settle in 8.1 to 8.8 ns at ss_cold, but vbias_inj takes 20.9 ns because it charges both injection coupling networks; wake-up is still 19.8 ns
+     - open. The vbias_inj line now settles in 12.2 ns at ss_cold, but the wider matched bias of T1
+       slowed the other lines to 11.6 to 14.3 ns there, against the plan's 10 ns. Wake-up is
+       15.4 ns at ss_cold, against 50 ns.
    * - R8
      - medium
      - The window and peaking benches left out the bias and the buffer, so ideal sources stood
        between blocks, and stage 1 lacked its load.
-     - Every bench runs the whole macro with its bench loads, stage 1 is loaded by stage 2, and Lp
-       is shorted by a parameter of the same netlist.
-     - Every bench instantiates the top level. M_inj's DC current is printed by the lock bench
-       (inj_dc_ma).
-     - closed: M_inj carries 1.71 mA in code 8 free-running in both the lock and window benches at tt
+     - Every bench of the whole circuit runs the macro with its bench loads, stage 1 is loaded by
+       stage 2, and Lp is shorted by a parameter of the same netlist.
+     - Every bench of the whole circuit instantiates the top level. The start-up deck runs the
+       bias alone, with receiving diodes of the real loads. M_inj's DC current is printed by the
+       lock, window, mismatch and core benches.
+     - closed. Free-running at tt M_inj carries 1.740 and 1.692 mA at codes 0 and 15 in the lock
+       bench, 1.713 mA at code 8 in the window bench and 1.692 mA at code 15 in the core bench.
    * - R9
      - medium
      - The CPU budget was about 60% low.
-     - Searches start near the edge and take a fixed count of steps; each command bench runs
-       only its share of the cores.
-     - A whole timed run on eight cores, with each bench's time, in the datasheet.
-     - closed: the whole run and each bench are timed in the datasheet
+     - Searches start near the edge and take a fixed count of steps, and one pool of slots holds
+       every command bench's ngspice runs to the cores.
+     - A whole timed run, with the bench plan, in the datasheet.
+     - closed by T3. The run named above took 118.2 CPU minutes on 8 cores.
    * - R10
      - low
      - The fixed-capacitance bound was stated against the smallest tank capacitance.
      - Stated against the largest.
-     - The free-running sweep at each corner (free_min_ghz, free_max_ghz) covers 2.1 to 2.4 GHz.
-     - closed at tt (1.99 to 2.60 GHz); at ff_hot code 15 runs at 2.10 GHz, with no margin below the band
+     - The free-running runs of codes 0 and 15 at each corner (free_min_ghz, free_max_ghz), and
+       the band-end searches of lockrange at ss_cold and ff_hot.
+     - open. On the extracted core code 15 runs at 2.058 GHz at ff_hot, 2% under the band, but
+       code 0 runs at 2.384 GHz at ss_cold, under the band's top. 4.8 GHz locks inside code 0's
+       window there, with 168 MHz to spare.
    * - S1
      - high
      - The stress goal never saw code 0 with the input driven, the highest swing a tester's scan
@@ -101,7 +117,7 @@ status column are from the run named in the README (.ci/run on a clean clone of 
      - The lock bench runs code 0 at 4.8 GHz with full drive at every corner, and its stress is in
        the goal.
      - stress_v_code0_4g8 in the lock bench.
-     - closed on the schematic: 1.79 V at ff_hot for that run
+     - closed. 1.721 V at ff_hot for that run.
    * - S2
      - high
      - A sine relation for the model puts lock edges over 10 MHz off, against a 1 MHz budget.
@@ -112,8 +128,55 @@ status column are from the run named in the README (.ci/run on a clean clone of 
      - medium
      - A bisection inside a fixed bracket converges on the bracket's end when the edge lies
        outside it, which hides a model error.
-     - Both ends of every bracket are simulated, the bracket widens until one end locks and the
-       other does not, and the search fails if that never happens.
-     - Unit tests of the window search (far end inside the window, no edge within the widenings,
-       unlocked near end).
+     - Every reported edge is a pair of simulated points, one locked and one not. An end of the
+       bracket that no run has confirmed is run after the bisection, and if it proves wrong the
+       bracket moves past it and the bisection starts again, a bounded number of times.
+     - Unit tests of the window search (edge beyond the outside end, edge inside the inner end,
+       returned ends simulated, no edge within the moves).
+     - closed
+   * - T1
+     - high
+     - Mismatch at ss_cold stops the divide-by-16. The beta multiplier (four 1.4 by 0.35 um units,
+       about 0.1 V across its resistor) and M_inj's 1.6 by 0.15 um replica spread the tails by 18
+       to 21%. In the ss_cold 4.8 GHz deck at code 1, samples 1 and 2 give a div_clk period 39% and
+       75% off, with stage 3 toggling at stage 2's rate.
+     - The multiplier and its distribution nfets are one 11.2 by 0.7 um unit at 72 uA, with
+       9.6 by 1 um pfets and a wide resistor. The replica is three 1.6 um fingers on a 300 uA line,
+       and every prescaler line is 100 uA into a two-finger diode.
+     - The mismatch_chain row (the whole circuit at 4.2 and 4.8 GHz from pd release in 10 samples
+       at ss_cold, samples 1 and 2 among them), and make spread.
+     - closed. Every sample locks with f_in/32 at both band ends. Over 100 samples at ss_cold the
+       reference spreads by 4.0% and the lines by 4.9 to 5.5% (make spread, commit ff399f8).
+   * - T2
+     - medium
+     - False lock at the window edges. Search runs of 60 ns judged on their last 20 ns pass points
+       that slip later, such as code 0 at 5.400 GHz at tt.
+     - A lock verdict needs two consecutive 20 ns windows at one phase, and search runs are 100 ns.
+     - A unit test of an Adler slip whose bottleneck fills the last window, which one window
+       passes and two windows fail. The lockrange and peaking benches.
+     - closed. On the first landing's design, the lockrange deck rerun by hand for 200 ns locks at
+       5.394 GHz and slips every 70 ns at 5.400 GHz. On the core's schematic the search now ends at 5.399 GHz, locked with
+       0.1 degree of drift over its last 40 ns, against 5.401 GHz slipping (make windows, commit
+       ff399f8), so the code 0 range on the schematic is 8.27%.
+   * - T3
+     - medium
+     - CI took 348 CPU minutes on 8 cores, with lockrange at 45 of its 60 minutes a corner, so it
+       could not run on 2 cores within 120 minutes.
+     - Noise currents only through start-up, the tuning line from codes 0 and 15, edges bisected
+       inside a bracket from the windows measured so far, band-end searches only away from tt,
+       KLU for the transients, and one pool of ngspice runs for every command bench. Each change
+       that could cost accuracy was compared on the same cases (doc/failures.md).
+     - The timed CI run in the datasheet, with CPU time, wall time and core count.
+     - closed. 118.2 CPU minutes and 16.0 minutes on 8 cores, against 150 CPU minutes. lockrange at tt, the largest bench at one corner, took 35.3 CPU minutes alone on one thread.
+   * - T4
+     - low
+     - Documents, comments and tests. Wrong figures in this table, RC time constants called
+       settling times, a wrong mirror current, M_inj's current put down to rectification, wrong
+       diode perimeters in the start-up deck, one-order and missing tests, a CI install that fails
+       on a stock Debian python, and style.
+     - Each corrected where it stood. Block files open with their subcircuit, the latch's
+       parameters have whole-word names, one inline comment marker is used, and the pip install
+       falls back to Debian's rules.
+     - Unit tests of swing_mv's least cycle in both orders and of crossings at a level. The CI
+       run on a clean clone.
      - closed

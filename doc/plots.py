@@ -59,6 +59,7 @@ def windows():
     axis.set_yticks(range(len(rows)), [row[0] for row in rows], fontsize=8)
     axis.invert_yaxis()
     axis.axvspan(4.2, 4.8, color="0.9", zorder=0)
+    axis.set_xlim(min(row[1] for row in rows) - 0.05, max(row[2] for row in rows) + 0.05)
     axis.set_xlabel("input frequency (GHz), tt")
     axis.grid(alpha=0.3, axis="x")
     fig.tight_layout()

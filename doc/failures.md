@@ -44,5 +44,6 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **A noise current went to a net that does not exist.** The last slave latch drives the prescaler's ports, so its outputs are the top level's pre_p and pre_n, not s4_p and s4_n. ngspice made a floating node without a word. The noise sizing run now rejects a zero density, which caught it.
 - **Search runs passed points that slip later.** A 60 ns run judged on its last 20 ns passed code 0 at 5.400 GHz at tt. A 200 ns run of the same deck slips at 95 ns and again at 165 ns, and through the 20 ns before each slip its phase moves under 2 degrees, while 5.394 GHz holds its phase for the whole 200 ns. A verdict now needs two 20 ns windows at one phase. On that 200 ns record, 5.400 GHz is judged unlocked at 70, 90 and 100 ns but locked at 80 ns, where the bottleneck fills both windows, so search runs are 100 ns long.
 - **CI took 348 CPU minutes.** The whole macro's runs cost most where the noise currents' 20 ps breakpoints are, and lockrange searched three codes at three corners with one-sided widening. The noise now stops 18 ns after pd release, the lock bench fits the tuning line to codes 0 and 15 in place of a 16-code sweep, each edge is bisected inside a bracket set from the windows measured so far, away from tt lockrange searches only the band's end that the corner moves toward, and every ngspice run of every command bench takes a slot of one pool of the cores. On the lock bench at tt, with the core's schematic, the codes and lock verdicts were unchanged, settle times moved by at most 0.44 ns, swings by 4 mV and the supply current by 0.1%, and the bench's CPU time fell from 714 s to 256 s. Stopping the noise at 20 ns in place of 30 ns then left the lock verdict, final phase, settle time and swing of a tt and an ss_cold mismatch lock run unchanged, and the code 15 free-running frequency at ss_cold within 3 kHz, while the runs took 13 to 16% less time. The code 8 window on the core's schematic came out at 4.176 to 4.643 GHz in 100 ns runs, against 4.175 to 4.640 GHz from the old search, whose last step was 5.6 MHz.
+- **CI still took 150 CPU minutes with the drawn core and the mismatch rows.** The extracted core has 70 transistors, one for each finger, where its schematic has 15, and 175 wiring capacitors, which made every run about 22% slower, and the mismatch row adds 40 runs. Two cuts went in. KLU for the harness's transients gave crossings equal to 1e-17 s and ran 6 to 15% sooner, and a low-edge bracket that holds code 15's edge at ff_hot (3.9% below twice the free-running frequency) saved the six runs that moving the bracket had cost. Two more were tried on the six edge pairs of the schematic search at tt and left out. A 7 or 10 ps step moved edges by over 2 MHz (code 0's 5.399 GHz and code 8's 4.643 GHz no longer locked), and 40 or 100 ps noise samples saved 7 or 11% but turned code 0's 4.968 GHz to locked, a 2 MHz move. The whole CI then took 118.2 CPU minutes on 8 cores, at commit 0d1e57d.
 - **The shorted-coil window missed its bracket.** The first bracket put its low edge 2.5 to 5% below twice the free-running frequency, but the window lies mostly above, with its low edge 2.4% below. The search moved the bracket once, at the cost of seven runs. The brackets now come from the measured edges.
 - **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
