@@ -133,7 +133,7 @@ def body(corner):
     for code, (frequency, swing, tail) in free.items():
         bench.figure(f"free_ghz_code{code}", frequency / 1e9)
         bench.figure(f"free_swing_mvpp_code{code}", swing)
-        # the window bench prints the same figure, so the two benches' tails can be compared
+        # the core bench prints M_inj's current at code 15 too, so the benches' tails can be compared
         bench.figure(f"inj_dc_ma_free{code}", tail * 1e3)
     frequencies = bench.fit_tuning(list(free), [frequency for frequency, _, _ in free.values()])
     bench.figure("free_min_ghz", frequencies.min() / 1e9)
