@@ -137,7 +137,7 @@ Nothing failed at the crossings. The least margins are the device voltage at ff_
 
 ![The drawn ILFD core, 76.5 by 66.6 um](layout.png)
 
-The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis, and the tank nodes run as equal met4 straps down each column. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. Its extraction in that run puts 341 fF of wiring capacitance in the core, 40.7 fF of it from out_p and 40.4 fF from out_n to ground. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS.
+The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis, and the tank nodes run as equal met4 straps down each column. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. Its extraction in that run puts 341 fF of wiring capacitance in the core, 40.7 fF of it from out_p and 40.4 fF from out_n to ground. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS. Antenna and density rules were not run, because signoff's checks of a drawn block leave out antennas and run density only on a finished tile, and the tank wiring's current density was not checked against the kit's electromigration limits.
 
 ## Curves
 
