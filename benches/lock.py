@@ -67,11 +67,7 @@ SWEEP_CODES = (0, 15)
 
 def sweep(corner, densities):
     def one(code):
-        folder = os.path.join(corner.folder, f"free{code:02d}")
-        frequency, data = bench.free_run(corner, densities, folder, code, seed=corner.seed * 100 + code)
-        swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"],
-                                 bench.FREE_TSTOP - 10e-9, bench.FREE_TSTOP)
-        return frequency, swing, bench.tail_current(data)
+        return bench.free_point(corner, densities, code, seed=corner.seed * 100 + code)
     return dict(zip(SWEEP_CODES, bench.parallel(one, SWEEP_CODES)))
 
 

@@ -2,18 +2,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from halver import bench, measure  # noqa: E402
+from halver import bench  # noqa: E402
 
 
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
 
     def one(code):
-        folder = os.path.join(corner.folder, f"free{code:02d}")
-        frequency, data = bench.free_run(corner, densities, folder, code)
-        swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"],
-                                 bench.FREE_TSTOP - 10e-9, bench.FREE_TSTOP)
-        return frequency, swing, bench.tail_current(data)
+        return bench.free_point(corner, densities, code)
 
     for code, (frequency, swing, tail) in enumerate(bench.parallel(one, range(16))):
         bench.figure(f"free_ghz_code{code}", frequency / 1e9)

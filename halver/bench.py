@@ -1,4 +1,5 @@
 import fcntl
+import functools
 import os
 import re
 import subprocess
@@ -161,6 +162,7 @@ def subckt_elements(netlist, subckt):
                 yield tokens
 
 
+@functools.lru_cache(maxsize=None)
 def extracted_core(netlist):
     """True when the netlist defines ilfd_core with extracted wiring capacitance in it."""
     return any(tokens[0].lower().startswith("c") for tokens in subckt_elements(netlist, "ilfd_core"))
@@ -371,6 +373,14 @@ def free_run(corner, densities, folder, code, tstop=FREE_TSTOP, seed=1, peak=1, 
     data = lock_run(corner, densities, folder, f_in=4.5e9, code=code, tstop=tstop,
                     seed=seed, peak=peak, clock=False, vectors=vectors)
     return free_frequency(data, tstop), data
+
+
+def free_point(corner, densities, code, seed=1):
+    """One free-running run of a code in its own folder: (frequency, tank swing in mVpp, M_inj current)."""
+    folder = os.path.join(corner.folder, f"free{code:02d}")
+    frequency, data = free_run(corner, densities, folder, code, seed=seed)
+    swing = measure.swing_mv(data["time"], data["v(out_p)"], data["v(out_n)"], FREE_TSTOP - 10e-9, FREE_TSTOP)
+    return frequency, swing, tail_current(data)
 
 
 def tail_current(data, window=10e-9):
