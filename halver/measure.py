@@ -131,8 +131,9 @@ def judge_lock(out_rising, f_in, t_ref, t_end, window_ns=20.0, windows=2):
     final = final_phase(output_phase(chunks[-1], f_in, t_ref))
     drift = 0.0
     for chunk in chunks:
-        difference = wrap(output_phase(chunk, f_in, t_ref) - final)
-        offset = float(wrap(final_phase(output_phase(chunk, f_in, t_ref)) - final))
+        phase = output_phase(chunk, f_in, t_ref)
+        difference = wrap(phase - final)
+        offset = float(wrap(final_phase(phase) - final))
         drift = max(drift, float(difference.max() - difference.min()), abs(offset))
 
     # Take the mean period as the fitted slope of crossing time against cycle
