@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from halver import bench, measure  # noqa: E402
+from halver import bench, measure, model  # noqa: E402
 
 INPUTS = {"4g2": 4.2e9, "4g5": 4.5e9, "4g8": 4.8e9}
 LOCK_TSTOP = 80e-9
@@ -61,8 +61,14 @@ def stress(data, t_from):
     return measure.largest_stress(named)
 
 
-# The ends of the bank fix the tuning line that the codes are picked from.
+# The ends of the bank fix the tuning line that the model's runs start from.
 SWEEP_CODES = (0, 15)
+
+
+def nearest_codes(frequencies, f_in, count=2):
+    """The count codes whose free-running frequency lies nearest half the input."""
+    distance = np.abs(np.asarray(frequencies, dtype=float) - f_in / 2)
+    return [int(code) for code in np.argsort(distance, kind="stable")[:count]]
 
 
 def sweep(corner, densities):
@@ -135,13 +141,27 @@ def body(corner):
     bench.figure("free_min_ghz", frequencies.min() / 1e9)
     bench.figure("free_max_ghz", frequencies.max() / 1e9)
 
+    # CODE PICK
+    # The two codes on either side of each input on the tuning line get the model's parameter
+    # run, and the model picks the one whose window centre lies nearest the input.
+    candidates = sorted({code for f_in in INPUTS.values() for code in nearest_codes(frequencies, f_in)})
+    codes = model.code_runs(corner, densities, candidates, frequencies)
+    params = os.path.join(corner.folder, "model.txt")
+    model.write_params(params, codes, corner.name)
+    windows, picks = model.table(os.path.join(corner.folder, "table"), params, list(INPUTS.values()))
+
     # LOCK RUNS
-    # Until the real-number model exists, each run takes the code whose free-running frequency
-    # on the fitted tuning line lies nearest half the input, in place of the model's choice.
     cases = []
     for index, (label, f_in) in enumerate(INPUTS.items()):
-        code = bench.pick_code(frequencies, f_in)
-        cases.append((label, f_in, code, corner.seed * 10 + index, LOCK_TSTOP))
+        pick = picks[f_in]
+        window = windows[pick.code]
+        bench.figure(f"model_low_ghz_{label}", window.low / 1e9)
+        bench.figure(f"model_high_ghz_{label}", window.high / 1e9)
+        if pick.wake < 0:
+            bench.note(f"{label}: the model puts {f_in / 1e9:g} GHz outside code {pick.code}'s window")
+        else:
+            bench.figure(f"model_wake_ns_{label}", pick.wake * 1e9)
+        cases.append((label, f_in, pick.code, corner.seed * 10 + index, LOCK_TSTOP))
     if corner.name == "tt":
         # two more seeds at 4.5 GHz show that the prescaler leaves power-down the same way
         code = cases[1][2]

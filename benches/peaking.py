@@ -20,7 +20,7 @@ def body(corner):
     def one(peak):
         folder = os.path.join(corner.folder, f"peak{peak}")
         brackets = bench.EDGE_BRACKETS if peak else SHORTED_BRACKETS
-        return bench.window(corner, densities, folder, CODE, f_free, peak=peak, brackets=brackets)
+        return bench.window(corner, densities, folder, CODE, f_free, brackets, peak=peak)
 
     ranges = {}
     for peak, (low, high) in zip((1, 0), bench.parallel(one, (1, 0))):

@@ -168,9 +168,29 @@ def extracted_core(netlist):
     return any(tokens[0].lower().startswith("c") for tokens in subckt_elements(netlist, "ilfd_core"))
 
 
+def stepped_clock(steps, amplitude, tstop):
+    """Clock sources whose frequency steps at the given times with a continuous phase.
+
+    steps is [(start, frequency), ...] from time zero. A PWL carries the phase in cycles,
+    exact between its breakpoints, and the sources take its sine.
+    """
+    starts = [start for start, _ in steps] + [tstop]
+    cycles = measure.input_phase(steps, starts)
+    pairs = " ".join(f"{start:.6e} {float(cycle)!r}" for start, cycle in zip(starts, cycles))
+    return [
+        f"vphase phase 0 pwl({pairs})",
+        f"bclk_p src_p 0 v = 0.9 + {amplitude} * sin(2 * pi * v(phase))",
+        f"bclk_n src_n 0 v = 0.9 - {amplitude} * sin(2 * pi * v(phase))",
+    ]
+
+
 def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEASE,
-              clock=True):
-    """The macro with its bench loads, sources and supplies."""
+              clock=True, steps=None, tstop=None, code_steps=None):
+    """The macro with its bench loads, sources and supplies.
+
+    With steps the clock steps in frequency (stepped_clock) in place of f_in, and with
+    code_steps [(start, code), ...] the code pins step in place of code.
+    """
     bits = code_bits(code)
     vdd = corner.vdd
     if clock:
@@ -178,6 +198,10 @@ def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEA
         phase_n = f"sin(0.9 {amplitude} {f_in:.6e} 0 0 180)"
     else:
         phase_p = phase_n = "dc 0.9"
+    if steps:
+        clock_lines = stepped_clock(steps, amplitude, tstop)
+    else:
+        clock_lines = [f"vclk_p src_p 0 {phase_p}", f"vclk_n src_n 0 {phase_n}"]
     lines = [
         f".include {corner.header}",
         f".include {corner.netlist}",
@@ -199,9 +223,8 @@ def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEA
         "xlogic div_clk vlogic 0 logic_load",
         "",
         "* CLOCK, 50 ohm a side",
-        f"vclk_p src_p 0 {phase_p}",
+        *clock_lines,
         "rclk_p src_p clk_p 50",
-        f"vclk_n src_n 0 {phase_n}",
         "rclk_n src_n clk_n 50",
         "",
         "* PINS",
@@ -209,9 +232,28 @@ def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEA
         "rpd pd_src pd 100",
     ]
     for bit, value in enumerate(bits):
-        lines.append(f"vcode{bit} code{bit}_src 0 {value * vdd}")
+        if code_steps:
+            lines.append(f"vcode{bit} code{bit}_src 0 {code_pwl(code_steps, bit, vdd)}")
+        else:
+            lines.append(f"vcode{bit} code{bit}_src 0 {value * vdd}")
         lines.append(f"rcode{bit} code{bit}_src code{bit} 1k")
     return lines
+
+
+CODE_EDGE = 100e-12  # s, rise and fall of a code pin
+
+
+def code_pwl(code_steps, bit, vdd):
+    """PWL of one code pin for codes [(start, code), ...] from time zero."""
+    points = []
+    level = code_bits(code_steps[0][1])[bit] * vdd
+    points.append((0.0, level))
+    for start, code in code_steps[1:]:
+        new = code_bits(code)[bit] * vdd
+        if new != level:
+            points += [(start, level), (start + CODE_EDGE, new)]
+            level = new
+    return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
 def noise_lines(densities, tstop, seed):
@@ -329,9 +371,10 @@ TANK = ["v(out_p)", "v(out_n)"]
 
 
 def lock_run(corner, densities, folder, *, f_in, code, tstop, seed, peak=1, vectors=(),
-             clock=True):
+             clock=True, steps=None, code_steps=None):
     """The macro from pd release with the clock running; returns its waveforms."""
-    lines = dut_lines(corner, f_in=f_in, code=code, peak=peak, clock=clock)
+    lines = dut_lines(corner, f_in=f_in, code=code, peak=peak, clock=clock, steps=steps, tstop=tstop,
+                      code_steps=code_steps)
     lines += noise_lines(densities, tstop, seed)
     names = list(dict.fromkeys(TANK + list(vectors)))
     text = transient(lines, tstop=tstop, vectors=names, output="wave.txt")
@@ -402,40 +445,61 @@ def device_probe(netlist, subckt, drain, gate, parameter):
 
 # LOCK WINDOWS
 
-# Two 20 ns lock windows at the end of a 100 ns run. Code 0 at 5.400 GHz, under 6 MHz past its
-# high edge at tt, slips every 70 ns, and its bottleneck fills both windows of an 80 ns run.
-SEARCH_TSTOP = 100e-9
-# Every window measured so far has its low edge 3.9 to 6.1% and its high edge 3.7 to 5.1%
-# from twice the free-running frequency; an edge outside its bracket costs one bracket more.
+# A search run locks at a frequency inside the window, then steps to the frequency under test
+# with its phase continuous and holds it for two 20 ns lock windows and 10 ns before them. A
+# point just past an edge enters the bottleneck at the step, so its slip shows in the windows;
+# from pd release the bottleneck could fill both windows of an 80 ns run.
+SEARCH_STEP = 24e-9
+SEARCH_TSTOP = 74e-9
+# Without a model, every window measured so far has its low edge 3.9 to 6.1% and its high edge
+# 3.7 to 5.1% from twice the free-running frequency; an edge outside its bracket costs one more.
 EDGE_BRACKETS = {-1: (0.037, 0.062), 1: (0.035, 0.06)}
 EDGE_STEPS = 6  # a 2.5% bracket resolved to 0.04%, about 2 MHz
 
 
-def edges(corner, densities, folder, code, f_free, *, sides=(-1, 1), brackets=EDGE_BRACKETS,
-          peak=1, seed=1, steps=EDGE_STEPS):
-    """Edges of one code's lock window by bisection: {side: measure.Edge}, side -1 low and 1 high."""
+def search_run(corner, densities, folder, *, code, f_start, f_in, seed, peak=1):
+    """Lock verdict at f_in, reached by a step from a lock at f_start: measure.Lock."""
+    steps = [(0.0, f_start), (SEARCH_STEP, f_in)]
+    data = lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=SEARCH_TSTOP,
+                    seed=seed, peak=peak, steps=steps)
+    # the input phase after the step is f_in (t - t_ref)
+    t_ref = SEARCH_STEP - f_start * SEARCH_STEP / f_in
+    return measure.judge_lock(tank_edges(data), f_in, t_ref, SEARCH_TSTOP)
+
+
+def free_brackets(f_free, brackets=EDGE_BRACKETS):
+    """Brackets {side: (inside, outside)} in Hz about twice the free-running frequency."""
+    return {side: (2 * f_free * (1 + side * inner), 2 * f_free * (1 + side * outer))
+            for side, (inner, outer) in brackets.items()}
+
+
+def edges(corner, densities, folder, code, f_start, brackets, *, peak=1, seed=1, steps=EDGE_STEPS):
+    """Edges of one code's lock window by bisection: {side: measure.Edge}, side -1 low and 1 high.
+
+    brackets maps each side searched to its (inside, outside) frequencies, and every run
+    starts locked at f_start.
+    """
     results = {}
 
     def locks(f_in):
         key = round(f_in / 1e3)
         if key not in results:
             run_folder = os.path.join(folder, f"f{f_in / 1e6:.3f}")
-            data = lock_run(corner, densities, run_folder, f_in=f_in, code=code,
-                            tstop=SEARCH_TSTOP, seed=seed, peak=peak)
-            results[key] = judge(data, f_in, SEARCH_TSTOP).locked
+            results[key] = search_run(corner, densities, run_folder, code=code, f_start=f_start,
+                                      f_in=f_in, seed=seed, peak=peak).locked
         return results[key]
 
     def one(side):
-        inner, outer = brackets[side]
-        center = 2 * f_free
-        return measure.find_edge(locks, center * (1 + side * inner), center * (1 + side * outer), steps)
+        inside, outside = brackets[side]
+        return measure.find_edge(locks, inside, outside, steps)
 
+    sides = list(brackets)
     return dict(zip(sides, parallel(one, sides)))
 
 
-def window(corner, densities, folder, code, f_free, **options):
-    """Lock window of one code: (low edge, high edge) as the last locked input frequencies."""
-    found = edges(corner, densities, folder, code, f_free, **options)
+def window(corner, densities, folder, code, f_free, brackets=EDGE_BRACKETS, **options):
+    """Lock window of one code without a model: (low edge, high edge), the last locked frequencies."""
+    found = edges(corner, densities, folder, code, 2 * f_free, free_brackets(f_free, brackets), **options)
     return found[-1].locked, found[1].locked
 
 

@@ -164,6 +164,73 @@ def settle_time(out_rising, f_in, t_ref, t_start, t_end, window_ns=20.0, windows
     return float(after[first] - t_start)
 
 
+# STEPPED INPUT
+
+Step = namedtuple("Step", "frequency phase drift tank")
+
+
+def input_phase(steps, times):
+    """Input phase in cycles at each time, for frequency steps [(start, frequency), ...] from time
+    zero with a continuous phase."""
+    if not steps:
+        raise MeasureError("no frequency steps")
+    starts = np.array([start for start, _ in steps], dtype=float)
+    frequencies = np.array([frequency for _, frequency in steps], dtype=float)
+    if starts[0] != 0.0 or np.any(np.diff(starts) <= 0):
+        raise MeasureError(f"steps must start at zero and rise: {starts}")
+    if np.any(frequencies <= 0) or not np.all(np.isfinite(frequencies)):
+        raise MeasureError(f"step frequencies must be positive: {frequencies}")
+    times = np.asarray(times, dtype=float)
+    if np.any(times < 0):
+        raise MeasureError("a time before the first step")
+    accumulated = np.concatenate(([0.0], np.cumsum(frequencies[:-1] * np.diff(starts))))
+    index = np.searchsorted(starts, times, side="right") - 1
+    return accumulated[index] + frequencies[index] * (times - starts[index])
+
+
+def step_phases(out_rising, steps, t_end, hold=0.4):
+    """Phase p = 2 theta_out - phi_in (radians) over the last hold of every step: [Step, ...].
+
+    At an output rising crossing theta_out is a whole number of turns, so p is minus the input
+    phase there. Each Step gives the step's input frequency, the circular mean of p in [0, 2 pi),
+    its spread (largest minus least, unwrapped) and the mean tank frequency over the same
+    crossings, which equals half the input once p holds still.
+    """
+    out_rising = np.asarray(out_rising, dtype=float)
+    ends = [start for start, _ in steps[1:]] + [t_end]
+    found = []
+    for (start, frequency), end in zip(steps, ends):
+        if end <= start:
+            raise MeasureError(f"step at {start} s ends before it starts")
+        begin = end - hold * (end - start)
+        inside = out_rising[(out_rising > begin) & (out_rising <= end)]
+        if len(inside) < 4:
+            raise MeasureError(f"{len(inside)} output crossings in the step at {start:.3g} s, need 4")
+        turns = -input_phase(steps, inside)
+        phase = np.unwrap(2 * np.pi * (turns - np.floor(turns)))
+        mean = float(np.angle(np.exp(1j * phase).mean()) % (2 * np.pi))
+        tank = 1.0 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
+        found.append(Step(frequency, mean, float(phase.max() - phase.min()), float(tank)))
+    return found
+
+
+def swing_rise(time, v_p, v_n, t_start, level_mv):
+    """Seconds after t_start at which the differential peak-to-peak of a whole cycle first reaches level_mv.
+
+    Returns None when no cycle reaches it.
+    """
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(v_p, dtype=float) - np.asarray(v_n, dtype=float)
+    keep = time >= t_start
+    time, differential = time[keep], differential[keep]
+    edges = crossings(time, differential, "rising")
+    for begin, end in zip(edges[:-1], edges[1:]):
+        cycle = differential[(time >= begin) & (time <= end)]
+        if (cycle.max() - cycle.min()) * 1e3 >= level_mv:
+            return float(begin - t_start)
+    return None
+
+
 # SWING
 
 def swing_mv(time, v_p, v_n, t_start, t_stop):

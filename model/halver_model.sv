@@ -30,6 +30,7 @@ module halver_model #(
     real bias_time[16];       // pd release to the bias lines settled (s)
     real build_time[16];      // bias settled to full oscillation (s)
     real free_running[16];    // free-running tank frequency, clock held (Hz)
+    int loaded = 0;           // mask of the codes that the file gives; a bench may give a few
 
     // LOADING
     initial begin
@@ -71,7 +72,8 @@ module halver_model #(
             seen = seen | (1 << index);
         end
         $fclose(handle);
-        if (seen != 32'hffff) $fatal(1, "halver_model: %s: codes missing (mask %h)", path, seen);
+        if (seen == 0) $fatal(1, "halver_model: %s: no code", path);
+        loaded = seen;
     end
 
     // LOCKING RELATION
@@ -144,11 +146,12 @@ module halver_model #(
         int best;
         real distance;
         real nearest;
-        best = 0;
-        nearest = window_center(0) > f ? window_center(0) - f : f - window_center(0);
-        for (int c = 1; c < 16; c++) begin
+        best = -1;
+        nearest = 0.0;
+        for (int c = 0; c < 16; c++) begin
+            if (!loaded[c]) continue;
             distance = window_center(c) > f ? window_center(c) - f : f - window_center(c);
-            if (distance < nearest) begin
+            if (best < 0 || distance < nearest) begin
                 best = c;
                 nearest = distance;
             end
@@ -162,6 +165,8 @@ module halver_model #(
             locked = 1'b0;
             f_out = 0.0;
             swing_mv = 0.0;
+        end else if (!loaded[code]) begin
+            $fatal(1, "halver_model: code %0d is not in the parameter file", code);
         end else begin
             locked = in_window(int'(code), f_in);
             f_out = pulled(int'(code), f_in);

@@ -17,7 +17,7 @@ module halver_model_table;
         f_in = 0.0;
         #1;
         for (int code = 0; code < 16; code++)
-            $display("window %0d %.6e %.6e %.6e %.1f %.4e", code, model.low_edge(code),
+            if (model.loaded[code]) $display("window %0d %.6e %.6e %.6e %.1f %.4e", code, model.low_edge(code),
                      model.high_edge(code), model.window_center(code), model.swing[code],
                      model.free_running[code]);
         for (int index = 0; index < 64; index++) begin
@@ -26,7 +26,7 @@ module halver_model_table;
             c = model.pick(f);
             $display("pick %.6e %0d %.6e %.4e", f, c, model.pulled(c, f), model.wake_time(c, f));
             for (int code = 0; code < 16; code++)
-                $display("pulled %.6e %0d %0d %.6e", f, code, model.in_window(code, f), model.pulled(code, f));
+                if (model.loaded[code]) $display("pulled %.6e %0d %0d %.6e", f, code, model.in_window(code, f), model.pulled(code, f));
         end
         $finish;
     end

@@ -1,0 +1,265 @@
+import os
+import re
+import subprocess
+from collections import namedtuple
+
+import numpy as np
+
+from halver import bench, measure
+
+MODEL = os.path.join(bench.ROOT, "model")
+SOURCES = [os.path.join(MODEL, "halver_model.sv"), os.path.join(MODEL, "halver_model_table.sv")]
+
+Relation = namedtuple("Relation", "center offset shape low high delay residual")
+Code = namedtuple("Code", "relation swing bias_time build_time free_running points")
+Window = namedtuple("Window", "low high center swing free_running")
+Pick = namedtuple("Pick", "code pulled wake")
+
+
+# LOCKING RELATION
+# p = 2 theta_out - phi_in at the input pins. A locked step holds the tank at
+# f_in / 2 = f_c + K g(q), g(q) = sin(q) / (1 + m cos(q)), with K apart on each side of the centre.
+# q = s (p - p0 - 2 pi tau (f_in - f_mid)): the buffer, coupling and peaking network delay the
+# injection by tau (about 0.15 ns in the injection bench's AC phase), and s, +1 or -1, is the sense
+# in which p turns as the input rises.
+
+def relation(q, shape):
+    q = np.asarray(q, dtype=float)
+    return np.sin(q) / (1.0 + shape * np.cos(q))
+
+
+def _solve(tank, q, shape):
+    """Least squares of tank = f_c + K_low g (g < 0) + K_high g (g >= 0) for fixed q and m."""
+    g = relation(q, shape)
+    high = g >= 0
+    if high.sum() < 2 or (~high).sum() < 2:
+        return None
+    design = np.column_stack([np.ones_like(g), np.where(high, 0.0, g), np.where(high, g, 0.0)])
+    solution, _, rank, _ = np.linalg.lstsq(design, tank, rcond=None)
+    if rank < 3 or solution[1] <= 0 or solution[2] <= 0:
+        return None
+    residual = float(np.sqrt(np.mean((design @ solution - tank) ** 2)))
+    return solution, residual
+
+
+def _simplex(function, start, scale, iterations=300):
+    """Nelder-Mead minimum of function from start: (point, value)."""
+    size = len(start)
+    points = [np.array(start, dtype=float)]
+    points += [points[0] + np.eye(size)[index] * scale[index] for index in range(size)]
+    values = [function(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        centroid = np.mean(points[:-1], axis=0)
+        reflected = 2 * centroid - points[-1]
+        value = function(reflected)
+        if value < values[0]:
+            expanded = 3 * centroid - 2 * points[-1]
+            expanded_value = function(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = (centroid + points[-1]) / 2
+            contracted_value = function(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0]] + [(points[0] + point) / 2 for point in points[1:]]
+                values = [values[0]] + [function(point) for point in points[1:]]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+FAILED = 1e12  # a fit value that every real fit beats
+
+
+def fit_relation(tanks, phases, frequencies, starts=12):
+    """Fit f_c, p0, m, the two strengths and the delay to locked points: Relation (Hz, rad, s).
+
+    tanks are the tank frequencies, phases the measured p and frequencies the inputs. The linear
+    part (f_c and the strengths) is solved exactly inside a simplex search over p0, m and tau,
+    started from starts offsets in each sense. The offset is returned with the sense folded in.
+    """
+    tanks = np.asarray(tanks, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not len(tanks) == len(phases) == len(frequencies) or len(tanks) < 7:
+        raise measure.MeasureError(f"need 7 or more locked points, have {len(tanks)}")
+    if not all(np.all(np.isfinite(values)) for values in (tanks, phases, frequencies)):
+        raise measure.MeasureError("a locked point is not finite")
+    middle = float(np.mean(frequencies))
+
+    def angles(sense, offset, delay_ns):
+        turned = phases - offset - 2 * np.pi * delay_ns * 1e-9 * (frequencies - middle)
+        return np.angle(np.exp(1j * sense * turned))
+
+    best = None
+    for sense in (1, -1):
+        def value(point):
+            offset, shape, delay_ns = point
+            if not 0.0 <= shape < 0.95 or abs(delay_ns) > 2.0:
+                return FAILED
+            found = _solve(tanks, angles(sense, offset, delay_ns), shape)
+            return FAILED if found is None else found[1]
+        for offset in np.linspace(0, 2 * np.pi, starts, endpoint=False):
+            point, residual = _simplex(value, [offset, 0.4, 0.1], [0.2, 0.1, 0.1])
+            if best is None or residual < best[0]:
+                best = (residual, sense, point)
+    residual, sense, (offset, shape, delay_ns) = best
+    if residual >= FAILED:
+        raise measure.MeasureError("no fit puts two locked points or more on each side of the centre")
+    (center, low, high), _ = _solve(tanks, angles(sense, offset, delay_ns), shape)
+    return Relation(float(center), float(sense * (offset % (2 * np.pi))), float(shape), float(low),
+                    float(high), float(delay_ns * 1e-9), float(residual))
+
+
+def half_windows(fit):
+    """Largest tank detuning below and above the centre that the relation holds (Hz)."""
+    peak = 1.0 / np.sqrt(1.0 - fit.shape ** 2)
+    return fit.low * peak, fit.high * peak
+
+
+# PARAMETER RUNS
+# One run a code: the clock starts at twice the code's free-running frequency with pd released
+# at 2 ns and locks, then steps up the high side and down the low side with its phase continuous.
+# Steps past an edge slip and are dropped, and the one after them relocks.
+LOCK_START = 24e-9
+STEP_TIME = 5e-9
+OFFSETS = (0.010, 0.020, 0.026, 0.031, 0.036, 0.041, 0.046, 0.051,
+           -0.010, -0.020, -0.028, -0.034, -0.040, -0.046, -0.052, -0.058, -0.064)
+HOLD = 0.5  # of each step, judged at its end
+# p may still be moving at the end of a step, since the tank frequency follows it, but a step
+# that turns p by more than this is slipping.
+HELD = 0.35  # radians
+SWING_RISE = 0.9  # of the locked swing, for the build-up time
+
+REPLICA = "@m.xdut.xsupport.xmrep.msky130_fd_pr__nfet_01v8[id]"
+
+
+def step_plan(f_first):
+    steps = [(0.0, f_first)]
+    for index, offset in enumerate(OFFSETS):
+        steps.append((LOCK_START + index * STEP_TIME, f_first * (1 + offset)))
+    return steps, LOCK_START + len(OFFSETS) * STEP_TIME
+
+
+def code_run(corner, densities, folder, code, f_free, seed):
+    """The parameter run of one code: Code, with its locked points."""
+    steps, tstop = step_plan(2 * f_free)
+    data = bench.lock_run(corner, densities, folder, f_in=steps[0][1], code=code, tstop=tstop,
+                          seed=seed, steps=steps, vectors=[REPLICA])
+    found = measure.step_phases(bench.tank_edges(data), steps, tstop, HOLD)
+    # the first step still holds the wake-up
+    points = [step for step in found[1:] if step.drift < HELD]
+    fit = fit_relation([step.tank for step in points], [step.phase for step in points],
+                       [step.frequency for step in points])
+
+    time = data["time"]
+    first_end = steps[1][0]
+    swing = measure.swing_mv(time, data["v(out_p)"], data["v(out_n)"], first_end - 4e-9, first_end)
+    grid, average = measure.moving_average(time, data[REPLICA], 1e-9)
+    early = grid < first_end
+    bias = measure.settle_to_final(grid[early], average[early], bench.PD_RELEASE)
+    if bias is None:
+        raise measure.MeasureError(f"code {code}: the bias had not settled by {first_end * 1e9:.0f} ns")
+    rise = measure.swing_rise(time, data["v(out_p)"], data["v(out_n)"], bench.PD_RELEASE, SWING_RISE * swing)
+    if rise is None:
+        raise measure.MeasureError(f"code {code}: the tank never built up to {SWING_RISE:.0%} of its swing")
+    return Code(fit, swing, bias, max(rise - bias, 0.0), f_free, found)
+
+
+def code_runs(corner, densities, codes, frequencies, label="model"):
+    """Parameter runs of several codes side by side: {code: Code}."""
+    def one(code):
+        folder = os.path.join(corner.folder, label, f"code{code:02d}")
+        return code_run(corner, densities, folder, code, frequencies[code], corner.seed * 100 + code)
+    codes = list(codes)
+    return dict(zip(codes, bench.parallel(one, codes)))
+
+
+# MODEL FILE AND TABLE
+
+def write_params(path, codes, corner_name):
+    with open(path, "w") as handle:
+        handle.write(f"# halver model parameters at {corner_name}, written by halver/model.py\n")
+        handle.write("# code center offset shape k_low k_high swing bias_time build_time free_running\n")
+        for code, value in sorted(codes.items()):
+            fit = value.relation
+            numbers = (fit.center, fit.offset, fit.shape, fit.low, fit.high, value.swing, value.bias_time,
+                       value.build_time, value.free_running)
+            handle.write(f"{code} " + " ".join(repr(float(number)) for number in numbers) + "\n")
+
+
+def table(folder, params, inputs=()):
+    """Run the model's table top in Icarus: ({code: Window}, {f_in: Pick})."""
+    os.makedirs(folder, exist_ok=True)
+    binary = os.path.join(folder, "halver_model_table.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + SOURCES, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise bench.BenchError(f"iverilog failed: {compiled.stderr.strip()[-400:]}")
+    arguments = [f"+halver_params={params}"] + [f"+f_in{index}={f:.9e}" for index, f in enumerate(inputs)]
+    result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True)
+    with open(os.path.join(folder, "table.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
+        raise bench.BenchError(f"the model's table failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return parse_table(result.stdout, inputs)
+
+
+NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+
+
+def parse_table(text, inputs=()):
+    windows, picks = {}, {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0] not in ("window", "pick", "pulled"):
+            continue
+        if not all(re.fullmatch(NUMBER, token) for token in tokens[1:]):
+            raise measure.MeasureError(f"the model's table has a garbled line: {line!r}")
+        if tokens[0] == "window" and len(tokens) == 7:
+            code = int(tokens[1])
+            windows[code] = Window(*(float(token) for token in tokens[2:7]))
+        elif tokens[0] == "pick" and len(tokens) == 5:
+            picks[float(tokens[1])] = Pick(int(tokens[2]), float(tokens[3]), float(tokens[4]))
+        elif tokens[0] != "pulled":
+            raise measure.MeasureError(f"the model's table has a line of the wrong length: {line!r}")
+    if not windows:
+        raise measure.MeasureError("the model's table gave no window")
+    for f in inputs:
+        if not any(abs(f - key) <= 1e-6 * f for key in picks):
+            raise measure.MeasureError(f"the model's table gave no pick at {f:.6e} Hz")
+    return windows, picks
+
+
+# THE LOGIC AROUND THE MODEL
+
+SCAN_SOURCES = [os.path.join(MODEL, "halver_model.sv"), os.path.join(MODEL, "halver_scan.sv"),
+                os.path.join(bench.ROOT, "rtl", "halver_test.sv")]
+
+
+def scan(folder, params, f_in, win):
+    """One scan of the test sequencer around the model in Icarus: ([bit of code 0, ...], any_lock)."""
+    os.makedirs(folder, exist_ok=True)
+    binary = os.path.join(folder, "halver_scan.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + SCAN_SOURCES, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise bench.BenchError(f"iverilog failed: {compiled.stderr.strip()[-400:]}")
+    result = subprocess.run(["vvp", "-n", binary, f"+halver_params={params}", f"+f_in={f_in:.9e}", f"+win={win}"],
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, f"scan_{f_in / 1e6:.0f}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise bench.BenchError(f"the scan failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return parse_scan(result.stdout)
+
+
+def parse_scan(text):
+    found = re.findall(r"^map (\S+) ([01]{16}) ([01])$", text, re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the scan printed {len(found)} maps, not one")
+    _, bits, any_lock = found[0]
+    return [int(bit) for bit in reversed(bits)], int(any_lock)

@@ -1,0 +1,253 @@
+import os
+import shutil
+import subprocess
+import tempfile
+import unittest
+
+import numpy as np
+
+from halver import bench, measure, model
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def locked_points(center, offset, shape, low, high, delay, sense=1, count=13):
+    """Points that the relation gives exactly: (tanks, phases, inputs)."""
+    peak = 1 / np.sqrt(1 - shape ** 2)
+    q_edge = np.arccos(-shape)
+    q = np.linspace(-0.85 * q_edge, 0.85 * q_edge, count)
+    g = np.sin(q) / (1 + shape * np.cos(q))
+    tanks = center + np.where(g >= 0, high, low) * g
+    inputs = 2 * tanks
+    phases = offset + q / sense + 2 * np.pi * delay * (inputs - inputs.mean())
+    assert peak > 0
+    return tanks, phases % (2 * np.pi), inputs
+
+
+class Relation(unittest.TestCase):
+    def fit(self, **known):
+        tanks, phases, inputs = locked_points(**known)
+        return model.fit_relation(tanks, phases, inputs)
+
+    def test_known_relation(self):
+        fit = self.fit(center=2.2e9, offset=1.0, shape=0.5, low=100e6, high=80e6, delay=150e-12)
+        self.assertAlmostEqual(fit.center / 2.2e9, 1, delta=1e-6)
+        self.assertAlmostEqual(fit.shape, 0.5, delta=1e-3)
+        self.assertAlmostEqual(fit.low / 100e6, 1, delta=1e-3)
+        self.assertAlmostEqual(fit.high / 80e6, 1, delta=1e-3)
+        self.assertAlmostEqual(fit.delay / 150e-12, 1, delta=1e-2)
+
+    def test_sides_not_swapped(self):
+        fit = self.fit(center=2.2e9, offset=4.0, shape=0.3, low=70e6, high=110e6, delay=0.0)
+        low, high = model.half_windows(fit)
+        self.assertAlmostEqual(low / (70e6 / np.sqrt(1 - 0.09)), 1, delta=1e-3)
+        self.assertAlmostEqual(high / (110e6 / np.sqrt(1 - 0.09)), 1, delta=1e-3)
+
+    def test_either_sense(self):
+        fit = self.fit(center=2.0e9, offset=2.0, shape=0.4, low=90e6, high=90e6, delay=0.0, sense=-1)
+        self.assertAlmostEqual(fit.low / 90e6, 1, delta=1e-3)
+        self.assertAlmostEqual(fit.shape, 0.4, delta=1e-3)
+
+    def test_half_windows_peak(self):
+        # the relation peaks at K / sqrt(1 - m^2); a sine (m = 0) at K
+        fit = model.Relation(2e9, 0.0, 0.6, 80e6, 100e6, 0.0, 0.0)
+        self.assertEqual(model.half_windows(fit), (100e6, 125e6))
+        q = np.linspace(-np.pi, np.pi, 100001)
+        self.assertAlmostEqual(model.relation(q, 0.6).max(), 1.25, places=6)
+
+    def test_too_few_points_fail(self):
+        tanks, phases, inputs = locked_points(2.2e9, 1.0, 0.5, 100e6, 80e6, 0.0, count=5)
+        with self.assertRaises(measure.MeasureError):
+            model.fit_relation(tanks, phases, inputs)
+
+    def test_not_finite_fails(self):
+        tanks, phases, inputs = locked_points(2.2e9, 1.0, 0.5, 100e6, 80e6, 0.0)
+        phases[3] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            model.fit_relation(tanks, phases, inputs)
+
+
+class SteppedInput(unittest.TestCase):
+    STEPS = [(0.0, 4.0e9), (10e-9, 4.4e9), (20e-9, 4.2e9)]
+
+    def test_phase_is_continuous(self):
+        turns = measure.input_phase(self.STEPS, [0.0, 10e-9, 15e-9, 20e-9, 25e-9])
+        self.assertTrue(np.allclose(turns, [0, 40, 62, 84, 105]))
+
+    def test_bad_steps_fail(self):
+        for steps in ([], [(1e-9, 4e9)], [(0.0, 4e9), (0.0, 4.1e9)], [(0.0, -4e9)]):
+            with self.assertRaises(measure.MeasureError):
+                measure.input_phase(steps, [0.0])
+
+    def test_step_phases_of_a_known_lock(self):
+        # a tank locked at half of each step, 30 degrees of p behind on the second step
+        t_end = 30e-9
+        times, phase = [], []
+        for (start, frequency), end in zip(self.STEPS, [10e-9, 20e-9, t_end]):
+            lag = {4.0e9: 0.2, 4.4e9: 0.2 + np.radians(30), 4.2e9: 0.1}[frequency]
+            turns = measure.input_phase(self.STEPS, [start])[0]
+            first = np.ceil((turns + lag / (2 * np.pi)) / 2) * 2
+            for cycle in np.arange(first, 1e9, 2):
+                time = start + (cycle - lag / (2 * np.pi) - turns) / frequency
+                if time > end:
+                    break
+                times.append(time)
+        found = measure.step_phases(np.array(times), self.STEPS, t_end, 0.5)
+        self.assertEqual([step.frequency for step in found], [4.0e9, 4.4e9, 4.2e9])
+        for step, lag in zip(found, (0.2, 0.2 + np.radians(30), 0.1)):
+            self.assertAlmostEqual(step.phase, lag, delta=1e-6)
+            self.assertLess(step.drift, 1e-6)
+            self.assertAlmostEqual(step.tank / (step.frequency / 2), 1, delta=1e-9)
+
+    def test_slipping_step_drifts(self):
+        # a tank 20 MHz off half the input turns p by 2 pi 40 MHz
+        steps = [(0.0, 4.4e9)]
+        times = np.arange(1, 200) / 2.18e9
+        found = measure.step_phases(times, steps, times[-1], 0.5)[0]
+        first = times[times > times[-1] / 2][0]
+        self.assertAlmostEqual(found.drift, 2 * np.pi * 40e6 * (times[-1] - first), delta=0.01)
+        self.assertAlmostEqual(found.tank / 2.18e9, 1, delta=1e-9)
+
+    def test_empty_step_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_phases(np.array([1e-9, 2e-9]), self.STEPS, 30e-9)
+
+
+class SwingRise(unittest.TestCase):
+    def test_known_rise(self):
+        time = np.arange(0, 40e-9, 5e-12)
+        envelope = np.clip((time - 10e-9) / 10e-9, 0, 1)
+        wave = envelope * 0.5 * np.sin(2 * np.pi * 2e9 * time)
+        # 2000 mVpp at full envelope, so 900 mVpp at 14.5 ns, 12.5 ns after the start
+        rise = measure.swing_rise(time, wave, -wave, 2e-9, 900.0)
+        self.assertAlmostEqual(rise, 12.5e-9, delta=0.6e-9)
+
+    def test_never_reached(self):
+        time = np.arange(0, 20e-9, 5e-12)
+        wave = 0.1 * np.sin(2 * np.pi * 2e9 * time)
+        self.assertIsNone(measure.swing_rise(time, wave, -wave, 0.0, 900.0))
+
+
+class Parsing(unittest.TestCase):
+    def test_table(self):
+        text = ("window 0 4.7e9 5.1e9 4.9e9 1500.0 2.5e9\nwindow 8 4.1e9 4.5e9 4.3e9 1400.0 2.2e9\n"
+                "pick 4.500000e+09 8 2.25e9 1.2e-08\n")
+        windows, picks = model.parse_table(text, [4.5e9])
+        self.assertEqual(sorted(windows), [0, 8])
+        self.assertEqual(windows[8].low, 4.1e9)
+        self.assertEqual(picks[4.5e9].code, 8)
+
+    def test_garbled_table_fails(self):
+        for text in ("window 0 4.7e9 5.1e9\n", "window 0 4.7e9 nan 4.9e9 1 2\n", "", "pick 4.5e9 8 2.25e9 1e-8\n"):
+            with self.assertRaises(measure.MeasureError):
+                model.parse_table(text)
+
+    def test_missing_pick_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            model.parse_table("window 0 4.7e9 5.1e9 4.9e9 1500.0 2.5e9\n", [4.5e9])
+
+    def test_scan_is_code_0_first(self):
+        mapped, any_lock = model.parse_scan("map 4.500000e+09 0000000000000011 1\n")
+        self.assertEqual(mapped[:3], [1, 1, 0])
+        self.assertEqual(any_lock, 1)
+
+    def test_garbled_scan_fails(self):
+        for text in ("", "map 4.5e9 00101 1\n", "map 4.5e9 0000000000000011 1\nmap 4.5e9 0000000000000011 1\n"):
+            with self.assertRaises(measure.MeasureError):
+                model.parse_scan(text)
+
+
+class CodePins(unittest.TestCase):
+    def test_pwl_of_a_bit(self):
+        pwl = bench.code_pwl([(0.0, 1), (10e-9, 2), (20e-9, 3)], 0, 1.8)
+        self.assertEqual(pwl, "pwl(0.000000e+00 1.8 1.000000e-08 1.8 1.010000e-08 0 2.000000e-08 0 2.010000e-08 1.8)")
+
+    def test_unchanged_bit_is_flat(self):
+        self.assertEqual(bench.code_pwl([(0.0, 8), (10e-9, 9)], 3, 1.8), "pwl(0.000000e+00 1.8)")
+
+
+@unittest.skipUnless(shutil.which("iverilog"), "iverilog is missing")
+class ModelEquations(unittest.TestCase):
+    """The SystemVerilog model against answers worked by hand."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def table(self, rows, inputs=()):
+        path = os.path.join(self.folder, "params.txt")
+        with open(path, "w") as handle:
+            handle.write("# code center offset shape k_low k_high swing bias build free\n")
+            handle.write("".join(row + "\n" for row in rows))
+        return model.table(self.folder, path, inputs)
+
+    def test_window_of_a_sine(self):
+        # m = 0: edges at 2 (f_c -/+ K), the high side given its own K
+        windows, _ = self.table(["3 2.0e9 0 0 100e6 50e6 1000 5e-9 2e-9 2.01e9"])
+        self.assertAlmostEqual(windows[3].low / 3.8e9, 1, delta=1e-9)
+        self.assertAlmostEqual(windows[3].high / 4.1e9, 1, delta=1e-9)
+
+    def test_window_widens_by_the_shape(self):
+        # m = 0.6: the relation peaks at K / 0.8
+        windows, _ = self.table(["0 2.0e9 0 0.6 80e6 80e6 1000 5e-9 2e-9 2.0e9"])
+        self.assertAlmostEqual(windows[0].low / (2 * (2.0e9 - 100e6)), 1, delta=1e-9)
+        self.assertAlmostEqual(windows[0].high / (2 * (2.0e9 + 100e6)), 1, delta=1e-9)
+
+    def test_pulled_like_adler(self):
+        # m = 0 outside the window: the tank runs sqrt(delta^2 - K^2) off half the input
+        _, picks = self.table(["0 2.0e9 0 0 60e6 60e6 1000 5e-9 2e-9 2.0e9"], [4.2e9, 3.8e9])
+        self.assertAlmostEqual((2.1e9 - picks[4.2e9].pulled) / 80e6, 1, delta=2e-3)
+        self.assertAlmostEqual((picks[3.8e9].pulled - 1.9e9) / 80e6, 1, delta=2e-3)
+
+    def test_wake_time(self):
+        # at the centre: 5 + 2 ns, then ln(18) / (2 * 2 pi * 100 MHz) for the phase
+        _, picks = self.table(["0 2.0e9 0 0 100e6 100e6 1000 5e-9 2e-9 2.0e9"], [4.0e9, 4.1e9])
+        self.assertAlmostEqual(picks[4.0e9].wake / (7e-9 + np.log(18) / (4 * np.pi * 100e6)), 1, delta=1e-5)
+        rate = 4 * np.pi * np.sqrt(100e6 ** 2 - 50e6 ** 2)
+        self.assertAlmostEqual(picks[4.1e9].wake / (7e-9 + np.log(18) / rate), 1, delta=1e-5)
+
+    def test_pick_nearest_centre_both_orders(self):
+        rows = ["0 2.30e9 0 0 100e6 100e6 1000 5e-9 2e-9 2.3e9", "1 2.20e9 0 0 100e6 100e6 1000 5e-9 2e-9 2.2e9"]
+        for ordered in (rows, rows[::-1]):
+            _, picks = self.table(ordered, [4.52e9, 4.48e9])
+            self.assertEqual(picks[4.52e9].code, 0)
+            self.assertEqual(picks[4.48e9].code, 1)
+
+    def test_written_parameters_load(self):
+        fit = model.Relation(np.float64(2.0e9), np.float64(1.0), 0.0, 100e6, np.float64(50e6), 1e-10, 1e3)
+        code = model.Code(fit, np.float64(1000.0), 5e-9, 2e-9, np.float64(2.01e9), [])
+        path = os.path.join(self.folder, "written.txt")
+        model.write_params(path, {3: code}, "tt")
+        windows, _ = model.table(self.folder, path)
+        self.assertAlmostEqual(windows[3].high / 4.1e9, 1, delta=1e-9)
+
+    def test_bad_file_fails(self):
+        for rows in (["0 2.0e9 0 0 100e6"], ["0 2.0e9 0 1.2 100e6 100e6 1000 5e-9 2e-9 2.0e9"],
+                     ["0 2.0e9 0 0 100e6 100e6 1000 5e-9 2e-9 2.0e9"] * 2):
+            with self.assertRaises(bench.BenchError):
+                self.table(rows)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(bench.BenchError):
+            model.table(self.folder, os.path.join(self.folder, "none.txt"))
+
+
+@unittest.skipUnless(shutil.which("iverilog"), "iverilog is missing")
+class ScanAroundModel(unittest.TestCase):
+    def test_known_map(self):
+        # centres 2.5 GHz falling 1.3% a code, windows 2 x 98 MHz below and 87 MHz above
+        path = os.path.join(CASES, "model_bank.txt")
+        folder = tempfile.mkdtemp()
+        try:
+            mapped, any_lock = model.scan(folder, path, 4.5e9, 9)
+        finally:
+            shutil.rmtree(folder)
+        self.assertEqual(mapped, [0] * 5 + [1] * 6 + [0] * 5)
+        self.assertEqual(any_lock, 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
