@@ -18,11 +18,11 @@ module halver_test_reset_tb;
     wire [RUNS-1:0]   map_valid;
     wire [RUNS-1:0]   any_lock;
 
-    genvar setup;
-    for (setup = 0; setup < RUNS; setup++) begin : runs
-        halver_test dut (.rst_n(rst_n), .ref_clk(ref_clk), .test(setup >= 2 ? 1'b1 : 1'b0), .win(4'd0),
-                         .code_in(4'd10), .div_clk(setup % 2 == 1 ? div_clk : 1'b0), .code(code[4*setup +: 4]),
-                         .map_out(map_out[setup]), .map_valid(map_valid[setup]), .any_lock(any_lock[setup]));
+    genvar g;
+    for (g = 0; g < RUNS; g++) begin : runs
+        halver_test dut (.rst_n(rst_n), .ref_clk(ref_clk), .test(g >= 2 ? 1'b1 : 1'b0), .win(4'd0),
+                         .code_in(4'd10), .div_clk(g % 2 == 1 ? div_clk : 1'b0), .code(code[4*g +: 4]),
+                         .map_out(map_out[g]), .map_valid(map_valid[g]), .any_lock(any_lock[g]));
     end
 
     // one mark for each output of each run that is ever unknown
