@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed
+.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -48,6 +48,14 @@ spread:
 # outside CI: each block's shortest bench at the crossed corners
 crossed: layout
 	python3 sweeps/run.py crossed
+
+# outside CI: every code's window from the model at the three corners, against the band
+bandmap: layout
+	python3 sweeps/run.py bandmap
+
+# outside CI: every code's window searched on transistors, beside the model's: make searches CORNER=tt
+searches: layout
+	python3 sweeps/run.py searches --corner $(CORNER)
 
 clean:
 	rm -rf build runs

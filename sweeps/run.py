@@ -112,15 +112,63 @@ def crossed():
     return 1 if missing else 0
 
 
+BAND_CORNERS = ["ss_cold", "tt", "ff_hot"]
+
+
+def bandmap():
+    """Every code's window from the model at the three corners, against the band."""
+    found = simulate("bandmap", BAND_CORNERS, "bandmap")
+    print("\n| code | " + " | ".join(f"{corner} window (GHz)" for corner in BAND_CORNERS) + " |")
+    print("|" + " --- |" * (len(BAND_CORNERS) + 1))
+    missing = 0
+    for code in range(16):
+        row = []
+        for corner in BAND_CORNERS:
+            low, high = (found[corner].get(f"model_{side}_ghz_code{code}") for side in ("low", "high"))
+            missing += (low is None) + (high is None)
+            row.append(f"{cell(low, 4)} to {cell(high, 4)}")
+        print(f"| {code} | " + " | ".join(row) + " |")
+    for figure in ("codes_at_4g2", "codes_at_4g8", "least_margin_mhz"):
+        values = [found[corner].get(figure) for corner in BAND_CORNERS]
+        missing += values.count(None)
+        print(f"{figure}: " + ", ".join(f"{corner} {cell(value, 4)}" for corner, value in zip(BAND_CORNERS, values)))
+    return 1 if missing else 0
+
+
+def searches(corner):
+    """Every code's window searched on transistors at one corner, beside the model's, in MHz."""
+    found = simulate("searches", [corner], f"searches_{corner}")[corner]
+    print("\n| code | searched (GHz) | model (GHz) | low edge error (MHz) | high edge error (MHz) | range | agreement |")
+    print("| --- | --- | --- | --- | --- | --- | --- |")
+    missing = 0
+    for code in range(16):
+        names = [f"low_ghz_code{code}", f"high_ghz_code{code}", f"model_low_ghz_code{code}",
+                 f"model_high_ghz_code{code}", f"error_mhz_low{code}", f"error_mhz_high{code}",
+                 f"range_pct_code{code}", f"agree_pct_code{code}"]
+        values = [found.get(name) for name in names]
+        missing += values.count(None)
+        low, high, model_low, model_high, error_low, error_high, measured, agree = values
+        print(f"| {code} | {cell(low, 5)} to {cell(high, 5)} | {cell(model_low, 5)} to {cell(model_high, 5)} | "
+              f"{cell(error_low, 3)} | {cell(error_high, 3)} | {cell(measured, 4)}% | {cell(agree, 3)}% |")
+    print(f"largest edge error: {cell(found.get('largest_error_mhz'), 3)} MHz")
+    return 1 if missing or "largest_error_mhz" not in found else 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["tuning", "windows", "spread", "crossed"],
+    parser.add_argument("what", choices=["tuning", "windows", "spread", "crossed", "bandmap", "searches"],
                         help="tuning: every code's free-running frequency, schematic and extracted, at "
                              "the three corners; windows: codes 0, 8 and 15 searched on the core's "
                              "schematic at tt; spread: the bias currents over 100 mismatch samples at "
-                             "ss_cold; crossed: each block's shortest bench at the crossed corners")
-    choices = {"tuning": tuning, "windows": windows, "spread": spread, "crossed": crossed}
-    return choices[parser.parse_args().what]()
+                             "ss_cold; crossed: each block's shortest bench at the crossed corners; "
+                             "bandmap: every code's model window at the three corners; searches: every "
+                             "code's window searched on transistors at --corner")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args()
+    if arguments.what == "searches":
+        return searches(arguments.corner)
+    choices = {"tuning": tuning, "windows": windows, "spread": spread, "crossed": crossed, "bandmap": bandmap}
+    return choices[arguments.what]()
 
 
 if __name__ == "__main__":
