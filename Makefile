@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed
+.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed flow
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -25,6 +25,10 @@ BENCH ?= lock
 CORNER ?= tt
 sim: layout
 	signoff sim signoff/halver.toml $(BENCH) --corner $(CORNER)
+
+# the test logic through the OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
 
 # the drawn core; PYTHON_EXE must have the klayout module
 layout:
