@@ -160,7 +160,8 @@ module halver_model #(
     endfunction
 
     // OUTPUTS
-    always @* begin
+    // The pulling integral runs only when an input or the parameter file changes.
+    always @(pd, f_in, code, loaded) begin
         if (pd || f_in <= 0.0) begin
             locked = 1'b0;
             f_out = 0.0;
