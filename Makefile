@@ -2,10 +2,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches flow
+.PHONY: wake test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches flow
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
+
+# the whole circuit from pd release at 4.5 GHz, tt, with the model's code; draws build/sweeps/wake.png
+wake: layout
+	python3 sweeps/run.py wake
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

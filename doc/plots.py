@@ -66,8 +66,8 @@ def windows():
     fig.savefig(os.path.join(OUT, "windows.png"))
 
 
-def wake():
-    data = measure.read_wrdata(os.path.join(RUN, "lock", "tt", "4g5", "wave.txt"))
+def wake(wave=os.path.join(RUN, "lock", "tt", "4g5", "wave.txt"), path=os.path.join(OUT, "wake.png")):
+    data = measure.read_wrdata(wave)
     f_in = 4.5e9
     edges = measure.crossings(data["time"], data["v(out_p)"] - data["v(out_n)"], "rising")
     phase = measure.output_phase(edges, f_in)
@@ -83,7 +83,7 @@ def wake():
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "wake.png"))
+    fig.savefig(path)
 
 
 if __name__ == "__main__":

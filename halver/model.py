@@ -74,6 +74,10 @@ def _simplex(function, start, scale, iterations=300):
 
 
 FAILED = 1e12  # a fit value that every real fit beats
+# The injection bench's AC phase puts the path's delay near 0.15 ns. A fit with more freedom can
+# trade a negative delay against the shape on a few points, so the delay is held to the causal
+# side and to a few times that.
+DELAY_LIMIT_NS = 0.6
 
 
 def fit_relation(tanks, phases, frequencies, starts=12):
@@ -100,7 +104,7 @@ def fit_relation(tanks, phases, frequencies, starts=12):
     for sense in (1, -1):
         def value(point):
             offset, shape, delay_ns = point
-            if not 0.0 <= shape < 0.95 or abs(delay_ns) > 2.0:
+            if not 0.0 <= shape < 0.95 or not 0.0 <= delay_ns <= DELAY_LIMIT_NS:
                 return FAILED
             found = _solve(tanks, angles(sense, offset, delay_ns), shape)
             return FAILED if found is None else found[1]
@@ -133,7 +137,10 @@ OFFSETS = (0.010, 0.020, 0.026, 0.031, 0.036, 0.041, 0.046, 0.051,
 HOLD = 0.5  # of each step, judged at its end
 # p may still be moving at the end of a step, since the tank frequency follows it, but a step
 # that turns p by more than this is slipping.
-HELD = 0.35  # radians
+HELD = 0.2  # radians
+# The first step of the low side relocks from the high side's last step, which may have slipped,
+# so its amplitude has not settled and it is left out.
+RELOCK = 1 + next(index for index, offset in enumerate(OFFSETS) if offset < 0)
 SWING_RISE = 0.9  # of the locked swing, for the build-up time
 
 REPLICA = "@m.xdut.xsupport.xmrep.msky130_fd_pr__nfet_01v8[id]"
@@ -153,7 +160,7 @@ def code_run(corner, densities, folder, code, f_free, seed):
                           seed=seed, steps=steps, vectors=[REPLICA])
     found = measure.step_phases(bench.tank_edges(data), steps, tstop, HOLD)
     # the first step still holds the wake-up
-    points = [step for step in found[1:] if step.drift < HELD]
+    points = [step for index, step in enumerate(found) if index not in (0, RELOCK) and step.drift < HELD]
     fit = fit_relation([step.tank for step in points], [step.phase for step in points],
                        [step.frequency for step in points])
 

@@ -112,6 +112,25 @@ def crossed():
     return 1 if missing else 0
 
 
+WAKE_FIGURES = ["code", "locked", "divider_ok", "settle_ns", "model_wake_ns", "swing_mvpp", "idd_ma"]
+
+
+def wake():
+    """The whole circuit from pd release at 4.5 GHz, tt, with the model's code, and its wake-up plot."""
+    found = simulate("wake", ["tt"], "wake")["tt"]
+    for figure in WAKE_FIGURES:
+        print(f"{figure} = {cell(found.get(figure), 4)}")
+    wave = os.path.join(ROOT, OUT, "wake", "spec", "wake", "tt", "4g5", "wave.txt")
+    if os.path.isfile(wave):
+        sys.path.insert(0, os.path.join(ROOT, "doc"))
+        import plots
+        path = os.path.join(ROOT, OUT, "wake.png")
+        plots.wake(wave, path)
+        print(f"wake-up plot: {os.path.relpath(path, ROOT)}")
+    missing = [figure for figure in WAKE_FIGURES if figure not in found]
+    return 1 if missing or not os.path.isfile(wave) else 0
+
+
 BAND_CORNERS = ["ss_cold", "tt", "ff_hot"]
 
 
@@ -156,8 +175,9 @@ def searches(corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["tuning", "windows", "spread", "crossed", "bandmap", "searches"],
-                        help="tuning: every code's free-running frequency, schematic and extracted, at "
+    parser.add_argument("what", choices=["wake", "tuning", "windows", "spread", "crossed", "bandmap", "searches"],
+                        help="wake: the whole circuit from pd release at 4.5 GHz, tt, with the model's "
+                             "code, and its wake-up plot; tuning: every code's free-running frequency, schematic and extracted, at "
                              "the three corners; windows: codes 0, 8 and 15 searched on the core's "
                              "schematic at tt; spread: the bias currents over 100 mismatch samples at "
                              "ss_cold; crossed: each block's shortest bench at the crossed corners; "
@@ -167,7 +187,7 @@ def main():
     arguments = parser.parse_args()
     if arguments.what == "searches":
         return searches(arguments.corner)
-    choices = {"tuning": tuning, "windows": windows, "spread": spread, "crossed": crossed, "bandmap": bandmap}
+    choices = {"wake": wake, "tuning": tuning, "windows": windows, "spread": spread, "crossed": crossed, "bandmap": bandmap}
     return choices[arguments.what]()
 
 
