@@ -47,3 +47,13 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **CI still took 150 CPU minutes with the drawn core and the mismatch rows.** The extracted core has 70 transistors, one for each finger, where its schematic has 15, and 175 wiring capacitors, which made every run about 22% slower, and the mismatch row adds 40 runs. Two cuts went in. KLU for the harness's transients gave crossings equal to 1e-17 s and ran 6 to 15% sooner, and a low-edge bracket that holds code 15's edge at ff_hot (3.9% below twice the free-running frequency) saved the six runs that moving the bracket had cost. Two more were tried on the six edge pairs of the schematic search at tt and left out. A 7 or 10 ps step moved edges by over 2 MHz (code 0's 5.399 GHz and code 8's 4.643 GHz no longer locked), and 40 or 100 ps noise samples saved 7 or 11% but turned code 0's 4.968 GHz to locked, a 2 MHz move. The whole CI then took 118.2 CPU minutes on 8 cores, at commit 0d1e57d.
 - **The shorted-coil window missed its bracket.** The first bracket put its low edge 2.5 to 5% below twice the free-running frequency, but the window lies mostly above, with its low edge 2.4% below. The search moved the bracket once, at the cost of seven runs. The brackets now come from the measured edges.
 - **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
+
+## Model and test logic
+
+- **The relation alone missed the shape of the locked phase.** Fitted to the locked points of a stepped run at tt, code 8, the large-injection relation left a 460 kHz rms residual in the tank frequency and put the low edge 37 MHz inside the searched one. The phase at the input pins also carries the injection path's delay, which turns p by 0.052 degrees per MHz in the injection bench's AC phase (about 0.15 ns). With a delay term the residual fell to 90 to 350 kHz over the 16 codes, and the edges of codes 0, 8 and 15 came within 2 to 9 MHz of the searches from pd release, all of them inside.
+- **One code's fit took a relocking step as a locked point.** At tt, code 7's first low-side step relocked from the high side's last step, which had slipped, and held its phase to 10 degrees with the tank 7 MHz off half the input. The fit put that code's centre 90 MHz high. That step is now left out, a step must hold p within 0.2 rad, and the delay is kept between 0 and 0.6 ns, which also removed a second fit (code 3) that had traded a negative delay against its shape.
+- **Acquisition from pd release and holding from lock give different windows.** At tt the searches that start at pd release put code 8's low edge at 4.073 GHz, and those that start locked at the window's centre and step out at 4.080 GHz. The model is fitted to locked runs, so at tt it agreed with the second within 3.9 MHz on every edge of codes 0, 8 and 15 and with the first only within 9 MHz. The searches now start locked, and they cost 74 ns a run in place of 100 ns. The peaking ratio fell from 1.600 to 1.571 with it, because the coil's window lost 11 MHz at its low edge and the shorted one 2 MHz at its high edge.
+- **A parameter file that the model could not read.** The first file written for the model printed NumPy floats by their repr (np.float64(...)), and the model's loader stopped with the line it could not read. The writer now converts every number to a plain float, and a test reads a written file back through the model.
+- **The model ran slowly in Verilator.** Its outputs were computed in an always block sensitive to everything it read, so Verilator reevaluated the 720-step pulling integral on every event, and the logic bench took about 50 s. The block now waits on pd, f_in, code and the parameter file only, which gave the same results in 0.6 s.
+- **The first planted replica slip stopped the tank.** With the replica three times too wide, M_inj's current fell to a third and no corner oscillated, so the core bench failed and printed no swing. The planted slip now doubles the replica, which still stops code 15 at ss_cold, and the core bench prints the swing of a tank that does not start (0.75 mVpp at ss_cold).
+
