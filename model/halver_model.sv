@@ -166,7 +166,7 @@ module halver_model #(
             locked = 1'b0;
             f_out = 0.0;
             swing_mv = 0.0;
-        end else if (!loaded[code]) begin
+        end else if (!loaded[{1'b0, code}]) begin
             $fatal(1, "halver_model: code %0d is not in the parameter file", code);
         end else begin
             locked = in_window(int'(code), f_in);
