@@ -66,6 +66,26 @@ def windows():
     fig.savefig(os.path.join(OUT, "windows.png"))
 
 
+def bandmap():
+    fig, axis = plt.subplots(figsize=(5.6, 4.2), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        values = figures("bandmap", corner, os.path.join(SWEEPS, "bandmap", "spec"))
+        for code in range(16):
+            low, high = values[f"model_low_ghz_code{code}"], values[f"model_high_ghz_code{code}"]
+            axis.barh(code + (index - 1) * 0.27, high - low, left=low, height=0.25, color=f"C{index}",
+                      label=corner if code == 0 else None)
+    axis.axvspan(4.2, 4.8, color="0.9", zorder=0)
+    axis.set_yticks(range(16))
+    axis.invert_yaxis()
+    axis.set_ylabel("bank code")
+    axis.set_xlabel("input frequency (GHz)")
+    axis.set_title("lock windows from the model, extracted core", fontsize=9)
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(alpha=0.3, axis="x")
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "bandmap.png"))
+
+
 def wake(wave=os.path.join(RUN, "lock", "tt", "4g5", "wave.txt"), path=os.path.join(OUT, "wake.png")):
     data = measure.read_wrdata(wave)
     f_in = 4.5e9
@@ -89,4 +109,5 @@ def wake(wave=os.path.join(RUN, "lock", "tt", "4g5", "wave.txt"), path=os.path.j
 if __name__ == "__main__":
     tuning()
     windows()
+    bandmap()
     wake()
