@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed
+.PHONY: test unit signoff typical sim clean layout layout-png tuning windows spread crossed cosim
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -48,6 +48,20 @@ spread:
 # outside CI: each block's shortest bench at the crossed corners
 crossed: layout
 	python3 sweeps/run.py crossed
+
+# outside CI: the test logic in Verilator scanning every code of the whole macro at tt (F_IN in GHz)
+F_IN ?= 4.5
+TSTOP ?=
+cosim: layout build/cosim/halver_test_cosim.so
+	COSIM_F_IN_GHZ=$(F_IN) COSIM_TSTOP_NS=$(TSTOP) signoff sim sweeps/halver_sweeps.toml cosim --corner tt --out build/sweeps/cosim
+
+# vlnggen names its library after the first .v source, so with only .sv sources it writes .so
+build/cosim/halver_test_cosim.so: rtl/halver_test_cosim.sv rtl/halver_test.sv
+	rm -rf build/cosim/verilator && mkdir -p build/cosim/verilator
+	printf 'set num_threads=1\n' > build/cosim/verilator/.spiceinit
+	cd build/cosim/verilator && ngspice vlnggen -- --build-jobs 2 --top-module halver_test_cosim \
+		../../../rtl/halver_test_cosim.sv ../../../rtl/halver_test.sv
+	mv build/cosim/verilator/.so $@
 
 clean:
 	rm -rf build runs
