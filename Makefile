@@ -49,7 +49,7 @@ spread:
 crossed: layout
 	python3 sweeps/run.py crossed
 
-# outside CI: the test logic in Verilator scanning every code of the whole macro at tt (F_IN in GHz)
+# outside CI: the test logic in Verilator scanning every code of the whole macro at tt: make cosim F_IN=4.8, or TSTOP=700 (ns) for a short run that ends before the map
 F_IN ?= 4.5
 TSTOP ?=
 cosim: layout build/cosim/halver_test_cosim.so

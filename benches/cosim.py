@@ -131,6 +131,18 @@ def rising(signal):
 
 # RESULTS
 
+def shifted_map(changes):
+    """The map bits as shifted out, code 0 first: map_out before each reference edge while map_valid is high."""
+    valid_rise = rising(changes["map_valid"])
+    if not len(valid_rise):
+        raise bench.BenchError("map_valid never rose")
+    shifted = [value_before(changes["map_out"], edge) for edge in rising(changes["ref_clk"])
+               if edge > valid_rise[0] and value_before(changes["map_valid"], edge) == 1]
+    if len(shifted) != CODES or min(shifted) < 0:
+        raise bench.BenchError(f"map_valid held for {len(shifted)} reference cycles, or map_out unknown")
+    return shifted
+
+
 def scan_codes(changes, outputs):
     """Codes the logic drove, in order, with the time each began."""
     times = sorted({time for name in outputs for time in changes[name][0]})
@@ -193,10 +205,7 @@ def body(corner):
     # MAP
     if not len(valid_rise):
         raise bench.BenchError(f"map_valid never rose in {tstop * 1e9:.1f} ns")
-    shifted = [value_before(changes["map_out"], edge) for edge in references
-               if edge > valid_rise[0] and value_before(changes["map_valid"], edge) == 1]
-    if len(shifted) != CODES or min(shifted) < 0:
-        raise bench.BenchError(f"map_valid held for {len(shifted)} reference cycles, or map_out unknown")
+    shifted = shifted_map(changes)
     lock_map = sum(bit << code for code, bit in enumerate(shifted))
     any_lock = value_before(changes["any_lock"], tstop)
     if any_lock != int(lock_map != 0):

@@ -77,9 +77,10 @@ Other targets:
 | `make windows` | codes 0, 8 and 15 searched on the core's schematic at tt |
 | `make spread` | the bias currents over 100 mismatch samples at ss_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
+| `make cosim F_IN=4.5` | the test logic, in Verilator through ngspice's d_cosim, scanning every code of the whole macro at tt and shifting out its lock map |
 
-The last four run outside CI, from `sweeps/halver_sweeps.toml`, and print markdown tables. The plots in `doc/` are made by `python3 doc/plots.py` from the outputs of a signoff run and of `make tuning` and `make windows` in `build/`, with matplotlib.
+The last five run outside CI, from `sweeps/halver_sweeps.toml`, and all but `make cosim` print markdown tables. The plots in `doc/` are made by `python3 doc/plots.py` from the outputs of a signoff run and of `make tuning` and `make windows` in `build/`, with matplotlib.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy, Verilator for `make cosim`, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which CI prints.
