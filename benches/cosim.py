@@ -27,7 +27,7 @@ TEST_RISE = 30e-9
 MARGIN_CYCLES = 4
 
 EDGE = 50e-12  # digital delays and edges, in place of XSPICE's 1 ns
-PIN_EDGE = 100e-12  # code pins, as a pad driver gives them
+PIN_EDGE = 100e-12  # code pin edges
 STEP = 5e-12
 
 INPUTS = ["rst_n", "ref_clk", "test"] + ["logic_low"] * 8 + ["logic_div"]
