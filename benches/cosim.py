@@ -157,26 +157,13 @@ def scan_codes(changes, outputs):
     return codes
 
 
-def body(corner):
-    if not os.path.isfile(LIBRARY):
-        raise bench.BenchError(f"no {LIBRARY}: make build/cosim/halver_test_cosim.so first")
-    f_ref = F_IN / 32
-    full = TEST_RISE + (SCAN_CYCLES + MARGIN_CYCLES) / f_ref
-    tstop = TSTOP or full
-    bench.figure("f_in_ghz", F_IN / 1e9)
-    bench.figure("tstop_ns", tstop * 1e9)
+# The converter's frequency is read over the last 30 reference cycles of each code, which take in
+# the count window and leave out the first 14 cycles after the code changes.
+RATIO_CYCLES = 30
 
-    densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
-    folder = os.path.join(corner.folder, "scan")
-    bench.run_deck(folder, deck(corner, densities, tstop))
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        log = handle.read()
-    trouble = [line for line in log.splitlines()
-               if re.search(r"d_cosim failed|mismatched XSPICE|no entry function|queue overflow", line)]
-    if trouble:
-        raise bench.BenchError("d_cosim: " + "; ".join(trouble[:3]))
 
-    changes = read_vcd(os.path.join(folder, "logic.vcd"))
+def report(changes, f_ref, tstop):
+    """Print the scan and the map from the logic's waveforms; fail without a whole map."""
     missing = [name for name in PROBED if name not in changes]
     if missing:
         raise bench.BenchError("not in logic.vcd: " + ", ".join(missing))
@@ -190,17 +177,15 @@ def body(corner):
     bench.figure("codes_driven", len(codes))
     bench.note("codes driven: " + " ".join(str(code) for _, code in codes))
 
-    # div_clk against the reference over each code's count and drain, the last 12 cycles before
-    # the code changes
+    # DIV_CLK AGAINST THE REFERENCE
     converter = rising(changes["logic_div"])
-    span = ((8 << WIN) + DRAIN) / f_ref
-    ends = [time for time, _ in codes[1:]]
     valid_rise = rising(changes["map_valid"])
-    if len(valid_rise):
-        ends.append(valid_rise[0])
+    ends = [time for time, _ in codes[1:]] + list(valid_rise[:1])
     for (_, code), end in zip(codes, ends):
-        edges = np.count_nonzero((converter > end - span) & (converter <= end))
-        bench.note(f"code {code}: {edges} div_clk edges in the last {(8 << WIN) + DRAIN} reference cycles")
+        edges = converter[(converter > end - RATIO_CYCLES / f_ref) & (converter <= end)]
+        if len(edges) > 2:
+            period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+            bench.figure(f"div_ratio_code{code}", 1 / (period * f_ref), digits=5)
 
     # MAP
     if not len(valid_rise):
@@ -214,6 +199,26 @@ def body(corner):
     bench.note("map, code 0 first: " + "".join(str(bit) for bit in shifted))
     bench.figure("any_lock", any_lock)
     bench.figure("codes_locked", sum(shifted))
+
+
+def body(corner):
+    if not os.path.isfile(LIBRARY):
+        raise bench.BenchError(f"no {LIBRARY}: make build/cosim/halver_test_cosim.so first")
+    f_ref = F_IN / 32
+    tstop = TSTOP or TEST_RISE + (SCAN_CYCLES + MARGIN_CYCLES) / f_ref
+    bench.figure("f_in_ghz", F_IN / 1e9)
+    bench.figure("tstop_ns", tstop * 1e9)
+
+    densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
+    folder = os.path.join(corner.folder, "scan")
+    bench.run_deck(folder, deck(corner, densities, tstop))
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        log = handle.read()
+    trouble = [line for line in log.splitlines()
+               if re.search(r"d_cosim failed|mismatched XSPICE|no entry function|queue overflow", line)]
+    if trouble:
+        raise bench.BenchError("d_cosim: " + "; ".join(trouble[:3]))
+    report(read_vcd(os.path.join(folder, "logic.vcd")), f_ref, tstop)
 
 
 if __name__ == "__main__":
