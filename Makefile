@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: wake test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches flow
+.PHONY: wake test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches flow cosim
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -64,6 +64,20 @@ bandmap: layout
 # outside CI: every code's window searched on transistors, beside the model's: make searches CORNER=tt
 searches: layout
 	python3 sweeps/run.py searches --corner $(CORNER)
+
+# outside CI: the test logic in Verilator scanning every code of the whole macro at tt: make cosim F_IN=4.8, or TSTOP=700 (ns) for a short run that ends before the map
+F_IN ?= 4.5
+TSTOP ?=
+cosim: layout build/cosim/halver_test_cosim.so
+	COSIM_F_IN_GHZ=$(F_IN) COSIM_TSTOP_NS=$(TSTOP) signoff sim sweeps/halver_sweeps.toml cosim --corner tt --out build/sweeps/cosim
+
+# vlnggen names its library after the first .v source, so with only .sv sources it writes .so
+build/cosim/halver_test_cosim.so: rtl/halver_test_cosim.sv rtl/halver_test.sv
+	rm -rf build/cosim/verilator && mkdir -p build/cosim/verilator
+	printf 'set num_threads=1\n' > build/cosim/verilator/.spiceinit
+	cd build/cosim/verilator && ngspice vlnggen -- --build-jobs 2 --top-module halver_test_cosim \
+		../../../rtl/halver_test_cosim.sv ../../../rtl/halver_test.sv
+	mv build/cosim/verilator/.so $@
 
 clean:
 	rm -rf build runs
