@@ -8,10 +8,18 @@ CODES = (0, 8, 15)
 TUNING_CODES = (0, 15)
 BAND = (4.2e9, 4.8e9)
 # Each edge is bisected in a bracket about the model's edge, as fractions of the edge frequency
-# inward and outward. The model's edges lay 2 to 9 MHz inside the transistors' at tt, so the
-# bracket reaches further out. An edge outside it moves the bracket.
-BRACKET = (0.0015, 0.0045)
-STEPS = 3  # a 0.6% bracket resolved to 0.075%, about 3.4 MHz
+# inward and outward, and an edge outside it moves the bracket. At tt, where the range rows are,
+# the model's edges lay up to 9 MHz inside the transistors', so the bracket reaches further out
+# and is halved three times, to about 3.4 MHz. Away from tt only the model's agreement and the
+# band's margins read the windows, and the model's edges there lay up to 17 MHz off on either
+# side, so an even bracket is halved twice, to about 10 MHz.
+SEARCHES = {"tt": ((0.0015, 0.0045), 3)}
+OTHER_SEARCH = ((0.0045, 0.0045), 2)
+
+
+def search_plan(corner):
+    """((inward, outward), bisection steps) at this corner."""
+    return SEARCHES.get(corner.process, OTHER_SEARCH)
 
 
 def body(corner):
@@ -36,7 +44,7 @@ def body(corner):
         bench.figure(f"model_residual_khz_code{code}", codes[code].relation.residual / 1e3)
 
     # SEARCHES ON TRANSISTORS
-    inward, outward = BRACKET
+    (inward, outward), steps = search_plan(corner)
 
     def search(code):
         window = windows[code]
@@ -44,7 +52,7 @@ def body(corner):
                     1: (window.high * (1 - inward), window.high * (1 + outward))}
         folder = os.path.join(corner.folder, f"code{code:02d}")
         found = bench.edges(corner, densities, folder, code, window.center, brackets,
-                            seed=corner.seed, steps=STEPS)
+                            seed=corner.seed, steps=steps)
         return found[-1].locked, found[1].locked
 
     searched = dict(zip(CODES, bench.parallel(search, CODES)))

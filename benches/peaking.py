@@ -8,6 +8,8 @@ CODE = 8
 # With the coil shorted the window is about two thirds as wide, and lies mostly above
 # twice the free-running frequency (edges -2.4% and +4.3% at tt).
 SHORTED_BRACKETS = {-1: (0.01, 0.035), 1: (0.03, 0.055)}
+# Five halvings of each 2.5% bracket leave about 3.5 MHz an edge, under 1.5% of the ratio.
+STEPS = 5
 
 
 def body(corner):
@@ -20,7 +22,7 @@ def body(corner):
     def one(peak):
         folder = os.path.join(corner.folder, f"peak{peak}")
         brackets = bench.EDGE_BRACKETS if peak else SHORTED_BRACKETS
-        return bench.window(corner, densities, folder, CODE, f_free, brackets, peak=peak)
+        return bench.window(corner, densities, folder, CODE, f_free, brackets, peak=peak, steps=STEPS)
 
     ranges = {}
     for peak, (low, high) in zip((1, 0), bench.parallel(one, (1, 0))):

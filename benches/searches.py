@@ -11,7 +11,7 @@ import lockrange  # noqa: E402
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
     windows, _ = bandmap.model_windows(corner, densities)
-    inward, outward = lockrange.BRACKET
+    (inward, outward), steps = lockrange.search_plan(corner)
 
     def search(code):
         window = windows[code]
@@ -19,7 +19,7 @@ def body(corner):
                     1: (window.high * (1 - inward), window.high * (1 + outward))}
         folder = os.path.join(corner.folder, f"code{code:02d}")
         found = bench.edges(corner, densities, folder, code, window.center, brackets,
-                            seed=corner.seed, steps=lockrange.STEPS)
+                            seed=corner.seed, steps=steps)
         return found[-1], found[1]
 
     worst = 0.0
