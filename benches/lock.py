@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench, measure, model  # noqa: E402
 
 INPUTS = {"4g2": 4.2e9, "4g5": 4.5e9, "4g8": 4.8e9}
-LOCK_TSTOP = 80e-9
+LOCK_TSTOP = 70e-9
 STRESS_TSTOP = 60e-9
 WINDOW = 20e-9
 

@@ -16,7 +16,7 @@ WIN = 9  # W = 4096, the shortest window that the map may use
 # get a short hold: a code more than NEAR outside it is pulled by a percent or more, which a
 # few cycles show.
 NEAR = 0.01  # of the input frequency
-HOLDS = {"far": (16e-9, 5.0), "inside": (30e-9, 10.0), "near": (70e-9, 20.0)}  # hold, window (ns)
+HOLDS = {"far": (16e-9, 5.0), "inside": (30e-9, 10.0), "near": (60e-9, 20.0)}  # hold, window (ns)
 WAKE = 16e-9  # extra hold of code 0, for the wake-up
 
 

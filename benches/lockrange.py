@@ -7,19 +7,13 @@ from halver import bench, model  # noqa: E402
 CODES = (0, 8, 15)
 TUNING_CODES = (0, 15)
 BAND = (4.2e9, 4.8e9)
-# Each edge is bisected in a bracket about the model's edge, as fractions of the edge frequency
-# inward and outward, and an edge outside it moves the bracket. At tt, where the range rows are,
-# the model's edges lay up to 9 MHz inside the transistors', so the bracket reaches further out
-# and is halved three times, to about 3.4 MHz. Away from tt only the model's agreement and the
-# band's margins read the windows, and the model's edges there lay up to 17 MHz off on either
-# side, so an even bracket is halved twice, to about 10 MHz.
-SEARCHES = {"tt": ((0.0015, 0.0045), 3)}
-OTHER_SEARCH = ((0.0045, 0.0045), 2)
-
-
-def search_plan(corner):
-    """((inward, outward), bisection steps) at this corner."""
-    return SEARCHES.get(corner.process, OTHER_SEARCH)
+# Each edge is bisected in a bracket about the model's edge, 0.45% of the edge frequency inward
+# and outward, halved twice to about 10 MHz, and an edge outside it moves the bracket. The
+# model's edges lay up to 9 MHz inside the transistors' at tt and up to 17 MHz off at ss_cold,
+# and a range of 8% or more is read to 0.2% of itself. make searches halves a tighter bracket
+# three times.
+BRACKET = 0.0045
+STEPS = 2
 
 
 def body(corner):
@@ -44,15 +38,14 @@ def body(corner):
         bench.figure(f"model_residual_khz_code{code}", codes[code].relation.residual / 1e3)
 
     # SEARCHES ON TRANSISTORS
-    (inward, outward), steps = search_plan(corner)
 
     def search(code):
         window = windows[code]
-        brackets = {-1: (window.low * (1 + inward), window.low * (1 - outward)),
-                    1: (window.high * (1 - inward), window.high * (1 + outward))}
+        brackets = {-1: (window.low * (1 + BRACKET), window.low * (1 - BRACKET)),
+                    1: (window.high * (1 - BRACKET), window.high * (1 + BRACKET))}
         folder = os.path.join(corner.folder, f"code{code:02d}")
         found = bench.edges(corner, densities, folder, code, window.center, brackets,
-                            seed=corner.seed, steps=steps)
+                            seed=corner.seed, steps=STEPS)
         return found[-1].locked, found[1].locked
 
     searched = dict(zip(CODES, bench.parallel(search, CODES)))

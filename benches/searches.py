@@ -11,7 +11,9 @@ import lockrange  # noqa: E402
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
     windows, _ = bandmap.model_windows(corner, densities)
-    (inward, outward), steps = lockrange.search_plan(corner)
+    # a bracket reaching further out than in, since the model's edges lay inside at tt, halved
+    # three times to about 3.4 MHz
+    (inward, outward), steps = (0.0015, 0.0045), 3
 
     def search(code):
         window = windows[code]
