@@ -132,8 +132,8 @@ def half_windows(fit):
 # Steps past an edge slip and are dropped, and the one after them relocks.
 LOCK_START = 24e-9
 STEP_TIME = 5e-9
-OFFSETS = (0.010, 0.026, 0.031, 0.036, 0.041, 0.046,
-           -0.010, -0.028, -0.034, -0.040, -0.046, -0.052, -0.058)
+OFFSETS = (0.010, 0.020, 0.026, 0.031, 0.036, 0.041, 0.046,
+           -0.010, -0.020, -0.028, -0.034, -0.040, -0.046, -0.052, -0.058)
 HOLD = 0.5  # of each step, judged at its end
 # p may still be moving at the end of a step, since the tank frequency follows it, but a step
 # that turns p by more than this is slipping.
