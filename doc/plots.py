@@ -46,12 +46,12 @@ def tuning():
 
 def windows():
     extracted = figures("lockrange", "tt")
-    schematic = figures("lockrange", "tt", os.path.join(SWEEPS, "windows_schematic", "spec"))
     peaking = figures("peaking", "tt")
     rows = []
     for code in (0, 8, 15):
-        rows.append((f"code {code}, extracted", extracted[f"low_ghz_code{code}"], extracted[f"high_ghz_code{code}"], "C0"))
-        rows.append((f"code {code}, schematic", schematic[f"low_ghz_code{code}"], schematic[f"high_ghz_code{code}"], "C9"))
+        rows.append((f"code {code}, searched", extracted[f"low_ghz_code{code}"], extracted[f"high_ghz_code{code}"], "C0"))
+        rows.append((f"code {code}, model", extracted[f"model_low_ghz_code{code}"], extracted[f"model_high_ghz_code{code}"], "C1"))
+    rows.append(("code 8, schematic", peaking["low_ghz_peaking"], peaking["high_ghz_peaking"], "C9"))
     rows.append(("code 8, schematic, Lp shorted", peaking["low_ghz_shorted"], peaking["high_ghz_shorted"], "0.5"))
     fig, axis = plt.subplots(figsize=(5.6, 3.2), dpi=100)
     for index, (label, low, high, color) in enumerate(rows):

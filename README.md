@@ -19,46 +19,57 @@ Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a f
 
 The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The parts around it stay a schematic leaf, `ip/ilfd_support.spice`: M_inj's replica, its coupling MIM and bias resistor, the code-line filters, the mid-rail divider and the bank drivers. The core measures 76.5 by 66.6 um.
 
-The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.rst`, and the design failures met so far `doc/failures.md`.
+The datasheet, the design review table and the note of design failures met so far (Design failures) are kept in `doc/`.
+
+## Quick start
+
+Run the whole circuit at tt from pd release at 4.5 GHz, with the code that the model picks (3.6 CPU minutes and 2.2 minutes on 8 cores at commit 3682b0b). It prints the lock verdict, the settle time, the swing at the prescaler input and the supply current, and draws the wake-up into build/sweeps/wake.png:
+
+    make wake
+
+It first runs the model's parameter runs for the two codes on either side of the input, then the macro from pd release for 70 ns. The same run at commit 3682b0b printed code 5, locked, 13.35 ns to 5 degrees (the model said 13.7 ns), 1891 mVpp and 7.74 mA.
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a clean clone of commit 0d1e57d, which ran `signoff run` on `signoff/halver.toml` and `signoff/ilfd_core.toml`. The first ended SIGNOFF OPEN (not signed off) and the second SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only) with the other blocks as schematics, with junction areas and estimated wire loads. The peaking row stays on the core's schematic, and the start-up rows run the bias alone. The worst corner is given.
+Every figure below is from one run: `.ci/run` on a clean clone of commit 3682b0b, which ran `signoff run` on `signoff/halver.toml` and `signoff/ilfd_core.toml`. Both ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only) with the other blocks as schematics, with junction areas and estimated wire loads. The peaking row stays on the core's schematic, the start-up rows run the bias alone, the model's rows compare the real-number model (with parameters from extracted runs) with the extracted transistors, and the logic rows come from the logic bench and the routed logic. The worst corner is given.
 
-| row | limit | worst | where | core |
+| row | limit | worst | where | from |
 | --- | --- | --- | --- | --- |
-| lock at 4.2, 4.5 and 4.8 GHz from pd release, with the code nearest on the free-running tuning line (until the model picks it) | locked | locked | every corner | extracted |
+| lock at 4.2, 4.5 and 4.8 GHz from pd release, with the model's code | locked | locked | every corner | extracted |
 | whole circuit: locked with f_in/32 at div_clk | 1 | 1 | every corner | extracted |
-| locking range, code 0 / 8 / 15 | at least 5% | 8.25% / 10.21% / 10.89% | tt | extracted |
-| code 8 range with Lp over Lp shorted | at least 1.5 | 1.600 | tt | schematic |
+| locking range, code 0 / 8 / 15 | at least 5% | 7.97 / 9.75 / 10.64% | tt | extracted |
+| code 8 range with Lp over Lp shorted | at least 1.5 | 1.590 | tt | schematic |
 | differential swing at the prescaler input, locked | at least 400 mVpp | 1179 mVpp | ss_cold | extracted |
 | differential swing at the prescaler input, code 15 free-running | at least 400 mVpp | 657 mVpp | ss_cold | extracted |
 | pd release to phase within 5 degrees | at most 50 ns | 15.40 ns | ss_cold | extracted |
 | supply current, locked at 4.5 GHz | at most 18 mA | 7.74 mA | tt | extracted |
 | power-down current | at most 10 uA | 5.76 uA | ff_hot | extracted |
+| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 3.65% | ff_hot | model, extracted |
+| lock map against per-code transistor runs, 4.2 / 4.5 / 4.8 GHz | 0 | 0 | tt | model and logic, extracted |
 | reference current after a supply ramp, 10 samples | at least 5 uA | 45.1 uA | ss_cold | bias alone |
 | reference current 20 ns after wake-up, 10 samples | at least 5 uA | 45.1 uA | ss_cold | bias alone |
+| logic bench around the model, failed checks | 0 | 0 | | logic |
+| reset test in Icarus, unknown outputs | 0 | 0 | | logic |
+| setup / hold slack, slow and fast, 5% derate | at least 0 ns | 0.161 / 0.150 ns | slow / fast | routed logic |
+| routing and antenna violations | 0 | 0 | | routed logic |
 | drawn core: DRC in KLayout's deck and Magic's full rules, LVS | 0 errors, match | 0 errors, match | | drawn |
-| model against transistors, codes 0, 8, 15 | at most 15% | not built | | |
-| lock map against per-code sweeps | 0 | not built | | |
-| test logic bench, reset test, slack, routing | | not built | | |
 
 Stretch rows and the project's own rows and goals:
 
 | row | limit | worst | where |
 | --- | --- | --- | --- |
-| band covered, low edge (code 15) | at most 4.0 GHz | 3.671 GHz | tt |
-| band covered, high edge (code 0) | at least 5.0 GHz | 5.180 GHz | tt |
-| wake-up | at most 25 ns | 13.35 ns | tt |
+| band covered, low edge (code 15) | at most 4.0 GHz | 3.680 GHz | tt |
+| band covered, high edge (code 0) | at least 5.0 GHz | 5.174 GHz | tt |
+| wake-up | at most 25 ns | 13.49 ns | tt |
 | whole circuit at 4.2 and 4.8 GHz with the kit's mismatch, 10 samples | 1 in every sample | 1 in every sample | ss_cold |
-| largest device voltage (goal) | at most 1.95 V | 1.923 V | ff_hot |
+| largest device voltage (goal) | at most 1.95 V | 1.927 V | ff_hot |
 | pair current with Lp over Lp shorted (goal) | at least 1.3 | 1.77 | tt |
 
-What is not built yet is listed in `signoff/pending`, which CI prints. The run took 118.2 CPU minutes (user plus sys, with an empty HOME) and 16.0 minutes on 8 cores.
+Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail and moves the model's swing and windows (the core's swing row). Nothing is left in `signoff/pending`, which CI prints. The run took 158.9 CPU minutes (user plus sys, with an empty HOME) and 22.4 minutes on 8 cores.
 
 ## Use
 
-Run the whole circuit at typical, from pd release, at 4.2, 4.5 and 4.8 GHz (about 8 CPU minutes, 3 on 8 cores):
+The whole circuit at typical, from pd release at 4.2, 4.5 and 4.8 GHz with the model's codes, with the model's parameter runs, as the lock bench does at tt:
 
     make typical
 
@@ -73,14 +84,17 @@ Other targets:
 | `make layout` | draws the core into build/gds/ilfd_core.gds |
 | `make layout-png` | draws the core and renders doc/layout.png |
 | `make sim BENCH=lockrange CORNER=ss_cold` | one bench at one corner |
+| `make flow` | the test logic through the OpenROAD flow on sky130hd, with its slack and violations |
 | `make tuning` | every code's free-running frequency, schematic and extracted, at the three corners |
 | `make windows` | codes 0, 8 and 15 searched on the core's schematic at tt |
+| `make bandmap` | every code's window from the model at the three corners, against the band |
+| `make searches CORNER=tt` | every code's window searched on transistors at one corner, beside the model's, in MHz |
 | `make spread` | the bias currents over 100 mismatch samples at ss_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make cosim F_IN=4.5` | the test logic, in Verilator through ngspice's d_cosim, scanning every code of the whole macro at tt and shifting out its lock map |
 
-The last five run outside CI, from `sweeps/halver_sweeps.toml`, and all but `make cosim` print markdown tables. The plots in `doc/` are made by `python3 doc/plots.py` from the outputs of a signoff run and of `make tuning` and `make windows` in `build/`, with matplotlib.
+`make wake` and the last seven run outside CI, from `sweeps/halver_sweeps.toml`, and all but `make cosim` print markdown tables. The plots in `doc/` are made by `python3 doc/plots.py` from the outputs of a signoff run and of `make tuning` and `make bandmap` in `build/`, with matplotlib.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy, Verilator for `make cosim`, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy, Icarus Verilog and Verilator for the model and the test logic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which CI prints.

@@ -50,10 +50,10 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 
 ## Model and test logic
 
-- **The relation alone missed the shape of the locked phase.** Fitted to the locked points of a stepped run at tt, code 8, the large-injection relation left a 460 kHz rms residual in the tank frequency and put the low edge 37 MHz inside the searched one. The phase at the input pins also carries the injection path's delay, which turns p by 0.052 degrees per MHz in the injection bench's AC phase (about 0.15 ns). With a delay term the residual fell to 90 to 350 kHz over the 16 codes, and the edges of codes 0, 8 and 15 came within 2 to 9 MHz of the searches from pd release, all of them inside.
-- **One code's fit took a relocking step as a locked point.** At tt, code 7's first low-side step relocked from the high side's last step, which had slipped, and held its phase to 10 degrees with the tank 7 MHz off half the input. The fit put that code's centre 90 MHz high. That step is now left out, a step must hold p within 0.2 rad, and the delay is kept between 0 and 0.6 ns, which also removed a second fit (code 3) that had traded a negative delay against its shape.
-- **Acquisition from pd release and holding from lock give different windows.** At tt the searches that start at pd release put code 8's low edge at 4.073 GHz, and those that start locked at the window's centre and step out at 4.080 GHz. The model is fitted to locked runs, so at tt it agreed with the second within 3.9 MHz on every edge of codes 0, 8 and 15 and with the first only within 9 MHz. The searches now start locked, and they cost 74 ns a run in place of 100 ns. The peaking ratio fell from 1.600 to 1.571 with it, because the coil's window lost 11 MHz at its low edge and the shorted one 2 MHz at its high edge.
+- **The relation alone missed the shape of the locked phase.** Fitted to the locked points of a scratch stepped run at tt, code 8, the large-injection relation left a 460 kHz rms residual in the tank frequency and put the low edge 37 MHz inside the searched one. The phase at the input pins also carries the injection path's delay, which turns p by 0.052 degrees per MHz in the injection bench's AC phase (about 0.15 ns). With a delay term the residual fell to 90 to 350 kHz over the 16 codes, and the edges of codes 0, 8 and 15 came within 2 to 9 MHz of the searches from pd release, all of them inside.
+- **One code's fit took a relocking step as a locked point.** At tt, in the lockmap bench at commit b92516b, code 7's first low-side step relocked from the high side's last step, which had slipped, and held its phase to 10 degrees with the tank 7 MHz off half the input. The fit put that code's centre 90 MHz high. That step is now left out, a step must hold p within 0.2 rad, and the delay is kept between 0 and 0.6 ns, which also removed a second fit (code 3) that had traded a negative delay against its shape.
+- **Acquisition from pd release and holding from lock give different windows.** At tt the searches that start at pd release put code 8's low edge at 4.073 GHz, and those that start locked at the window's centre and step out at 4.080 GHz. The model is fitted to locked runs, so at tt it agreed with the second within 3.9 MHz on every edge of codes 0, 8 and 15 (lockrange at commit b92516b) and with the first only within 9 MHz (scratch runs). The searches now start locked, and they cost 74 ns a run in place of 100 ns. With the same 2 MHz steps the peaking ratio fell from 1.600 to 1.571, because the coil's window lost 11 MHz at its low edge and the shorted one 2 MHz at its high edge.
 - **A parameter file that the model could not read.** The first file written for the model printed NumPy floats by their repr (np.float64(...)), and the model's loader stopped with the line it could not read. The writer now converts every number to a plain float, and a test reads a written file back through the model.
 - **The model ran slowly in Verilator.** Its outputs were computed in an always block sensitive to everything it read, so Verilator reevaluated the 720-step pulling integral on every event, and the logic bench took about 50 s. The block now waits on pd, f_in, code and the parameter file only, which gave the same results in 0.6 s.
 - **The first planted replica slip stopped the tank.** With the replica three times too wide, M_inj's current fell to a third and no corner oscillated, so the core bench failed and printed no swing. The planted slip now doubles the replica, which still stops code 15 at ss_cold, and the core bench prints the swing of a tank that does not start (0.75 mVpp at ss_cold).
-
+- **CI took 192 CPU minutes with the model, the lock map and the logic.** The clean clone of commit 8c7180d ran in 26.8 minutes on 8 cores and 192.0 CPU minutes, over the 190 that a 2-core machine allows. 45 of lockrange's 63 search runs went to ss_cold and ff_hot, and ss_cold moved two brackets because its model edges lay up to 17 MHz below the searched ones. A first cut (commit d6d6946) halved an even bracket twice away from tt and the peaking search five times in place of six, which took ss_cold from 27 search runs to 15, but that clean clone still took 193.1 CPU minutes, run beside a single-thread lockmap measurement, because a run's CPU time grows when the machine is loaded. The cut that stands drops the two steps of the model's run that lay outside every window (+5.1% and -6.4%), which shortens it from 109 to 99 ns, ends the lock runs at 70 ns in place of 80, bisects every lockrange edge twice in an even 0.9% bracket (about 10 MHz, so the code 8 range at tt reads 9.74% in place of 10.00%), and holds a code near an edge for 60 ns in place of 70 in the lock map's transistor scans. A first version of this cut also dropped the model's +2% and -2% steps. It held at tt, where the lock map still matched, but at ff_hot, where the windows reach only about 3% either side, 5 or 6 steps held, too few for the fit's six parameters, and the lock and lockrange benches stopped there (clean clone of commit faeded2). Those two steps are back. With the cut as it stands, the lock runs at ss_cold and ff_hot gave the same codes, lock verdicts and settle times as before and swings within 1 mVpp, and the lock map at tt still matched in all 48 bits.
