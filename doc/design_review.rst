@@ -28,8 +28,8 @@ commit 0d1e57d, and their figures are from it.
      - The lock bench prints the largest \|Vgd\|, \|Vgs\| and \|Vds\| of the pair, M_inj, the bank
        switches and the stage-1 clock pair (stress_max_v), held to 1.95 V by a goal. The core
        bench gives the swing of code 15 free-running at every corner.
-     - closed. The worst stress is 1.923 V at ff_hot (a bank switch, gate to drain), and 1.924 V
-       at the crossed corner ff_high_rc in the crossed-corner run. The least swing is 1179 mVpp
+     - closed. The worst stress is 1.927 V at ff_hot (a bank switch, gate to source, at 4.8 GHz),
+       and 1.924 V at the crossed corner ff_high_rc in the crossed-corner run. The least swing is 1179 mVpp
        locked and 657 mVpp free-running at code 15, both at ss_cold.
    * - R2
      - high
@@ -39,8 +39,8 @@ commit 0d1e57d, and their figures are from it.
        network.
      - The injection bench gives the pair current with Lp in over Lp shorted at 4.2, 4.5 and
        4.8 GHz, held to 1.3 by a goal. The lock bench prints the least V(inj_d) minus M_inj's Vdsat.
-     - closed. The least current gain ratio is 1.77 at tt, the range ratio 1.600, and the least
-       M_inj headroom 172 mV at ff_hot.
+     - closed. The least current gain ratio is 1.77 at tt, the range ratio 1.590, and the least
+       M_inj headroom 190 mV at ff_hot.
    * - R3
      - high
      - A model built from a derived injection ratio cannot meet 15% agreement or a clean lock map.
@@ -88,16 +88,17 @@ commit 0d1e57d, and their figures are from it.
        stage 2, and Lp is shorted by a parameter of the same netlist.
      - Every bench of the whole circuit instantiates the top level. The start-up deck runs the
        bias alone, with receiving diodes of the real loads. M_inj's DC current is printed by the
-       lock, window, mismatch and core benches.
+       lock, mismatch and core benches.
      - closed. Free-running at tt M_inj carries 1.740 and 1.692 mA at codes 0 and 15 in the lock
-       bench, 1.713 mA at code 8 in the window bench and 1.692 mA at code 15 in the core bench.
+       bench and 1.692 mA at code 15 in the core bench.
    * - R9
      - medium
      - The CPU budget was about 60% low.
      - Searches start near the edge and take a fixed count of steps, and one pool of slots holds
        every command bench's ngspice runs to the cores.
      - A whole timed run, with the bench plan, in the datasheet.
-     - closed by T3. The run named above took 118.2 CPU minutes on 8 cores.
+     - closed by T3. The run named above took 158.9 CPU minutes on 8 cores, against the 190 that
+       the model, the lock map and the logic are given.
    * - R10
      - low
      - The fixed-capacitance bound was stated against the smallest tank capacitance.
