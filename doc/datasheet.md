@@ -305,3 +305,5 @@ The run named above took 22.4 minutes on eight cores and 158.9 CPU minutes (user
 | powerdown, injection | ff_hot, tt | 50 ns transient, AC |
 | logic, flow | none | Verilator and Icarus, OpenROAD-flow-scripts on 2 cores |
 
+The largest bench at one corner, lockmap at tt, took 24.3 CPU minutes on one thread (HALVER_JOBS=1, `signoff sim signoff/halver.toml lockmap --corner tt -j 1`, commit 3682b0b), with `make wake` beside it for its first 2 minutes.
+
