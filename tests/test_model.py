@@ -251,3 +251,30 @@ class ScanAroundModel(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def load_bench(name):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class BenchChoices(unittest.TestCase):
+    def test_nearest_codes_both_orders(self):
+        lock = load_bench("lock")
+        frequencies = [2.40e9, 2.30e9, 2.26e9, 2.10e9]
+        self.assertEqual(lock.nearest_codes(frequencies, 4.55e9), [2, 1])
+        self.assertEqual(lock.nearest_codes(frequencies[::-1], 4.55e9), [1, 2])
+        self.assertEqual(lock.nearest_codes(frequencies, 4.78e9, count=1), [0])
+
+    def test_hold_classes(self):
+        lockmap = load_bench("lockmap")
+        window = model.Window(4.3e9, 4.7e9, 4.5e9, 1000.0, 2.25e9)
+        self.assertEqual(lockmap.hold_class(window, 4.5e9), "inside")
+        self.assertEqual(lockmap.hold_class(window, 4.31e9), "near")
+        self.assertEqual(lockmap.hold_class(window, 4.69e9), "near")
+        self.assertEqual(lockmap.hold_class(window, 4.74e9), "near")
+        self.assertEqual(lockmap.hold_class(window, 4.8e9), "far")
+        self.assertEqual(lockmap.hold_class(window, 4.2e9), "far")
