@@ -65,7 +65,7 @@ Stretch rows and the project's own rows and goals:
 | largest device voltage (goal) | at most 1.95 V | 1.927 V | ff_hot |
 | pair current with Lp over Lp shorted (goal) | at least 1.3 | 1.77 | tt |
 
-Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail and moves the model's swing and windows (the core's swing row). Nothing is left in `signoff/pending`, which CI prints. The run took 158.9 CPU minutes (user plus sys, with an empty HOME) and 22.4 minutes on 8 cores.
+Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail and moves the model's swing and windows (the core's swing row). Nothing is left in `signoff/pending`, which CI prints. The run took 158.9 CPU minutes (user plus sys, with an empty HOME) and 22.4 minutes on 8 cores. A second clean clone, of commit b050c05, which adds two unit tests, gave the same table in 175.0 CPU minutes and 24.5 minutes, so the CPU time of a whole run varies by about 10% from one run to the next.
 
 ## Use
 

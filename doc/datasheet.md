@@ -291,7 +291,7 @@ The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order AB
 
 ## Run time
 
-The run named above took 22.4 minutes on eight cores and 158.9 CPU minutes (user plus sys of `.ci/run`, on a clean clone with an empty HOME). signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
+The run named above took 22.4 minutes on eight cores and 158.9 CPU minutes (user plus sys of `.ci/run`, on a clean clone with an empty HOME). A second clean clone, of commit b050c05, which adds two unit tests, gave the same figures in 24.5 minutes and 175.0 CPU minutes, against the 190 that CI is given. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
 
 | bench | corners | runs |
 | --- | --- | --- |
