@@ -6,27 +6,14 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench, model  # noqa: E402
 
-TUNING_CODES = (0, 15)
 BAND = (4.2e9, 4.8e9)
 GRID = np.linspace(BAND[0], BAND[1], 61)  # 10 MHz apart
 
 
-def model_windows(corner, densities):
-    """Every code's window from the model at this corner: ({code: Window}, {code: Code})."""
-    def free(code):
-        return bench.free_point(corner, densities, code, seed=corner.seed * 100 + code)
-    ends = dict(zip(TUNING_CODES, bench.parallel(free, TUNING_CODES)))
-    tuning = bench.fit_tuning(list(ends), [frequency for frequency, _, _ in ends.values()])
-    codes = model.code_runs(corner, densities, range(16), tuning)
-    params = os.path.join(corner.folder, "model.txt")
-    model.write_params(params, codes, corner.name)
-    windows, _ = model.table(os.path.join(corner.folder, "table"), params)
-    return windows, codes
-
-
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
-    windows, codes = model_windows(corner, densities)
+    tuning = model.tuning_line(model.free_ends(corner, densities))
+    _, codes, windows, _ = model.build(corner, densities, range(16), tuning)
     for code, window in sorted(windows.items()):
         bench.figure(f"model_low_ghz_code{code}", window.low / 1e9, 5)
         bench.figure(f"model_high_ghz_code{code}", window.high / 1e9, 5)

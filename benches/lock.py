@@ -61,20 +61,10 @@ def stress(data, t_from):
     return measure.largest_stress(named)
 
 
-# The ends of the bank fix the tuning line that the model's runs start from.
-SWEEP_CODES = (0, 15)
-
-
 def nearest_codes(frequencies, f_in, count=2):
     """The count codes whose free-running frequency lies nearest half the input."""
     distance = np.abs(np.asarray(frequencies, dtype=float) - f_in / 2)
     return [int(code) for code in np.argsort(distance, kind="stable")[:count]]
-
-
-def sweep(corner, densities):
-    def one(code):
-        return bench.free_point(corner, densities, code, seed=corner.seed * 100 + code)
-    return dict(zip(SWEEP_CODES, bench.parallel(one, SWEEP_CODES)))
 
 
 def lock_case(corner, densities, label, f_in, code, seed, tstop):
@@ -131,13 +121,13 @@ def body(corner):
         bench.figure(f"noise_{source}_pa_rthz", density * 1e12)
 
     # FREE-RUNNING ENDS
-    free = sweep(corner, densities)
+    free = model.free_ends(corner, densities)
     for code, (frequency, swing, tail) in free.items():
         bench.figure(f"free_ghz_code{code}", frequency / 1e9)
         bench.figure(f"free_swing_mvpp_code{code}", swing)
         # the core bench prints M_inj's current at code 15 too, so the benches' tails can be compared
         bench.figure(f"inj_dc_ma_free{code}", tail * 1e3)
-    frequencies = bench.fit_tuning(list(free), [frequency for frequency, _, _ in free.values()])
+    frequencies = model.tuning_line(free)
     bench.figure("free_min_ghz", frequencies.min() / 1e9)
     bench.figure("free_max_ghz", frequencies.max() / 1e9)
 
@@ -145,10 +135,7 @@ def body(corner):
     # The two codes on either side of each input on the tuning line get the model's parameter
     # run, and the model picks the one whose window centre lies nearest the input.
     candidates = sorted({code for f_in in INPUTS.values() for code in nearest_codes(frequencies, f_in)})
-    codes = model.code_runs(corner, densities, candidates, frequencies)
-    params = os.path.join(corner.folder, "model.txt")
-    model.write_params(params, codes, corner.name)
-    windows, picks = model.table(os.path.join(corner.folder, "table"), params, list(INPUTS.values()))
+    _, _, windows, picks = model.build(corner, densities, candidates, frequencies, list(INPUTS.values()))
 
     # LOCK RUNS
     cases = []

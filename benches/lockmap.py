@@ -7,7 +7,6 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench, measure, model  # noqa: E402
 
 INPUTS = {"4g2": 4.2e9, "4g5": 4.5e9, "4g8": 4.8e9}
-TUNING_CODES = (0, 15)
 WIN = 9  # W = 4096, the shortest window that the map may use
 
 # TRANSISTOR SCAN
@@ -54,14 +53,8 @@ def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
 
     # MODEL OF EVERY CODE
-    def free(code):
-        return bench.free_point(corner, densities, code, seed=corner.seed * 100 + code)
-    ends = dict(zip(TUNING_CODES, bench.parallel(free, TUNING_CODES)))
-    tuning = bench.fit_tuning(list(ends), [frequency for frequency, _, _ in ends.values()])
-    codes = model.code_runs(corner, densities, range(16), tuning)
-    params = os.path.join(corner.folder, "model.txt")
-    model.write_params(params, codes, corner.name)
-    windows, _ = model.table(os.path.join(corner.folder, "table"), params)
+    tuning = model.tuning_line(model.free_ends(corner, densities))
+    params, _, windows, _ = model.build(corner, densities, range(16), tuning)
     if sorted(windows) != list(range(16)):
         raise bench.BenchError(f"the model's table gave codes {sorted(windows)}, not all 16")
     for code, window in windows.items():

@@ -5,7 +5,6 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench, model  # noqa: E402
 
 CODES = (0, 8, 15)
-TUNING_CODES = (0, 15)
 BAND = (4.2e9, 4.8e9)
 # Each edge is bisected in a bracket about the model's edge, 0.45% of the edge frequency inward
 # and outward, halved twice to about 10 MHz, and an edge outside it moves the bracket. The
@@ -20,14 +19,8 @@ def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
 
     # MODEL
-    def free(code):
-        return bench.free_point(corner, densities, code, seed=corner.seed * 100 + code)
-    ends = dict(zip(TUNING_CODES, bench.parallel(free, TUNING_CODES)))
-    tuning = bench.fit_tuning(list(ends), [frequency for frequency, _, _ in ends.values()])
-    codes = model.code_runs(corner, densities, CODES, tuning)
-    params = os.path.join(corner.folder, "model.txt")
-    model.write_params(params, codes, corner.name)
-    windows, _ = model.table(os.path.join(corner.folder, "table"), params)
+    tuning = model.tuning_line(model.free_ends(corner, densities))
+    _, codes, windows, _ = model.build(corner, densities, CODES, tuning)
     modelled = {}
     for code in CODES:
         window = windows[code]
@@ -38,15 +31,9 @@ def body(corner):
         bench.figure(f"model_residual_khz_code{code}", codes[code].relation.residual / 1e3)
 
     # SEARCHES ON TRANSISTORS
-
     def search(code):
-        window = windows[code]
-        brackets = {-1: (window.low * (1 + BRACKET), window.low * (1 - BRACKET)),
-                    1: (window.high * (1 - BRACKET), window.high * (1 + BRACKET))}
-        folder = os.path.join(corner.folder, f"code{code:02d}")
-        found = bench.edges(corner, densities, folder, code, window.center, brackets,
-                            seed=corner.seed, steps=STEPS)
-        return found[-1].locked, found[1].locked
+        low, high = model.search_window(corner, densities, code, windows[code], BRACKET, BRACKET, STEPS)
+        return low.locked, high.locked
 
     searched = dict(zip(CODES, bench.parallel(search, CODES)))
     differences = {}

@@ -2,27 +2,18 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from halver import bench  # noqa: E402
-import bandmap  # noqa: E402
-import lockrange  # noqa: E402
+from halver import bench, model  # noqa: E402
 
 
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
-    windows, _ = bandmap.model_windows(corner, densities)
+    tuning = model.tuning_line(model.free_ends(corner, densities))
+    _, _, windows, _ = model.build(corner, densities, range(16), tuning)
+
     # a bracket reaching further out than in, since the model's edges lay inside at tt, halved
     # three times to about 3.4 MHz
-    (inward, outward), steps = (0.0015, 0.0045), 3
-
     def search(code):
-        window = windows[code]
-        brackets = {-1: (window.low * (1 + inward), window.low * (1 - outward)),
-                    1: (window.high * (1 - inward), window.high * (1 + outward))}
-        folder = os.path.join(corner.folder, f"code{code:02d}")
-        found = bench.edges(corner, densities, folder, code, window.center, brackets,
-                            seed=corner.seed, steps=steps)
-        return found[-1], found[1]
+        return model.search_window(corner, densities, code, windows[code], 0.0015, 0.0045, 3)
 
     worst = 0.0
     for code, (low, high) in zip(range(16), bench.parallel(search, range(16))):

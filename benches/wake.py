@@ -11,14 +11,10 @@ F_IN = 4.5e9
 
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
-    free = lock.sweep(corner, densities)
-    frequencies = bench.fit_tuning(list(free), [frequency for frequency, _, _ in free.values()])
+    frequencies = model.tuning_line(model.free_ends(corner, densities))
 
     # the model's code
-    codes = model.code_runs(corner, densities, lock.nearest_codes(frequencies, F_IN), frequencies)
-    params = os.path.join(corner.folder, "model.txt")
-    model.write_params(params, codes, corner.name)
-    windows, picks = model.table(os.path.join(corner.folder, "table"), params, [F_IN])
+    _, _, windows, picks = model.build(corner, densities, lock.nearest_codes(frequencies, F_IN), frequencies, [F_IN])
     pick = picks[F_IN]
     bench.figure("code", pick.code)
     bench.figure("model_low_ghz", windows[pick.code].low / 1e9)

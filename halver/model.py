@@ -187,6 +187,44 @@ def code_runs(corner, densities, codes, frequencies, label="model"):
     return dict(zip(codes, bench.parallel(one, codes)))
 
 
+TUNING_CODES = (0, 15)  # the ends of the bank fix the tuning line that the runs start from
+
+
+def free_ends(corner, densities, codes=TUNING_CODES):
+    """Free-running runs of the bank's ends: {code: (frequency, swing, M_inj current)}."""
+    def one(code):
+        return bench.free_point(corner, densities, code, seed=corner.seed * 100 + code)
+    return dict(zip(codes, bench.parallel(one, codes)))
+
+
+def tuning_line(ends):
+    """Every code's free-running frequency from the runs of free_ends."""
+    return bench.fit_tuning(list(ends), [frequency for frequency, _, _ in ends.values()])
+
+
+def build(corner, densities, codes, tuning, inputs=()):
+    """Parameter runs of codes, their file and the model's table: (params, {code: Code}, windows, picks)."""
+    found = code_runs(corner, densities, codes, tuning)
+    params = os.path.join(corner.folder, "model.txt")
+    write_params(params, found, corner.name)
+    windows, picks = table(os.path.join(corner.folder, "table"), params, inputs)
+    return params, found, windows, picks
+
+
+def search_window(corner, densities, code, window, inward, outward, steps):
+    """One code's edges on transistors, bisected in brackets about the model's window: (low, high) Edges.
+
+    inward and outward are fractions of each edge frequency, and every run starts locked at the
+    window's centre.
+    """
+    brackets = {-1: (window.low * (1 + inward), window.low * (1 - outward)),
+                1: (window.high * (1 - inward), window.high * (1 + outward))}
+    folder = os.path.join(corner.folder, f"code{code:02d}")
+    found = bench.edges(corner, densities, folder, code, window.center, brackets,
+                        seed=corner.seed, steps=steps)
+    return found[-1], found[1]
+
+
 # MODEL FILE AND TABLE
 
 def write_params(path, codes, corner_name):
