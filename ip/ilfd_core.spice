@@ -8,7 +8,8 @@ XMn out_n out_p cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 
 * INJECTION DEVICE
 * M_inj is the tail and the injector. Its gate is AC-coupled from the buffer and biased by
 * the replica in ilfd_support.
-XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=26.32 ps=33.16
+* 2 um fingers keep each inner source strap at 0.5 mA of a 3 mA tail, under met1's limit at 95 C
+XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.36 as=3.96 pd=27.36 ps=31.96
 * drain trim sets the resonance of inj_d with the peaking coil
 XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -16,24 +17,25 @@ XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Binary, about 48 fF a side for the LSB. Each bit is a series pair of MIMs across the tank
 * with its switch between them. Small pull-downs ground both bank nodes of an on bit, so the
 * tank's common-mode swing at 2f cannot lift them and add to the switch's gate stress.
+* Each switch is two mirrored half strips, so both bank nodes carry the same diffusion.
 XCb0p out_p b0p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XCb0n out_n b0n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XMb0 b0p cg0 b0n vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMb0 b0p cg0 b0n vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XMd0p b0p cg0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMd0n b0n cg0 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCb1p out_p b1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCb1n out_n b1n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XMb1 b1p cg1 b1n vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMb1 b1p cg1 b1n vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.58 as=2.58 pd=19.72 ps=19.72
 XMd1p b1p cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMd1n b1n cg1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCb2p out_p b2p sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XCb2n out_n b2n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XMb2 b2p cg2 b2n vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XMb2 b2p cg2 b2n vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=4.26 as=4.26 pd=32.84 ps=32.84
 XMd2p b2p cg2 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMd2n b2n cg2 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XCb3p out_p b3p sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
 XCb3n out_n b3n sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
-XMb3 b3p cg3 b3n vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XMb3 b3p cg3 b3n vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=7.62 as=7.62 pd=59.08 ps=59.08
 XMd3p b3p cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMd3n b3n cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 

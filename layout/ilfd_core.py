@@ -37,8 +37,8 @@ RES_INNER = 30.6  # first bank resistor segment
 RES_BOTTOM = -63.0
 RES_SEGMENT = 50.0
 TANK_STRAP = 4.0  # met4 joining the top plates down each column
-VSSA_X = 5.35
-VSSA_HALF = 0.45  # half width of each vssa line
+VSSA_X = 5.8
+VSSA_HALF = 0.9  # half width of each vssa line
 INJ_G_X = 0.0
 CG_X = [1.0, -1.0, 2.0, -2.0]  # cg0 to cg3, both sides of inj_g
 TAB_X = 7.9  # inner end of the bank and tank plate tabs
@@ -136,9 +136,9 @@ def column_span(y1, y2, size, space, margin):
 def nfet(d, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), raise_to=None):
     """A strip of nfet fingers with vertical gates, on diffusion from y0 to y0 + width.
 
-    gates holds, for each gate, "b" or "t" for the gate bar it reaches, and "db" or "dt" for a
-    dummy that gets its own contact there. The met1 straps of the regions in raised run up to
-    raise_to, to meet a tap strip.
+    gates holds, for each gate, the gate bars it reaches ("b", "t" or "tb"), and "db" or "dt" for a
+    dummy that gets its own contact outboard of it there. The met1 straps of the regions in raised
+    are wider and run up to raise_to, to meet a tap strip or a source plate.
     Returns the region centres and the y span of the contact straps.
     """
     count = len(gates)
@@ -150,8 +150,8 @@ def nfet(d, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), rais
 
     for k, kind in enumerate(gates):
         gx = gate_x(x0, k)
-        low = bottom_bar if kind.endswith("b") else y0 - 0.13
-        high = top_bar + BAR if kind.endswith("t") else y0 + width + 0.13
+        low = bottom_bar if "b" in kind else y0 - 0.13
+        high = top_bar + BAR if "t" in kind else y0 + width + 0.13
         d.rect("poly", gx, low, gx + GATE, high)
 
     licons = column_span(y0, y0 + width, 0.17, 0.17, 0.06)
@@ -164,20 +164,27 @@ def nfet(d, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), rais
         d.rect("li", cx - 0.085, li_low, cx + 0.085, li_high)
         for my in mcons:
             d.rect("mcon", cx - 0.085, my, cx + 0.085, my + 0.17)
-        d.rect("met1", cx - 0.13, li_low, cx + 0.13, raise_to if i in raised else li_high)
+        if i in raised:
+            d.rect("met1", cx - 0.145, li_low, cx + 0.145, raise_to)
+        else:
+            d.rect("met1", cx - 0.13, li_low, cx + 0.13, li_high)
 
-    # dummies: gate, source and drain all on the strip's end net, so LVS drops them
+    # dummies: gate, source and drain all on the strip's end net, so LVS drops them. The gate
+    # contact sits outboard, clear of the next gate's own bar segment.
     for k, kind in enumerate(gates):
         if kind not in ("db", "dt"):
             continue
         gx = gate_x(x0, k)
+        side = -1 if k == 0 else 1
+        outer = centres[0] if k == 0 else centres[-1]
+        cx = gx + GATE / 2 + 0.23 * side
         bar_y = bottom_bar if kind == "db" else top_bar
-        gate_contact(d, gx + GATE / 2 - 0.165, gx + GATE / 2 + 0.165, bar_y, metal=False)
-        outer, inner = centres[k], centres[k + 1]
-        d.rect("li", outer - 0.085, bar_y, inner + 0.085, bar_y + BAR)
+        d.rect("poly", min(gx, cx - 0.185), bar_y, max(gx + GATE, cx + 0.185), bar_y + BAR)
+        d.rect("licon", cx - 0.085, bar_y + 0.1, cx + 0.085, bar_y + 0.27)
+        d.rect("npc", cx - 0.185, bar_y, cx + 0.185, bar_y + BAR)
+        d.rect("li", cx - 0.165, bar_y, cx + 0.165, bar_y + BAR)
         low, high = (bar_y, li_high) if kind == "db" else (li_low, bar_y + BAR)
         d.rect("li", outer - 0.085, low, outer + 0.085, high)
-        d.rect("li", inner - 0.085, low, inner + 0.085, high)
     return centres, (li_low, li_high), (bottom_bar, top_bar)
 
 
@@ -195,8 +202,8 @@ def gate_contact(d, x1, x2, y, metal=True):
         d.rect("met1", x1, y, x2, y + BAR)
 
 
-def tap_strip(d, x1, x2, yc, carry=False):
-    """Substrate tap row, contacted to a met1 strip, doubled in met2 where it carries a tail current."""
+def tap_strip(d, x1, x2, yc):
+    """Substrate tap row, contacted to a met1 strip."""
     y1, y2 = yc - 0.21, yc + 0.21
     d.rect("tap", x1, y1, x2, y2)
     d.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
@@ -206,9 +213,6 @@ def tap_strip(d, x1, x2, yc, carry=False):
     for mx in column_span(x1, x2, 0.17, 0.19, 0.06):
         d.rect("mcon", mx, yc - 0.085, mx + 0.17, yc + 0.085)
     d.rect("met1", x1, y1, x2, y2)
-    if carry:
-        d.cuts("via1", x1, y1, x2, y2)
-        d.rect("met2", x1, y1, x2, y2)
 
 
 # PASSIVES
@@ -268,18 +272,21 @@ def bank_sides():
 
 PAIR_Y0 = -8.33
 PAIR_WIDTH = 4.0
-TAP_Y = -9.9
+TAP_Y = -10.1
 XCD_TOP = -11.2
 INJ_TAP_Y = -19.3
-INJ_Y0 = -24.2
-INJ_WIDTH = 4.0
+INJ_Y0 = -22.75
+INJ_WIDTH = 2.0
+INJ_FINGERS = 12
+INJ_BUS = (INJ_Y0 + INJ_WIDTH + 0.2, INJ_TAP_Y + 0.21)  # source plate in met1 and met2
 SHUNT_Y = -1.5
 BRIDGE = (-17.5, -12.0)  # vssa met3 joining both fixed MIM plates through the trim MIM plate
 BLOCK_X = 8.9
+SWITCH_GAP = 0.27  # diffusion space between a bank switch's two halves
 
 
 def draw_pair(d):
-    gates = ["db"] + ["t" if unit == "A" else "b" for unit in PAIR_UNITS for _ in range(2)] + ["dt"]
+    gates = ["db"] + ["tb"] * 2 * len(PAIR_UNITS) + ["dt"]
     nets = ["cs", "cs"]
     for unit in PAIR_UNITS:
         nets += ["out_p" if unit == "A" else "out_n", "cs"]
@@ -288,12 +295,28 @@ def draw_pair(d):
     x0, y0 = -length / 2, PAIR_Y0
     centres, span, (bottom, top) = nfet(d, x0, y0, PAIR_WIDTH, gates)
 
-    # gate combs: XMp gates (out_n) at the top, XMn gates (out_p) at the bottom
-    for kind, y in (("t", top), ("b", bottom)):
-        ks = [k for k, g in enumerate(gates) if g == kind]
-        x1, x2 = gate_x(x0, ks[0]), gate_x(x0, ks[-1]) + GATE
-        gate_contact(d, x1, x2, y)
-        d.cuts("via1", x1, y, x2, y + BAR)
+    # gate rows: every finger contacted at both ends, one bar segment to each run of like units.
+    # XMp (A, gate out_n) meets its met2 at the top and XMn (B, gate out_p) at the bottom; the
+    # other device's segments in each row reach their tank block through a met1 rail.
+    rails = {"top": (top + BAR + 0.16, top + BAR + 0.48), "bottom": (bottom - 0.48, bottom - 0.16)}
+    runs = []
+    for u, unit in enumerate(PAIR_UNITS):
+        if runs and runs[-1][0] == unit:
+            runs[-1][2] = u
+        else:
+            runs.append([unit, u, u])
+    for unit, first, last in runs:
+        x1, x2 = gate_x(x0, 1 + 2 * first), gate_x(x0, 2 + 2 * last) + GATE
+        for y, own, rail in ((top, "A", rails["top"]), (bottom, "B", rails["bottom"])):
+            gate_contact(d, x1, x2, y)
+            if unit == own:
+                d.cuts("via1", x1, y, x2, y + BAR)
+            else:
+                d.rect("met1", x1, min(y, rail[0]), x2, max(y + BAR, rail[1]))
+    d.rect("met1", x0 - 1.2, rails["top"][0], x0 + length, rails["top"][1])
+    d.cuts("via1", x0 - 1.2, rails["top"][0], x0 - 0.5, rails["top"][1])
+    d.rect("met1", x0, rails["bottom"][0], x0 + length + 1.2, rails["bottom"][1])
+    d.cuts("via1", x0 + length + 0.5, rails["bottom"][0], x0 + length + 1.2, rails["bottom"][1])
 
     # met2: out_p below, cs in the middle, out_n above, each closing on its own side block
     bands = {"out_p": (y0 + 0.1, y0 + 1.15), "cs": (y0 + 1.45, y0 + 2.55), "out_n": (y0 + 2.85, y0 + 3.9)}
@@ -305,34 +328,42 @@ def draw_pair(d):
 
     # tank taps, mirrored: met2 block, via2 and via3 up to the column's met4
     def block(side):
-        d.rect("met2", -BLOCK_X, bottom, x0 - 0.38, top + BAR)
+        d.rect("met2", -BLOCK_X, rails["bottom"][0], x0 - 0.38, rails["top"][1])
         d.stack("met2", "met4", -BLOCK_X, bottom, -BLOCK_X + 1.5, top + BAR)
         d.rect("met4", -XI - 1.0, bottom, -4.6, -0.7)
     d.mirrored(block)
 
-    # cs rises to the north edge
-    d.cuts("via2", -1.6, bands["cs"][0], -0.4, bands["cs"][1])
-    d.rect("met3", -1.6, bands["cs"][0], -0.4, 0.0)
-    d.label("met3", "cs", -1.0, -0.2)
+    # cs rises to the north edge; 12 via2 carry the whole tail
+    d.cuts("via2", -2.8, bands["cs"][0], -0.4, bands["cs"][1])
+    d.rect("met3", -2.8, bands["cs"][0], -0.4, 0.0)
+    d.label("met3", "cs", -1.6, -0.2)
 
 
 def draw_injection(d):
-    gates = ["b"] * 6
-    nets = ["vssa", "inj_d"] * 3 + ["vssa"]
+    gates = ["b"] * INJ_FINGERS
+    nets = ["vssa", "inj_d"] * (INJ_FINGERS // 2) + ["vssa"]
     length = strip_length(len(gates))
     x0, y0 = -length / 2, INJ_Y0
     sources = {i for i, net in enumerate(nets) if net == "vssa"}
     centres, span, (bottom, _) = nfet(d, x0, y0, INJ_WIDTH, gates, raised=sources, raise_to=INJ_TAP_Y)
-    x1, x2 = gate_x(x0, 0), gate_x(x0, 5) + GATE
+    x1, x2 = gate_x(x0, 0), gate_x(x0, INJ_FINGERS - 1) + GATE
     gate_contact(d, x1, x2, bottom)
-    tap_strip(d, -7.0, 7.0, INJ_TAP_Y, carry=True)
+    tap_strip(d, -7.0, 7.0, INJ_TAP_Y)
+
+    # sources: the whole tail goes through a met1 and met2 plate to both vssa lines
+    outer, inner = VSSA_X + VSSA_HALF, VSSA_X - VSSA_HALF
+    d.stack("met1", "met2", -outer, INJ_BUS[0], outer, INJ_BUS[1])
+
+    def bus_end(side):
+        d.stack("met2", "met3", -outer, INJ_BUS[0], -inner, INJ_BUS[1])
+    d.mirrored(bus_end)
 
     # inj_d: met2 over the drains, met4 up through the trim MIM's top plate to the north edge
     band = (y0 + 0.15, y0 + INJ_WIDTH - 0.15)
     for cx, net in zip(centres, nets):
         if net == "inj_d":
             strap_vias(d, cx, span, band)
-    d.rect("met2", x0, band[0], 1.6, band[1])
+    d.rect("met2", x0, band[0], x0 + length, band[1])
     d.stack("met2", "met4", 0.4, band[0], 1.6, band[1])
     d.rect("met4", 0.4, band[0], 1.6, XCD_TOP - 6.0)
     mim(d, -3.5, XCD_TOP - 7.0, 7.0)
@@ -365,11 +396,10 @@ def draw_taps(d):
     def vssa(side):
         x1, x2 = -VSSA_X - VSSA_HALF, -VSSA_X + VSSA_HALF
         d.stack("met1", "met3", x1, TAP_Y - 0.21, x2, TAP_Y + 0.21)
-        d.stack("met2", "met3", x1, INJ_TAP_Y - 0.21, x2, INJ_TAP_Y + 0.21)
         d.rect("met3", x1, SOUTH, x2, TAP_Y + 0.21)
         d.rect("met3", -XI, BRIDGE[0], -3.5, BRIDGE[1])
+        d.label("met3", "vssa", -VSSA_X, SOUTH + 0.2)
     d.mirrored(vssa)
-    d.label("met3", "vssa", -VSSA_X, SOUTH + 0.2)
 
 
 def draw_bank_row(d, bit, side, top, switch_fingers, pull_fingers, pull_width, offset):
@@ -379,14 +409,20 @@ def draw_bank_row(d, bit, side, top, switch_fingers, pull_fingers, pull_width, o
     tap_y = y0 + 3.0 + 0.9
     mid = (yc - 0.65, yc + 0.65)
 
-    # switch, on the axis: bin at both ends, as in the schematic's drain and source areas
-    switch_gates = ["b"] * switch_fingers
-    length = strip_length(switch_fingers)
-    x1, x2 = -length / 2, length / 2
-    centres, span, _ = nfet(d, x1, y0, 3.0, switch_gates, bottom_bar=bar)
+    # switch, on the axis: two half strips, the n half the p half's mirror with the nodes swapped,
+    # so that bip and bin carry the same diffusion
+    half = switch_fingers // 2
+    x2 = SWITCH_GAP / 2 + strip_length(half)
+    x1 = -x2
     upper, lower = (y0 + 1.6, y0 + 2.9), (y0 + 0.1, y0 + 1.4)
-    for i, cx in enumerate(centres):
-        strap_vias(d, cx, span, upper if i % 2 else lower)
+
+    def switch(which):
+        centres, span, _ = nfet(d, x1, y0, 3.0, ["b"] * half, bottom_bar=bar)
+        for i, cx in enumerate(centres):
+            node = which if i % 2 == 0 else {"p": "n", "n": "p"}[which]
+            strap_vias(d, cx, span, upper if node == "p" else lower)
+    d.mirrored(switch)
+    d.rect("nsdm", x1, y0 - 0.125, x2, y0 + 3.125)
     d.rect("met2", x1 - 0.45, upper[0], x2 - 0.02, upper[1])
     d.rect("met2", x1 + 0.02, lower[0], x2 + 0.45, lower[1])
     d.rect("met2", x1 - 0.45, mid[0], x1 - 0.15, upper[1])
