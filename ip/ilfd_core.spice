@@ -8,8 +8,9 @@ XMn out_n out_p cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 
 * INJECTION DEVICE
 * M_inj is the tail and the injector. Its gate is AC-coupled from the buffer and biased by
 * the replica in ilfd_support.
-* 2 um fingers keep each inner source strap at 0.5 mA of a 3 mA tail, under met1's limit at 95 C
-XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.36 as=3.96 pd=27.36 ps=31.96
+* Six 4 um fingers: 2 um fingers would take 9% off the extracted tail at tt (narrow width). The
+* layout takes drain current out below mid-finger and source current above it, for met1's limit.
+XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=25.68 ps=34.28
 * drain trim sets the resonance of inj_d with the peaking coil
 XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

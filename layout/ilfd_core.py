@@ -133,12 +133,12 @@ def column_span(y1, y2, size, space, margin):
     return [start + k * (size + space) for k in range(count)]
 
 
-def nfet(d, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), raise_to=None):
+def nfet(d, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), raise_to=None, strap=0.26):
     """A strip of nfet fingers with vertical gates, on diffusion from y0 to y0 + width.
 
     gates holds, for each gate, the gate bars it reaches ("b", "t" or "tb"), and "db" or "dt" for a
     dummy that gets its own contact outboard of it there. The met1 straps of the regions in raised
-    are wider and run up to raise_to, to meet a tap strip or a source plate.
+    run up to raise_to, to meet a tap strip or a source plate.
     Returns the region centres and the y span of the contact straps.
     """
     count = len(gates)
@@ -164,10 +164,7 @@ def nfet(d, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), rais
         d.rect("li", cx - 0.085, li_low, cx + 0.085, li_high)
         for my in mcons:
             d.rect("mcon", cx - 0.085, my, cx + 0.085, my + 0.17)
-        if i in raised:
-            d.rect("met1", cx - 0.145, li_low, cx + 0.145, raise_to)
-        else:
-            d.rect("met1", cx - 0.13, li_low, cx + 0.13, li_high)
+        d.rect("met1", cx - strap / 2, li_low, cx + strap / 2, raise_to if i in raised else li_high)
 
     # dummies: gate, source and drain all on the strip's end net, so LVS drops them. The gate
     # contact sits outboard, clear of the next gate's own bar segment.
@@ -275,10 +272,9 @@ PAIR_WIDTH = 4.0
 TAP_Y = -10.1
 XCD_TOP = -11.2
 INJ_TAP_Y = -19.3
-INJ_Y0 = -22.75
-INJ_WIDTH = 2.0
-INJ_FINGERS = 12
-INJ_BUS = (INJ_Y0 + INJ_WIDTH + 0.2, INJ_TAP_Y + 0.21)  # source plate in met1 and met2
+INJ_Y0 = -24.2
+INJ_WIDTH = 4.0
+INJ_FINGERS = 6
 SHUNT_Y = -1.5
 BRIDGE = (-17.5, -12.0)  # vssa met3 joining both fixed MIM plates through the trim MIM plate
 BLOCK_X = 8.9
@@ -345,25 +341,31 @@ def draw_injection(d):
     length = strip_length(len(gates))
     x0, y0 = -length / 2, INJ_Y0
     sources = {i for i, net in enumerate(nets) if net == "vssa"}
-    centres, span, (bottom, _) = nfet(d, x0, y0, INJ_WIDTH, gates, raised=sources, raise_to=INJ_TAP_Y)
+    centres, span, (bottom, _) = nfet(d, x0, y0, INJ_WIDTH, gates, raised=sources, raise_to=INJ_TAP_Y,
+                                      strap=0.285)
     x1, x2 = gate_x(x0, 0), gate_x(x0, INJ_FINGERS - 1) + GATE
     gate_contact(d, x1, x2, bottom)
     tap_strip(d, -7.0, 7.0, INJ_TAP_Y)
 
-    # sources: the whole tail goes through a met1 and met2 plate to both vssa lines
-    outer, inner = VSSA_X + VSSA_HALF, VSSA_X - VSSA_HALF
-    d.stack("met1", "met2", -outer, INJ_BUS[0], outer, INJ_BUS[1])
+    # The drains leave through met2 over the strip's lower half and the sources through met2
+    # over its upper half, so that each strap carries about half its column's current.
+    split = y0 + INJ_WIDTH / 2
+    plate = (span[1] + 0.15, INJ_TAP_Y + 0.21)
+    band = (y0 + 0.15, split - 0.15)
+    for cx, net in zip(centres, nets):
+        strap_vias(d, cx, span, band if net == "inj_d" else (split, plate[1]))
 
-    def bus_end(side):
-        d.stack("met2", "met3", -outer, INJ_BUS[0], -inner, INJ_BUS[1])
-    d.mirrored(bus_end)
+    # sources: a met1 and met2 plate to both vssa lines
+    outer, inner = VSSA_X + VSSA_HALF, VSSA_X - VSSA_HALF
+    d.rect("met2", x0, split, x0 + length, plate[0])
+    d.stack("met1", "met2", -outer, plate[0], outer, plate[1])
+
+    def plate_end(side):
+        d.stack("met2", "met3", -outer, plate[0], -inner, plate[1])
+    d.mirrored(plate_end)
 
     # inj_d: met2 over the drains, met4 up through the trim MIM's top plate to the north edge
-    band = (y0 + 0.15, y0 + INJ_WIDTH - 0.15)
-    for cx, net in zip(centres, nets):
-        if net == "inj_d":
-            strap_vias(d, cx, span, band)
-    d.rect("met2", x0, band[0], x0 + length, band[1])
+    d.rect("met2", x0, band[0], 1.6, band[1])
     d.stack("met2", "met4", 0.4, band[0], 1.6, band[1])
     d.rect("met4", 0.4, band[0], 1.6, XCD_TOP - 6.0)
     mim(d, -3.5, XCD_TOP - 7.0, 7.0)
@@ -399,7 +401,7 @@ def draw_taps(d):
         d.rect("met3", x1, SOUTH, x2, TAP_Y + 0.21)
         d.rect("met3", -XI, BRIDGE[0], -3.5, BRIDGE[1])
         d.label("met3", "vssa", -VSSA_X, SOUTH + 0.2)
-    d.mirrored(vssa)
+    d.mirrored(vssa)  # the level above must tie both lines at the south edge, each taking half the tail
 
 
 def draw_bank_row(d, bit, side, top, switch_fingers, pull_fingers, pull_width, offset):
