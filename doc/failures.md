@@ -29,6 +29,11 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **Overlapping via1 at M_inj's tap strip.** The strip's own via1 row met the vssa stack's via1. The stack now starts at met2.
 - **The first planted bank fault also failed DRC.** The enlarged MIM grew over its own outer tab's via2 (Magic capm.8). The fault now enlarges the MIM through the script's size table, so its tabs move with it and only LVS catches it.
 - **The extracted tank runs 4% slower at code 0.** Magic puts the met4-over-met3 overlap of every MIM in parallel with the device, about 40 fF to ground a side besides the coupling to the bank nodes, against the 30 fF estimated before drawing. Code 0 fell from 2.603 to 2.498 GHz at tt and to 2.385 GHz at ss_cold, below the band's top. The band is still covered there, because 4.8 GHz locks inside code 0's window, and the lockrange bench now prints that margin at the slow corner.
+- **The tail path was over the kit's current limits.** At ff_hot (2.73 mA, limits derated by 0.8 for 95 C) the 4 via2 from M_inj's tap strip to the vssa lines ran at 1.78 times their limit, M_inj's inner met1 source straps at 1.56 and the 6 via2 from the cs band at 1.18. M_inj now takes its drain current out through met2 over the lower half of the strip and its source current through met2 over the upper half, into a met1 and met2 plate with 8 via2 at each 1.8 um vssa line, and cs reaches met3 through 12 via2. The worst segment is now at 0.85.
+- **Twelve 2 um fingers for M_inj cut the extracted tail.** The kit's model applies its narrow-width effect to each extracted finger, and hardly at all to the schematic's w with nf. Twelve separate 2 um fingers drew 9% less than six of 4 um at tt in a DC mirror against the replica, and the core bench at ff_hot fell from 2.727 to 2.387 mA and from 1801 to 1601 mVpp. M_inj keeps six 4 um fingers.
+- **Wider vssa lines came too near the trim MIM.** Widened towards the axis, their met3 came within 0.95 um of XCd's capm (Magic capm.11 asks 1.34 um). They now widen outwards only.
+- **The tank blocks met the vssa stack at the pair's tap.** Grown to reach the pair's new gate rails, each met2 block is wider than 3 um and came within 0.25 um of the stack (KLayout m2.3ab and Magic met2.3b ask 0.28 um). The pair's tap strip moved 0.2 um down.
+- **The split bank switches left a gap in nsdm.** Each half strip's own nsdm left 0.02 um between them (nsdm.1). One nsdm now covers both halves.
 
 ## Prescaler and converter
 
