@@ -2,32 +2,32 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: wake test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches flow cosim
+.PHONY: wake test unit signoff typical sim clean layout merged layout-png tuning windows spread crossed bandmap searches flow cosim
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
 
 # the whole circuit from pd release at 4.5 GHz, tt, with the model's code; draws build/sweeps/wake.png
-wake: layout
+wake: merged
 	python3 sweeps/run.py wake
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: layout
+signoff: merged
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
 # the whole circuit at typical, including its 4.5 GHz lock run
-typical: layout
+typical: merged
 	signoff sim signoff/halver.toml lock --corner tt
 
 # one bench at one corner: make sim BENCH=lockrange CORNER=ss_cold
 BENCH ?= lock
 CORNER ?= tt
-sim: layout
+sim: merged
 	signoff sim signoff/halver.toml $(BENCH) --corner $(CORNER)
 
 # the test logic through the OpenROAD flow, timed at the slow and fast corners
@@ -38,15 +38,24 @@ flow:
 layout:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds
 
+# the core's netlist that the benches simulate: Magic's extraction with its parallel fingers merged and
+# the met4 over met3 terms of its MIMs taken out. A layout that fails LVS stops here with no netlist left, since
+# signoff extract writes nothing then and a stale netlist would be simulated.
+merged: layout
+	rm -f build/merged/ilfd_core.spice
+	signoff extract -D core_netlist= signoff/ilfd_core.toml ilfd_core
+	mkdir -p build/merged
+	$(PYTHON) -m halver.merged build/extracted/ilfd_core.spice build/merged/ilfd_core.spice
+
 layout-png:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png
 
 # outside CI: every code's free-running frequency, schematic and extracted, at the three corners
-tuning: layout
+tuning: merged
 	python3 sweeps/run.py tuning
 
 # outside CI: codes 0, 8 and 15 searched on the core's schematic at tt
-windows: layout
+windows: merged
 	python3 sweeps/run.py windows
 
 # outside CI: the bias currents over 100 mismatch samples at ss_cold
@@ -54,21 +63,21 @@ spread:
 	python3 sweeps/run.py spread
 
 # outside CI: each block's shortest bench at the crossed corners
-crossed: layout
+crossed: merged
 	python3 sweeps/run.py crossed
 
 # outside CI: every code's window from the model at the three corners, against the band
-bandmap: layout
+bandmap: merged
 	python3 sweeps/run.py bandmap
 
 # outside CI: every code's window searched on transistors, beside the model's: make searches CORNER=tt
-searches: layout
+searches: merged
 	python3 sweeps/run.py searches --corner $(CORNER)
 
 # outside CI: the test logic in Verilator scanning every code of the whole macro at tt: make cosim F_IN=4.8, or TSTOP=700 (ns) for a short run that ends before the map
 F_IN ?= 4.5
 TSTOP ?=
-cosim: layout build/cosim/halver_test_cosim.so
+cosim: merged build/cosim/halver_test_cosim.so
 	COSIM_F_IN_GHZ=$(F_IN) COSIM_TSTOP_NS=$(TSTOP) signoff sim sweeps/halver_sweeps.toml cosim --corner tt --out build/sweeps/cosim
 
 # vlnggen names its library after the first .v source, so with only .sv sources it writes .so
