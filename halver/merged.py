@@ -124,8 +124,9 @@ def key(one):
     return one.model, gate, body, frozenset((drain, source)), fixed
 
 
-def merge(devices):
-    """Parallel fingers of one model, length and four nets as one device with nf fingers."""
+def merge(devices, copies=False):
+    """Parallel fingers of one model, length and four nets as one device with nf fingers, or with copies
+    as one finger with m copies (and the kit's mult, which sizes its mismatch)."""
     groups = {}
     for one in devices:
         groups.setdefault(key(one) if is_mos(one.model) else id(one), []).append(one)
@@ -156,8 +157,11 @@ def merge(devices):
             names = " ".join(one.name for one in fingers)
             raise MergeError(f"fingers {names} of one device have unequal widths: {', '.join(map(shown, sorted(set(widths))))}")
 
-        params = {name: shown(totals[name]) if name in SUMMED else value for name, value in first.params.items() if name != "nf"}
-        params["nf"] = shown(count)
+        share = count if copies else 1.0
+        params = {name: shown(totals[name] / share) if name in SUMMED else value for name, value in first.params.items() if name != "nf"}
+        params["nf"] = shown(count / share)
+        if copies and count > 1:
+            params.update(mult=shown(count), m=shown(count))
         merged.append(Device(first.name, [drain, gate, source, body], first.model, params))
     return merged
 
@@ -193,11 +197,11 @@ def mim_terms(devices, capacitors):
     return terms
 
 
-def netlist(path, keep_mim=False):
+def netlist(path, keep_mim=False, copies=False):
     """The merged netlist's text, and a line that says what changed."""
     comments, subckt, devices, capacitors = read(path)
     before = sum(capacitor[3] for capacitor in capacitors)
-    merged = merge(devices)
+    merged = merge(devices, copies)
     terms = {} if keep_mim else mim_terms(devices, capacitors)
     after = sum(capacitor[3] for capacitor in capacitors)
     if after < before / 2:
@@ -216,9 +220,10 @@ def main(argv=None):
     parser.add_argument("magic", help="Magic's extracted netlist")
     parser.add_argument("out", help="the merged netlist to write")
     parser.add_argument("--keep-mim", action="store_true", help="keep Magic's met4 over met3 terms of every MIM")
+    parser.add_argument("--copies", action="store_true", help="write a merged device as one finger with m copies in place of nf fingers")
     args = parser.parse_args(argv)
     try:
-        text, note = netlist(args.magic, args.keep_mim)
+        text, note = netlist(args.magic, args.keep_mim, args.copies)
         with open(args.out, "w") as handle:
             handle.write(text)
     except (OSError, MergeError) as error:

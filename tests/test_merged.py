@@ -115,6 +115,16 @@ class MergeTest(CaseTest):
         for name in ("Cw1", "Cw2", "Cw3"):
             self.assertEqual(found[name], capacitors_of(merged.netlist(CASE, keep_mim=True)[0])[name])
 
+    def test_copies_of_one_finger(self):
+        devices = devices_of(merged.netlist(CASE, copies=True)[0])
+        self.assertEqual(devices["X0"][0], ["a", "g", "s", "vss"])
+        params = {key: float(value) for key, value in devices["X0"][2].items()}
+        expected = {"w": 4, "nf": 1, "m": 3, "mult": 3, "ad": 1.52 / 3, "as": 2.42 / 3, "pd": 12.56 / 3, "ps": 17.36 / 3, "l": 0.15}
+        for key, value in expected.items():
+            self.assertAlmostEqual(params[key], value, places=5, msg=key)
+        self.assertNotIn("m", devices["X3"][2])
+        self.assertEqual(devices["X3"][2]["nf"], "1")
+
     def test_output_reads_back(self):
         out = os.path.join(self.folder, "out.spice")
         self.assertEqual(merged.main([CASE, out]), 0)
