@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import shutil
 import subprocess
@@ -127,7 +129,9 @@ class MergeTest(CaseTest):
 
     def test_output_reads_back(self):
         out = os.path.join(self.folder, "out.spice")
-        self.assertEqual(merged.main([CASE, out]), 0)
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(merged.main([CASE, out]), 0)
+        self.assertIn("13 devices to 9", printed.getvalue())
         again, _ = merged.netlist(out, keep_mim=True)
         self.assertEqual(devices_of(again), self.devices)
         self.assertEqual(capacitors_of(again), capacitors_of(self.text))
