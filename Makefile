@@ -45,7 +45,7 @@ merged: layout
 	rm -f build/merged/ilfd_core.spice
 	signoff extract -D core_netlist= signoff/ilfd_core.toml ilfd_core
 	mkdir -p build/merged
-	$(PYTHON) -m halver.merged build/extracted/ilfd_core.spice build/merged/ilfd_core.spice
+	$(PYTHON) -m halver.merged --copies build/extracted/ilfd_core.spice build/merged/ilfd_core.spice
 
 layout-png:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png

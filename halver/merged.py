@@ -116,6 +116,28 @@ def device(tokens, where):
     return found
 
 
+# SHORTED DUMMIES
+# Magic writes a node's whole diffusion as the source of a dummy whose drain, gate and source are that
+# node, on top of every other device's share of it. Such a source keeps only what the others leave.
+
+def dummy_diffusion(devices):
+    """Shorted dummies' source area and perimeter, less the rest of their node: [names changed]."""
+    changed = []
+    for one in devices:
+        if not is_mos(one.model) or len(set(one.nodes[:3])) != 1:
+            continue
+        net = one.nodes[0]
+        left = {}
+        for source, drain in (("as", "ad"), ("ps", "pd")):
+            others = sum(other.params.get(name, 0.0) for other in devices if other is not one and is_mos(other.model)
+                         for name, node in ((drain, other.nodes[0]), (source, other.nodes[2])) if node == net)
+            left[source] = one.params.get(source, 0.0) - others - one.params.get(drain, 0.0)
+        if min(left.values()) >= 0:
+            one.params.update(left)
+            changed.append(one.name)
+    return changed
+
+
 # FINGER MERGE
 
 def key(one):
@@ -201,6 +223,7 @@ def netlist(path, keep_mim=False, copies=False):
     """The merged netlist's text, and a line that says what changed."""
     comments, subckt, devices, capacitors = read(path)
     before = sum(capacitor[3] for capacitor in capacitors)
+    dummies = dummy_diffusion(devices)
     merged = merge(devices, copies)
     terms = {} if keep_mim else mim_terms(devices, capacitors)
     after = sum(capacitor[3] for capacitor in capacitors)
@@ -208,7 +231,8 @@ def netlist(path, keep_mim=False, copies=False):
         raise MergeError(f"{after * 1e15:.4g} fF kept of Magic's {before * 1e15:.4g} fF, under half")
 
     note = (f"fingers merged, {len(devices)} devices to {len(merged)}; wiring {before * 1e15:.2f} fF to {after * 1e15:.2f} fF"
-            + (", Magic's MIM terms kept" if keep_mim else f" less {sum(terms.values()) * 1e15:.2f} fF of MIM area terms"))
+            + (", Magic's MIM terms kept" if keep_mim else f" less {sum(terms.values()) * 1e15:.2f} fF of MIM area terms")
+            + (f"; node diffusion taken off the sources of {' '.join(dummies)}" if dummies else ""))
     lines = comments + [f"* {note}", " ".join(subckt)] + [one.line() for one in merged]
     lines += [f"{name} {first} {second} {value:.6g}" for name, first, second, value in capacitors if value > 0]
     return "\n".join(lines + [f".ends {subckt[1]}"]) + "\n", note

@@ -90,6 +90,16 @@ class MergeTest(CaseTest):
         self.assert_params("X11", w=8, nf=2, ad=1.72, pd=12.86, ps=20)
         self.assertAlmostEqual(float(self.devices["X11"][2]["as"]), 3, places=9)
 
+    def test_dummy_with_the_whole_node(self):
+        # X11's source given as the node's whole diffusion: the rest of s is 4.4 um2 and 32.8 um
+        path = self.changed("as=3 ps=20", "as=6.56 ps=46.38")
+        devices = devices_of(merged.netlist(path)[0])
+        params = devices["X11"][2]
+        self.assertAlmostEqual(float(params["as"]), 1.0, places=9)
+        self.assertAlmostEqual(float(params["ps"]), 5.0, places=9)
+        self.assertAlmostEqual(float(params["ad"]), 1.72, places=9)
+        self.assertAlmostEqual(float(devices["X0"][2]["as"]), 2.42, places=9)
+
     def test_resistors_and_mims_unchanged(self):
         lines = set(self.text.splitlines())
         for name in ("X6", "X7", "X8"):
