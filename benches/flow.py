@@ -10,6 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+sys.path.insert(0, str(ROOT))
+from halver import runtime  # noqa: E402
+
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
@@ -79,6 +82,7 @@ puts "die_um2 = [expr {{double([$die dx]) * [$die dy] / $micron / $micron}}]"
 
 def fail(message):
     print(f"flow: {message}", file=sys.stderr)
+    print(runtime.note_line(0), flush=True)
     sys.exit(1)
 
 
@@ -164,6 +168,7 @@ def main():
     print(f"setup_slack_ns = {min(setup):.4f}")
     print(f"hold_slack_ns = {min(hold):.4f}")
     print(f"violations = {int(max(drc, routed) + antenna)}")
+    print(runtime.note_line(0), flush=True)
 
 
 if __name__ == "__main__":

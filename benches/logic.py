@@ -5,6 +5,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from halver import runtime  # noqa: E402
+
 TOOLS = ("verilator", "iverilog", "vvp")
 
 RTL = os.path.join(ROOT, "rtl", "halver_test.sv")
@@ -104,6 +107,7 @@ def main():
             status = 1
             continue
         print(f"{name} = {value}", flush=True)
+    print(runtime.note_line(0), flush=True)
     sys.exit(status)
 
 

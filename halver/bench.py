@@ -4,13 +4,14 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 
 import numpy as np
 
-from halver import measure
+from halver import measure, runtime
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -57,10 +58,10 @@ class Corner:
 
 
 def workers():
-    """ngspice runs at once over every command bench: the cores, or HALVER_JOBS."""
+    """ngspice runs at once over every command bench: the cores this process may use, or HALVER_JOBS."""
     if os.environ.get("HALVER_JOBS"):
         return max(1, int(os.environ["HALVER_JOBS"]))
-    return os.cpu_count() or 2
+    return len(os.sched_getaffinity(0)) or 2
 
 
 # POOL
@@ -292,8 +293,15 @@ def transient(lines, *, tstop, vectors, output, step=5e-12, title="halver bench"
 
 # RUNNING
 
+runs = 0  # ngspice runs of this bench, for its CPU note
+RUNS_LOCK = threading.Lock()
+
+
 def run_deck(folder, text, name="run"):
-    """Run one deck in its own folder; return the folder. Any error raises."""
+    """Run one deck in its own folder; return the folder. Any error raises.
+
+    The run's own CPU time goes beside its deck (runtime.write_record).
+    """
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
@@ -302,14 +310,24 @@ def run_deck(folder, text, name="run"):
     with open(deck, "w") as handle:
         handle.write(text)
     with slot():
-        result = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=folder,
-                                stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+        process = subprocess.Popen(["ngspice", "-b", deck, "-o", log], cwd=folder,
+                                   stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+        # The benches run ngspice from threads, so each run is reaped by its own pid to get
+        # that child's CPU time alone. stderr is the only pipe, so reading it first cannot block.
+        errors = process.stderr.read()
+        process.stderr.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    runtime.write_record(deck, usage)
+    global runs
+    with RUNS_LOCK:
+        runs += 1
     with open(log, errors="replace") as handle:
         text = handle.read()
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3] or [result.stderr[-300:]]))
+    if process.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3] or [errors[-300:]]))
     return folder
 
 
@@ -357,12 +375,14 @@ def noise_densities(corner, folder):
 
 
 def main(body):
-    """Run a bench body; any failure exits non-zero with its reason."""
+    """Run a bench body; any failure exits non-zero with its reason. Either way the bench's CPU time is noted."""
     try:
         body(Corner())
     except (BenchError, measure.MeasureError) as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+    finally:
+        print(runtime.note_line(runs), flush=True)
 
 
 # LOCK RUNS
