@@ -2,16 +2,22 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: wake test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches flow cosim
+.PHONY: modules wake test unit signoff typical sim clean layout layout-png tuning windows spread crossed bandmap searches flow cosim
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
 
+# the Python modules that the benches, the layout and the plots import, where they are missing
+modules:
+	.ci/need_module $(PYTHON) numpy numpy
+	.ci/need_module $(PYTHON) matplotlib matplotlib
+	.ci/need_module $(PYTHON_EXE) klayout.db klayout
+
 # the whole circuit from pd release at 4.5 GHz, tt, with the model's code; draws build/sweeps/wake.png
-wake: layout
+wake: modules layout
 	python3 sweeps/run.py wake
 
-unit:
+unit: modules
 	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: layout
