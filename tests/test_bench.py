@@ -2,6 +2,7 @@ import importlib.util
 import os
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -10,11 +11,15 @@ from halver import bench, measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def load_lock_bench():
-    spec = importlib.util.spec_from_file_location("lock", os.path.join(ROOT, "benches", "lock.py"))
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_lock_bench():
+    return load_bench("lock")
 
 
 def tank(frequency, amplitude, tstop=40e-9, step=2e-12):
@@ -38,6 +43,22 @@ class FreeRunning(unittest.TestCase):
     def test_too_short_fails(self):
         with self.assertRaises(measure.MeasureError):
             bench.free_frequency(tank(2.2e9, 0.8, tstop=1e-9), 1e-9)
+
+
+class SteppedFreeRun(unittest.TestCase):
+    def test_both_ends(self):
+        # code 0 at 2.384 GHz, then code 15 at 1.846 GHz after the switch, phase continuous
+        mismatch = load_bench("mismatch")
+        time = np.arange(0, mismatch.FREE_TSTOP, 2e-12)
+        switch = mismatch.FREE_SWITCH
+        phase = np.where(time < switch, 2.384e9 * time, 2.384e9 * switch + 1.846e9 * (time - switch))
+        wave = 0.4 * np.sin(2 * np.pi * phase)
+        data = {"time": time, "v(out_p)": 1.8 + wave, "v(out_n)": 1.8 - wave}
+        with mock.patch.object(mismatch.bench, "lock_run", return_value=data) as run:
+            found = mismatch.free_ends(type("Corner", (), {"folder": "free", "seed": 1})(), {})
+        self.assertEqual(run.call_args.kwargs["code_steps"], [(0.0, 0), (switch, 15)])
+        self.assertAlmostEqual(found[0] / 2.384e9, 1.0, delta=1e-5)
+        self.assertAlmostEqual(found[15] / 1.846e9, 1.0, delta=1e-5)
 
 
 class CodePick(unittest.TestCase):
