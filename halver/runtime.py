@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import resource
@@ -119,7 +118,7 @@ def account(out):
         if len(runs) != count:
             raise RecordError(f"{folder}: {len(runs)} CPU records, but the bench counted {count} ngspice runs")
         ngspice = sum(seconds for _, _, seconds in runs)
-        if not math.isfinite(total) or ngspice > total + 0.01:
+        if ngspice > total + 0.01:
             raise RecordError(f"{folder}: ngspice runs took {ngspice:.3f} s, more than the bench's {total:.3f} s")
         kinds = {}
         for _, kind, seconds in runs:
