@@ -30,12 +30,13 @@ def tuning():
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     codes = range(16)
     for index, corner in enumerate(CORNERS):
-        for folder, style, label in (("tuning", "o-", corner), ("tuning_schematic", "--", None)):
+        for folder, style, label in (("tuning", "o-", corner), ("tuning_magic", ":", None),
+                                     ("tuning_schematic", "--", None)):
             values = figures("tuning", corner, os.path.join(SWEEPS, folder, "spec"))
             axis.plot(codes, [values[f"free_ghz_code{code}"] for code in codes], style, ms=3,
                       color=f"C{index}", label=label, lw=1)
     axis.axhspan(2.1, 2.4, color="0.9", label="output band")
-    axis.set_title("extracted (solid) and schematic (dashed)", fontsize=9)
+    axis.set_title("merged (solid), Magic's netlist (dotted) and schematic (dashed)", fontsize=9)
     axis.set_xlabel("bank code")
     axis.set_ylabel("free-running frequency (GHz)")
     axis.legend(fontsize=8)

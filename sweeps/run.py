@@ -21,14 +21,16 @@ CROSSED_FIGURES = {
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
 
-def simulate(bench, corners, label, schematic=False, samples=0):
+def simulate(bench, corners, label, schematic=False, samples=0, defines=()):
     """One signoff sim of a bench at several corners: {corner: {figure: value}}, or with samples
     {corner_sample_N: {figure: value}}."""
     out = os.path.join(OUT, label)
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", str(samples),
-               "--out", out, "-j", str(os.cpu_count() or 2)]
+               "--out", out, "-j", str(len(os.sched_getaffinity(0)))]
     if schematic:
         command.append("--schematic")
+    for define in defines:
+        command += ["-D", define]
     print("$ " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT)
     found = {}
@@ -50,15 +52,21 @@ def cell(value, digits):
     return "missing" if value is None else f"{value:.{digits}g}"
 
 
+# Magic's own netlist counts the met4 over each MIM against its met3 plate; the merged one that
+# the benches simulate does not.
+MAGIC_NETLIST = "core_netlist=build/extracted/ilfd_core.spice"
+
+
 def tuning():
     schematic = simulate("tuning", TUNING_CORNERS, "tuning_schematic", schematic=True)
+    magic = simulate("tuning", TUNING_CORNERS, "tuning_magic", defines=[MAGIC_NETLIST])
     extracted = simulate("tuning", TUNING_CORNERS, "tuning")
-    header = " | ".join(f"{corner} schematic | {corner} extracted" for corner in TUNING_CORNERS)
-    print(f"\n| code | {header} |\n|" + " --- |" * (1 + 2 * len(TUNING_CORNERS)))
+    header = " | ".join(f"{corner} schematic | {corner} Magic | {corner} merged" for corner in TUNING_CORNERS)
+    print(f"\n| code | {header} |\n|" + " --- |" * (1 + 3 * len(TUNING_CORNERS)))
     missing = 0
     for code in range(16):
         values = [run[corner].get(f"free_ghz_code{code}") for corner in TUNING_CORNERS
-                  for run in (schematic, extracted)]
+                  for run in (schematic, magic, extracted)]
         missing += values.count(None)
         print(f"| {code} | " + " | ".join(cell(value, 4) for value in values) + " |")
     return 1 if missing else 0
