@@ -29,6 +29,9 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **Overlapping via1 at M_inj's tap strip.** The strip's own via1 row met the vssa stack's via1. The stack now starts at met2.
 - **The first planted bank fault also failed DRC.** The enlarged MIM grew over its own outer tab's via2 (Magic capm.8). The fault now enlarges the MIM through the script's size table, so its tabs move with it and only LVS catches it.
 - **The extracted tank runs 4% slower at code 0.** Magic puts the met4-over-met3 overlap of every MIM in parallel with the device, about 40 fF to ground a side besides the coupling to the bank nodes, against the 30 fF estimated before drawing. Code 0 fell from 2.603 to 2.498 GHz at tt and to 2.385 GHz at ss_cold, below the band's top. The band is still covered there, because 4.8 GHz locks inside code 0's window, and the lockrange bench now prints that margin at the slow corner.
+- **Magic counted the met4 over every MIM against its met3 plate.** Magic keeps capm on a plane of its own, so it adds 84.03 aF/um2 (its met4 over met3 overlap) between each MIM's plates, in parallel with the kit's MIM model, which already holds the measured stack with its fringe. On silicon the capm plate, tied to met4 through via3, screens met4 from the met3 plate over the capm's whole area. The terms came to 58.2 fF on each tank node and 4.1 fF on inj_d, 120.5 fF of the core's 350.8 fF, and made code 15 run 1.8% slow at tt. The core is now simulated from a netlist that subtracts them (Extraction, in the datasheet).
+- **Magic counted the cs diffusion twice.** One shorted dummy of the pair was given the whole cs node (12.4 um2, 94.2 um) as its source, on top of every finger's own share, so Magic's netlist held 23.1 um2 on cs, about 12 fF more than is drawn. The merged netlist gives a shorted dummy's source only what the rest of its node leaves. With Magic's MIM terms kept, this alone moved the model's and the searched high edge of code 0 at tt from 5.149 to 5.143 GHz, and every other edge of codes 0, 8 and 15 by 1 to 3 MHz.
+- **Merged fingers with nf moved the slow and fast corners.** The first merged netlist wrote each device as one instance of its summed width with nf fingers. The kit's nfet wrapper sizes its corner threshold shift by the instance's width, so the merged 24 um M_inj got 21.1 mV at ss where each 4 um finger gets 23.9 mV. At ss_cold M_inj then drew 2.4% more than in Magic's netlist, settle times came out 0.42 to 0.48 ns shorter and the model's low edge at 4.8 GHz moved 7 MHz, against 2 MHz allowed. Each merged device is now one finger with m copies and the kit's mult, which sizes the mismatch draw by the whole area, and the lock bench at ss_cold then gave exactly Magic's codes, settle times, swings and model edges.
 - **The tail path was over the kit's current limits.** At ff_hot (2.73 mA, limits derated by 0.8 for 95 C) the 4 via2 from M_inj's tap strip to the vssa lines ran at 1.78 times their limit, M_inj's inner met1 source straps at 1.56 and the 6 via2 from the cs band at 1.18. M_inj now takes its drain current out through met2 over the lower half of the strip and its source current through met2 over the upper half, into a met1 and met2 plate with 8 via2 at each 1.8 um vssa line, and cs reaches met3 through 12 via2. The worst segment is now at 0.85.
 - **Twelve 2 um fingers for M_inj cut the extracted tail.** The kit's model applies its narrow-width effect to each extracted finger, and hardly at all to the schematic's w with nf. Twelve separate 2 um fingers drew 9% less than six of 4 um at tt in a DC mirror against the replica, and the core bench at ff_hot fell from 2.727 to 2.387 mA and from 1801 to 1601 mVpp. M_inj keeps six 4 um fingers.
 - **Wider vssa lines came too near the trim MIM.** Widened towards the axis, their met3 came within 0.95 um of XCd's capm (Magic capm.11 asks 1.34 um). They now widen outwards only.
