@@ -12,27 +12,6 @@ WINDOW = 20e-9
 VECTORS = ([f"v({node})" for node in lock.STRESS_NODES]
            + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", bench.COIL_CURRENT])
 
-# One free-running run gives both ends of the tuning line. Code 0 builds up fastest, so the run
-# starts there and steps to code 15, whose tank is then already swinging and settles within
-# 16 ns at ss_cold. From pd release alone, code 15 needs about 38 ns there.
-FREE_SWITCH = 32e-9
-FREE_TSTOP = 52e-9
-
-
-def until(data, end):
-    keep = data["time"] <= end
-    return {name: values[keep] for name, values in data.items()}
-
-
-def free_ends(corner, densities):
-    """Free-running frequencies of codes 0 and 15 from one run: {code: Hz}."""
-    data = bench.lock_run(corner, densities, os.path.join(corner.folder, "free"), f_in=4.5e9, code=0,
-                          tstop=FREE_TSTOP, seed=corner.seed * 100, clock=False,
-                          code_steps=[(0.0, 0), (FREE_SWITCH, 15)])
-    return {0: bench.free_frequency(until(data, FREE_SWITCH), FREE_SWITCH),
-            15: bench.free_frequency(data, FREE_TSTOP)}
-
-
 def lock_case(corner, densities, label, f_in, code, seed):
     folder = os.path.join(corner.folder, label)
     data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=LOCK_TSTOP,
@@ -59,7 +38,8 @@ def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
 
     # CODE FROM THE FREE-RUNNING ENDS
-    frequencies = free_ends(corner, densities)
+    ends = bench.free_ends(corner, densities, seed=corner.seed * 100)
+    frequencies = {code: frequency for code, (frequency, _, _) in ends.items()}
     for code, frequency in frequencies.items():
         bench.figure(f"free_ghz_code{code}", frequency / 1e9)
     tuning = bench.fit_tuning(list(frequencies), list(frequencies.values()))

@@ -5,11 +5,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench  # noqa: E402
 
 CODE = 8
-# With the coil shorted the window is about two thirds as wide, and lies mostly above
-# twice the free-running frequency (edges -2.4% and +4.3% at tt).
-SHORTED_BRACKETS = {-1: (0.01, 0.035), 1: (0.03, 0.055)}
-# Five halvings of each 2.5% bracket leave about 3.5 MHz an edge, under 1.5% of the ratio.
-STEPS = 5
+# Brackets of 1.25% about the edges measured at tt, from twice the free-running frequency: with
+# the coil -5.5% and +4.8%, and shorted, where the window is about two thirds as wide and lies
+# mostly above, -2.4% and +4.2%. Four halvings leave about 3.5 MHz an edge, under 1.5% of the
+# ratio, and an edge outside its bracket moves it.
+BRACKETS = {1: {-1: (0.049, 0.0615), 1: (0.042, 0.0545)},
+            0: {-1: (0.018, 0.0305), 1: (0.036, 0.0485)}}
+STEPS = 4
 
 
 def body(corner):
@@ -21,8 +23,7 @@ def body(corner):
 
     def one(peak):
         folder = os.path.join(corner.folder, f"peak{peak}")
-        brackets = bench.EDGE_BRACKETS if peak else SHORTED_BRACKETS
-        return bench.window(corner, densities, folder, CODE, f_free, brackets, peak=peak, steps=STEPS)
+        return bench.window(corner, densities, folder, CODE, f_free, BRACKETS[peak], peak=peak, steps=STEPS)
 
     ranges = {}
     for peak, (low, high) in zip((1, 0), bench.parallel(one, (1, 0))):

@@ -446,6 +446,31 @@ def free_point(corner, densities, code, seed=1):
     return frequency, swing, tail_current(data)
 
 
+# BANK ENDS
+# One free-running run gives both ends of the tuning line. Code 0 builds up fastest, so the run
+# starts there and steps to code 15, whose tank is then already swinging and settles within
+# 16 ns at ss_cold. From pd release alone, code 15 needs about 38 ns there.
+ENDS_SWITCH = 32e-9
+ENDS_TSTOP = 52e-9
+
+
+def until(data, end):
+    keep = data["time"] <= end
+    return {name: values[keep] for name, values in data.items()}
+
+
+def free_ends(corner, densities, seed):
+    """Codes 0 and 15 free-running from one run: {code: (frequency, tank swing in mVpp, M_inj current)}."""
+    data = lock_run(corner, densities, os.path.join(corner.folder, "free"), f_in=4.5e9, code=0,
+                    tstop=ENDS_TSTOP, seed=seed, clock=False, vectors=(COIL_CURRENT,),
+                    code_steps=[(0.0, 0), (ENDS_SWITCH, 15)])
+    found = {}
+    for code, part, end in ((0, until(data, ENDS_SWITCH), ENDS_SWITCH), (15, data, ENDS_TSTOP)):
+        swing = measure.swing_mv(part["time"], part["v(out_p)"], part["v(out_n)"], end - 10e-9, end)
+        found[code] = (free_frequency(part, end), swing, tail_current(part))
+    return found
+
+
 def tail_current(data, window=10e-9):
     """M_inj's mean drain current over the last window of a run."""
     keep = data["time"] >= data["time"][-1] - window

@@ -187,14 +187,10 @@ def code_runs(corner, densities, codes, frequencies, label="model"):
     return dict(zip(codes, bench.parallel(one, codes)))
 
 
-TUNING_CODES = (0, 15)  # the ends of the bank fix the tuning line that the runs start from
-
-
-def free_ends(corner, densities, codes=TUNING_CODES):
-    """Free-running runs of the bank's ends: {code: (frequency, swing, M_inj current)}."""
-    def one(code):
-        return bench.free_point(corner, densities, code, seed=corner.seed * 100 + code)
-    return dict(zip(codes, bench.parallel(one, codes)))
+# The ends of the bank fix the tuning line that the runs start from.
+def free_ends(corner, densities):
+    """Codes 0 and 15 free-running: {code: (frequency, swing, M_inj current)}."""
+    return bench.free_ends(corner, densities, seed=corner.seed * 100)
 
 
 def tuning_line(ends):

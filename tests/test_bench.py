@@ -47,18 +47,33 @@ class FreeRunning(unittest.TestCase):
 
 class SteppedFreeRun(unittest.TestCase):
     def test_both_ends(self):
-        # code 0 at 2.384 GHz, then code 15 at 1.846 GHz after the switch, phase continuous
-        mismatch = load_bench("mismatch")
-        time = np.arange(0, mismatch.FREE_TSTOP, 2e-12)
-        switch = mismatch.FREE_SWITCH
-        phase = np.where(time < switch, 2.384e9 * time, 2.384e9 * switch + 1.846e9 * (time - switch))
-        wave = 0.4 * np.sin(2 * np.pi * phase)
-        data = {"time": time, "v(out_p)": 1.8 + wave, "v(out_n)": 1.8 - wave}
-        with mock.patch.object(mismatch.bench, "lock_run", return_value=data) as run:
-            found = mismatch.free_ends(type("Corner", (), {"folder": "free", "seed": 1})(), {})
+        # code 0 at 2.384 GHz and 400 mV a side, then code 15 at 1.846 GHz and 300 mV after the
+        # switch, phase continuous, with 1.7 mA and then 1.6 mA in the coil
+        time = np.arange(0, bench.ENDS_TSTOP, 2e-12)
+        switch = bench.ENDS_SWITCH
+        before = time < switch
+        phase = np.where(before, 2.384e9 * time, 2.384e9 * switch + 1.846e9 * (time - switch))
+        wave = np.where(before, 0.4, 0.3) * np.sin(2 * np.pi * phase)
+        data = {"time": time, "v(out_p)": 1.8 + wave, "v(out_n)": 1.8 - wave,
+                bench.COIL_CURRENT: np.where(before, -1.7e-3, -1.6e-3)}
+        with mock.patch.object(bench, "lock_run", return_value=data) as run:
+            found = bench.free_ends(type("Corner", (), {"folder": "free"})(), {}, seed=100)
         self.assertEqual(run.call_args.kwargs["code_steps"], [(0.0, 0), (switch, 15)])
-        self.assertAlmostEqual(found[0] / 2.384e9, 1.0, delta=1e-5)
-        self.assertAlmostEqual(found[15] / 1.846e9, 1.0, delta=1e-5)
+        self.assertAlmostEqual(found[0][0] / 2.384e9, 1.0, delta=1e-5)
+        self.assertAlmostEqual(found[15][0] / 1.846e9, 1.0, delta=1e-5)
+        self.assertAlmostEqual(found[0][1], 1600, delta=2)
+        self.assertAlmostEqual(found[15][1], 1200, delta=2)
+        self.assertAlmostEqual(found[0][2], 1.7e-3, delta=1e-6)
+        self.assertAlmostEqual(found[15][2], 1.6e-3, delta=1e-6)
+
+    def test_a_stopped_end_fails(self):
+        time = np.arange(0, bench.ENDS_TSTOP, 2e-12)
+        wave = np.where(time < bench.ENDS_SWITCH, 0.4 * np.sin(2 * np.pi * 2.384e9 * time), 0.0)
+        data = {"time": time, "v(out_p)": 1.8 + wave, "v(out_n)": 1.8 - wave,
+                bench.COIL_CURRENT: np.full_like(time, -1.7e-3)}
+        with mock.patch.object(bench, "lock_run", return_value=data):
+            with self.assertRaises(measure.MeasureError):
+                bench.free_ends(type("Corner", (), {"folder": "free"})(), {}, seed=100)
 
 
 class CodePick(unittest.TestCase):
