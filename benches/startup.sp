@@ -29,7 +29,9 @@ save i(vsup) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xrx_pre1.msky130_fd_pr__nfet_01v8[id] @m.xrx_pre2.msky130_fd_pr__nfet_01v8[id]
 + @m.xrx_pre3.msky130_fd_pr__nfet_01v8[id] @m.xrx_pre4.msky130_fd_pr__nfet_01v8[id]
 + @m.xrx_c2c.msky130_fd_pr__nfet_01v8[id]
-tran 10p 13.5u 0 0.5n
+* A 1 ns step cap gave the 0.5 ns cap's currents and every time to 98% within 0.07 ns over the
+* 30 samples, at half the cost. A 2 ns cap moved one time by 0.75 ns.
+tran 10p 13.5u 0 1n
 
 * A failed meas keeps the value set before it, so each result starts at -1
 * and is printed only if the meas replaced it.
