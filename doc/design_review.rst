@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation. The first
 review gave R1 to R10 and the second gave S1 to S3. The review of the first landing gave T1 to
-T4. Each finding is kept here with the run or test that now covers it. Figures in the status
-column are from the run named in the README (.ci/run on a clean clone of commit 3682b0b), with
-the core extracted, unless the status names another run. T1 to T4 were closed by the run of
-commit 0d1e57d, and their figures are from it.
+T4. The review of the drawn core at commit 65e7198 gave N1, U2, U4, U7 and U8, and the review of
+the plan's next step (operating ranges and every block drawn) gave V1 to V4, of which V1 is
+answered here and V2 to V4 come with the blocks that they concern. Each finding is kept here
+with the run or test that now covers it. Figures in the status column of R1 to S3 are from the
+run of commit 3682b0b and those of T1 to T4 from the run of commit 0d1e57d, with the core
+extracted. N1 to V1 give their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +177,80 @@ commit 0d1e57d, and their figures are from it.
      - Unit tests of swing_mv's least cycle in both orders and of crossings at a level. The CI
        run on a clean clone.
      - closed
+   * - N1
+     - medium
+     - On a fresh clone of commit 65e7198, `make wake`, the README's first command, ran the model's
+       runs and the lock run and then stopped in doc/plots.py with no module named matplotlib,
+       exit status 2 and no wake.png. Nothing installed matplotlib, and CI never imported the
+       plotting code.
+     - `make wake` and `make unit` first install NumPy, matplotlib and KLayout's module where
+       they are missing, with the same step that .ci/run uses.
+     - tests/test_plots.py draws the wake-up plot with doc/plots.py's own code from a known wave in
+       tests/cases and checks the picture, so CI fails when plotting stops working. `make wake` on a
+       fresh clone.
+     - closed. @@N1
+   * - U2
+     - high
+     - All of M_inj's current reached the met3 vssa lines through 4 via2 cuts, 0.67 mA a cut at
+       ff_hot against the kit's 0.48 mA at 90 C, and its inner met1 source straps carried 3.4 mA/um
+       against 2.8. The path also put several ohms of metal in M_inj's source, which the
+       capacitance-only extraction never sees.
+     - M_inj keeps six fingers of 4 um, because twelve of 2 um lose 9% of the extracted tail to
+       the narrow-width effect. Its drain current leaves through met2 over the lower half of the
+       strip and its source current through met2 over the upper half, into a met1 and met2 plate
+       with 8 via2 at each of two 1.8 um vssa lines, and cs reaches met3 through 12 via2 (its 6
+       were also over). Limits are the tech LEF's, derated by 0.8 for 95 C.
+     - The datasheet's current-density table (every DC path of the core at ff_hot), and core
+       bench runs at ff_hot and ss_cold with the source resistance that the kit's model does not
+       hold put in M_inj's source.
+     - closed. The worst segment runs at 0.85 of its derated limit (M_inj's met1 straps), 0.94 at
+       3.0 mA. The source path is about 6.7 ohm by hand and 7.46 ohm in Magic's resistance probe,
+       but the kit's nfet_01v8 already holds 2.72 ohm of it (nrs times rsh, 16.3 ohm a 4 um
+       finger), and the schematic replica holds its own 14.6 ohm likewise. About 4.0 ohm is left:
+       1.6 ohm of wiring from the mcons on and 2.4 ohm of contacts beyond the kit's figure, since
+       the six fingers share four source columns. 4.0 ohm in a copy of the merged netlist took the
+       core bench's tail from 2.729 to 2.605 mA at ff_hot and from 1.052 to 1.011 mA at ss_cold
+       (commit 7f60dff).
+   * - U4
+     - medium
+     - Magic keeps capm on its own plane and counts the met4 over every MIM against its met3
+       plate, 58 fF on each tank node of the core's 341 fF, so the extracted tank ran 1.4 to 1.7%
+       slower than the layout would, and the model and code picks followed it.
+     - Checked against the kit's MIM model (one capacitor from plate to plate with its fringe) and
+       the tech file (84.03 aF/um2 met4 over met3 overlap). The core is signed off on a netlist
+       written from Magic's at build time, through the `extracted` key, that subtracts that term
+       from each MIM's plate-to-plate capacitor.
+     - A unit test of the correction on a known area. `make tuning` on the schematic, Magic's
+       netlist and the merged netlist. The band's ends with the model's code on both netlists.
+     - closed. @@U4
+   * - U7
+     - low
+     - Each pair finger, 4 by 0.15 um, was contacted at one end, about 78 ohm of gate resistance a
+       device against the pair's 99 ohm 1/gm, which no simulation saw.
+     - Every pair finger is contacted at both ends, with one gate bar segment to each run of like
+       units, so ABBABAAB and the dummies stay.
+     - DRC and LVS of the core in CI, and Magic's resistance extraction as a probe.
+     - closed. About 26 ohm a device by hand, 65 ohm in Magic's probe against 111 ohm before
+       (commit 7c4bc2a).
+   * - U8
+     - low
+     - Each bank switch had an even finger count, so both end diffusions sat on its n-side node:
+       b_n carried 0.9 um2 more diffusion than b_p and out_n 4.3 fF more than out_p at code 0. The
+       schematic copied it, so LVS could not see it.
+     - Each switch is two half strips, the n half mirroring the p half with the nodes swapped, and
+       the schematic gives equal ad and as.
+     - LVS of the core (sizes within 1%), and the extracted diffusion of each bank node.
+     - closed. b_p and b_n carry 1.74, 2.58, 4.26 and 7.62 um2 each for bits 0 to 3.
+   * - V1
+     - high
+     - Extracting every block breaks the CPU budget. Pinned to two cores, CI on a clean clone of
+       commit 65e7198 took 156 minutes and 297 CPU minutes, over its 120-minute limit, and Magic's
+       finger-per-device netlist made every run of the core about 22% slower.
+     - Each drawn block is simulated from a finger-merged netlist written at build time
+       (halver/merged.py, with unit tests), which must match the schematic in signoff's LVS. Every
+       command bench records the CPU time of each of its ngspice runs, and CI prints a table of them.
+       The mismatch samples pick their codes from one free-running run in place of two.
+     - Clean-clone CI on all cores of an idle machine (CPU minutes) and pinned to two cores (wall
+       time), in the datasheet's run-time section, and the comparison of the merged netlist with
+       Magic's on the same cases.
+     - @@V1

@@ -17,7 +17,7 @@ fujin-halver is a divide-by-two injection-locked frequency divider hard macro on
 
 Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The two coils are lumped models in `ip/coils.spice`, and the top level is `ip/halver.spice`.
 
-The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The parts around it stay a schematic leaf, `ip/ilfd_support.spice`: M_inj's replica, its coupling MIM and bias resistor, the code-line filters, the mid-rail divider and the bank drivers. The core measures 76.5 by 66.6 um.
+The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The parts around it stay a schematic leaf, `ip/ilfd_support.spice`: M_inj's replica, its coupling MIM and bias resistor, the code-line filters, the mid-rail divider and the bank drivers. The core measures 76.5 by 66.6 um, and every DC path in it is within the kit's electromigration limits at 95 C. `make merged` extracts it with Magic and writes the netlist that every bench simulates (`halver/merged.py`): parallel fingers merged into copies of one finger, and the met4 over each MIM, which Magic counts against the MIM's met3 plate, taken out.
 
 The datasheet, the design review table and the note of design failures met so far (Design failures) are kept in `doc/`.
 
@@ -27,7 +27,7 @@ Run the whole circuit at tt from pd release at 4.5 GHz, with the code that the m
 
     make wake
 
-It first runs the model's parameter runs for the two codes on either side of the input, then the macro from pd release for 70 ns. The same run at commit 3682b0b printed code 5, locked, 13.35 ns to 5 degrees (the model said 13.7 ns), 1891 mVpp and 7.74 mA.
+It installs NumPy and matplotlib where they are missing, extracts the core, runs the model's parameter runs for the two codes on either side of the input, and then the macro from pd release for 70 ns. The same run at commit 3682b0b printed code 5, locked, 13.35 ns to 5 degrees (the model said 13.7 ns), 1891 mVpp and 7.74 mA.
 
 ## Results
 
@@ -82,10 +82,11 @@ Other targets:
 | target | what it does |
 | --- | --- |
 | `make layout` | draws the core into build/gds/ilfd_core.gds |
+| `make merged` | draws and extracts the core, and writes the merged netlist build/merged/ilfd_core.spice that the benches simulate |
 | `make layout-png` | draws the core and renders doc/layout.png |
 | `make sim BENCH=lockrange CORNER=ss_cold` | one bench at one corner |
 | `make flow` | the test logic through the OpenROAD flow on sky130hd, with its slack and violations |
-| `make tuning` | every code's free-running frequency, schematic and extracted, at the three corners |
+| `make tuning` | every code's free-running frequency on the schematic, Magic's netlist and the merged netlist, at the three corners |
 | `make windows` | codes 0, 8 and 15 searched on the core's schematic at tt |
 | `make bandmap` | every code's window from the model at the three corners, against the band |
 | `make searches CORNER=tt` | every code's window searched on transistors at one corner, beside the model's, in MHz |
@@ -97,4 +98,4 @@ Other targets:
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy, Icarus Verilog and Verilator for the model and the test logic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and matplotlib, Icarus Verilog and Verilator for the model and the test logic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which CI prints.

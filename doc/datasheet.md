@@ -84,7 +84,7 @@ The parameters come from runs of the whole macro at the same corner, never from 
 
 | parameter | from |
 | --- | --- |
-| free-running frequency | free-running runs of codes 0 and 15, with 1/f^2 linear in the code |
+| free-running frequency | one free-running run of code 0 that steps to code 15 at 32 ns, with 1/f^2 linear in the code |
 | f_c, p0, m, K below and above, tau | one stepped run a code: the clock starts at twice the free-running frequency, locks, then steps with its phase continuous to 7 offsets above (1 to 4.6%) and 8 below (1 to 5.8%), 5 ns each. Steps that slip are left out, as is the first step below, which relocks from the last step above, and the rest are fitted |
 | swing | the locked tank swing at the end of the first step |
 | bias start-up and build-up | the same run: the replica's current settled to 2%, and the tank at 90% of its locked swing |
@@ -156,28 +156,28 @@ In the peaking bench, on the core's schematic at tt, the code 8 window is 4.186 
 
 ## Tuning, schematic and extracted
 
-From `make tuning` at commit 22d2db4. The schematic columns simulate the core's schematic with the wiring estimated before it was drawn (30 fF on each tank node). The extracted layout adds about 40 fF from each tank node to ground and as much again in coupling, most of it the met4-over-met3 overlap of the MIMs, so code 0 runs 4% slower and code 15 2% slower.
+From `make tuning` at commit 3b0eca8, free-running frequencies in GHz. The schematic columns simulate the core's schematic with the wiring estimated before it was drawn (30 fF on each tank node). The Magic columns simulate Magic's own netlist of the drawn core, which counts the met4 over each MIM against its met3 plate, and the merged columns the netlist that every bench simulates, without those terms (Extraction, above). The merged core runs 1.3 to 1.8% faster than Magic's netlist and 1.8 to 3.5% slower than the schematic.
 
-| code | ss_cold schematic | ss_cold extracted | tt schematic | tt extracted | ff_hot schematic | ff_hot extracted |
-| --- | --- | --- | --- | --- | --- | --- |
-| 0 | 2.475 | 2.384 | 2.602 | 2.498 | 2.734 | 2.611 |
-| 1 | 2.415 | 2.333 | 2.541 | 2.448 | 2.673 | 2.563 |
-| 2 | 2.361 | 2.285 | 2.486 | 2.399 | 2.616 | 2.513 |
-| 3 | 2.309 | 2.242 | 2.434 | 2.356 | 2.563 | 2.470 |
-| 4 | 2.261 | 2.196 | 2.383 | 2.308 | 2.509 | 2.419 |
-| 5 | 2.216 | 2.157 | 2.337 | 2.269 | 2.462 | 2.381 |
-| 6 | 2.175 | 2.119 | 2.294 | 2.230 | 2.417 | 2.342 |
-| 7 | 2.134 | 2.084 | 2.253 | 2.196 | 2.375 | 2.307 |
-| 8 | 2.100 | 2.049 | 2.215 | 2.156 | 2.332 | 2.264 |
-| 9 | 2.063 | 2.017 | 2.177 | 2.124 | 2.295 | 2.232 |
-| 10 | 2.029 | 1.985 | 2.142 | 2.092 | 2.259 | 2.199 |
-| 11 | 1.995 | 1.956 | 2.108 | 2.063 | 2.224 | 2.171 |
-| 12 | 1.964 | 1.925 | 2.075 | 2.030 | 2.189 | 2.137 |
-| 13 | 1.933 | 1.898 | 2.044 | 2.003 | 2.158 | 2.110 |
-| 14 | 1.905 | 1.872 | 2.014 | 1.976 | 2.128 | 2.083 |
-| 15 | 1.877 | 1.846 | 1.986 | 1.951 | 2.099 | 2.058 |
+| code | ss_cold schematic | ss_cold Magic | ss_cold merged | tt schematic | tt Magic | tt merged | ff_hot schematic | ff_hot Magic | ff_hot merged |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 2.473 | 2.372 | 2.403 | 2.600 | 2.485 | 2.520 | 2.732 | 2.597 | 2.638 |
+| 1 | 2.413 | 2.323 | 2.354 | 2.540 | 2.437 | 2.472 | 2.672 | 2.550 | 2.591 |
+| 2 | 2.359 | 2.276 | 2.307 | 2.485 | 2.389 | 2.424 | 2.615 | 2.501 | 2.543 |
+| 3 | 2.308 | 2.234 | 2.265 | 2.433 | 2.347 | 2.383 | 2.562 | 2.460 | 2.502 |
+| 4 | 2.260 | 2.188 | 2.219 | 2.382 | 2.299 | 2.334 | 2.507 | 2.409 | 2.450 |
+| 5 | 2.215 | 2.150 | 2.181 | 2.336 | 2.261 | 2.297 | 2.461 | 2.372 | 2.413 |
+| 6 | 2.174 | 2.113 | 2.144 | 2.294 | 2.223 | 2.259 | 2.416 | 2.333 | 2.375 |
+| 7 | 2.134 | 2.079 | 2.110 | 2.253 | 2.189 | 2.225 | 2.375 | 2.300 | 2.342 |
+| 8 | 2.099 | 2.042 | 2.073 | 2.214 | 2.149 | 2.185 | 2.331 | 2.255 | 2.297 |
+| 9 | 2.062 | 2.011 | 2.042 | 2.177 | 2.118 | 2.154 | 2.294 | 2.225 | 2.266 |
+| 10 | 2.028 | 1.980 | 2.011 | 2.142 | 2.086 | 2.121 | 2.258 | 2.193 | 2.234 |
+| 11 | 1.995 | 1.951 | 1.982 | 2.108 | 2.058 | 2.093 | 2.224 | 2.165 | 2.206 |
+| 12 | 1.964 | 1.921 | 1.951 | 2.074 | 2.025 | 2.060 | 2.189 | 2.131 | 2.172 |
+| 13 | 1.933 | 1.894 | 1.924 | 2.044 | 1.999 | 2.034 | 2.158 | 2.105 | 2.146 |
+| 14 | 1.905 | 1.868 | 1.898 | 2.014 | 1.972 | 2.007 | 2.127 | 2.078 | 2.119 |
+| 15 | 1.877 | 1.843 | 1.873 | 1.986 | 1.947 | 1.983 | 2.099 | 2.054 | 2.095 |
 
-All values are free-running frequencies in GHz. At ss_cold code 0 now runs at 2.384 GHz, below the band's top, so 4.8 GHz locks inside code 0's window rather than near its centre. The band's ends below show the margin that is left.
+At ss_cold twice code 0's frequency is 4.806 GHz, just above the band's top, and at ff_hot twice code 15's is 4.190 GHz, just below the band's bottom. The lock windows below show the margin that is left at each end.
 
 ## Test logic
 
@@ -279,7 +279,77 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ![The drawn ILFD core, 76.5 by 66.6 um](layout.png)
 
-The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis, and the tank nodes run as equal met4 straps down each column. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. Its extraction in that run puts 341 fF of wiring capacitance in the core, 40.7 fF of it from out_p and 40.4 fF from out_n to ground. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS. Antenna and density rules were not run, because signoff's checks of a drawn block leave out antennas and run density only on a finished tile, and the tank wiring's current density was not checked against the kit's electromigration limits.
+The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. Every pair finger is contacted at both ends of its gate. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis as two half strips, the n half mirroring the p half, so that both bank nodes carry the same diffusion (1.74, 2.58, 4.26 and 7.62 um2 for bits 0 to 3). The tank nodes run as equal met4 straps down each column. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS. Antenna and density rules were not run, because signoff's checks of a drawn block leave out antennas and run density only on a finished tile.
+
+Each pair device's gate resistance is about 26 ohm by hand (13.4 ohm of poly and 12.7 ohm of gate contacts), against its 99 ohm 1/gm. Magic's resistance extraction, used as a probe at commit 7c4bc2a, gives 65 ohm, against 111 ohm when each finger was contacted at one end.
+
+### Current density
+
+Every DC path of the core is within the kit's electromigration limits at 95 C with ff_hot's tail current. The tail is M_inj's current, which flows from vdda through the tank coil's centre tap into out_p and out_n, through the pair to cs, through the peaking coil to inj_d and through M_inj to vssa. The bank switches, pull-downs, bank resistors and shunt carry no DC. The limits are the average DC figures of the kit's tech LEF (sky130_fd_sc_hd, nom), given at a junction temperature of 90 C, and we derate them by 0.8 for 95 C (Black's equation with a current exponent of 2 and an activation energy of 0.9 eV gives 0.82). The kit gives no figure for licon or li1, so those are not listed. The current is the core bench's M_inj current at ff_hot, 2.726 mA (commit 7c4bc2a), and the last column scales to 3.0 mA. A metal row gives the narrowest section that carries the current named, and a strap's current past its last via counts every contact beyond it.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio | ratio at 3.0 mA |
+| --- | --- | --- | --- | --- | --- |
+| met4, tank block to its column | 8.36 um | 1.363 | 45.5 | 0.03 | 0.03 |
+| via3 and via2, tank block | 39 cuts each | 1.363 | 15.0 | 0.09 | 0.10 |
+| met2, out_p or out_n band at the strip's end | 1.88 um | 1.363 | 4.21 | 0.32 | 0.36 |
+| via1, one pair drain or cs strap (2 fingers) | 3 cuts | 0.341 | 0.696 | 0.49 | 0.54 |
+| met1, pair drain or cs strap | 0.26 um | 0.341 | 0.582 | 0.59 | 0.64 |
+| mcon, one pair drain or cs column | 10 cuts | 0.341 | 2.88 | 0.12 | 0.13 |
+| met2, cs band beside its via2 (9 of 16 fingers) | 1.10 um | 1.533 | 2.46 | 0.62 | 0.68 |
+| via2, cs band to met3 | 12 cuts | 2.726 | 4.61 | 0.59 | 0.65 |
+| met3, cs to the core's edge | 2.40 um | 2.726 | 13.1 | 0.21 | 0.23 |
+| met4, inj_d strap and trim MIM top plate | 1.20 um | 2.726 | 6.53 | 0.42 | 0.46 |
+| via3 and via2, inj_d stack at M_inj | 12 cuts each | 2.726 | 4.61 | 0.59 | 0.65 |
+| met2, M_inj drain band beside the stack (2 of 3 drains) | 1.70 um | 1.817 | 3.81 | 0.48 | 0.53 |
+| via1, one M_inj drain or inner source strap (2 fingers) | 5 cuts | 0.909 | 1.16 | 0.78 | 0.86 |
+| met1, M_inj drain or source strap past its last via1 | 0.285 um | 0.545 | 0.638 | 0.85 | 0.94 |
+| mcon, one M_inj drain or source column | 10 cuts | 0.909 | 2.88 | 0.32 | 0.35 |
+| met2, source plate on each side of M_inj | 1.095 um | 1.363 | 2.45 | 0.56 | 0.61 |
+| via2, source plate to each vssa line | 8 cuts | 1.363 | 3.07 | 0.44 | 0.49 |
+| met3, vssa line | 1.80 um | 1.363 | 9.79 | 0.14 | 0.15 |
+
+The vssa rows assume that the level above ties both vssa lines, which are labelled at the core's south edge. If one line carried the whole tail, its via2 would run at 0.89 and its met3 at 0.28. M_inj keeps six fingers of 4 um, with its drain current taken out through met2 over the lower half of the strip and its source current through met2 over the upper half. Twelve fingers of 2 um would also meet the limits, but the kit's narrow-width effect acts on each extracted finger and takes 9% off the tail at tt (Design failures, Drawn core).
+
+### Source resistance
+
+The extraction is capacitance only, so the layout's wiring resistance is not in the netlist, but the kit's nfet_01v8 holds a source resistance of its own. In the combined models that signoff simulates (models_fet.spice under libs.tech/combined/continuous), every instance gets nrs = 0.14/w squares of rsh = 89.1 nf/w + 443.5 ohm, outside the channel (rdsmod = 0, so the model's rdsw of 66 ohm um is part of the channel's own current law and is not counted here). That is 16.3 ohm for each 4 um finger, 2.72 ohm for M_inj's six, both as the merged netlist writes it (one finger with 6 copies) and as the schematic does (w = 24 with nf = 6). The replica, a schematic device (w = 4.8 with nf = 3), gets 14.6 ohm. Operating points at tt with 1 V on M_inj's drain (ngspice decks of these devices alone, with signoff's tt header, run at commit 7f60dff) show that the resistance acts as a plain resistor outside the channel: at gate voltages from 0.9 to 1.1 V, six fingers with nrs = 0 and 2.72 ohm outside draw the default device's current, 1.1 to 3.1 mA, to 1 part in 10^6. With 300 uA into the replica, its own resistance cancels most of M_inj's: M_inj draws 1.745 mA with both as the kit gives them, 1.752 mA with neither (0.4% more) and 1.806 mA with the replica's alone (3.5% more).
+
+By hand (185 ohm a licon and 120 ohm/sq n+ diffusion from Magic's sky130A tech file, metal and via resistances from the same file and the kit's tech LEF) the drawn source path is about 6.7 ohm. 5.1 ohm of it is the licons, diffusion and li1, with 4.67 ohm the 11 licons of each of the four source columns, and 1.6 ohm is the wiring from the mcons on (2.2 ohm if one vssa line carried the whole tail). Magic's resistance extraction, as a probe at commit 7c4bc2a, gives 7.46 ohm for the whole path. The kit's 2.72 ohm gives each finger a source end of its own, while the layout's six fingers share four columns, the two inner ones carrying two fingers each, so the drawn contacts and diffusion come to 2.4 ohm more than the kit's. What the simulation leaves out is therefore about 4.0 ohm (4.6 ohm on one vssa line): the wiring and that excess.
+
+With 4.0 ohm between M_inj's source and vssa in a copy of the merged netlist, the core bench gave the figures below, each beside the same bench on the merged netlist itself, run at commit 7f60dff on the same machine (`signoff sim signoff/ilfd_core.toml core --corner CORNER`, with `-D core_netlist=` naming the copy).
+
+| corner, netlist | inj_dc_ma | swing_mvpp | tank_swing_mvpp | free_ghz |
+| --- | --- | --- | --- | --- |
+| ff_hot, merged | 2.729 | 1848 | 2221 | 2.095 |
+| ff_hot, 4.0 ohm in M_inj's source | 2.605 | 1774 | 2135 | 2.096 |
+| ff_hot, 4.6 ohm in M_inj's source | 2.588 | 1764 | 2122 | 2.096 |
+| ss_cold, merged | 1.052 | 678.1 | 783.3 | 1.873 |
+| ss_cold, 4.0 ohm in M_inj's source | 1.011 | 647.8 | 748.8 | 1.873 |
+
+The simulated figures therefore overstate the tail by about 4.5% at ff_hot and 4% at ss_cold, and the swing at the prescaler input by 4 to 4.5%. The replica holds the kit's resistance but nothing beyond it, so none of the 4.0 ohm is cancelled in the mirror. tt and the whole-macro benches were not run with the resistance.
+
+## Extraction
+
+The core is simulated from a netlist that `make merged` writes at build time from Magic's (`halver/merged.py`), and both configurations give it to signoff through the core's `extracted` key, whose LVS matches it to the schematic. Three things are changed from Magic's netlist.
+
+- Parallel fingers with the same nets and length become one finger with m copies, and with the kit's mult, which sizes the mismatch draw by the whole area. The 98 devices become 44. Merging into one device of summed width with nf fingers would move the slow and fast corners, because the kit sizes its corner threshold shift by an instance's width (Design failures, Drawn core).
+- Magic keeps capm on a plane of its own and counts the met4 over every MIM against that MIM's met3 plate, at 84.03 aF/um2 (its tech file's met4 over met3 overlap). The kit's MIM model holds the measured stack with its fringe, in one capacitor from the top plate to the bottom (2.0 fF/um2 with each side grown by 0.15 um at nominal), and over the capm's area the capm plate, tied to met4 through via3, screens met4 from the met3 plate. The met4 top plate is drawn exactly over the capm, so each term is 84.03 aF/um2 times the capm's area, 4.2% of the model's area capacitance. These terms, 58.2 fF on each tank node and 4.1 fF on inj_d, are subtracted (`python3 -m halver.merged --keep-mim` keeps them).
+- Magic gives one shorted dummy of the pair the whole cs node (12.4 um2) as its source, on top of each finger's share. That source keeps only what the rest of the node leaves.
+
+The core's 350.8 fF of wiring capacitance in Magic's netlist becomes 230.3 fF. What is left between each bank MIM's plates (0.5 to 1.1 fF) is the edge capacitance of the straps and tabs beyond the capm.
+
+Over their copies the merged devices carry each node's total ad, as, pd and ps, the convention of `ip/ilfd_core.spice` (perimeters with the gate edge, as BSIM4's permod = 1 reads them). Read from the netlist that `make merged` writes at commit 7f60dff, M_inj's and the bank switches' areas and perimeters equal the schematic's, and the pull-downs' lie within 0.06 um2 and 0.04 um of it, their inner diffusions being drawn 0.28 um wide where the schematic takes 0.29. Each pair device has 4.48 um2 of drain and 4.48 um2 of source against the schematic's 4.64 and 5.8, because the layout shares every cs diffusion between an XMp and an XMn finger where the schematic gives each device five of its own. With the dummies' 3.44 um2, cs carries the drawn 12.4 um2 against the schematic's 11.6. The schematic's devices with nf are binned by their fingers' width, because signoff's start-up file and `halver/bench.py` both set ngbehavior=hsa.
+
+`-D core_netlist=build/extracted/ilfd_core.spice` runs any bench on Magic's own netlist in place of the merged one. `make merged` deletes the old merged netlist before extracting, and signoff extract writes nothing for a layout that fails LVS, so a stale netlist is never simulated. A planted fault's copy of the project gets a copy of build/, merged netlist included, and for that reason the bank-MIM fault builds with `make layout` and is caught by LVS: built with `make merged`, its build would fail, which signoff counts as no catch.
+
+The merge alone reproduces Magic's netlist. With Magic's MIM terms kept and the dummy's double count left in, lockrange at tt (commit f4588fe) gave exactly the model's edges of codes 0, 8 and 15 that Magic's netlist gave, and the lock bench at ss_cold (on the layout before the current-density repair, commit bba0457) gave the same codes, lock verdicts, settle times, swings and model edges. The dummy's correction alone moves code 0's high edge at tt by 6 MHz (5.149 to 5.143 GHz) and the other edges by 1 to 3 MHz. The lock bench at ss_cold took 674 CPU s on the merged netlist, with Magic's MIM terms kept, against 1013 s on Magic's (`signoff sim signoff/halver.toml lock --corner ss_cold -D core_netlist=NETLIST`, pinned to two cores, commit 0317438 on the layout of commit bba0457), a third less.
+
+The MIM terms are the larger change: without them the tank runs 1.5 to 1.8% faster, so every code's window and the model's picks move up by as much. The band's ends lock on both netlists with the model's code:
+
+| case | Magic's netlist (commit bf13ffb) | merged netlist (CI run) |
+| --- | --- | --- |
+| 4.8 GHz at ss_cold | code 0, locked, 13.26 ns | MERGED_SS |
+| 4.2 GHz at ff_hot | code 13, locked, 10.16 ns | MERGED_FF |
 
 ## Curves
 
@@ -295,11 +365,11 @@ The run named above took 22.4 minutes on eight cores and 158.9 CPU minutes (user
 
 | bench | corners | runs |
 | --- | --- | --- |
-| lock | ss_cold, tt, ff_hot | 2 free-running runs of 40 ns, the model's runs of the 2 codes on either side of each input (99 ns), then 3 lock runs of 70 ns and a 60 ns code 0 run (2 more lock runs at tt) |
-| lockrange | ss_cold, tt, ff_hot | 2 free-running runs, the model's runs of codes 0, 8 and 15, then 2 to 4 search runs of 74 ns an edge for 6 edges |
-| lockmap | tt | 2 free-running runs, the model's runs of all 16 codes, 3 code-stepping runs of about 0.5 us, and the logic around the model in Icarus |
-| peaking | tt | 1 free-running run, then about 6 search runs of 74 ns an edge for 4 edges, on the core's schematic |
-| mismatch | 10 samples at ss_cold | 2 free-running runs and 2 lock runs of 70 ns a sample |
+| lock | ss_cold, tt, ff_hot | 1 free-running run of 52 ns over both bank ends, the model's runs of the 2 codes on either side of each input (99 ns), then 3 lock runs of 70 ns and a 60 ns code 0 run (2 more lock runs at tt) |
+| lockrange | ss_cold, tt, ff_hot | 1 free-running run, the model's runs of codes 0, 8 and 15, then 2 to 4 search runs of 74 ns an edge for 6 edges |
+| lockmap | tt | 1 free-running run, the model's runs of all 16 codes, 3 code-stepping runs of 0.42 to 0.44 us, and the logic around the model in Icarus |
+| peaking | tt | 1 free-running run, then 4 to 6 search runs of 74 ns an edge for 4 edges, on the core's schematic |
+| mismatch | 10 samples at ss_cold | 1 free-running run of 52 ns and 2 lock runs of 70 ns a sample |
 | core | ss_cold, tt, ff_hot | 1 free-running run |
 | startup | 10 samples at each corner | the bias alone, 13.5 us |
 | powerdown, injection | ff_hot, tt | 50 ns transient, AC |
@@ -307,3 +377,33 @@ The run named above took 22.4 minutes on eight cores and 158.9 CPU minutes (user
 
 The largest bench at one corner, lockmap at tt, took 24.3 CPU minutes on one thread (HALVER_JOBS=1, `signoff sim signoff/halver.toml lockmap --corner tt -j 1`, commit 3682b0b), with `make wake` beside it for its first 2 minutes.
 
+Every ngspice run of a command bench records its own CPU time beside its deck (run.cpu beside run.sp), and every command bench ends its log with its CPU time, children included, and its count of ngspice runs. `python3 -m halver.runtime OUT...` prints a table of them from signoff's output folders, and `.ci/run` prints it after the sign-off; `--runs` lists every run with its kind. The startup, powerdown and injection decks run inside signoff, and ngspice prints no resource summary after their .control sections, so the table lists them as not accounted. With HALVER_JOBS unset the pool takes the process's CPU affinity, so `taskset -c 6,7` gives two slots.
+
+What one run costs at tt:
+
+| run | length | CPU s, quiet | CPU s, loaded |
+| --- | --- | --- | --- |
+| noise sizing (.noise) | | 2.1 | 2.3 |
+| free-running, one code | 40 ns | 37 | 57 |
+| free-running, code 0 stepped to code 15 | 52 ns | 39 to 42 (ss_cold, ff_hot) | 49 to 56 |
+| model parameter run | 99 ns | 82 | 102 |
+| lock run | 70 ns | 84 | 91 |
+| search run | 74 ns | 51, estimate | 79 |
+| search run on the core's schematic (peaking) | 74 ns | 29, estimate | 45 |
+| lock map code-stepping scan | 0.40 to 0.47 us | 209, estimate | 322 |
+| startup deck, bias alone | 13.5 us | 27 | 27 |
+| powerdown deck | 50 ns | 98 | 98 |
+| injection deck (AC) | | 5 | 5 |
+
+These are from the records above, at commit 0fd686d (the stepped run at f1e35ce), on Magic's own netlist of the layout of commit bba0457, pinned to two cores: `taskset -c 6,7 signoff sim signoff/halver.toml BENCH --corner tt -j 2` with HALVER_JOBS=2 for the lockrange, lockmap, peaking and injection benches, the same with `--samples 2` for the startup bench and with `--corner ss_cold --samples 2` for the mismatch bench, and the same for the core bench in signoff/ilfd_core.toml and the wake sweep in sweeps/halver_sweeps.toml. The powerdown deck's command was not recorded. The loaded column is the median of the first measurements, made while other runs loaded the machine, and the quiet one was measured later on a nearly idle machine; its search and scan figures are estimates, the loaded ones times 0.65, the ratio seen on the free-running and model runs. The deck figures are signoff sim's own times, since the decks leave no record, and the startup deck's is from before its 1 ns step cap. The merged netlist has since made every extracted run cheaper: on it the core bench's 40 ns free-running run at tt took 15.1 CPU s (`signoff sim signoff/ilfd_core.toml core --corner tt`, commit 7f60dff, unpinned, with about eight runs to the machine's eight cores), against 37 s quiet above. The other kinds were not measured again.
+
+The cuts since the CI run named above, each compared on the same cases before it went in (Design failures, Benches and measurement, has the comparisons):
+
+| cut | commit | saving |
+| --- | --- | --- |
+| the core simulated from the finger-merged netlist, one finger with m copies | f4588fe | a third of the lock bench at ss_cold (Extraction) |
+| both ends of the tuning line from one 52 ns run that steps code 0 to code 15, in the mismatch bench, then in lock, lockrange and lockmap | f1e35ce, 2dc733b | 42%: with sample 1's mismatch at ss_cold two 40 ns runs took 89.1 CPU s and the stepped run 52.1 s, run side by side at commit f1e35ce. The mismatch bench went from 4.83 and 5.03 to 3.30 and 3.17 CPU minutes for samples 1 and 2 (the command above, at 0fd686d and f1e35ce, under different loads) |
+| peaking brackets of 1.25% about the measured edges, halved four times | 2dc733b | four runs on the core's schematic |
+| the start-up deck's step capped at 1 ns in place of 0.5 ns | 53928b4 | half of every start-up deck |
+
+Left out: start-up step caps of 2 ns, and of 5 ns with a 0.5 ns grid from just before the pd pulse, which moved a time to 98% by 0.75 and 0.28 ns; and free-running runs shorter than 40 ns, because at ss_cold code 15 is still 0.7 MHz off at 35 ns and the mismatch bench's code pick at 4.2 GHz has under 1 MHz of margin. Not done: running the bias_startup fault on a short command of its own (one corner and two samples, under a CPU minute by the unit costs above, an estimate, in place of 30 start-up decks), because such a fault would show that the short command catches the slip, not that the startup_wake row does. The stepped run was not tried at the crossed corners, where code 15 may build up more slowly than at ss_cold.

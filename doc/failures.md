@@ -32,7 +32,7 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **Magic counted the met4 over every MIM against its met3 plate.** Magic keeps capm on a plane of its own, so it adds 84.03 aF/um2 (its met4 over met3 overlap) between each MIM's plates, in parallel with the kit's MIM model, which already holds the measured stack with its fringe. On silicon the capm plate, tied to met4 through via3, screens met4 from the met3 plate over the capm's whole area. The terms came to 58.2 fF on each tank node and 4.1 fF on inj_d, 120.5 fF of the core's 350.8 fF, and made code 15 run 1.8% slow at tt. The core is now simulated from a netlist that subtracts them (Extraction, in the datasheet).
 - **Magic counted the cs diffusion twice.** One shorted dummy of the pair was given the whole cs node (12.4 um2, 94.2 um) as its source, on top of every finger's own share, so Magic's netlist held 23.1 um2 on cs, about 12 fF more than is drawn. The merged netlist gives a shorted dummy's source only what the rest of its node leaves. With Magic's MIM terms kept, this alone moved the model's and the searched high edge of code 0 at tt from 5.149 to 5.143 GHz, and every other edge of codes 0, 8 and 15 by 1 to 3 MHz.
 - **Merged fingers with nf moved the slow and fast corners.** The first merged netlist wrote each device as one instance of its summed width with nf fingers. The kit's nfet wrapper sizes its corner threshold shift by the instance's width, so the merged 24 um M_inj got 21.1 mV at ss where each 4 um finger gets 23.9 mV. At ss_cold M_inj then drew 2.4% more than in Magic's netlist, settle times came out 0.42 to 0.48 ns shorter and the model's low edge at 4.8 GHz moved 7 MHz, against 2 MHz allowed. Each merged device is now one finger with m copies and the kit's mult, which sizes the mismatch draw by the whole area, and the lock bench at ss_cold then gave exactly Magic's codes, settle times, swings and model edges.
-- **The tail path was over the kit's current limits.** At ff_hot (2.73 mA, limits derated by 0.8 for 95 C) the 4 via2 from M_inj's tap strip to the vssa lines ran at 1.78 times their limit, M_inj's inner met1 source straps at 1.56 and the 6 via2 from the cs band at 1.18. M_inj now takes its drain current out through met2 over the lower half of the strip and its source current through met2 over the upper half, into a met1 and met2 plate with 8 via2 at each 1.8 um vssa line, and cs reaches met3 through 12 via2. The worst segment is now at 0.85.
+- **The tail path was over the kit's current limits.** At ff_hot (2.73 mA, limits derated by 0.8 for 95 C) the 4 via2 from M_inj's tap strip to the vssa lines ran at 1.78 times their limit, M_inj's inner met1 source straps at 1.56 and the 6 via2 from the cs band at 1.18. M_inj now takes its drain current out through met2 over the lower half of the strip and its source current through met2 over the upper half, into a met1 and met2 plate with 8 via2 at each 1.8 um vssa line, and cs reaches met3 through 12 via2. The worst segment is now at 0.85. On Magic's netlist the repair (commit 7c4bc2a against bba0457, the core bench at three corners on one machine) moved the tail by under 0.1% and the swing by under 0.3%, and code 15 ran 3 to 4 MHz (0.2%) lower, mostly from the bank switches' added end diffusion and the pair's gate rails.
 - **Twelve 2 um fingers for M_inj cut the extracted tail.** The kit's model applies its narrow-width effect to each extracted finger, and hardly at all to the schematic's w with nf. Twelve separate 2 um fingers drew 9% less than six of 4 um at tt in a DC mirror against the replica, and the core bench at ff_hot fell from 2.727 to 2.387 mA and from 1801 to 1601 mVpp. M_inj keeps six 4 um fingers.
 - **Wider vssa lines came too near the trim MIM.** Widened towards the axis, their met3 came within 0.95 um of XCd's capm (Magic capm.11 asks 1.34 um). They now widen outwards only.
 - **The tank blocks met the vssa stack at the pair's tap.** Grown to reach the pair's new gate rails, each met2 block is wider than 3 um and came within 0.25 um of the stack (KLayout m2.3ab and Magic met2.3b ask 0.28 um). The pair's tap strip moved 0.2 um down.
@@ -54,6 +54,8 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **CI took 348 CPU minutes.** The whole macro's runs cost most where the noise currents' 20 ps breakpoints are, and lockrange searched three codes at three corners with one-sided widening. The noise now stops 18 ns after pd release, the lock bench fits the tuning line to codes 0 and 15 in place of a 16-code sweep, each edge is bisected inside a bracket set from the windows measured so far, away from tt lockrange searches only the band's end that the corner moves toward, and every ngspice run of every command bench takes a slot of one pool of the cores. On the lock bench at tt, with the core's schematic, the codes and lock verdicts were unchanged, settle times moved by at most 0.44 ns, swings by 4 mV and the supply current by 0.1%, and the bench's CPU time fell from 714 s to 256 s. Stopping the noise at 20 ns in place of 30 ns then left the lock verdict, final phase, settle time and swing of a tt and an ss_cold mismatch lock run unchanged, and the code 15 free-running frequency at ss_cold within 3 kHz, while the runs took 13 to 16% less time. The code 8 window on the core's schematic came out at 4.176 to 4.643 GHz in 100 ns runs, against 4.175 to 4.640 GHz from the old search, whose last step was 5.6 MHz.
 - **CI still took 150 CPU minutes with the drawn core and the mismatch rows.** The extracted core has 70 transistors, one for each finger, where its schematic has 15, and 175 wiring capacitors, which made every run about 22% slower, and the mismatch row adds 40 runs. Two cuts went in. KLU for the harness's transients gave crossings equal to 1e-17 s and ran 6 to 15% sooner, and a low-edge bracket that holds code 15's edge at ff_hot (3.9% below twice the free-running frequency) saved the six runs that moving the bracket had cost. Two more were tried on the six edge pairs of the schematic search at tt and left out. A 7 or 10 ps step moved edges by over 2 MHz (code 0's 5.399 GHz and code 8's 4.643 GHz no longer locked), and 40 or 100 ps noise samples saved 7 or 11% but turned code 0's 4.968 GHz to locked, a 2 MHz move. The whole CI then took 118.2 CPU minutes on 8 cores, at commit 0d1e57d.
 - **The shorted-coil window missed its bracket.** The first bracket put its low edge 2.5 to 5% below twice the free-running frequency, but the window lies mostly above, with its low edge 2.4% below. The search moved the bracket once, at the cost of seven runs. The brackets now come from the measured edges.
+- **make wake stopped without matplotlib.** On a fresh clone the README's first command ran the model's runs and the lock run and then stopped in doc/plots.py, because nothing installed matplotlib and CI never imported the plotting code. `make wake` and `make unit` now install NumPy, matplotlib and KLayout's module where they are missing, with the step that .ci/run uses, and a unit test draws the wake-up plot from a known wave.
+- **CI took 121 minutes pinned to two cores with the merged netlist.** The clean clone of commit 0f355c2 on cores 0 and 1 (HALVER_JOBS=2, empty HOME) took 7282 s and 226 CPU minutes, against 100 minutes, though other runs shared the machine for about half of it. The merged netlist had cut a lock run of the whole macro by about a third, but the lock map, the lockrange searches and the model's parameter runs still took most of the time, and the start-up deck and its planted fault took about 27 CPU minutes between them. Three cuts went in, each compared on the same cases. One free-running run that steps code 0 to code 15 replaced the two runs that fit the tuning line in the lock, lockrange, lockmap and mismatch benches. In the mismatch bench (commit f1e35ce) samples 1 and 2 at ss_cold, whose tuning lines put 4.2 GHz within 1.31 and 0.80 MHz (in free-running frequency) of the midpoint between codes 6 and 7, one on each side, kept their codes and every lock figure, and their free-running frequencies moved by at most 20 kHz. The lock bench at ss_cold, tt and ff_hot then gave the same codes, lock verdicts, settle times, swings and model windows, and only the free-running figures moved (M_inj's current by up to 0.3%, swings by 1 mV), and lockrange at tt gave the same edges. The peaking search bisects brackets of 1.25% about the edges measured so far four times in place of 2.5% brackets five times, which keeps its 3.5 MHz step and saved four runs; the ratio moved from 1.571 to 1.565, within that step. The start-up deck caps its step at 1 ns in place of 0.5 ns. Over the 30 samples its currents moved by under 0.01% and every time to 98% by at most 0.07 ns, against 0.02 ns between 0.5 ns and a 0.1 ns reference in the slowest sample, and it runs in half the time. Two other start-up cuts were left out: a 2 ns cap moved one time to 98% by 0.75 ns, and a 5 ns cap with a 0.5 ns grid from just before the pd pulse moved them by up to 0.28 ns, because the state that the ramp leaves matters.
 - **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
 
 ## Model and test logic
@@ -65,3 +67,4 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The model ran slowly in Verilator.** Its outputs were computed in an always block sensitive to everything it read, so Verilator reevaluated the 720-step pulling integral on every event, and the logic bench took about 50 s. The block now waits on pd, f_in, code and the parameter file only, which gave the same results in 0.6 s.
 - **The first planted replica slip stopped the tank.** With the replica three times too wide, M_inj's current fell to a third and no corner oscillated, so the core bench failed and printed no swing. The planted slip now doubles the replica, which still stops code 15 at ss_cold, and the core bench prints the swing of a tank that does not start (0.75 mVpp at ss_cold).
 - **CI took 192 CPU minutes with the model, the lock map and the logic.** The clean clone of commit 8c7180d ran in 26.8 minutes on 8 cores and 192.0 CPU minutes, over the 190 that a 2-core machine allows. 45 of lockrange's 63 search runs went to ss_cold and ff_hot, and ss_cold moved two brackets because its model edges lay up to 17 MHz below the searched ones. A first cut (commit d6d6946) halved an even bracket twice away from tt and the peaking search five times in place of six, which took ss_cold from 27 search runs to 15, but that clean clone still took 193.1 CPU minutes, run beside a single-thread lockmap measurement, because a run's CPU time grows when the machine is loaded. The cut that stands drops the two steps of the model's run that lay outside every window (+5.1% and -6.4%), which shortens it from 109 to 99 ns, ends the lock runs at 70 ns in place of 80, bisects every lockrange edge twice in an even 0.9% bracket (about 10 MHz, so the code 8 range at tt reads 9.74% in place of 10.00%), and holds a code near an edge for 60 ns in place of 70 in the lock map's transistor scans. A first version of this cut also dropped the model's +2% and -2% steps. It held at tt, where the lock map still matched, but at ff_hot, where the windows reach only about 3% either side, 5 or 6 steps held, too few for the fit's six parameters, and the lock and lockrange benches stopped there (clean clone of commit faeded2). Those two steps are back. With the cut as it stands, the lock runs at ss_cold and ff_hot gave the same codes, lock verdicts and settle times as before and swings within 1 mVpp, and the lock map at tt still matched in all 48 bits.
+- **The MIM correction put a window edge on the lock map's input.** With the met4 terms of the MIMs taken out, every window at tt moved up by about 1.5%, and code 9's high edge in the model came to 4.4998 GHz, 0.2 MHz below the lock map's 4.5 GHz input. The transistors hold code 9 there (a run from lock held 4.5 and 4.503 GHz for 800 ns with under 0.02 degree of drift), so the logic around the model mapped it unlocked where the transistors lock (clean clone of commit 0f355c2). The model's high edges lie up to 9 MHz inside the transistors', because the steps nearest a high edge are still settling at the end of their 5 ns, and the plan's 1 MHz edge budget was never met; the earlier maps matched because no edge lay that near an input. Three refits of the same parameter runs were tried offline: settled steps only moved code 9's edge further in (4.4931 GHz), half the input in place of the measured tank frequency for held steps moved the high edges out by 8 to 14 MHz and most low edges out by 4 to 13 MHz, which put code 5 at 4.8 GHz inside, and a window that holds every held step mended code 9 but also put code 5 at 4.8 GHz inside, whose 4.8018 GHz step held for its 5 ns while the transistors slip at 4.8 GHz. The row stands in the pending list until the model's edges come to about 1 MHz.
