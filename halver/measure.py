@@ -166,9 +166,6 @@ def settle_time(out_rising, f_in, t_ref, t_start, t_end, window_ns=20.0, windows
 
 # STEPPED INPUT
 
-Step = namedtuple("Step", "frequency phase drift tank")
-
-
 def input_phase(steps, times):
     """Input phase in cycles at each time, for frequency steps [(start, frequency), ...] from time
     zero with a continuous phase."""
@@ -188,30 +185,60 @@ def input_phase(steps, times):
     return accumulated[index] + frequencies[index] * (times - starts[index])
 
 
-def step_phases(out_rising, steps, t_end, hold=0.4):
-    """Phase p = 2 theta_out - phi_in (radians) over the last hold of every step: [Step, ...].
+Track = namedtuple("Track", "frequency times phases")
 
-    At an output rising crossing theta_out is a whole number of turns, so p is minus the input
-    phase there. Each Step gives the step's input frequency, the circular mean of p in [0, 2 pi),
-    its spread (largest minus least, unwrapped) and the mean tank frequency over the same
-    crossings, which equals half the input once p holds still.
-    """
+# A step that still converges has its per-cycle phase increments dying out: the last under this
+# and the mean of the last three under half that of the first three. Anything else slips, which
+# also catches a slow slip whose phase moves too little in one step to fail a drift test.
+CONVERGED_INCREMENT = 0.02  # radians a tank cycle, about 3.5 MHz of tank detuning
+CONVERGED_RATIO = 0.5
+
+
+def step_tracks(out_rising, steps, t_end):
+    """Phase p = 2 theta_out - phi_in (radians, unwrapped) at every output rising crossing of
+    every step: [Track, ...]."""
     out_rising = np.asarray(out_rising, dtype=float)
     ends = [start for start, _ in steps[1:]] + [t_end]
     found = []
     for (start, frequency), end in zip(steps, ends):
         if end <= start:
             raise MeasureError(f"step at {start} s ends before it starts")
-        begin = end - hold * (end - start)
-        inside = out_rising[(out_rising > begin) & (out_rising <= end)]
-        if len(inside) < 4:
-            raise MeasureError(f"{len(inside)} output crossings in the step at {start:.3g} s, need 4")
+        inside = out_rising[(out_rising > start) & (out_rising <= end)]
+        if len(inside) < 7:
+            raise MeasureError(f"{len(inside)} output crossings in the step at {start:.3g} s, need 7")
         turns = -input_phase(steps, inside)
-        phase = np.unwrap(2 * np.pi * (turns - np.floor(turns)))
-        mean = float(np.angle(np.exp(1j * phase).mean()) % (2 * np.pi))
-        tank = 1.0 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
-        found.append(Step(frequency, mean, float(phase.max() - phase.min()), float(tank)))
+        found.append(Track(frequency, inside, np.unwrap(2 * np.pi * (turns - np.floor(turns)))))
     return found
+
+
+def converging(track):
+    """True when the step's phase increments die out, so the step holds."""
+    increments = np.abs(np.diff(track.phases))
+    return bool(increments[-1] < CONVERGED_INCREMENT
+                and increments[-3:].mean() < CONVERGED_RATIO * increments[:3].mean())
+
+
+def settled_phase(track):
+    """The phase that a converging step heads for, in [0, 2 pi).
+
+    Near the centre the increments fall geometrically, so the rest of the movement is the last
+    increment times r / (1 - r), r the median ratio of the last four. A ratio outside (0, 0.9),
+    as in a ring, adds nothing.
+    """
+    increments = np.diff(track.phases)[-4:]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = float(np.median(increments[1:] / increments[:-1]))
+    rest = increments[-1] * ratio / (1 - ratio) if 0 < ratio < 0.9 else 0.0
+    return float((track.phases[-1] + rest) % (2 * np.pi))
+
+
+def bottleneck(track):
+    """The slowest cycle of a slipping step: (tank frequency, phase in [0, 2 pi)) over that cycle."""
+    increments = np.abs(np.diff(track.phases))
+    slowest = int(np.argmin(increments))
+    tank = 1.0 / (track.times[slowest + 1] - track.times[slowest])
+    phase = (track.phases[slowest] + track.phases[slowest + 1]) / 2
+    return float(tank), float(phase % (2 * np.pi))
 
 
 def swing_rise(time, v_p, v_n, t_start, level_mv):
@@ -395,3 +422,71 @@ def find_edge(locks, inside, outside, steps=6, moves=3):
             continue
         return Edge(near, far, calls)
     raise MeasureError(f"no edge found after moving the bracket {moves} times (last {inside} to {outside})")
+
+
+def find_edge_near(locks, guess, inside, outside, *, offset, resolution, runs=12, parallel=None):
+    """One edge of a lock window about a guess at it: Edge(locked, unlocked, calls).
+
+    locks is a callable f -> bool, and inside and outside are the ends of a bracket about the
+    guess, inside locked and outside not, which set the edge's side. The first two runs are at
+    offset either side of the guess, inside and outside, at once through parallel (a callable
+    (function, items) -> list). If the inside one locks and the outside one does not, they are
+    the answer. Otherwise the bisection goes beyond the probe that failed, between it and the
+    bracket's end on that side, until the two ends are at most resolution apart; an end that
+    no run confirms is run at the end, and if it proves wrong the bracket moves past it by its
+    own width, as find_edge does. The returned ends are always simulated points, and a search
+    that takes more than runs runs, or sees the outside probe lock and the inside one not,
+    fails with MeasureError.
+    """
+    numbers = (guess, inside, outside, offset, resolution)
+    if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
+        raise MeasureError(f"the edge search needs finite numbers, got {numbers}")
+    if inside == outside:
+        raise MeasureError("inside must differ from outside")
+    if offset <= 0 or resolution < 2 * offset:
+        raise MeasureError(f"the probe offset {offset} must be positive and at most half the resolution {resolution}")
+    out = 1 if outside > inside else -1
+    if not (out * (guess - inside) > offset and out * (outside - guess) > offset):
+        raise MeasureError(f"the guess {guess} must lie more than {offset} inside the bracket {inside} to {outside}")
+    if runs < 2:
+        raise MeasureError("the edge search needs at least two runs")
+    parallel = parallel or (lambda function, items: [function(item) for item in items])
+    calls = 0
+
+    def probe(*frequencies):
+        nonlocal calls
+        if calls + len(frequencies) > runs:
+            raise MeasureError(f"no edge within {resolution} after {calls} runs about {guess} "
+                               f"(last {near} locked to {far} not)")
+        calls += len(frequencies)
+        return [bool(verdict) for verdict in parallel(locks, list(frequencies))]
+
+    near, far = guess - out * offset, guess + out * offset
+    near_locks, far_locks = probe(near, far)
+    if far_locks and not near_locks:
+        raise MeasureError(f"{far} locks and {guess - out * offset} does not: the lock is not monotonic about {guess}")
+    # the bisection's ends: the probe that failed (simulated) and the bracket's end past it (trusted)
+    near_seen = far_seen = True
+    width = abs(outside - inside)
+    if far_locks:
+        near, far, far_seen = far, outside, False
+    elif not near_locks:
+        near, far, near_seen = inside, near, False
+    while True:
+        while abs(far - near) > resolution * (1 + 1e-9):
+            middle = (near + far) / 2
+            if probe(middle)[0]:
+                near, near_seen = middle, True
+            else:
+                far, far_seen = middle, True
+        if not far_seen:
+            far_seen = True
+            if probe(far)[0]:
+                near, far, far_seen = far, far + out * width, False
+                continue
+        if not near_seen:
+            near_seen = True
+            if not probe(near)[0]:
+                near, far, near_seen = near - out * width, near, False
+                continue
+        return Edge(near, far, calls)

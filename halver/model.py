@@ -11,7 +11,7 @@ MODEL = os.path.join(bench.ROOT, "model")
 SOURCES = [os.path.join(MODEL, "halver_model.sv"), os.path.join(MODEL, "halver_model_table.sv")]
 
 Relation = namedtuple("Relation", "center offset shape low high delay residual")
-Code = namedtuple("Code", "relation swing bias_time build_time free_running points")
+Code = namedtuple("Code", "relation swing bias_time build_time free_running tracks brackets")
 Window = namedtuple("Window", "low high center swing free_running")
 Pick = namedtuple("Pick", "code pulled wake")
 
@@ -129,21 +129,21 @@ def half_windows(fit):
 # PARAMETER RUNS
 # One run a code: the clock starts at twice the code's free-running frequency with pd released
 # at 2 ns and locks, then steps up the high side and down the low side with its phase continuous.
-# Steps past an edge slip and are dropped, and the one after them relocks.
+# Each side is walked outward to its first step that does not converge, so that a settled step
+# inside and a slipping step outside bracket the edge, and the steps beyond are dropped. The
+# last two high steps and the last low step reach past every edge measured so far.
 LOCK_START = 24e-9
 STEP_TIME = 5e-9
-OFFSETS = (0.010, 0.020, 0.026, 0.031, 0.036, 0.041, 0.046,
-           -0.010, -0.020, -0.028, -0.034, -0.040, -0.046, -0.052, -0.058)
-HOLD = 0.5  # of each step, judged at its end
-# p may still be moving at the end of a step, since the tank frequency follows it, but a step
-# that turns p by more than this is slipping.
-HELD = 0.2  # radians
-# The first step of the low side relocks from the high side's last step, which may have slipped,
+OFFSETS = (0.010, 0.020, 0.026, 0.031, 0.036, 0.041, 0.046, 0.051, 0.056,
+           -0.010, -0.020, -0.028, -0.034, -0.040, -0.046, -0.052, -0.058, -0.064)
+# The first step of the low side relocks from the high side's last step, which has slipped,
 # so its amplitude has not settled and it is left out.
 RELOCK = 1 + next(index for index, offset in enumerate(OFFSETS) if offset < 0)
 SWING_RISE = 0.9  # of the locked swing, for the build-up time
 
 REPLICA = "@m.xdut.xsupport.xmrep.msky130_fd_pr__nfet_01v8[id]"
+
+Bracket = namedtuple("Bracket", "inside outside")  # input frequencies (Hz); outside None when every step held
 
 
 def step_plan(f_first):
@@ -153,16 +153,69 @@ def step_plan(f_first):
     return steps, LOCK_START + len(OFFSETS) * STEP_TIME
 
 
+def walk(tracks, indices):
+    """Steps of one side that converge, from the centre out to the first that does not:
+    ([index, ...], Bracket, index of that first step or None)."""
+    held = []
+    for index in indices:
+        if not measure.converging(tracks[index]):
+            if not held:
+                raise measure.MeasureError(f"the first step of a side, at {tracks[index].frequency:.6e} Hz, slips")
+            return held, Bracket(tracks[held[-1]].frequency, tracks[index].frequency), index
+        held.append(index)
+    return held, Bracket(tracks[held[-1]].frequency, None), None
+
+
+def sides(tracks):
+    """The converging steps of both sides, each side's bracket and the first high step that slips:
+    ([index, ...], {side: Bracket}, index or None)."""
+    high, high_bracket, slip = walk(tracks, range(1, RELOCK))
+    low, low_bracket, _ = walk(tracks, range(RELOCK + 1, len(tracks)))
+    return high + low, {1: high_bracket, -1: low_bracket}, slip
+
+
+def clamp(fit, brackets):
+    """The relation with each side's strength set so that its edge lies inside that side's bracket."""
+    scale = np.sqrt(1.0 - fit.shape ** 2)
+    strengths = {-1: fit.low, 1: fit.high}
+    for side, bracket in brackets.items():
+        edge = 2 * (fit.center + side * strengths[side] / scale)
+        outside = bracket.outside if bracket.outside is not None else side * np.inf
+        low, high = sorted((bracket.inside, outside))
+        bounded = min(max(edge, low), high)
+        strengths[side] = side * (bounded / 2 - fit.center) * scale
+        if strengths[side] <= 0:
+            raise measure.MeasureError(f"the edge at {bounded:.6e} Hz lies across the centre {2 * fit.center:.6e} Hz")
+    return fit._replace(low=float(strengths[-1]), high=float(strengths[1]))
+
+
+def fit_steps(tracks):
+    """The relation of one parameter run's steps, each edge inside its bracket: (Relation, {side: Bracket})."""
+    # A converging step is taken at the phase that it heads for, where the tank runs at half the
+    # input. Its mean over the step still lags the step before and pulls the relation inward.
+    held, brackets, slip = sides(tracks)
+    tanks = [tracks[index].frequency / 2 for index in held]
+    phases = [measure.settled_phase(tracks[index]) for index in held]
+    frequencies = [tracks[index].frequency for index in held]
+    # The high edge is a saddle-node: just past it the tank crawls through the relation's peak, so
+    # the slowest cycle of the first high step that slips is a point of the relation near its
+    # peak. The low edge is not (just past it the tank beats at 70 MHz or more), so it gets none.
+    if slip is not None:
+        tank, phase = measure.bottleneck(tracks[slip])
+        tanks.append(tank)
+        phases.append(phase)
+        frequencies.append(tracks[slip].frequency)
+    fit = fit_relation(tanks, phases, frequencies)
+    return clamp(fit, brackets), brackets
+
+
 def code_run(corner, densities, folder, code, f_free, seed):
-    """The parameter run of one code: Code, with its locked points."""
+    """The parameter run of one code: Code, with its steps and brackets."""
     steps, tstop = step_plan(2 * f_free)
     data = bench.lock_run(corner, densities, folder, f_in=steps[0][1], code=code, tstop=tstop,
                           seed=seed, steps=steps, vectors=[REPLICA])
-    found = measure.step_phases(bench.tank_edges(data), steps, tstop, HOLD)
-    # the first step still holds the wake-up
-    points = [step for index, step in enumerate(found) if index not in (0, RELOCK) and step.drift < HELD]
-    fit = fit_relation([step.tank for step in points], [step.phase for step in points],
-                       [step.frequency for step in points])
+    tracks = measure.step_tracks(bench.tank_edges(data), steps, tstop)
+    fit, brackets = fit_steps(tracks)
 
     time = data["time"]
     first_end = steps[1][0]
@@ -175,7 +228,7 @@ def code_run(corner, densities, folder, code, f_free, seed):
     rise = measure.swing_rise(time, data["v(out_p)"], data["v(out_n)"], bench.PD_RELEASE, SWING_RISE * swing)
     if rise is None:
         raise measure.MeasureError(f"code {code}: the tank never built up to {SWING_RISE:.0%} of its swing")
-    return Code(fit, swing, bias, max(rise - bias, 0.0), f_free, found)
+    return Code(fit, swing, bias, max(rise - bias, 0.0), f_free, tracks, brackets)
 
 
 def code_runs(corner, densities, codes, frequencies, label="model"):
@@ -207,17 +260,20 @@ def build(corner, densities, codes, tuning, inputs=()):
     return params, found, windows, picks
 
 
-def search_window(corner, densities, code, window, inward, outward, steps):
-    """One code's edges on transistors, bisected in brackets about the model's window: (low, high) Edges.
+def search_window(corner, densities, code, window, reach, **options):
+    """One code's edges on transistors, searched about the model's: (low, high) Edges.
 
-    inward and outward are fractions of each edge frequency, and every run starts locked at the
-    window's centre.
+    Each edge is probed either side of the model's edge and, where a probe fails, bisected
+    beyond it in a bracket reaching reach (a fraction of the edge frequency) from the model's
+    edge, by bench.edges with guesses (options: offset, resolution, runs). Every run starts
+    locked at the window's centre.
     """
-    brackets = {-1: (window.low * (1 + inward), window.low * (1 - outward)),
-                1: (window.high * (1 - inward), window.high * (1 + outward))}
+    brackets = {-1: (window.low * (1 + reach), window.low * (1 - reach)),
+                1: (window.high * (1 - reach), window.high * (1 + reach))}
     folder = os.path.join(corner.folder, f"code{code:02d}")
     found = bench.edges(corner, densities, folder, code, window.center, brackets,
-                        seed=corner.seed, steps=steps)
+                        seed=corner.seed, guesses={-1: window.low, 1: window.high},
+                        tstop=bench.SETTLED_TSTOP, **options)
     return found[-1], found[1]
 
 

@@ -80,12 +80,13 @@ class SteppedInput(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 measure.input_phase(steps, [0.0])
 
-    def test_step_phases_of_a_known_lock(self):
+    def test_tracks_of_a_known_lock(self):
         # a tank locked at half of each step, 30 degrees of p behind on the second step
         t_end = 30e-9
-        times, phase = [], []
+        times = []
+        lags = {4.0e9: 0.2, 4.4e9: 0.2 + np.radians(30), 4.2e9: 0.1}
         for (start, frequency), end in zip(self.STEPS, [10e-9, 20e-9, t_end]):
-            lag = {4.0e9: 0.2, 4.4e9: 0.2 + np.radians(30), 4.2e9: 0.1}[frequency]
+            lag = lags[frequency]
             turns = measure.input_phase(self.STEPS, [start])[0]
             first = np.ceil((turns + lag / (2 * np.pi)) / 2) * 2
             for cycle in np.arange(first, 1e9, 2):
@@ -93,25 +94,188 @@ class SteppedInput(unittest.TestCase):
                 if time > end:
                     break
                 times.append(time)
-        found = measure.step_phases(np.array(times), self.STEPS, t_end, 0.5)
-        self.assertEqual([step.frequency for step in found], [4.0e9, 4.4e9, 4.2e9])
-        for step, lag in zip(found, (0.2, 0.2 + np.radians(30), 0.1)):
-            self.assertAlmostEqual(step.phase, lag, delta=1e-6)
-            self.assertLess(step.drift, 1e-6)
-            self.assertAlmostEqual(step.tank / (step.frequency / 2), 1, delta=1e-9)
+        found = measure.step_tracks(np.array(times), self.STEPS, t_end)
+        self.assertEqual([track.frequency for track in found], [4.0e9, 4.4e9, 4.2e9])
+        for track in found:
+            self.assertTrue(np.allclose(track.phases % (2 * np.pi), lags[track.frequency], atol=1e-6))
 
-    def test_slipping_step_drifts(self):
-        # a tank 20 MHz off half the input turns p by 2 pi 40 MHz
+    def test_slipping_track(self):
+        # a tank 20 MHz below half the input turns p back by 2 pi 40 MHz a second
         steps = [(0.0, 4.4e9)]
         times = np.arange(1, 200) / 2.18e9
-        found = measure.step_phases(times, steps, times[-1], 0.5)[0]
-        first = times[times > times[-1] / 2][0]
-        self.assertAlmostEqual(found.drift, 2 * np.pi * 40e6 * (times[-1] - first), delta=0.01)
-        self.assertAlmostEqual(found.tank / 2.18e9, 1, delta=1e-9)
+        track = measure.step_tracks(times, steps, times[-1])[0]
+        self.assertAlmostEqual((track.phases[-1] - track.phases[0]) / (times[-1] - times[0]),
+                               -2 * np.pi * 40e6, delta=2 * np.pi * 1e3)
+        self.assertFalse(measure.converging(track))
 
     def test_empty_step_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.step_phases(np.array([1e-9, 2e-9]), self.STEPS, 30e-9)
+            measure.step_tracks(np.array([1e-9, 2e-9]), self.STEPS, 30e-9)
+
+
+def read_steps_case(name):
+    """Crossings of a parameter run up to the end of one step, from tests/cases: (steps, end, crossings)."""
+    values, crossings = {}, []
+    with open(os.path.join(CASES, name)) as handle:
+        for line in handle:
+            tokens = line.split()
+            if not tokens or tokens[0].startswith("#"):
+                continue
+            if len(tokens) == 2:
+                values[tokens[0]] = float(tokens[1])
+            else:
+                crossings.append(float(tokens[0]))
+    steps, _ = model.step_plan(values["f_first"])
+    step = int(values["step"])
+    return steps[:step + 1], values["end"], np.array(crossings)
+
+
+class RunSteps(unittest.TestCase):
+    """Step 7 (+4.6%) of the tt parameter runs of codes 9 and 5, from the lock map bench."""
+
+    def test_converging_step(self):
+        # the increments fall from 0.055 to 0.010 rad and the transistors lock there
+        steps, end, crossings = read_steps_case("steps_code09_tt.txt")
+        track = measure.step_tracks(crossings, steps, end)[-1]
+        increments = np.abs(np.diff(track.phases))
+        self.assertGreater(increments[:3].mean(), 0.04)
+        self.assertLess(increments[-1], 0.012)
+        self.assertTrue(measure.converging(track))
+
+    def test_slow_slip(self):
+        # p moves less than 0.2 rad over the last half of the step, which passed for held,
+        # but the increments stay near 0.04 rad, so the step slips
+        steps, end, crossings = read_steps_case("steps_code05_tt.txt")
+        track = measure.step_tracks(crossings, steps, end)[-1]
+        half = track.phases[track.times > end - 2.5e-9]
+        self.assertLess(half.max() - half.min(), 0.2)
+        self.assertGreater(np.abs(np.diff(track.phases))[-1], 0.035)
+        self.assertFalse(measure.converging(track))
+
+    def test_earlier_steps_converge(self):
+        for name in ("steps_code09_tt.txt", "steps_code05_tt.txt"):
+            steps, end, crossings = read_steps_case(name)
+            tracks = measure.step_tracks(crossings, steps, end)
+            self.assertTrue(all(measure.converging(track) for track in tracks[1:-1]), name)
+
+
+def adler_crossings(steps, t_end, center, offset, shape, low, high, dt=2e-12):
+    """Output rising crossings of a tank that obeys the locking relation at once (first-order
+    Adler): dp/dt = 2 pi (2 f_tank(p) - f_in), f_tank = center + K g(p - offset)."""
+    def tank(phase):
+        q = np.angle(np.exp(1j * (phase - offset)))
+        g = np.sin(q) / (1 + shape * np.cos(q))
+        return center + (high if g >= 0 else low) * g
+
+    starts = [start for start, _ in steps] + [t_end]
+    # locked on the first step, on the stable side of the relation
+    target = (steps[0][1] / 2 - center) / (high if steps[0][1] / 2 > center else low)
+    qs = np.linspace(-2, 2, 40001)
+    stable = qs[np.argmin(np.abs(np.sin(qs) / (1 + shape * np.cos(qs)) - target))]
+    phase = offset + stable
+    times, thetas = [0.0], []
+    time = 0.0
+    for index, (start, frequency) in enumerate(steps):
+        while time < starts[index + 1] - dt / 2:
+            rate = lambda value: 2 * np.pi * (2 * tank(value) - frequency)
+            k1 = rate(phase)
+            k2 = rate(phase + dt / 2 * k1)
+            k3 = rate(phase + dt / 2 * k2)
+            k4 = rate(phase + dt * k3)
+            phase += dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            time += dt
+            times.append(time)
+            thetas.append(phase)
+    times = np.array(times[1:])
+    input_turns = measure.input_phase(steps, times)
+    output_turns = (np.array(thetas) / (2 * np.pi) + input_turns) / 2
+    whole = np.floor(output_turns)
+    index = np.flatnonzero(np.diff(whole) > 0)
+    fraction = (whole[index + 1] - output_turns[index]) / (output_turns[index + 1] - output_turns[index])
+    return times[index] + fraction * dt
+
+
+class AdlerRecord(unittest.TestCase):
+    """A synthetic parameter run of a tank with a known relation, through the model's step fit."""
+    CENTER, OFFSET, SHAPE, LOW, HIGH = 2.245e9, 1.3, 0.6, 90e6, 80e6
+
+    @classmethod
+    def setUpClass(cls):
+        cls.steps, t_end = model.step_plan(4.5e9)
+        crossings = adler_crossings(cls.steps, t_end, cls.CENTER, cls.OFFSET, cls.SHAPE, cls.LOW, cls.HIGH)
+        cls.tracks = measure.step_tracks(crossings, cls.steps, t_end)
+        cls.fit, cls.brackets = model.fit_steps(cls.tracks)
+        scale = np.sqrt(1 - cls.SHAPE ** 2)
+        cls.edges = {-1: 2 * (cls.CENTER - cls.LOW / scale), 1: 2 * (cls.CENTER + cls.HIGH / scale)}
+
+    def test_brackets_hold_the_edges(self):
+        # 4.690 GHz and 4.265 GHz, +4.2% and -5.2% of the first step
+        for side, edge in self.edges.items():
+            bracket = self.brackets[side]
+            self.assertIsNotNone(bracket.outside)
+            self.assertLess(min(bracket.inside, bracket.outside), edge)
+            self.assertGreater(max(bracket.inside, bracket.outside), edge)
+            self.assertLess(abs(bracket.inside - bracket.outside), 0.011 * edge)
+
+    def test_edges_within_a_megahertz(self):
+        low, high = model.half_windows(self.fit)
+        self.assertAlmostEqual(2 * (self.fit.center + high), self.edges[1], delta=1e6)
+        self.assertAlmostEqual(2 * (self.fit.center - low), self.edges[-1], delta=1e6)
+
+    def test_relation_recovered(self):
+        # the centre to the plan's 1 MHz edge budget; it came out 0.62 MHz low, pulled by the last
+        # low step's settled phase, which the slowing near the edge leaves 0.27 MHz short
+        self.assertAlmostEqual(self.fit.center, self.CENTER, delta=1e6)
+        self.assertAlmostEqual(self.fit.shape, self.SHAPE, delta=0.05)
+        self.assertAlmostEqual(self.fit.high / self.HIGH, 1, delta=0.02)
+        self.assertAlmostEqual(self.fit.low / self.LOW, 1, delta=0.02)
+
+
+class Walk(unittest.TestCase):
+    def track(self, frequency, increments):
+        return measure.Track(frequency, np.arange(len(increments) + 1) * 0.45e-9,
+                             np.concatenate(([0.0], np.cumsum(increments))))
+
+    def test_bracket_is_last_held_and_first_slip(self):
+        held = [0.06, 0.04, 0.03, 0.02, 0.01, 0.007, 0.005, 0.003]
+        slip = [0.06, 0.055, 0.05, 0.045, 0.042, 0.04, 0.04, 0.041]
+        tracks = [self.track(4.5e9 * (1 + offset), held) for offset in (0.01, 0.02, 0.03)]
+        tracks += [self.track(4.5e9 * 1.04, slip), self.track(4.5e9 * 1.05, held)]
+        found, bracket, slip = model.walk(tracks, range(len(tracks)))
+        self.assertEqual(found, [0, 1, 2])
+        self.assertEqual(bracket, model.Bracket(4.5e9 * 1.03, 4.5e9 * 1.04))
+        self.assertEqual(slip, 3)
+
+    def test_every_step_held(self):
+        held = [0.06, 0.04, 0.03, 0.02, 0.01, 0.007, 0.005, 0.003]
+        tracks = [self.track(4.5e9 * (1 - offset), held) for offset in (0.01, 0.02)]
+        found, bracket, slip = model.walk(tracks, range(2))
+        self.assertEqual((bracket.outside, slip), (None, None))
+
+    def test_bottleneck_is_the_slowest_cycle(self):
+        # increments 0.06 down to 0.03 and back up: the slowest cycle is the fourth
+        track = self.track(4.6e9, [0.06, 0.05, 0.04, 0.03, 0.035, 0.05])
+        tank, phase = measure.bottleneck(track)
+        self.assertAlmostEqual(tank, 1 / 0.45e-9, delta=1)
+        self.assertAlmostEqual(phase, 0.15 + 0.03 / 2, places=9)
+
+    def test_first_step_slipping_fails(self):
+        slip = [0.06, 0.055, 0.05, 0.045, 0.042, 0.04, 0.04, 0.041]
+        with self.assertRaises(measure.MeasureError):
+            model.walk([self.track(4.6e9, slip)], range(1))
+
+    def test_clamp_either_side(self):
+        fit = model.Relation(2.25e9, 0.0, 0.6, 80e6, 80e6, 0.0, 0.0)
+        # the fitted edges, 4.7 and 4.3 GHz, lie outside the high bracket and inside the low one
+        brackets = {1: model.Bracket(4.62e9, 4.65e9), -1: model.Bracket(4.35e9, 4.32e9)}
+        clamped = model.clamp(fit, brackets)
+        low, high = model.half_windows(clamped)
+        self.assertAlmostEqual(2 * (clamped.center + high), 4.65e9, delta=1)
+        self.assertAlmostEqual(2 * (clamped.center - low), 4.32e9, delta=1)
+        # an open bracket only bounds the edge from inside
+        open_brackets = {1: model.Bracket(4.62e9, None), -1: model.Bracket(4.35e9, None)}
+        clamped = model.clamp(fit, open_brackets)
+        self.assertEqual(model.half_windows(clamped), model.half_windows(fit))
 
 
 class SwingRise(unittest.TestCase):
@@ -218,7 +382,7 @@ class ModelEquations(unittest.TestCase):
 
     def test_written_parameters_load(self):
         fit = model.Relation(np.float64(2.0e9), np.float64(1.0), 0.0, 100e6, np.float64(50e6), 1e-10, 1e3)
-        code = model.Code(fit, np.float64(1000.0), 5e-9, 2e-9, np.float64(2.01e9), [])
+        code = model.Code(fit, np.float64(1000.0), 5e-9, 2e-9, np.float64(2.01e9), [], {})
         path = os.path.join(self.folder, "written.txt")
         model.write_params(path, {3: code}, "tt")
         windows, _ = model.table(self.folder, path)
