@@ -6,13 +6,12 @@ from halver import bench, model  # noqa: E402
 
 CODES = (0, 8, 15)
 BAND = (4.2e9, 4.8e9)
-# Each edge is bisected in a bracket about the model's edge, 0.45% of the edge frequency inward
-# and outward, halved twice to about 10 MHz, and an edge outside it moves the bracket. The
-# model's edges lay up to 9 MHz inside the transistors' at tt and up to 17 MHz off at ss_cold,
-# and a range of 8% or more is read to 0.2% of itself. make searches halves a tighter bracket
-# three times.
-BRACKET = 0.0045
-STEPS = 2
+# Each edge is probed 1 MHz either side of the model's edge, both runs at once. Where a probe fails
+# the edge is bisected beyond it, to 2 MHz or less, in a bracket reaching 0.45% of the edge
+# frequency from the model's edge, which moves if the edge lies past it. An edge takes 2 runs
+# within 1 MHz of the model's, 6 or 7 within the bracket and up to 12 past it, and more fails.
+REACH = bench.GUESS_REACH
+RUNS = bench.GUESS_RUNS
 
 
 def body(corner):
@@ -32,21 +31,30 @@ def body(corner):
 
     # SEARCHES ON TRANSISTORS
     def search(code):
-        low, high = model.search_window(corner, densities, code, windows[code], BRACKET, BRACKET, STEPS)
-        return low.locked, high.locked
+        return model.search_window(corner, densities, code, windows[code], REACH, runs=RUNS)
 
-    searched = dict(zip(CODES, bench.parallel(search, CODES)))
+    found = dict(zip(CODES, bench.parallel(search, CODES)))
+    searched = {code: (low.locked, high.locked) for code, (low, high) in found.items()}
     differences = {}
+    runs = 0
     for code, (low, high) in searched.items():
         measured = bench.range_pct(low, high)
         bench.figure(f"low_ghz_code{code}", low / 1e9)
         bench.figure(f"high_ghz_code{code}", high / 1e9)
         bench.figure(f"range_pct_code{code}", measured)
-        bench.figure(f"edge_error_mhz_low{code}", (windows[code].low - low) / 1e6)
-        bench.figure(f"edge_error_mhz_high{code}", (windows[code].high - high) / 1e6)
+        # each edge's bracket, last locked and first unlocked, and the model's edge against its midpoint
+        for side, edge, modelled_edge in (("low", found[code][0], windows[code].low),
+                                          ("high", found[code][1], windows[code].high)):
+            bench.figure(f"{side}_locked_ghz_code{code}", edge.locked / 1e9, 6)
+            bench.figure(f"{side}_unlocked_ghz_code{code}", edge.unlocked / 1e9, 6)
+            bench.figure(f"edge_error_mhz_{side}{code}", (modelled_edge - (edge.locked + edge.unlocked) / 2) / 1e6)
+            bench.figure(f"edge_bracket_mhz_{side}{code}", abs(edge.unlocked - edge.locked) / 1e6)
+            bench.figure(f"edge_runs_{side}{code}", edge.calls)
+            runs += edge.calls
         differences[code] = 100 * abs(modelled[code] - measured) / measured
         bench.figure(f"agree_pct_code{code}", differences[code])
     bench.figure("agree_pct", max(differences.values()))
+    bench.figure("search_runs", runs)
 
     # BAND ENDS
     bench.figure("band_low_ghz", searched[15][0] / 1e9)

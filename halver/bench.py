@@ -500,16 +500,27 @@ SEARCH_TSTOP = 74e-9
 # 3.7 to 5.1% from twice the free-running frequency; an edge outside its bracket costs one more.
 EDGE_BRACKETS = {-1: (0.037, 0.062), 1: (0.035, 0.06)}
 EDGE_STEPS = 6  # a 2.5% bracket resolved to 0.04%, about 2 MHz
+# About a model's edge: probes 1 MHz either side of it, then a bisection to 2 MHz or less. Twelve
+# runs let a bisection of a 0.45% bracket move once: 2 probes, 4 halvings and its far end, twice.
+GUESS_OFFSET = 1e6  # Hz
+GUESS_REACH = 0.0045  # of the edge frequency, from the model's edge
+EDGE_RESOLUTION = 2e6  # Hz
+GUESS_RUNS = 12
+# A point a few MHz inside a low edge rings for 20 to 30 ns after the step from the centre, so the
+# searches about a model's edge judge two windows that start 30 ns after it. At tt, 53 points of
+# codes 0, 5, 8, 9 and 15 near their edges gave the verdicts of 224 ns runs at all but one, 0.5 MHz
+# inside code 0's low edge. With 74 ns, 14 points that lock in 224 ns read unlocked.
+SETTLED_TSTOP = 94e-9
 
 
-def search_run(corner, densities, folder, *, code, f_start, f_in, seed, peak=1):
+def search_run(corner, densities, folder, *, code, f_start, f_in, seed, peak=1, tstop=SEARCH_TSTOP):
     """Lock verdict at f_in, reached by a step from a lock at f_start: measure.Lock."""
     steps = [(0.0, f_start), (SEARCH_STEP, f_in)]
-    data = lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=SEARCH_TSTOP,
+    data = lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=tstop,
                     seed=seed, peak=peak, steps=steps)
     # the input phase after the step is f_in (t - t_ref)
     t_ref = SEARCH_STEP - f_start * SEARCH_STEP / f_in
-    return measure.judge_lock(tank_edges(data), f_in, t_ref, SEARCH_TSTOP)
+    return measure.judge_lock(tank_edges(data), f_in, t_ref, tstop)
 
 
 def free_brackets(f_free, brackets=EDGE_BRACKETS):
@@ -518,11 +529,15 @@ def free_brackets(f_free, brackets=EDGE_BRACKETS):
             for side, (inner, outer) in brackets.items()}
 
 
-def edges(corner, densities, folder, code, f_start, brackets, *, peak=1, seed=1, steps=EDGE_STEPS):
+def edges(corner, densities, folder, code, f_start, brackets, *, peak=1, seed=1, steps=EDGE_STEPS,
+          guesses=None, offset=GUESS_OFFSET, resolution=EDGE_RESOLUTION, runs=GUESS_RUNS,
+          tstop=SEARCH_TSTOP):
     """Edges of one code's lock window by bisection: {side: measure.Edge}, side -1 low and 1 high.
 
     brackets maps each side searched to its (inside, outside) frequencies, and every run
-    starts locked at f_start.
+    starts locked at f_start. With guesses ({side: frequency}, a model's edges), each edge is
+    found by measure.find_edge_near about its guess, within its bracket, with its first two
+    probes run at once; without, by measure.find_edge in steps halvings.
     """
     results = {}
 
@@ -531,11 +546,14 @@ def edges(corner, densities, folder, code, f_start, brackets, *, peak=1, seed=1,
         if key not in results:
             run_folder = os.path.join(folder, f"f{f_in / 1e6:.3f}")
             results[key] = search_run(corner, densities, run_folder, code=code, f_start=f_start,
-                                      f_in=f_in, seed=seed, peak=peak).locked
+                                      f_in=f_in, seed=seed, peak=peak, tstop=tstop).locked
         return results[key]
 
     def one(side):
         inside, outside = brackets[side]
+        if guesses is not None:
+            return measure.find_edge_near(locks, guesses[side], inside, outside, offset=offset,
+                                          resolution=resolution, runs=runs, parallel=parallel)
         return measure.find_edge(locks, inside, outside, steps)
 
     sides = list(brackets)

@@ -165,19 +165,22 @@ def bandmap():
 def searches(corner):
     """Every code's window searched on transistors at one corner, beside the model's, in MHz."""
     found = simulate("searches", [corner], f"searches_{corner}")[corner]
-    print("\n| code | searched (GHz) | model (GHz) | low edge error (MHz) | high edge error (MHz) | range | agreement |")
-    print("| --- | --- | --- | --- | --- | --- | --- |")
+    print("\n| code | low edge, locked to unlocked (GHz) | model | error (MHz) | high edge, locked to unlocked (GHz) "
+          "| model | error (MHz) | range | agreement |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     missing = 0
     for code in range(16):
-        names = [f"low_ghz_code{code}", f"high_ghz_code{code}", f"model_low_ghz_code{code}",
-                 f"model_high_ghz_code{code}", f"error_mhz_low{code}", f"error_mhz_high{code}",
-                 f"range_pct_code{code}", f"agree_pct_code{code}"]
+        names = [f"low_locked_ghz_code{code}", f"low_unlocked_ghz_code{code}", f"model_low_ghz_code{code}",
+                 f"edge_error_mhz_low{code}", f"high_locked_ghz_code{code}", f"high_unlocked_ghz_code{code}",
+                 f"model_high_ghz_code{code}", f"edge_error_mhz_high{code}", f"range_pct_code{code}",
+                 f"agree_pct_code{code}"]
         values = [found.get(name) for name in names]
         missing += values.count(None)
-        low, high, model_low, model_high, error_low, error_high, measured, agree = values
-        print(f"| {code} | {cell(low, 5)} to {cell(high, 5)} | {cell(model_low, 5)} to {cell(model_high, 5)} | "
-              f"{cell(error_low, 3)} | {cell(error_high, 3)} | {cell(measured, 4)}% | {cell(agree, 3)}% |")
-    print(f"largest edge error: {cell(found.get('largest_error_mhz'), 3)} MHz")
+        low, low_out, model_low, error_low, high, high_out, model_high, error_high, measured, agree = values
+        print(f"| {code} | {cell(low, 6)} to {cell(low_out, 6)} | {cell(model_low, 5)} | {cell(error_low, 3)} | "
+              f"{cell(high, 6)} to {cell(high_out, 6)} | {cell(model_high, 5)} | {cell(error_high, 3)} | "
+              f"{cell(measured, 4)}% | {cell(agree, 3)}% |")
+    print(f"largest edge error: {cell(found.get('largest_error_mhz'), 3)} MHz, against the bracket's midpoint")
     return 1 if missing or "largest_error_mhz" not in found else 0
 
 

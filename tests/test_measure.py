@@ -356,5 +356,140 @@ class EdgeSearchTest(unittest.TestCase):
             measure.find_edge(broken, 4.45, 4.25)
 
 
+class EdgeNearGuessTest(unittest.TestCase):
+    """find_edge_near on a known window in GHz, 1 MHz probes, 2 MHz resolution, 0.45% brackets."""
+
+    LOW, HIGH = 4.3127, 4.6481
+    OFFSET, RESOLUTION, REACH = 0.001, 0.002, 0.0045
+
+    def setUp(self):
+        self.seen = []
+
+    def window(self, frequency):
+        self.seen.append(frequency)
+        return self.LOW <= frequency <= self.HIGH
+
+    def search(self, guess, side, locks=None, **options):
+        inside = guess * (1 - side * self.REACH)
+        outside = guess * (1 + side * self.REACH)
+        options.setdefault("runs", 12)
+        return measure.find_edge_near(locks or self.window, guess, inside, outside, offset=self.OFFSET,
+                                      resolution=self.RESOLUTION, **options)
+
+    def check(self, edge, side):
+        true = self.LOW if side < 0 else self.HIGH
+        self.assertLessEqual(abs(edge.unlocked - edge.locked), self.RESOLUTION * (1 + 1e-9))
+        if side < 0:
+            self.assertTrue(edge.unlocked < true <= edge.locked, edge)
+        else:
+            self.assertTrue(edge.locked <= true < edge.unlocked, edge)
+        self.assertIn(edge.locked, self.seen)
+        self.assertIn(edge.unlocked, self.seen)
+        self.assertEqual(edge.calls, len(self.seen))
+
+    def test_guess_within_a_megahertz(self):
+        # 0.4 MHz above the low edge and 0.7 MHz below the high one: two runs each, the probes
+        # themselves, the inside one locked
+        low = self.search(4.3131, -1)
+        self.check(low, -1)
+        self.assertEqual(low.calls, 2)
+        self.assertAlmostEqual(low.locked, 4.3141, places=9)
+        self.assertAlmostEqual(low.unlocked, 4.3121, places=9)
+        self.seen = []
+        high = self.search(4.6474, 1)
+        self.check(high, 1)
+        self.assertEqual(high.calls, 2)
+        self.assertAlmostEqual(high.locked, 4.6464, places=9)
+        self.assertAlmostEqual(high.unlocked, 4.6484, places=9)
+
+    def test_probe_offset_is_one_megahertz(self):
+        # an edge 0.9 MHz from the guess: a probe at half the offset misses it and costs more runs,
+        # one at twice the offset gives a 4 MHz bracket, and swapped probes fail or move outward
+        for guess, side in ((self.LOW + 0.0009, -1), (self.LOW - 0.0009, -1),
+                            (self.HIGH - 0.0009, 1), (self.HIGH + 0.0009, 1)):
+            self.seen = []
+            edge = self.search(guess, side)
+            self.check(edge, side)
+            self.assertEqual(edge.calls, 2)
+            self.assertAlmostEqual(edge.locked, guess - side * 0.001, places=9)
+            self.assertAlmostEqual(edge.unlocked, guess + side * 0.001, places=9)
+            self.assertAlmostEqual(abs(edge.unlocked - edge.locked), 0.002, places=9)
+
+    def test_guess_a_few_megahertz_off(self):
+        # the edge 4.3 MHz outside the low guess, and 4.4 MHz inside the high one, so the search
+        # bisects outward and inward of its probes: 2 runs and 4 halvings of a 19 to 20 MHz bracket
+        for guess, side in ((self.LOW + 0.0043, -1), (self.LOW - 0.0031, -1),
+                            (self.HIGH + 0.0044, 1), (self.HIGH - 0.0057, 1)):
+            self.seen = []
+            edge = self.search(guess, side)
+            self.check(edge, side)
+            self.assertLessEqual(edge.calls, 2 + 4 + 1)
+            self.assertGreaterEqual(edge.calls, 2 + 4)
+
+    def test_guess_beyond_the_bracket(self):
+        # the edges 27 and 22 MHz from the guesses, past the 0.45% brackets, which move
+        low = self.search(4.34, -1)
+        self.check(low, -1)
+        self.assertLess(low.locked, 4.34 * (1 - self.REACH))
+        self.assertGreater(low.calls, 2 + 4 + 1)
+        self.assertLessEqual(low.calls, 12)
+        self.seen = []
+        high = self.search(4.67, 1)
+        self.check(high, 1)
+        self.assertLess(high.locked, 4.67 * (1 - self.REACH))
+        self.assertLessEqual(high.unlocked, 4.67 * (1 - self.REACH))
+        self.assertGreater(high.calls, 2 + 4 + 1)
+        self.assertLessEqual(high.calls, 12)
+
+    def test_run_budget_fails(self):
+        # the same edge with too few runs to move the bracket, and a window with no edge at all
+        with self.assertRaises(MeasureError):
+            self.search(4.34, -1, runs=8)
+        with self.assertRaises(MeasureError):
+            self.search(4.5, 1, locks=lambda f: True)
+        with self.assertRaises(MeasureError):
+            self.search(4.5, -1, locks=lambda f: False)
+
+    def test_first_probes_at_once(self):
+        batches = []
+        def parallel(function, items):
+            batches.append(list(items))
+            return [function(item) for item in items]
+        edge = self.search(self.HIGH + 0.005, 1, parallel=parallel)
+        self.check(edge, 1)
+        self.assertEqual(len(batches[0]), 2)
+        self.assertEqual(sorted(batches[0]), sorted([self.HIGH + 0.004, self.HIGH + 0.006]))
+        self.assertTrue(all(len(batch) == 1 for batch in batches[1:]))
+
+    def test_outside_locked_inside_not_fails(self):
+        with self.assertRaises(MeasureError):
+            self.search(4.5, 1, locks=lambda f: f > 4.5)
+
+    def test_garbled_inputs_fail(self):
+        window = self.window
+        options = dict(offset=self.OFFSET, resolution=self.RESOLUTION)
+        with self.assertRaises(MeasureError):
+            measure.find_edge_near(window, 4.6, 4.62, 4.62, **options)
+        with self.assertRaises(MeasureError):
+            measure.find_edge_near(window, float("nan"), 4.58, 4.62, **options)
+        with self.assertRaises(MeasureError):
+            measure.find_edge_near(window, float("inf"), 4.58, 4.62, **options)
+        with self.assertRaises(MeasureError):
+            measure.find_edge_near(window, 4.6, 4.58, float("nan"), **options)
+        with self.assertRaises(MeasureError):
+            # the guess outside its own bracket
+            measure.find_edge_near(window, 4.65, 4.58, 4.62, **options)
+        with self.assertRaises(MeasureError):
+            # probes twice the resolution apart
+            measure.find_edge_near(window, 4.6, 4.58, 4.62, offset=0.002, resolution=0.002)
+        self.assertEqual(self.seen, [])
+
+    def test_predicate_error_propagates(self):
+        def broken(frequency):
+            raise RuntimeError("simulation failed")
+        with self.assertRaises(RuntimeError):
+            self.search(4.6481, 1, locks=broken)
+
+
 if __name__ == "__main__":
     unittest.main()
