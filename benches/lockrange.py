@@ -7,11 +7,14 @@ from halver import bench, model  # noqa: E402
 CODES = (0, 8, 15)
 BAND = (4.2e9, 4.8e9)
 # Each edge is probed 1 MHz either side of the model's edge, both runs at once. Where a probe fails
-# the edge is bisected beyond it, to 2 MHz or less, in a bracket reaching 0.45% of the edge
-# frequency from the model's edge, which moves if the edge lies past it. An edge takes 2 runs
-# within 1 MHz of the model's, 6 or 7 within the bracket and up to 12 past it, and more fails.
+# the edge is bisected beyond it in a bracket reaching 0.3% of the edge frequency from the model's
+# edge, which moves if the edge lies past it. An edge takes 2 runs within 1 MHz of the model's,
+# 5 or 6 within the bracket and up to 12 past it, and more fails. The model's edges are judged
+# to the plan's budget at tt, so only there is each edge resolved to 2 MHz, and elsewhere to 4.
 REACH = bench.GUESS_REACH
 RUNS = bench.GUESS_RUNS
+RESOLUTION = {"tt": 2e6}
+OTHER_RESOLUTION = 4e6
 
 
 def body(corner):
@@ -31,7 +34,8 @@ def body(corner):
 
     # SEARCHES ON TRANSISTORS
     def search(code):
-        return model.search_window(corner, densities, code, windows[code], REACH, runs=RUNS)
+        return model.search_window(corner, densities, code, windows[code], REACH, runs=RUNS,
+                                   resolution=RESOLUTION.get(corner.name, OTHER_RESOLUTION))
 
     found = dict(zip(CODES, bench.parallel(search, CODES)))
     searched = {code: (low.locked, high.locked) for code, (low, high) in found.items()}

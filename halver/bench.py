@@ -500,10 +500,12 @@ SEARCH_TSTOP = 74e-9
 # 3.7 to 5.1% from twice the free-running frequency; an edge outside its bracket costs one more.
 EDGE_BRACKETS = {-1: (0.037, 0.062), 1: (0.035, 0.06)}
 EDGE_STEPS = 6  # a 2.5% bracket resolved to 0.04%, about 2 MHz
-# About a model's edge: probes 1 MHz either side of it, then a bisection to 2 MHz or less. Twelve
-# runs let a bisection of a 0.45% bracket move once: 2 probes, 4 halvings and its far end, twice.
+# About a model's edge: probes 1 MHz either side of it, then a bisection to 2 MHz or less in a
+# bracket of 0.3% beyond the probe that failed. The model's edges lay within 8 MHz (0.2%) of the
+# searched ones at all three corners. Twelve runs let the bracket move once: 2 probes, 3 halvings
+# and its far end, then 3 halvings and its far end again.
 GUESS_OFFSET = 1e6  # Hz
-GUESS_REACH = 0.0045  # of the edge frequency, from the model's edge
+GUESS_REACH = 0.003  # of the edge frequency, from the model's edge
 EDGE_RESOLUTION = 2e6  # Hz
 GUESS_RUNS = 12
 # A point a few MHz inside a low edge rings for 20 to 30 ns after the step from the centre, so the
