@@ -5,10 +5,11 @@ The plan was reviewed twice before design work, by reading and hand calculation.
 review gave R1 to R10 and the second gave S1 to S3. The review of the first landing gave T1 to
 T4. The review of the drawn core at commit 65e7198 gave N1, U2, U4, U7 and U8, and the review of
 the plan's next step (operating ranges and every block drawn) gave V1 to V4, of which V1 is
-answered here and V2 to V4 come with the blocks that they concern. Each finding is kept here
-with the run or test that now covers it. Figures in the status column of R1 to S3 are from the
-run of commit 3682b0b and those of T1 to T4 from the run of commit 0d1e57d, with the core
-extracted. N1 to V1 give their own runs.
+answered here and V2 to V4 come with the blocks that they concern. The review of commit 7f60dff
+gave M1 to M3, on the model's window edges, the searches and M_inj's source resistance. Each
+finding is kept here with the run or test that now covers it. Figures in the status column of R1
+to S3 are from the run of commit 3682b0b and those of T1 to T4 from the run of commit 0d1e57d,
+with the core extracted. N1 to M3 give their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,7 @@ extracted. N1 to V1 give their own runs.
      - A model built from a derived injection ratio cannot meet 15% agreement or a clean lock map.
      - Locking strength measured per code and per side, from one stepped locked run a code at the same corner, fitted to the large-injection relation with the injection path's delay. No parameter comes from a window search.
      - The model's tests (known relation, sides, shape, pulling, wake-up, pick), the model_agreement row at all three corners, the lock_map row at tt, and make searches, which compares all 16 model edges with searches in MHz.
-     - closed. The ranges agree within 3.65% (ss_cold, tt, ff_hot), and the lock map at 4.2, 4.5 and 4.8 GHz matches the transistors in all 48 bits. In make searches at tt the model's edges lie within 9.3 MHz of the searched ones, all high edges inside, against the plan's 1 MHz budget. At ss_cold the fits are weaker: in the run of commit 8c7180d, which searched in 3.4 MHz steps, the model's edges there lay 5 to 17 MHz below the searched ones.
+     - closed. The ranges agree within 3.65% (ss_cold, tt, ff_hot), and the lock map at 4.2, 4.5 and 4.8 GHz matches the transistors in all 48 bits. In make searches at tt the model's edges lie within 9.3 MHz of the searched ones, all high edges inside, against the plan's 1 MHz budget (M1 below has the present figures). At ss_cold the fits are weaker: in the run of commit 8c7180d, which searched in 3.4 MHz steps, the model's edges there lay 5 to 17 MHz below the searched ones.
    * - R4
      - medium
      - A code pulled just outside its window reads locked at short windows, and a stopped div_clk
@@ -188,7 +189,9 @@ extracted. N1 to V1 give their own runs.
      - tests/test_plots.py draws the wake-up plot with doc/plots.py's own code from a known wave in
        tests/cases and checks the picture, so CI fails when plotting stops working. `make wake` on a
        fresh clone.
-     - closed. @@N1
+     - closed. On a fresh clone of commit 9c865e6 with an empty HOME, `make wake` extracted the
+       core, ran the model's runs and the lock run, printed code 6, locked, 12.91 ns, 1899 mVpp and
+       7.745 mA, and drew its plot.
    * - U2
      - high
      - All of M_inj's current reached the met3 vssa lines through 4 via2 cuts, 0.67 mA a cut at
@@ -222,7 +225,10 @@ extracted. N1 to V1 give their own runs.
        from each MIM's plate-to-plate capacitor.
      - A unit test of the correction on a known area. `make tuning` on the schematic, Magic's
        netlist and the merged netlist. The band's ends with the model's code on both netlists.
-     - closed. @@U4
+     - closed. 4.8 GHz at ss_cold locks at code 0 on both netlists (13.26 ns on Magic's at commit
+       bf13ffb, 16.78 ns on the merged one in the CI run of commit 9c865e6), and 4.2 GHz at ff_hot
+       at code 13 on Magic's (10.16 ns) and code 15 on the merged one (10.16 ns). The merged core
+       runs 1.3 to 1.8% faster than Magic's netlist in `make tuning` (commit 3b0eca8).
    * - U7
      - low
      - Each pair finger, 4 by 0.15 um, was contacted at one end, about 78 ohm of gate resistance a
@@ -253,4 +259,56 @@ extracted. N1 to V1 give their own runs.
      - Clean-clone CI on all cores of an idle machine (CPU minutes) and pinned to two cores (wall
        time), in the datasheet's run-time section, and the comparison of the merged netlist with
        Magic's on the same cases.
-     - @@V1
+     - closed. On clean clones of commit 9c865e6 with an empty HOME, CI took 13.5 minutes and 98.0
+       CPU minutes on all eight cores of an idle machine, and 51.8 minutes (99.6 CPU minutes)
+       pinned to two cores with HALVER_JOBS=2. The largest bench at one corner, lockmap at tt, took
+       14.5 CPU minutes.
+   * - M1
+     - high
+     - The model's edges lay up to 9 MHz (code 15, 9 to 19 MHz) inside the transistors'. The fit
+       took the mean of steps that were still converging as settled points, let a slow slip pass
+       as held (code 5's +4.6% step at tt, 0.198 rad against a 0.2 rad test), and extrapolated the
+       high edges of codes 7 and 9 to 15 past the last step, so code 9's window ended 0.2 MHz below
+       the lock map's 4.5 GHz, where the transistors lock.
+     - Each side of the parameter run is walked out to its first step whose phase increments do
+       not die out. Converging steps are fitted at their settled phase and half the input, the
+       slowest cycle of the first high step that slips is added as a point near the relation's
+       peak, each edge is clamped between the last converging step and the first slipping one,
+       and steps at +5.1%, +5.6% and -6.4% bracket every edge.
+     - Unit tests on the converging and slipping steps of codes 9 and 5 at tt, typed from the
+       lock map's runs into tests/cases, on a synthetic first-order record with known edges
+       (within 1 MHz), and on the walk, the clamp and the slowest cycle. The lock_map row at tt,
+       the model_agreement row at every corner, and lockrange's and `make searches`' edge errors.
+     - open. The lock map matches in all 48 bits and the ranges agree within 2.5% (CI run of
+       commit 9c865e6). The 1 MHz budget is met by 4 of 32 edges at tt, and the rest lie up to
+       5.2 MHz off (`make searches`, commit 9c865e6), every high edge but one 1.9 to 5.0 MHz
+       inside. The low edge depends on how it is approached, and three other methods did no
+       better (Design failures, Model and test logic). The budget is the plan's, not a row, and
+       lockrange prints every edge's error in each CI run.
+   * - M2
+     - medium
+     - lockrange halved a 0.45% bracket about the model's edge twice, leaving cells of about
+       11 MHz, and its first probe was the model's edge, so an error of 0 meant only "within one
+       cell". Its runs were judged from 10 ns after the step, so near a low edge a lock that
+       still rang read unlocked, and codes 0 and 8 seemed to fail at the model's low edges.
+     - Two runs 1 MHz either side of each model edge, and where one fails a bisection beyond it
+       in a 0.3% bracket, to 2 MHz at tt and 4 MHz elsewhere, in at most 12 runs. The runs are
+       judged from 30 ns after the step (94 ns), which gave the verdicts of 224 ns runs at 52 of
+       53 points near the edges at tt. Each edge's bracket is printed beside its error.
+     - Unit tests of the search on a known window (2 runs within 1 MHz, a factor of 2 in the
+       probe offset, swapped probes, edges 3 to 27 MHz off, a moved bracket, the run budget and
+       garbled inputs). lockrange at the three corners and `make searches` at tt.
+     - closed. At tt the six brackets of codes 0, 8 and 15 are 1.3 to 2.0 MHz wide, and at
+       ss_cold and ff_hot 2.0 to 3.8 MHz (CI run of commit 9c865e6).
+   * - M3
+     - low
+     - The layout notes put 4.95 ohm of contacts and diffusion in M_inj's source as if none were
+       simulated, and said that the replica's schematic had no contact resistance, but the kit's
+       nfet_01v8 holds nrs times rsh (2.72 ohm for M_inj, 14.6 ohm for the replica).
+     - Only the wiring (1.6 ohm) and the contacts' excess over the kit's lumped figure (2.4 ohm,
+       because six fingers share four source columns) are counted, 4.0 ohm in all, and the notes
+       are corrected.
+     - The core bench at ff_hot and ss_cold with 4.0 ohm in M_inj's source in a copy of the merged
+       netlist, beside the merged netlist itself (commit 7f60dff).
+     - closed. The tail falls from 2.729 to 2.605 mA at ff_hot and from 1.052 to 1.011 mA at
+       ss_cold, so the simulated tail is about 4.5% high (datasheet, Layout, Source resistance).

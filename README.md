@@ -23,28 +23,28 @@ The datasheet, the design review table and the note of design failures met so fa
 
 ## Quick start
 
-Run the whole circuit at tt from pd release at 4.5 GHz, with the code that the model picks (3.6 CPU minutes and 2.2 minutes on 8 cores at commit 3682b0b). It prints the lock verdict, the settle time, the swing at the prescaler input and the supply current, and draws the wake-up into build/sweeps/wake.png:
+Run the whole circuit at tt from pd release at 4.5 GHz, with the code that the model picks (1.7 minutes on 8 cores on a fresh clone of commit 9c865e6, with another job beside it). It prints the lock verdict, the settle time, the swing at the prescaler input and the supply current, and draws the wake-up into build/sweeps/wake.png:
 
     make wake
 
-It installs NumPy and matplotlib where they are missing, extracts the core, runs the model's parameter runs for the two codes on either side of the input, and then the macro from pd release for 70 ns. The same run at commit 3682b0b printed code 5, locked, 13.35 ns to 5 degrees (the model said 13.7 ns), 1891 mVpp and 7.74 mA.
+It installs NumPy and matplotlib where they are missing, extracts the core, runs the model's parameter runs for the two codes on either side of the input, and then the macro from pd release for 70 ns. On a fresh clone of commit 9c865e6 with an empty HOME it printed code 6, locked, 12.91 ns to 5 degrees (the model said 13.7 ns), 1899 mVpp and 7.745 mA, and drew the plot.
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a clean clone of commit 3682b0b, which ran `signoff run` on `signoff/halver.toml` and `signoff/ilfd_core.toml`. Both ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only) with the other blocks as schematics, with junction areas and estimated wire loads. The peaking row stays on the core's schematic, the start-up rows run the bias alone, the model's rows compare the real-number model (with parameters from extracted runs) with the extracted transistors, and the logic rows come from the logic bench and the routed logic. The worst corner is given.
+Every figure below is from one run: `.ci/run` on a clean clone of commit 9c865e6, which ran `signoff run` on `signoff/halver.toml` and `signoff/ilfd_core.toml`. Both ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only, fingers merged) with the other blocks as schematics, with junction areas and estimated wire loads. The peaking row stays on the core's schematic, the start-up rows run the bias alone, the model's rows compare the real-number model (with parameters from extracted runs) with the extracted transistors, and the logic rows come from the logic bench and the routed logic. The worst corner is given.
 
 | row | limit | worst | where | from |
 | --- | --- | --- | --- | --- |
 | lock at 4.2, 4.5 and 4.8 GHz from pd release, with the model's code | locked | locked | every corner | extracted |
 | whole circuit: locked with f_in/32 at div_clk | 1 | 1 | every corner | extracted |
-| locking range, code 0 / 8 / 15 | at least 5% | 7.97 / 9.75 / 10.64% | tt | extracted |
-| code 8 range with Lp over Lp shorted | at least 1.5 | 1.590 | tt | schematic |
-| differential swing at the prescaler input, locked | at least 400 mVpp | 1179 mVpp | ss_cold | extracted |
-| differential swing at the prescaler input, code 15 free-running | at least 400 mVpp | 657 mVpp | ss_cold | extracted |
-| pd release to phase within 5 degrees | at most 50 ns | 15.40 ns | ss_cold | extracted |
-| supply current, locked at 4.5 GHz | at most 18 mA | 7.74 mA | tt | extracted |
+| locking range, code 0 / 8 / 15 | at least 5% | 8.19 / 10.12 / 10.78% | tt | extracted |
+| code 8 range with Lp over Lp shorted | at least 1.5 | 1.565 | tt | schematic |
+| differential swing at the prescaler input, locked | at least 400 mVpp | 1184 mVpp | ss_cold | extracted |
+| differential swing at the prescaler input, code 15 free-running | at least 400 mVpp | 678 mVpp | ss_cold | extracted |
+| pd release to phase within 5 degrees | at most 50 ns | 16.78 ns | ss_cold | extracted |
+| supply current, locked at 4.5 GHz | at most 18 mA | 7.75 mA | tt | extracted |
 | power-down current | at most 10 uA | 5.76 uA | ff_hot | extracted |
-| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 3.65% | ff_hot | model, extracted |
+| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 2.46% | ff_hot | model, extracted |
 | lock map against per-code transistor runs, 4.2 / 4.5 / 4.8 GHz | 0 | 0 | tt | model and logic, extracted |
 | reference current after a supply ramp, 10 samples | at least 5 uA | 45.1 uA | ss_cold | bias alone |
 | reference current 20 ns after wake-up, 10 samples | at least 5 uA | 45.1 uA | ss_cold | bias alone |
@@ -58,14 +58,16 @@ Stretch rows and the project's own rows and goals:
 
 | row | limit | worst | where |
 | --- | --- | --- | --- |
-| band covered, low edge (code 15) | at most 4.0 GHz | 3.680 GHz | tt |
-| band covered, high edge (code 0) | at least 5.0 GHz | 5.174 GHz | tt |
+| band covered, low edge (code 15) | at most 4.0 GHz | 3.732 GHz | tt |
+| band covered, high edge (code 0) | at least 5.0 GHz | 5.226 GHz | tt |
 | wake-up | at most 25 ns | 13.49 ns | tt |
 | whole circuit at 4.2 and 4.8 GHz with the kit's mismatch, 10 samples | 1 in every sample | 1 in every sample | ss_cold |
-| largest device voltage (goal) | at most 1.95 V | 1.927 V | ff_hot |
-| pair current with Lp over Lp shorted (goal) | at least 1.3 | 1.77 | tt |
+| largest device voltage (goal) | at most 1.95 V | 1.928 V | ff_hot |
+| pair current with Lp over Lp shorted (goal) | at least 1.3 | 1.79 | tt |
 
-Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail and moves the model's swing and windows (the core's swing row). Nothing is left in `signoff/pending`, which CI prints. The run took 158.9 CPU minutes (user plus sys, with an empty HOME) and 22.4 minutes on 8 cores. A second clean clone, of commit b050c05, which adds two unit tests, gave the same table in 175.0 CPU minutes and 24.5 minutes, so the CPU time of a whole run varies by about 10% from one run to the next.
+Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 98.0 CPU minutes (user plus sys, with an empty HOME) and 13.5 minutes on 8 cores, and 51.8 minutes pinned to two cores with HALVER_JOBS=2, with the same figures.
+
+Nothing is left in `signoff/pending`, which CI prints. The model's window edges lie within 5.2 MHz of the transistors' at tt (lockrange and `make searches`), against the plan's edge budget of 1 MHz, which only 4 of 32 edges meet. The lockrange bench prints every edge's error in each run, and the datasheet's model section gives the method and its limits.
 
 ## Use
 

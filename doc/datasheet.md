@@ -4,7 +4,7 @@ fujin-halver divides a 4.2 to 4.8 GHz differential clock by two with an injectio
 
 The core (pair, M_inj, bank, fixed tank MIMs, drain trim and tank shunt) is drawn, and every figure below that involves it comes from its extracted layout, with the other blocks as schematics with junction areas and estimated wire loads. The exceptions are named where they appear: the peaking comparison stays on the core's schematic, the start-up figures come from the bias alone, the model's figures come from the model with parameters from extracted runs, and the schematic columns of the tuning table come from the core's schematic with its wiring as estimated before it was drawn.
 
-Unless a section names another run, figures are from the run named in the README (`.ci/run` on a clean clone of commit 3682b0b).
+Unless a section names another run, figures are from the run named in the README (`.ci/run` on a clean clone of commit 9c865e6).
 
 ## Pins
 
@@ -21,56 +21,56 @@ The test logic's pins are in the Test logic section below.
 
 ## Operation
 
-After pd falls the bias lines settle within 7 to 14 ns, depending on the corner, and the oscillator builds up from its own noise. The input pulls it into one of two lock states 180 degrees apart, either of which is correct for a divide-by-two. The bank code is the one whose window centre, from the model at the corner, lies nearest the input. The converter gives one spurious rising edge 0.2 to 1.3 ns after pd falls (0.3 ns at tt), before the prescaler runs. Its period is f_in/32 from 13 to 19 ns after pd falls.
+After pd falls the bias lines settle within 7 to 14 ns, depending on the corner, and the oscillator builds up from its own noise. The input pulls it into one of two lock states 180 degrees apart, either of which is correct for a divide-by-two. The bank code is the one whose window centre, from the model at the corner, lies nearest the input. The converter gives one spurious rising edge 0.2 to 1.3 ns after pd falls (0.3 ns at tt), before the prescaler runs. Its period is f_in/32 from 11 to 19 ns after pd falls.
 
 In power-down the bias, every tail and the converter are off. Three resistive dividers stay on (the buffer's input common mode, the prescaler's clock common mode and the bank's mid-rail), so that wake-up waits for no coupling network. They draw most of the 5.8 uA that the macro takes in power-down at ff_hot.
 
 ## Specification rows
 
-Each row at its worst corner. Lock, swing and wake-up come from the whole circuit started at pd release with the model's code.
+Each row at its worst corner, from the CI run of commit 9c865e6. Lock, swing and wake-up come from the whole circuit started at pd release with the model's code.
 
 | row | limit | worst | corner | from |
 | --- | --- | --- | --- | --- |
 | lock at 4.2, 4.5 and 4.8 GHz, model's code | locked | locked | every corner | extracted core |
-| locking range, codes 0 / 8 / 15 | at least 5% | 7.97 / 9.75 / 10.64% | tt | extracted core |
-| code 8 range with the peaking coil over with it shorted | at least 1.5 | 1.590 | tt | core's schematic |
-| swing at the prescaler input | at least 400 mVpp | 1179 mVpp | ss_cold | extracted core |
-| pd release to 5 degrees | at most 50 ns | 15.40 ns | ss_cold | extracted core |
-| supply current | at most 18 mA | 7.74 mA | tt | extracted core |
+| locking range, codes 0 / 8 / 15 | at least 5% | 8.19 / 10.12 / 10.78% | tt | extracted core |
+| code 8 range with the peaking coil over with it shorted | at least 1.5 | 1.565 | tt | core's schematic |
+| swing at the prescaler input | at least 400 mVpp | 1184 mVpp | ss_cold | extracted core |
+| pd release to 5 degrees | at most 50 ns | 16.78 ns | ss_cold | extracted core |
+| supply current | at most 18 mA | 7.75 mA | tt | extracted core |
 | power-down current | at most 10 uA | 5.76 uA | ff_hot | extracted core |
-| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 3.65% | ff_hot | model and extracted core |
+| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 2.46% | ff_hot | model and extracted core |
 | lock map against per-code transistor runs | 0 codes | 0 | tt | model, logic and extracted core |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic around the model |
 | setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.161 and 0.150 ns | slow, fast | routed logic |
 | routing and antenna violations | 0 | 0 | | routed logic |
 | reference current after a supply ramp and after wake-up, 10 samples | at least 5 uA | 45.1 and 45.1 uA | ss_cold | bias alone |
-| band covered, low and high edge (stretch) | 4.0 and 5.0 GHz | 3.680 and 5.174 GHz | tt | extracted core |
+| band covered, low and high edge (stretch) | 4.0 and 5.0 GHz | 3.732 and 5.226 GHz | tt | extracted core |
 | wake-up (stretch) | at most 25 ns | 13.49 ns | tt | extracted core |
 
-The project's own rows and goals hold the device voltage to 1.95 V (1.927 V at ff_hot), the injection path's current gain over a shorted coil to 1.3 (1.77 at tt), the whole chain over mismatch (every one of 10 samples at ss_cold) and the core's free-running swing at code 15 to 400 mVpp (657 mVpp at ss_cold).
+The project's own rows and goals hold the device voltage to 1.95 V (1.928 V at ff_hot), the injection path's current gain over a shorted coil to 1.3 (1.79 at tt), the whole chain over mismatch (every one of 10 samples at ss_cold) and the core's free-running swing at code 15 to 400 mVpp (678 mVpp at ss_cold).
 
 ## Results by corner
 
-Each lock run starts at pd release with 600 mVppd at the input, at the code that the model picks.
+Each lock run starts at pd release with 600 mVppd at the input, at the code that the model picks. From the CI run of commit 9c865e6.
 
 | figure | ss_cold | tt | ff_hot |
 | --- | --- | --- | --- |
-| free-running frequency, code 15 and code 0 (GHz) | 1.846 and 2.384 | 1.951 and 2.498 | 2.058 and 2.611 |
-| model's code at 4.2 / 4.5 / 4.8 GHz | 6 / 3 / 0 | 9 / 5 / 2 | 13 / 8 / 4 |
-| swing at the prescaler input, least locked run (mVpp) | 1179 | 1684 | 2242 |
-| swing at the prescaler input, code 15 free-running (mVpp) | 657 | 1126 | 1801 |
-| pd release to 5 degrees, worst (ns) | 15.40 | 13.49 | 11.35 |
-| the model's wake-up at the same codes, worst (ns) | 18.6 | 14.9 | 15.2 |
-| div_clk at f_in/32 after pd release, worst (ns) | 19.0 | 18.0 | 13.7 |
-| supply current at 4.5 GHz (mA) | 5.07 | 7.74 | 11.45 |
-| M_inj current, locked at 4.5 GHz (mA) | 1.15 | 1.76 | 2.66 |
-| least V(inj_d) minus M_inj's Vdsat (mV) | 395 | 282 | 190 |
-| largest device voltage (V) | 1.735 | 1.837 | 1.927 |
-| largest device voltage, code 0 at 4.8 GHz (V) | 1.421 | 1.650 | 1.721 |
-| bias lines, time to 98% (ns) | 11.6 to 14.3 | 6.6 to 7.8 | 9.4 to 10.7 |
-| vbias_inj line, time to 98% (ns) | 12.2 | 11.0 | 10.6 |
+| free-running frequency, code 15 and code 0 (GHz) | 1.873 and 2.403 | 1.983 and 2.520 | 2.095 and 2.638 |
+| model's code at 4.2 / 4.5 / 4.8 GHz | 7 / 3 / 0 | 10 / 6 / 2 | 15 / 9 / 5 |
+| swing at the prescaler input, least locked run (mVpp) | 1184 | 1685 | 2248 |
+| swing at the prescaler input, code 15 free-running (mVpp) | 678 | 1162 | 1848 |
+| pd release to 5 degrees, worst (ns) | 16.78 | 13.49 | 11.13 |
+| the model's wake-up at the same codes, worst (ns) | 17.6 | 14.6 | 14.4 |
+| div_clk at f_in/32 after pd release, worst (ns) | 19.0 | 14.6 | 13.9 |
+| supply current at 4.5 GHz (mA) | 5.07 | 7.75 | 11.45 |
+| M_inj current, locked at 4.5 GHz (mA) | 1.15 | 1.77 | 2.66 |
+| least V(inj_d) minus M_inj's Vdsat (mV) | 430 | 307 | 187 |
+| largest device voltage (V) | 1.737 | 1.839 | 1.928 |
+| largest device voltage, code 0 at 4.8 GHz (V) | 1.404 | 1.689 | 1.726 |
+| bias lines, time to 98% (ns) | 11.6 to 14.2 | 6.6 to 7.8 | 9.4 to 10.7 |
+| vbias_inj line, time to 98% (ns) | 12.2 | 11.0 | 10.5 |
 
-At tt the injection path's current gain over a shorted coil is 1.92 at 4.2 GHz, 1.89 at 4.5 GHz and 1.77 at 4.8 GHz. Power-down current at ff_hot is 5.76 uA.
+At tt the injection path's current gain over a shorted coil is 1.90 at 4.2 GHz, 1.89 at 4.5 GHz and 1.79 at 4.8 GHz. Power-down current at ff_hot is 5.76 uA.
 
 ## Real-number model
 
@@ -85,74 +85,94 @@ The parameters come from runs of the whole macro at the same corner, never from 
 | parameter | from |
 | --- | --- |
 | free-running frequency | one free-running run of code 0 that steps to code 15 at 32 ns, with 1/f^2 linear in the code |
-| f_c, p0, m, K below and above, tau | one stepped run a code: the clock starts at twice the free-running frequency, locks, then steps with its phase continuous to 7 offsets above (1 to 4.6%) and 8 below (1 to 5.8%), 5 ns each. Steps that slip are left out, as is the first step below, which relocks from the last step above, and the rest are fitted |
+| f_c, p0, m, K below and above, tau | one stepped run a code: the clock starts at twice the free-running frequency, locks, then steps with its phase continuous to 9 offsets above (1 to 5.6%) and 9 below (1 to 6.4%), 5 ns each. Each side is walked out from the centre to its first step that does not converge, the steps inside are fitted, and each edge is held between that step and the last one that converges (Window edges, below). The first step below relocks from the last step above and is left out |
 | swing | the locked tank swing at the end of the first step |
 | bias start-up and build-up | the same run: the replica's current settled to 2%, and the tank at 90% of its locked swing |
 
 A bench that needs the model runs the parameter runs of the codes that it needs itself: lock the two codes on either side of each input, lockrange codes 0, 8 and 15, and lockmap all 16.
 
+### Window edges
+
+The plan budgets 1 MHz at the input for each edge, because the lock map compares bits at fixed frequencies. A step of the parameter run near an edge is still moving at the end of its 5 ns, so the edges are taken as follows.
+
+- A step converges when its per-cycle increments of p die out: the last under 0.02 rad and the mean of the last three under half that of the first three. Any other step slips. This also catches a slow slip such as code 5's +4.6% step at tt, whose p moved only 0.198 rad over the last half of the step while its increments stayed near 0.04 rad.
+- Each side is walked out from the centre to its first step that slips, so that every edge is bracketed by a converging step inside and a slipping step outside, and the steps beyond are dropped. The steps at +5.1%, +5.6% and -6.4% put a slipping step past every edge measured at the three corners.
+- A converging step is fitted at half its input and at the phase that it heads for, its last p plus the rest of a geometric run of its increments. The mean over its last half, which the model used before, still lags the step before. Against 200 ns runs at tt (commit 7f60dff) it put the high edges of codes 0, 5, 8, 9 and 15 1.5 to 10.8 MHz inside.
+- The high edge is a saddle-node. Just past it the tank crawls through the relation's peak, and it beats ever slower as the input nears the edge. In 200 ns runs at tt code 0 beat at 64 MHz at 5.235 GHz and at 20 MHz at 5.2275 GHz, under 1 MHz past its edge. The slowest cycle of the first high step that slips is therefore added to the fit as a point near the peak.
+- The low edge is not a saddle-node. Within 2.5 MHz past it the tank beats at 67 to 111 MHz (codes 0, 5, 8, 9 and 15 at tt, 200 ns runs), and where it lies depends on how it is approached. From the window's centre, as the searches step, code 9 slipped at 4.0668 GHz, but it locked at 4.0635 GHz when the step went through 4.070 GHz first. The parameter run reaches its low steps by 0.6% steps, so its low bracket can hold locks that a step from the centre does not make. No point is added on the low side.
+- Each fitted edge is clamped into its bracket by setting that side's K.
+
+With this the lock map matches at tt (Lock map). The budget is not met. In `make searches` at tt (commit 9c865e6, Every code against its search) 4 of the 32 edges lie within 1 MHz of the searched ones, every high edge but code 2's lies 1.9 to 5.0 MHz inside, and the low edges lie from 5.2 MHz inside to 3.1 MHz outside. Three other methods were tried and are kept in Design failures (Model and test logic).
+
 ## Lock windows
 
-Each edge is the last input frequency that locked in a bisection about the model's edge. Every search run locks at the window's centre and then steps to the frequency under test with its phase continuous, so the windows are holding ranges. The last step is about 10 MHz, and the first point of each bisection is the model's own edge, so a searched edge equal to the model's says only that the model's edge locked and a point about 10 MHz further out did not. The model's windows are beside them, in GHz with each range.
+Each edge is searched on transistors about the model's edge. A search run locks at the window's centre, steps to the frequency under test with its phase continuous at 24 ns, and is judged on two 20 ns windows from 30 ns after the step, so the windows are holding ranges. Two runs go 1 MHz either side of the model's edge. Where one fails, the edge is bisected beyond it in a bracket reaching 0.3% from the model's edge, to 2 MHz or less at tt and 4 MHz or less at ss_cold and ff_hot, where the edges only enter the ranges. Each edge below is the last frequency that locked and the first that did not, and its error is the model's edge less the bracket's midpoint, 0 where both first runs confirmed the model's edge. The ranges are taken between the last locked frequencies. All are from the CI run of commit 9c865e6.
 
-| code | ss_cold searched | ss_cold model | tt searched | tt model | ff_hot searched | ff_hot model |
-| --- | --- | --- | --- | --- | --- | --- |
-| code 0 | 4.552 to 4.970 (8.78%) | 4.532 to 4.959 (9.00%) | 4.778 to 5.174 (7.97%) | 4.778 to 5.174 (7.97%) | 5.053 to 5.373 (6.15%) | 5.041 to 5.373 (6.38%) |
-| code 8 | 3.869 to 4.309 (10.76%) | 3.860 to 4.290 (10.54%) | 4.087 to 4.506 (9.75%) | 4.078 to 4.506 (9.98%) | 4.358 to 4.681 (7.14%) | 4.358 to 4.681 (7.14%) |
-| code 15 | 3.479 to 3.877 (10.80%) | 3.472 to 3.868 (10.80%) | 3.680 to 4.093 (10.64%) | 3.680 to 4.084 (10.41%) | 3.959 to 4.263 (7.41%) | 3.959 to 4.263 (7.41%) |
-| largest difference in range | | 2.55% | | 2.30% | | 3.65% |
+| corner | code | low edge (GHz) | error (MHz) | high edge (GHz) | error (MHz) | range | model's window (GHz) | model's range |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 0 | 4.58209 to 4.57891 | -5.8 | 5.00756 to 5.01106 | -6.3 | 8.87% | 4.575 to 5.003 | 8.94% |
+| ss_cold | 8 | 3.90756 to 3.90488 | -2.3 | 4.35775 to 4.36077 | -2.5 | 10.89% | 3.904 to 4.357 | 10.96% |
+| ss_cold | 15 | 3.52004 to 3.51765 | -2.2 | 3.93706 to 3.93906 | 0 | 11.18% | 3.517 to 3.938 | 11.31% |
+| tt | 0 | 4.81456 to 4.81288 | -5.2 | 5.22573 to 5.22757 | -1.9 | 8.19% | 4.809 to 5.225 | 8.30% |
+| tt | 8 | 4.12953 to 4.12753 | 0 | 4.56973 to 4.57132 | -3.4 | 10.12% | 4.129 to 4.567 | 10.09% |
+| tt | 15 | 3.73227 to 3.73099 | 1.6 | 4.15746 to 4.15890 | -3.2 | 10.78% | 3.733 to 4.155 | 10.69% |
+| ff_hot | 0 | 5.09191 to 5.08834 | -2.8 | 5.43056 to 5.43438 | -2.9 | 6.44% | 5.087 to 5.430 | 6.51% |
+| ff_hot | 8 | 4.42289 to 4.41983 | -2.5 | 4.75186 to 4.75517 | -2.7 | 7.17% | 4.419 to 4.751 | 7.24% |
+| ff_hot | 15 | 4.02677 to 4.02400 | 7.9 | 4.34176 to 4.34476 | -2.5 | 7.53% | 4.033 to 4.341 | 7.34% |
 
-The band's ends are searched at every corner. At ss_cold code 0's window reaches 4.970 GHz, 170 MHz above the band's top. At ff_hot code 15's window reaches down to 3.959 GHz, 241 MHz below the band's bottom.
+The ranges of the model and the transistors differ by 1.1% of the range at ss_cold, 1.3% at tt and 2.5% at ff_hot. At tt the brackets are 1.3 to 2.0 MHz wide, and one edge of six (code 8's low edge) lies within the plan's 1 MHz. The searches made 22 runs at ss_cold, 27 at tt and 24 at ff_hot.
 
-In the peaking bench, on the core's schematic at tt, the code 8 window is 4.186 to 4.643 GHz (10.36%) with the coil and 4.326 to 4.617 GHz (6.52%) with it shorted, a ratio of 1.590. Searched from pd release in place of from lock, the previous landing's windows were 2 to 11 MHz wider at the low edge (Design failures, Model and test logic, has the comparison).
+The band's ends are searched at every corner. At ss_cold code 0's window reaches 5.008 GHz, 208 MHz above the band's top. At ff_hot code 15's window reaches down to 4.027 GHz, 173 MHz below the band's bottom.
+
+In the peaking bench, on the core's schematic at tt, the code 8 window is 4.186 to 4.641 GHz (10.30%) with the coil and 4.323 to 4.618 GHz (6.59%) with it shorted, a ratio of 1.565. That bench keeps the bisection from twice the free-running frequency and the 74 ns search runs. Searched from pd release in place of from lock, the previous landing's windows were 2 to 11 MHz wider at the low edge (Design failures, Model and test logic, has the comparison).
 
 ## Every code against its search
 
-`make searches CORNER=tt` at commit 13cffb5 searched every code's window on transistors at tt beside the model's, in brackets halved three times (about 3.4 MHz). Every high edge of the model lay inside the searched one, by up to 9.3 MHz, and every low edge within one bisection step (3.4 MHz) of the searched one. The ranges agreed within 2.1%.
+`make searches CORNER=tt` at commit 9c865e6 searched every code's window on transistors at tt about the model's, in the lockrange bench's way: probes 1 MHz either side of each model edge, and a bisection to 2 MHz or less where one fails. Each edge is given as the last frequency that locked and the first that did not, and the error is the model's edge less the bracket's midpoint, 0 where both probes confirmed the model's edge. The largest error is 5.2 MHz, and the ranges agree within 1.5%. The bench made 148 search runs and took 79.4 CPU minutes.
 
-| code | searched (GHz) | model (GHz) | model low edge less searched (MHz) | model high edge less searched (MHz) | searched range | range difference |
-| --- | --- | --- | --- | --- | --- | --- |
-| 0 | 4.7746 to 5.1783 | 4.7782 to 5.1745 | 3.58 | -3.88 | 8.112% | 1.85% |
-| 1 | 4.6736 to 5.0815 | 4.6736 to 5.0815 | 0 | 0 | 8.364% | 0% |
-| 2 | 4.5732 to 4.9881 | 4.5698 to 4.9843 | -3.43 | -3.74 | 8.678% | 0% |
-| 3 | 4.4845 to 4.9047 | 4.4811 to 4.8974 | -3.36 | -7.35 | 8.951% | 0.835% |
-| 4 | 4.3844 to 4.8107 | 4.3844 to 4.8035 | 0 | -7.21 | 9.272% | 1.61% |
-| 5 | 4.3084 to 4.7329 | 4.3051 to 4.7329 | -3.23 | 0 | 9.391% | 0.796% |
-| 6 | 4.2311 to 4.6582 | 4.2279 to 4.6547 | -3.17 | -3.49 | 9.611% | 0% |
-| 7 | 4.1597 to 4.5891 | 4.1597 to 4.5823 | 0 | -6.87 | 9.817% | 1.52% |
-| 8 | 4.0798 to 4.5093 | 4.0768 to 4.5059 | -3.06 | -3.38 | 10% | 0% |
-| 9 | 4.0164 to 4.4463 | 4.0134 to 4.4396 | -3.01 | -6.66 | 10.16% | 0.736% |
-| 10 | 3.9542 to 4.3804 | 3.9513 to 4.3739 | -2.96 | -6.56 | 10.23% | 0.731% |
-| 11 | 3.8962 to 4.3201 | 3.8933 to 4.3136 | -2.92 | -6.47 | 10.32% | 0.724% |
-| 12 | 3.8318 to 4.2554 | 3.8318 to 4.249 | 0 | -6.37 | 10.48% | 1.43% |
-| 13 | 3.7784 to 4.1984 | 3.7784 to 4.1921 | 0 | -6.29 | 10.53% | 1.42% |
-| 14 | 3.727 to 4.1455 | 3.727 to 4.1362 | 0 | -9.31 | 10.63% | 2.11% |
-| 15 | 3.678 to 4.0937 | 3.678 to 4.0906 | 0 | -3.07 | 10.7% | 0.699% |
+| code | low edge, locked to unlocked (GHz) | model | error (MHz) | high edge, locked to unlocked (GHz) | model | error (MHz) | range | agreement |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 4.81456 to 4.81288 | 4.8085 | -5.2 | 5.22573 to 5.22757 | 5.2247 | -1.92 | 8.19% | 1.29% |
+| 1 | 4.7179 to 4.71626 | 4.712 | -5.11 | 5.13369 to 5.13549 | 5.1327 | -1.9 | 8.441% | 1.26% |
+| 2 | 4.61922 to 4.61722 | 4.6182 | 0 | 5.04053 to 5.04229 | 5.0433 | 1.88 | 8.723% | 0.875% |
+| 3 | 4.53447 to 4.5329 | 4.5303 | -3.36 | 4.96095 to 4.96269 | 4.9582 | -3.6 | 8.983% | 0.404% |
+| 4 | 4.43408 to 4.43255 | 4.4315 | -1.77 | 4.86504 to 4.86674 | 4.8623 | -3.55 | 9.269% | 0.0188% |
+| 5 | 4.35747 to 4.35596 | 4.3519 | -4.77 | 4.7924 to 4.79407 | 4.7897 | -3.51 | 9.507% | 0.745% |
+| 6 | 4.2801 to 4.2781 | 4.2791 | 0 | 4.71764 to 4.71929 | 4.715 | -3.46 | 9.726% | 0.335% |
+| 7 | 4.21329 to 4.21183 | 4.2108 | -1.73 | 4.65053 to 4.65214 | 4.6463 | -5.04 | 9.866% | 0.332% |
+| 8 | 4.12953 to 4.12753 | 4.1285 | 0 | 4.56973 to 4.57132 | 4.5671 | -3.38 | 10.12% | 0.32% |
+| 9 | 4.06775 to 4.06635 | 4.0701 | 3.1 | 4.50751 to 4.50908 | 4.5049 | -3.35 | 10.26% | 1.13% |
+| 10 | 4.00397 to 4.0026 | 4.0064 | 3.07 | 4.44303 to 4.44457 | 4.4389 | -4.85 | 10.4% | 1.45% |
+| 11 | 3.948 to 3.946 | 3.947 | 0 | 4.38394 to 4.38545 | 4.3814 | -3.28 | 10.46% | 0.306% |
+| 12 | 3.88374 to 3.88241 | 3.8847 | 1.67 | 4.3177 to 4.31919 | 4.3152 | -3.24 | 10.58% | 0.787% |
+| 13 | 3.83188 to 3.83056 | 3.8329 | 1.66 | 4.26304 to 4.26451 | 4.2591 | -4.68 | 10.65% | 1.11% |
+| 14 | 3.78015 to 3.77886 | 3.7811 | 1.65 | 4.20806 to 4.20951 | 4.2042 | -4.63 | 10.71% | 1.11% |
+| 15 | 3.73227 to 3.73099 | 3.7333 | 1.64 | 4.15746 to 4.1589 | 4.155 | -3.15 | 10.78% | 0.789% |
 
 ## Band map
 
-`make bandmap` at commit 13cffb5 ran the model's parameter runs for all 16 codes at each corner. Every frequency of the band lies inside at least two codes' windows at every corner, and the best code keeps at least 121 MHz from its window's nearer edge (ff_hot). At 4.8 GHz and ss_cold only codes 0 and 1 cover the input. The ss_cold fits are the least good (a residual of 0.3 to 0.65 MHz in the tank frequency, against 0.1 to 0.35 MHz at tt), and code 1's window there is about 40 MHz wider at its low edge than its neighbours suggest, so the ss_cold column is good to about 20 MHz.
+`make bandmap` at commit 9c865e6 ran the model's parameter runs for all 16 codes at each corner. 4.2 GHz lies inside 7, 7 and 4 codes' windows at ss_cold, tt and ff_hot, and 4.8 GHz inside 3, 4 and 4, and at every frequency of the band the best-placed code keeps at least 121 MHz from its window's nearer edge (ff_hot; 170 MHz at tt and 175 MHz at ss_cold). At 4.8 GHz and ss_cold codes 0 to 2 cover the input. The windows are the model's, good to the few MHz that the lockrange and `make searches` comparisons give.
 
 ![Every code's window from the model at three corners, against the band](bandmap.png)
 
 | code | ss_cold window (GHz) | tt window (GHz) | ff_hot window (GHz) |
 | --- | --- | --- | --- |
-| 0 | 4.532 to 4.959 | 4.778 to 5.175 | 5.041 to 5.373 |
-| 1 | 4.376 to 4.868 | 4.674 to 5.082 | 4.946 to 5.276 |
-| 2 | 4.336 to 4.773 | 4.57 to 4.984 | 4.846 to 5.179 |
-| 3 | 4.246 to 4.684 | 4.481 to 4.897 | 4.762 to 5.096 |
-| 4 | 4.146 to 4.595 | 4.384 to 4.803 | 4.663 to 4.993 |
-| 5 | 4.063 to 4.523 | 4.305 to 4.733 | 4.585 to 4.918 |
-| 6 | 4 to 4.446 | 4.228 to 4.655 | 4.508 to 4.84 |
-| 7 | 3.93 to 4.372 | 4.16 to 4.582 | 4.441 to 4.77 |
-| 8 | 3.859 to 4.3 | 4.077 to 4.506 | 4.358 to 4.681 |
-| 9 | 3.796 to 4.231 | 4.013 to 4.44 | 4.297 to 4.619 |
-| 10 | 3.736 to 4.166 | 3.951 to 4.374 | 4.233 to 4.552 |
-| 11 | 3.679 to 4.104 | 3.893 to 4.314 | 4.178 to 4.493 |
-| 12 | 3.617 to 4.042 | 3.832 to 4.249 | 4.11 to 4.426 |
-| 13 | 3.566 to 3.985 | 3.778 to 4.192 | 4.059 to 4.37 |
-| 14 | 3.515 to 3.93 | 3.727 to 4.136 | 4.006 to 4.314 |
-| 15 | 3.47 to 3.876 | 3.678 to 4.091 | 3.959 to 4.263 |
+| 0 | 4.575 to 5.003 | 4.809 to 5.225 | 5.087 to 5.43 |
+| 1 | 4.461 to 4.915 | 4.712 to 5.133 | 4.997 to 5.339 |
+| 2 | 4.372 to 4.824 | 4.618 to 5.043 | 4.904 to 5.244 |
+| 3 | 4.286 to 4.739 | 4.53 to 4.958 | 4.819 to 5.162 |
+| 4 | 4.193 to 4.648 | 4.431 to 4.862 | 4.723 to 5.06 |
+| 5 | 4.107 to 4.575 | 4.352 to 4.79 | 4.647 to 4.987 |
+| 6 | 4.041 to 4.503 | 4.279 to 4.715 | 4.572 to 4.909 |
+| 7 | 3.969 to 4.428 | 4.211 to 4.646 | 4.511 to 4.844 |
+| 8 | 3.904 to 4.357 | 4.128 to 4.567 | 4.419 to 4.751 |
+| 9 | 3.842 to 4.289 | 4.07 to 4.505 | 4.36 to 4.69 |
+| 10 | 3.781 to 4.224 | 4.006 to 4.439 | 4.295 to 4.624 |
+| 11 | 3.725 to 4.162 | 3.947 to 4.381 | 4.255 to 4.572 |
+| 12 | 3.665 to 4.102 | 3.885 to 4.315 | 4.175 to 4.498 |
+| 13 | 3.615 to 4.045 | 3.833 to 4.259 | 4.124 to 4.444 |
+| 14 | 3.563 to 3.991 | 3.781 to 4.204 | 4.073 to 4.395 |
+| 15 | 3.517 to 3.938 | 3.733 to 4.155 | 4.033 to 4.341 |
 
 ## Tuning, schematic and extracted
 
@@ -211,27 +231,29 @@ The self-checking bench (tests/logic/halver_test_tb.sv, in Verilator) runs the s
 
 ## Lock map
 
-The lockmap bench runs the model's parameter runs for all 16 codes at tt, then the test logic around the model in Icarus at W = 4096 at 4.2, 4.5 and 4.8 GHz, and one transistor run at each frequency that steps the code pins from 0 to 15 as the sequencer does. Each code holds 60 ns where the model puts an edge within 1% of the input, 30 ns where it puts the input deep inside, and 16 ns where it puts it more than 1% outside. All 48 bits agree.
+The lockmap bench runs the model's parameter runs for all 16 codes at tt, then the test logic around the model in Icarus at W = 4096 at 4.2, 4.5 and 4.8 GHz, and one transistor run at each frequency that steps the code pins from 0 to 15 as the sequencer does. Each code holds 60 ns where the model puts an edge within 1% of the input, 30 ns where it puts the input deep inside, and 16 ns where it puts it more than 1% outside. All 48 bits agree in the CI run.
 
 | input | logic around the model (code 0 first) | transistors |
 | --- | --- | --- |
-| 4.2 GHz | 0000000111111000 | 0000000111111000 |
-| 4.5 GHz | 0001111110000000 | 0001111110000000 |
-| 4.8 GHz | 1111100000000000 | 1111100000000000 |
+| 4.2 GHz | 0000000011111110 | 0000000011111110 |
+| 4.5 GHz | 0000111111000000 | 0000111111000000 |
+| 4.8 GHz | 0111100000000000 | 0111100000000000 |
+
+The nearest model edges to an input are code 14's high edge at 4.2042 GHz, code 9's at 4.5049 GHz and code 0's low edge at 4.8085 GHz, and `make searches` puts the transistors' edges at 4.2088, 4.5083 and 4.8137 GHz, on the same side of each input.
 
 `make cosim` at commit 79ce1b2 ran the test logic in Verilator through ngspice's d_cosim with the whole macro, around the extracted core, at tt and 4.5 GHz with win = 0 (W = 8). The full scan took 5.19 us of simulated time, 47.6 CPU minutes. It shifted out 1111111111111111, with any_lock set. That map is the short window's expected reading, not a fault: a count within one of 8 passes any div_clk within about 12% of f_in/32. Measured from the logic's own waveforms, codes 3 to 8 ran at exactly f_in/32, as in the lock map above, and the others from 0.87 to 1.10 times it. A map needs W of 4096 or more, whose scan would take hours of transistor time.
 
 ## Mismatch
 
-The whole circuit was run from pd release at each end of the band in 10 mismatch samples at ss_cold, samples 1 and 2 among them (the mismatch bench in the CI run). Every sample locked, with f_in/32 at div_clk, at both ends.
+The whole circuit was run from pd release at each end of the band in 10 mismatch samples at ss_cold (the mismatch bench in the CI run of commit 9c865e6). Every sample locked, with f_in/32 at div_clk, at both ends.
 
 | figure, 10 samples at ss_cold | 4.2 GHz | 4.8 GHz |
 | --- | --- | --- |
-| code | 6 or 7 | 0 |
-| pd release to 5 degrees (ns) | 15.5 mean, 14.0 to 18.3 | 14.6 mean, 13.9 to 16.6 |
-| swing at the prescaler input (mVpp) | 1171 mean, 1044 to 1289, 6.5% sigma | 1520 mean, 1363 to 1655, 5.8% sigma |
-| M_inj current (mA) | 1.135 mean, 5.7% sigma | 1.137 mean, 5.8% sigma |
-| largest device voltage (V) | 1.729 to 1.731 | 1.358 to 1.466 |
+| code | 7 | 0 |
+| pd release to 5 degrees (ns) | 15.6 mean, 14.7 to 17.6 | 15.3 mean, 14.7 to 16.4 |
+| swing at the prescaler input (mVpp) | 1165 mean, 1112 to 1243, 3.9% sigma | 1484 mean, 1417 to 1583, 3.9% sigma |
+| M_inj current (mA) | 1.136 mean, 3.8% sigma | 1.137 mean, 3.9% sigma |
+| largest device voltage (V) | 1.730 to 1.733 | 1.370 to 1.437 |
 
 The bias currents over 100 samples at ss_cold, from `make spread` at commit ff399f8:
 
@@ -273,7 +295,7 @@ Nothing failed at the crossings. The least margins are the device voltage at ff_
 
 ## Phase noise, an estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from .noise. The lock bench's .noise run at tt gives 11.4 pA/sqrt(Hz) across the tank at 2.25 GHz, input-referred, at the operating point with pd low. With the 8 nH differential coil the tank holds 0.63 pF, and at the 2.2 Vpp locked swing of code 5 its charge swing is 0.70 pC. Taking Hajimiri's impulse sensitivity as a sine (Gamma_rms squared of 1/2), the free-running tank would give about -118 dBc/Hz at 1 MHz and -138 dBc/Hz at 10 MHz from 2.25 GHz. Locked, the injection pulls the tank's phase back at N sqrt(wL^2 - dw^2), about 2 pi times 210 MHz at the window's centre, so the tank's own noise is suppressed by about 46 dB at 1 MHz, and the output follows the input's phase noise less 6 dB out to offsets near 100 MHz. The prescaler and converter were not included.
+ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from .noise. The lock bench's .noise run at tt gives 11.4 pA/sqrt(Hz) across the tank at 2.25 GHz, input-referred, at the operating point with pd low. With the 8 nH differential coil the tank holds 0.63 pF, and at the 2.2 Vpp locked swing of code 5, the code at 4.5 GHz in the run of commit 3682b0b, its charge swing is 0.70 pC. Taking Hajimiri's impulse sensitivity as a sine (Gamma_rms squared of 1/2), the free-running tank would give about -118 dBc/Hz at 1 MHz and -138 dBc/Hz at 10 MHz from 2.25 GHz. Locked, the injection pulls the tank's phase back at N sqrt(wL^2 - dw^2), about 2 pi times 210 MHz at the window's centre, so the tank's own noise is suppressed by about 46 dB at 1 MHz, and the output follows the input's phase noise less 6 dB out to offsets near 100 MHz. The prescaler and converter were not included.
 
 ## Layout
 
@@ -346,10 +368,10 @@ The merge alone reproduces Magic's netlist. With Magic's MIM terms kept and the 
 
 The MIM terms are the larger change: without them the tank runs 1.5 to 1.8% faster, so every code's window and the model's picks move up by as much. The band's ends lock on both netlists with the model's code:
 
-| case | Magic's netlist (commit bf13ffb) | merged netlist (CI run) |
+| case | Magic's netlist (commit bf13ffb) | merged netlist (CI run of commit 9c865e6) |
 | --- | --- | --- |
-| 4.8 GHz at ss_cold | code 0, locked, 13.26 ns | MERGED_SS |
-| 4.2 GHz at ff_hot | code 13, locked, 10.16 ns | MERGED_FF |
+| 4.8 GHz at ss_cold | code 0, locked, 13.26 ns | code 0, locked, 16.78 ns |
+| 4.2 GHz at ff_hot | code 13, locked, 10.16 ns | code 15, locked, 10.16 ns |
 
 ## Curves
 
@@ -361,13 +383,13 @@ The MIM terms are the larger change: without them the tank runs 1.5 to 1.8% fast
 
 ## Run time
 
-The run named above took 22.4 minutes on eight cores and 158.9 CPU minutes (user plus sys of `.ci/run`, on a clean clone with an empty HOME). A second clean clone, of commit b050c05, which adds two unit tests, gave the same figures in 24.5 minutes and 175.0 CPU minutes, against the 190 that CI is given. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
+The CI run of commit 9c865e6, on a clean clone with an empty HOME and all eight cores of an otherwise idle machine, took 13.5 minutes and 98.0 CPU minutes (user plus sys of `.ci/run`), against the 190 that CI is given. Pinned to two cores (`taskset -c 0,1` with HALVER_JOBS=2, a clean clone with an empty HOME), the same commit took 51.8 minutes and 99.6 CPU minutes, against 100 minutes, with `make bandmap` on the six other cores for its first 6 minutes and two short runs of a few minutes there later, and gave the same figures. A first clean clone, of commit b0e2dde, whose searches bisected a 0.45% bracket to 2 MHz at every corner, took 19.5 minutes and 142.8 CPU minutes. Its lockrange benches made 36 to 41 runs a corner where the final ones make 27 to 32, but the benches that the cut did not touch also cost about 25% more there (the lock bench at tt 7.9 against 5.9 CPU minutes), so a part of the difference is the machine's load on the day. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
 
 | bench | corners | runs |
 | --- | --- | --- |
-| lock | ss_cold, tt, ff_hot | 1 free-running run of 52 ns over both bank ends, the model's runs of the 2 codes on either side of each input (99 ns), then 3 lock runs of 70 ns and a 60 ns code 0 run (2 more lock runs at tt) |
-| lockrange | ss_cold, tt, ff_hot | 1 free-running run, the model's runs of codes 0, 8 and 15, then 2 to 4 search runs of 74 ns an edge for 6 edges |
-| lockmap | tt | 1 free-running run, the model's runs of all 16 codes, 3 code-stepping runs of 0.42 to 0.44 us, and the logic around the model in Icarus |
+| lock | ss_cold, tt, ff_hot | 1 free-running run of 52 ns over both bank ends, the model's runs of the 2 codes on either side of each input (114 ns), then 3 lock runs of 70 ns and a 60 ns code 0 run (2 more lock runs at tt) |
+| lockrange | ss_cold, tt, ff_hot | 1 free-running run, the model's runs of codes 0, 8 and 15, then 2 to 12 search runs of 94 ns an edge for 6 edges, to 2 MHz at tt and 4 MHz elsewhere |
+| lockmap | tt | 1 free-running run, the model's runs of all 16 codes (114 ns), 3 code-stepping runs of 0.42 to 0.44 us, and the logic around the model in Icarus |
 | peaking | tt | 1 free-running run, then 4 to 6 search runs of 74 ns an edge for 4 edges, on the core's schematic |
 | mismatch | 10 samples at ss_cold | 1 free-running run of 52 ns and 2 lock runs of 70 ns a sample |
 | core | ss_cold, tt, ff_hot | 1 free-running run |
@@ -375,7 +397,7 @@ The run named above took 22.4 minutes on eight cores and 158.9 CPU minutes (user
 | powerdown, injection | ff_hot, tt | 50 ns transient, AC |
 | logic, flow | none | Verilator and Icarus, OpenROAD-flow-scripts on 2 cores |
 
-The largest bench at one corner, lockmap at tt, took 24.3 CPU minutes on one thread (HALVER_JOBS=1, `signoff sim signoff/halver.toml lockmap --corner tt -j 1`, commit 3682b0b), with `make wake` beside it for its first 2 minutes.
+The largest bench at one corner in the CI run of commit 9c865e6, lockmap at tt, took 14.5 CPU minutes, every ngspice run on one thread. In that run a 94 ns search run took 25 to 28 CPU s, a 114 ns model parameter run 30 to 37 s, a 52 ns free-running run 16 to 18 s and a lock map scan 99 to 106 s (`python3 -m halver.runtime --runs`).
 
 Every ngspice run of a command bench records its own CPU time beside its deck (run.cpu beside run.sp), and every command bench ends its log with its CPU time, children included, and its count of ngspice runs. `python3 -m halver.runtime OUT...` prints a table of them from signoff's output folders, and `.ci/run` prints it after the sign-off; `--runs` lists every run with its kind. The startup, powerdown and injection decks run inside signoff, and ngspice prints no resource summary after their .control sections, so the table lists them as not accounted. With HALVER_JOBS unset the pool takes the process's CPU affinity, so `taskset -c 6,7` gives two slots.
 
