@@ -102,7 +102,7 @@ The plan budgets 1 MHz at the input for each edge, because the lock map compares
 - The low edge is not a saddle-node. Within 2.5 MHz past it the tank beats at 67 to 111 MHz (codes 0, 5, 8, 9 and 15 at tt, 200 ns runs), and where it lies depends on how it is approached. From the window's centre, as the searches step, code 9 slipped at 4.0668 GHz, but it locked at 4.0635 GHz when the step went through 4.070 GHz first. The parameter run reaches its low steps by 0.6% steps, so its low bracket can hold locks that a step from the centre does not make. No point is added on the low side.
 - Each fitted edge is clamped into its bracket by setting that side's K.
 
-With this the lock map matches at tt (Lock map). The budget is not met. In `make searches` at tt (commit 9c865e6, Every code against its search) 4 of the 32 edges lie within 1 MHz of the searched ones, every high edge but code 2's lies 1.9 to 5.0 MHz inside, and the low edges lie from 5.2 MHz inside to 3.1 MHz outside. Three other methods were tried and are kept in Design failures (Model and test logic).
+With this the lock map matches at tt (Lock map). The budget is not met. In `make searches` at tt (commit 9c865e6, Every code against its search) 4 of the 32 edges lie within 1 MHz of the searched ones, every high edge but code 2's lies 1.9 to 5.0 MHz inside, and the low edges lie from 5.2 MHz outside to 3.1 MHz inside. Three other methods were tried and are kept in Design failures (Model and test logic).
 
 ## Lock windows
 

@@ -70,4 +70,4 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The MIM correction put a window edge on the lock map's input.** With the met4 terms of the MIMs taken out, every window at tt moved up by about 1.5%, and code 9's high edge in the model came to 4.4998 GHz, 0.2 MHz below the lock map's 4.5 GHz input. The transistors hold code 9 there (a run from lock held 4.5 and 4.503 GHz for 800 ns with under 0.02 degree of drift), so the logic around the model mapped it unlocked where the transistors lock (clean clone of commit 0f355c2). The model's high edges lie up to 9 MHz inside the transistors', because the steps nearest a high edge are still settling at the end of their 5 ns, and the plan's 1 MHz edge budget was never met; the earlier maps matched because no edge lay that near an input. Three refits of the same parameter runs were tried offline: settled steps only moved code 9's edge further in (4.4931 GHz), half the input in place of the measured tank frequency for held steps moved the high edges out by 8 to 14 MHz and most low edges out by 4 to 13 MHz, which put code 5 at 4.8 GHz inside, and a window that holds every held step mended code 9 but also put code 5 at 4.8 GHz inside, whose 4.8018 GHz step held for its 5 ns while the transistors slip at 4.8 GHz. The row stood in the pending list until the edge method below.
 - **The model took converging and slowly slipping steps as settled.** It fitted the mean tank frequency and phase over the last half of every step whose p moved under 0.2 rad. Near an edge a step is still converging at the end of its 5 ns (code 9's +4.6% step at tt closed from 9.8 to 1.8 MHz below half the input), so its mean lags the step before and the relation's peak lands inside, and code 5's +4.6% step passed as held with 0.198 rad while it slipped at a steady 0.04 rad a cycle. The high edges of codes 7 and 9 to 15 lay past the last step, so they were extrapolated. Each side is now walked out to its first step whose increments do not die out, converging steps are fitted at their settled phase and half the input, the first high slip adds its slowest cycle, each edge is clamped between the last converging step and the first slipping one, and three steps were added past the edges (Real-number model, Window edges). The lock map matched again in all 48 bits (clean clone of commit b0e2dde).
 - **The searches read a ringing lock as a slip near a low edge.** The search runs judged two 20 ns windows from 10 ns after the step from the window's centre. Near a low edge the phase rings for 20 to 30 ns after that step, so points that lock read unlocked. Against 200 ns runs of the same deck (a scratch bench at commit 7f60dff), 14 of 53 points near the edges of codes 0, 5, 8, 9 and 15 at tt read unlocked at 74 ns and locked at 224 ns. That is why codes 0 and 8 seemed to fail at the model's low edges (4.8130 and 4.1286 GHz) and lock 9 to 11 MHz further in; with 200 ns they lock at 4.8138 and 4.1296 GHz. The searches about a model's edge now run to 94 ns, with windows from 30 ns after the step, which gave the 224 ns verdict at 52 of the 53 points (the other lies 0.5 MHz inside code 0's low edge).
-- **The model's edges still miss the 1 MHz budget.** With the method above, the edges at tt lie from 5.2 MHz inside to 3.1 MHz outside the searched ones (Every code against its search). Three other ways to the edges were tried on the 200 ns runs and the lock map's parameter runs at tt (commit 7f60dff), against edges bisected to 1 MHz in the 200 ns runs. The slipping runs' beat, put into Adler's relation through the fitted shape, gave high edges 0.2 to 5.6 MHz inside, within 1 MHz only from runs under 1 MHz past the edge (and code 0's from 8 MHz past), and low edges 7 to 18 MHz outside, because just past a low edge the tank beats at 67 to 111 MHz. A first-order phase equation fitted to each near-edge step's trajectory, with one side's strength free, could not reproduce the steps at all: the tank frequency lags the relation by about 1.2 ns (mid-window increments fall by 0.69 a cycle), and a slow mode of about 50 ns remains near every high edge (a late decay rate of 16 to 30 per us from 0.3 to 3 MHz inside). Steps of 10 and 15 ns from +3.6% and -4.0% out (scratch runs of codes 0, 5, 8, 9 and 15 at tt, commit b0e2dde) moved the high edges by up to 2.2 MHz either way and the low edges by up to 13 MHz further out, because longer low steps lock where a step from the centre does not. The high edges' bias is the same sign for every code (1.9 to 5.0 MHz inside but code 2), which points at the tank's lag at the bottleneck, but no correction for it was found that does not rest on the searches themselves.
+- **The model's edges still miss the 1 MHz budget.** With the method above, the edges at tt lie from 5.2 MHz outside to 5.0 MHz inside the searched ones (Every code against its search). Three other ways to the edges were tried on the 200 ns runs and the lock map's parameter runs at tt (commit 7f60dff), against edges bisected to 1 MHz in the 200 ns runs. The slipping runs' beat, put into Adler's relation through the fitted shape, gave high edges 0.2 to 5.6 MHz inside, within 1 MHz only from runs under 1 MHz past the edge (and code 0's from 8 MHz past), and low edges 7 to 18 MHz inside, because just past a low edge the tank beats at 67 to 111 MHz. A first-order phase equation fitted to each near-edge step's trajectory, with one side's strength free, could not reproduce the steps at all: the tank frequency lags the relation by about 1.2 ns (mid-window increments fall by 0.69 a cycle), and a slow mode of about 50 ns remains near every high edge (a late decay rate of 16 to 30 per us from 0.3 to 3 MHz inside). Steps of 10 and 15 ns from +3.6% and -4.0% out (scratch runs of codes 0, 5, 8, 9 and 15 at tt, commit b0e2dde) moved the high edges by up to 2.2 MHz either way and the low edges by up to 13 MHz further out, because longer low steps lock where a step from the centre does not. The high edges' bias is the same sign for every code (1.9 to 5.0 MHz inside but code 2), which points at the tank's lag at the bottleneck, but no correction for it was found that does not rest on the searches themselves.
