@@ -46,15 +46,7 @@ def body(corner):
         bench.figure(f"low_ghz_code{code}", low / 1e9)
         bench.figure(f"high_ghz_code{code}", high / 1e9)
         bench.figure(f"range_pct_code{code}", measured)
-        # each edge's bracket, last locked and first unlocked, and the model's edge against its midpoint
-        for side, edge, modelled_edge in (("low", found[code][0], windows[code].low),
-                                          ("high", found[code][1], windows[code].high)):
-            bench.figure(f"{side}_locked_ghz_code{code}", edge.locked / 1e9, 6)
-            bench.figure(f"{side}_unlocked_ghz_code{code}", edge.unlocked / 1e9, 6)
-            bench.figure(f"edge_error_mhz_{side}{code}", (modelled_edge - (edge.locked + edge.unlocked) / 2) / 1e6)
-            bench.figure(f"edge_bracket_mhz_{side}{code}", abs(edge.unlocked - edge.locked) / 1e6)
-            bench.figure(f"edge_runs_{side}{code}", edge.calls)
-            runs += edge.calls
+        runs += model.edge_figures(code, *found[code], windows[code])[1]
         differences[code] = 100 * abs(modelled[code] - measured) / measured
         bench.figure(f"agree_pct_code{code}", differences[code])
     bench.figure("agree_pct", max(differences.values()))

@@ -11,7 +11,7 @@ def body(corner):
     _, _, windows, _ = model.build(corner, densities, range(16), tuning)
 
     # the lockrange bench's search: probes 1 MHz either side of the model's edge, then where one
-    # fails a bisection to 2 MHz or less in a bracket reaching 0.45% from it, at most 12 runs an edge
+    # fails a bisection to 2 MHz or less in a bracket reaching 0.3% from it, at most 12 runs an edge
     def search(code):
         return model.search_window(corner, densities, code, windows[code], bench.GUESS_REACH, runs=bench.GUESS_RUNS)
 
@@ -23,17 +23,8 @@ def body(corner):
         bench.figure(f"high_ghz_code{code}", high.locked / 1e9, 5)
         bench.figure(f"model_low_ghz_code{code}", window.low / 1e9, 5)
         bench.figure(f"model_high_ghz_code{code}", window.high / 1e9, 5)
-        # each edge's bracket, last locked and first unlocked, and the model's edge against its midpoint
-        errors = []
-        for side, edge, modelled_edge in (("low", low, window.low), ("high", high, window.high)):
-            error = (modelled_edge - (edge.locked + edge.unlocked) / 2) / 1e6
-            errors.append(error)
-            bench.figure(f"{side}_locked_ghz_code{code}", edge.locked / 1e9, 6)
-            bench.figure(f"{side}_unlocked_ghz_code{code}", edge.unlocked / 1e9, 6)
-            bench.figure(f"edge_error_mhz_{side}{code}", error)
-            bench.figure(f"edge_bracket_mhz_{side}{code}", abs(edge.unlocked - edge.locked) / 1e6)
-            bench.figure(f"edge_runs_{side}{code}", edge.calls)
-            runs += edge.calls
+        errors, calls = model.edge_figures(code, low, high, window)
+        runs += calls
         measured = bench.range_pct(low.locked, high.locked)
         bench.figure(f"range_pct_code{code}", measured)
         bench.figure(f"agree_pct_code{code}", 100 * abs(bench.range_pct(window.low, window.high) - measured) / measured)

@@ -199,7 +199,7 @@ def fit_steps(tracks):
     frequencies = [tracks[index].frequency for index in held]
     # The high edge is a saddle-node: just past it the tank crawls through the relation's peak, so
     # the slowest cycle of the first high step that slips is a point of the relation near its
-    # peak. The low edge is not (just past it the tank beats at 70 MHz or more), so it gets none.
+    # peak. The low edge is not (just past it the tank beats at 67 MHz or more), so it gets none.
     if slip is not None:
         tank, phase = measure.bottleneck(tracks[slip])
         tanks.append(tank)
@@ -275,6 +275,21 @@ def search_window(corner, densities, code, window, reach, **options):
                         seed=corner.seed, guesses={-1: window.low, 1: window.high},
                         tstop=bench.SETTLED_TSTOP, **options)
     return found[-1], found[1]
+
+
+def edge_figures(code, low, high, window):
+    """Print each searched edge's bracket and the model's edge less its midpoint: (errors in MHz, runs)."""
+    errors, runs = [], 0
+    for side, edge, modelled_edge in (("low", low, window.low), ("high", high, window.high)):
+        error = (modelled_edge - (edge.locked + edge.unlocked) / 2) / 1e6
+        errors.append(error)
+        bench.figure(f"{side}_locked_ghz_code{code}", edge.locked / 1e9, 6)
+        bench.figure(f"{side}_unlocked_ghz_code{code}", edge.unlocked / 1e9, 6)
+        bench.figure(f"edge_error_mhz_{side}{code}", error)
+        bench.figure(f"edge_bracket_mhz_{side}{code}", abs(edge.unlocked - edge.locked) / 1e6)
+        bench.figure(f"edge_runs_{side}{code}", edge.calls)
+        runs += edge.calls
+    return errors, runs
 
 
 # MODEL FILE AND TABLE
