@@ -65,7 +65,7 @@ Stretch rows and the project's own rows and goals:
 | largest device voltage (goal) | at most 1.95 V | 1.928 V | ff_hot |
 | pair current with Lp over Lp shorted (goal) | at least 1.3 | 1.79 | tt |
 
-Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 98.0 CPU minutes (user plus sys, with an empty HOME) and 13.5 minutes on 8 cores, and 51.8 minutes pinned to two cores with HALVER_JOBS=2, with the same figures.
+Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 98.0 CPU minutes (user plus sys, with an empty HOME) and 13.5 minutes on 8 cores, and 51.8 minutes pinned to two cores with HALVER_JOBS=2, with the same figures. A clean clone of commit 10574af, whose only code change moves lockrange's figure printing into one helper, gave the same table in 97.2 CPU minutes and 13.7 minutes on 8 cores.
 
 `signoff/pending`, which CI prints, holds only the locked rows of the five blocks that are not drawn yet (bias, inbuf, ilfd_support, prescaler and cml2cmos), whose configurations come with their layouts; nothing of halver or ilfd_core is pending. The model's window edges lie within 5.2 MHz of the transistors' at tt (lockrange and `make searches`), against the plan's edge budget of 1 MHz, which only 4 of 32 edges meet. The lockrange bench prints every edge's error in each run, and the datasheet's model section gives the method and its limits.
 

@@ -383,7 +383,7 @@ The MIM terms are the larger change: without them the tank runs 1.5 to 1.8% fast
 
 ## Run time
 
-The CI run of commit 9c865e6, on a clean clone with an empty HOME and all eight cores of an otherwise idle machine, took 13.5 minutes and 98.0 CPU minutes (user plus sys of `.ci/run`), against the 190 that CI is given. Pinned to two cores (`taskset -c 0,1` with HALVER_JOBS=2, a clean clone with an empty HOME), the same commit took 51.8 minutes and 99.6 CPU minutes, against 100 minutes, with `make bandmap` on the six other cores for its first 6 minutes and two short runs of a few minutes there later, and gave the same figures. A first clean clone, of commit b0e2dde, whose searches bisected a 0.45% bracket to 2 MHz at every corner, took 19.5 minutes and 142.8 CPU minutes. Its lockrange benches made 36 to 41 runs a corner where the final ones make 27 to 32, but the benches that the cut did not touch also cost about 25% more there (the lock bench at tt 7.9 against 5.9 CPU minutes), so a part of the difference is the machine's load on the day. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
+The CI run of commit 9c865e6, on a clean clone with an empty HOME and all eight cores of an otherwise idle machine, took 13.5 minutes and 98.0 CPU minutes (user plus sys of `.ci/run`), against the 190 that CI is given. Pinned to two cores (`taskset -c 0,1` with HALVER_JOBS=2, a clean clone with an empty HOME), the same commit took 51.8 minutes and 99.6 CPU minutes, against 100 minutes, with `make bandmap` on the six other cores for its first 6 minutes and two short runs of a few minutes there later, and gave the same figures. A clean clone of commit 10574af, which only moves the lockrange bench's figure printing into one helper and lists the undrawn blocks' rows as pending, gave the same figures again in 13.7 minutes and 97.2 CPU minutes on all eight cores, idle, and ended SIGNOFF PASS on both configurations. A first clean clone, of commit b0e2dde, whose searches bisected a 0.45% bracket to 2 MHz at every corner, took 19.5 minutes and 142.8 CPU minutes. Its lockrange benches made 36 to 41 runs a corner where the final ones make 27 to 32, but the benches that the cut did not touch also cost about 25% more there (the lock bench at tt 7.9 against 5.9 CPU minutes), so a part of the difference is the machine's load on the day. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
 
 | bench | corners | runs |
 | --- | --- | --- |
