@@ -185,15 +185,37 @@ def stepped_clock(steps, amplitude, tstop):
     ]
 
 
-def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEASE,
-              clock=True, steps=None, tstop=None, code_steps=None):
+# PIN RANGES
+INPUT_VPPD = 0.6  # V, the input's nominal swing from 50 ohm a side
+INPUT_RANGE = (0.5, 1.2)  # Vppd, the pin table's input range
+LANE_LOAD = 31e-15  # F a side, the bench's lane buffer and its 20 fF wire at 2.4 GHz
+LOAD_RANGE = (LANE_LOAD, 100e-15)  # F a side, the pin table's output load range
+
+
+def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=None, peak=1,
+              pd_release=PD_RELEASE, clock=True, steps=None, tstop=None, code_steps=None):
     """The macro with its bench loads, sources and supplies.
 
     With steps the clock steps in frequency (stepped_clock) in place of f_in, and with
-    code_steps [(start, code), ...] the code pins step in place of code.
+    code_steps [(start, code), ...] the code pins step in place of code. load is the whole
+    capacitance on each output, of which the lane buffer and its wire take LANE_LOAD; the rest
+    is a longer wire. ripple (volts peak, hertz) is a sine on vdda.
     """
     bits = code_bits(code)
     vdd = corner.vdd
+    if not INPUT_RANGE[0] - 1e-9 <= vppd <= INPUT_RANGE[1] + 1e-9:
+        raise ValueError(f"{vppd} Vppd is outside the input range {INPUT_RANGE}")
+    if load < LANE_LOAD - 1e-18:
+        raise ValueError(f"{load * 1e15:g} fF is less than the lane buffer's own load")
+    amplitude = vppd / 4  # volts peak a side
+    supply = f"vdd vdda 0 {vdd}"
+    if ripple:
+        supply = f"vdd vdda 0 sin({vdd} {ripple[0]:.4e} {ripple[1]:.6e})"
+    extra = load - LANE_LOAD
+    wire = []
+    if extra > 1e-18:
+        wire = ["* a longer wire to the lane's buffer",
+                f"cwire_lane_p out_p 0 {extra * 1e15:.2f}f", f"cwire_lane_n out_n 0 {extra * 1e15:.2f}f"]
     if clock:
         phase_p = f"sin(0.9 {amplitude} {f_in:.6e} 0 0 0)"
         phase_n = f"sin(0.9 {amplitude} {f_in:.6e} 0 0 180)"
@@ -214,12 +236,13 @@ def dut_lines(corner, *, f_in, code, amplitude=0.15, peak=1, pd_release=PD_RELEA
         "",
         "* MACRO",
         f"xdut clk_p clk_n pd code0 code1 code2 code3 out_p out_n div_clk vdda 0 halver peak={peak}",
-        f"vdd vdda 0 {vdd}",
+        supply,
         *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",
         "xlane out_p out_n vlane 0 lane_load",
+        *wire,
         f"vlogic vlogic 0 {vdd}",
         "xlogic div_clk vlogic 0 logic_load",
         "",
@@ -391,10 +414,13 @@ TANK = ["v(out_p)", "v(out_n)"]
 
 
 def lock_run(corner, densities, folder, *, f_in, code, tstop, seed, peak=1, vectors=(),
-             clock=True, steps=None, code_steps=None):
-    """The macro from pd release with the clock running; returns its waveforms."""
+             clock=True, steps=None, code_steps=None, **pins):
+    """The macro from pd release with the clock running; returns its waveforms.
+
+    pins go to dut_lines (vppd, load, ripple).
+    """
     lines = dut_lines(corner, f_in=f_in, code=code, peak=peak, clock=clock, steps=steps, tstop=tstop,
-                      code_steps=code_steps)
+                      code_steps=code_steps, **pins)
     lines += noise_lines(densities, tstop, seed)
     names = list(dict.fromkeys(TANK + list(vectors)))
     text = transient(lines, tstop=tstop, vectors=names, output="wave.txt")

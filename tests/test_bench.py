@@ -217,3 +217,34 @@ class Environment(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PinRanges(unittest.TestCase):
+    class Corner:
+        vdd = 1.8
+        header = "header.spice"
+        netlist = os.path.join(ROOT, "ip", "ilfd_core.spice")
+        includes = []
+
+    def lines(self, **pins):
+        return bench.dut_lines(self.Corner, f_in=4.8e9, code=3, **pins)
+
+    def test_input_swing_is_split_between_the_sides(self):
+        sources = [line for line in self.lines(vppd=1.2) if line.startswith("vclk_")]
+        self.assertEqual(sources, ["vclk_p src_p 0 sin(0.9 0.3 4.800000e+09 0 0 0)",
+                                   "vclk_n src_n 0 sin(0.9 0.3 4.800000e+09 0 0 180)"])
+
+    def test_largest_load_adds_a_wire_beyond_the_lane(self):
+        lines = self.lines(load=100e-15)
+        self.assertIn("cwire_lane_p out_p 0 69.00f", lines)
+        self.assertIn("cwire_lane_n out_n 0 69.00f", lines)
+        self.assertFalse([line for line in self.lines() if line.startswith("cwire_lane")])
+
+    def test_ripple_rides_on_the_supply(self):
+        self.assertIn("vdd vdda 0 sin(1.8 1.0000e-02 2.000000e+08)", self.lines(ripple=(0.01, 2e8)))
+        self.assertIn("vdd vdda 0 1.8", self.lines())
+
+    def test_outside_the_pin_ranges_fails(self):
+        for pins in ({"vppd": 0.4}, {"vppd": 1.3}, {"load": 20e-15}):
+            with self.assertRaises(ValueError):
+                self.lines(**pins)
