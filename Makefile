@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: modules wake test unit signoff typical sim clean layout merged layout-png tuning windows spread crossed bandmap searches flow cosim
+.PHONY: modules wake test unit signoff typical sim clean layout merged layout-png tuning windows spread crossed bandmap searches ripple flow cosim
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -75,6 +75,10 @@ crossed: merged
 # outside CI: every code's window from the model at the three corners, against the band
 bandmap: merged
 	python3 sweeps/run.py bandmap
+
+# outside CI: the output phase against 10 mV of supply ripple, tens of MHz to a few GHz, at ss_cold and ff_hot
+ripple: merged
+	python3 sweeps/run.py ripple
 
 # outside CI: every code's window searched on transistors, beside the model's: make searches CORNER=tt
 searches: merged

@@ -67,11 +67,12 @@ def nearest_codes(frequencies, f_in, count=2):
     return [int(code) for code in np.argsort(distance, kind="stable")[:count]]
 
 
-def lock_case(corner, densities, label, f_in, code, seed, tstop):
+def lock_case(corner, densities, label, f_in, code, seed, tstop, pins=None):
+    """One lock run from pd release; pins go to bench.lock_run (vppd, load, code_steps)."""
     folder = os.path.join(corner.folder, label)
     vdsat = bench.device_probe(corner.netlist, "ilfd_core", "inj_d", "inj_g", "vdsat")
     data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=tstop,
-                          seed=seed, vectors=VECTORS + [vdsat])
+                          seed=seed, vectors=VECTORS + [vdsat], **(pins or {}))
     time = data["time"]
     result = {"code": code, "stress": stress(data, bench.PD_RELEASE)}
     lock = bench.judge(data, f_in, tstop)
@@ -115,6 +116,56 @@ def report(label, result):
         bench.figure(f"settle_ns_{label}", result["settle"] * 1e9)
 
 
+# PIN RANGES
+# The band's ends at the corner where each range end hurts most: the smallest input and the
+# largest load at ss_cold, where the drive and the tank's reach are least, and the largest input
+# at ff_hot, where the swing and the stress are highest. The smallest load is the bench's own,
+# so the ff_hot runs at 4.2 GHz already hold the band's bottom with it.
+SMALL_INPUT_CORNER = "ss_cold"
+LARGE_INPUT_CORNER = "ff_hot"
+HEAVY_LOAD_CORNER = "ss_cold"
+
+
+def range_cases(corner, densities, cases):
+    """Extra lock cases at the pin ranges' ends for this corner, after the main ones."""
+    picks = {case[0]: case[2] for case in cases}
+    extra = []
+    if corner.name == SMALL_INPUT_CORNER:
+        for index, label in enumerate(("4g2", "4g8")):
+            extra.append((f"{label}_small_input", INPUTS[label], picks[label], corner.seed * 10 + 11 + index,
+                          LOCK_TSTOP, {"vppd": bench.INPUT_RANGE[0]}))
+    if corner.name == LARGE_INPUT_CORNER:
+        for index, label in enumerate(("4g2", "4g8")):
+            extra.append((f"{label}_large_input", INPUTS[label], picks[label], corner.seed * 10 + 13 + index,
+                          LOCK_TSTOP, {"vppd": bench.INPUT_RANGE[1]}))
+    if corner.name == HEAVY_LOAD_CORNER:
+        # the model's windows hold for the lane's load, so the code comes from the tuning line
+        # with the largest load, nearest half the input
+        load = bench.LOAD_RANGE[1]
+        heavy = heavy_tuning(corner, densities, load)
+        code = bench.pick_code(heavy, INPUTS["4g8"])
+        bench.figure("heavy_free_ghz_code0", heavy[0] / 1e9)
+        bench.figure("heavy_code_4g8", code)
+        extra.append(("4g8_heavy_load", INPUTS["4g8"], code, corner.seed * 10 + 15, LOCK_TSTOP, {"load": load}))
+    return extra
+
+
+def heavy_tuning(corner, densities, load):
+    ends = bench.free_ends(corner, densities, seed=corner.seed * 100, load=load, name="free_heavy")
+    return bench.fit_tuning(list(ends), [frequency for frequency, _, _ in ends.values()])
+
+
+def range_figures(results):
+    """Each pin-range row's verdict from its cases, where this corner ran them."""
+    groups = {"small_input": ["4g2_small_input", "4g8_small_input"],
+              "large_input": ["4g2_large_input", "4g8_large_input"],
+              "heavy_load": ["4g8_heavy_load"]}
+    for name, labels in groups.items():
+        if any(label in results for label in labels):
+            locked = all(label in results and results[label]["lock"].locked for label in labels)
+            bench.figure(f"locked_{name}", int(locked))
+
+
 def body(corner):
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
     for source, density in densities.items():
@@ -154,8 +205,11 @@ def body(corner):
         code = cases[1][2]
         cases += [("4g5_seed2", 4.5e9, code, corner.seed * 10 + 7, LOCK_TSTOP),
                   ("4g5_seed3", 4.5e9, code, corner.seed * 10 + 8, LOCK_TSTOP)]
-    # code 0 with the clock running is the highest swing a tester's scan can give
-    cases.append(("code0_4g8", 4.8e9, 0, corner.seed * 10 + 9, STRESS_TSTOP))
+    nominal = [case[0] for case in cases]
+    # code 0 with the clock running is the highest swing a tester's scan can give, and the
+    # largest input the highest drive
+    cases.append(("code0_4g8", 4.8e9, 0, corner.seed * 10 + 9, STRESS_TSTOP, {"vppd": bench.INPUT_RANGE[1]}))
+    cases += range_cases(corner, densities, cases)
     results = dict(zip([case[0] for case in cases],
                        bench.parallel(lambda case: lock_case(corner, densities, *case), cases)))
     stress_case = results.pop("code0_4g8")
@@ -164,6 +218,7 @@ def body(corner):
 
     for label, result in results.items():
         report(label, result)
+    range_figures(results)
 
     # SUMMARY
     main = [label for label in INPUTS]
@@ -175,7 +230,7 @@ def body(corner):
         bench.figure("settle_ns", measure.largest(settles)[1] * 1e9)
     else:
         bench.note("settle_ns not printed: a run did not lock")
-    chain = all(result["lock"].locked and result["divider"].ok for result in results.values())
+    chain = all(results[label]["lock"].locked and results[label]["divider"].ok for label in nominal)
     bench.figure("chain_ok", int(chain))
     bench.figure("idd_ma", results["4g5"]["idd"] * 1e3)
     bench.figure("inj_dc_ma", results["4g5"]["inj_dc"] * 1e3)

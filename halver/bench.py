@@ -485,11 +485,11 @@ def until(data, end):
     return {name: values[keep] for name, values in data.items()}
 
 
-def free_ends(corner, densities, seed):
+def free_ends(corner, densities, seed, load=LANE_LOAD, name="free"):
     """Codes 0 and 15 free-running from one run: {code: (frequency, tank swing in mVpp, M_inj current)}."""
-    data = lock_run(corner, densities, os.path.join(corner.folder, "free"), f_in=4.5e9, code=0,
+    data = lock_run(corner, densities, os.path.join(corner.folder, name), f_in=4.5e9, code=0,
                     tstop=ENDS_TSTOP, seed=seed, clock=False, vectors=(COIL_CURRENT,),
-                    code_steps=[(0.0, 0), (ENDS_SWITCH, 15)])
+                    code_steps=[(0.0, 0), (ENDS_SWITCH, 15)], load=load)
     found = {}
     for code, part, end in ((0, until(data, ENDS_SWITCH), ENDS_SWITCH), (15, data, ENDS_TSTOP)):
         swing = measure.swing_mv(part["time"], part["v(out_p)"], part["v(out_n)"], end - 10e-9, end)

@@ -164,6 +164,21 @@ def settle_time(out_rising, f_in, t_ref, t_start, t_end, window_ns=20.0, windows
     return float(after[first] - t_start)
 
 
+def phase_swing(out_rising, f_in, t_ref, t_start, t_end):
+    """Peak-to-peak of the wrapped output phase, in degrees, over the crossings in [t_start, t_end].
+
+    One sample a rising crossing, so a modulation above half the output frequency is aliased,
+    but its peak-to-peak is kept over a window of many of its periods.
+    """
+    out_rising = np.asarray(out_rising, dtype=float)
+    inside = out_rising[(out_rising >= t_start) & (out_rising <= t_end)]
+    if len(inside) < 4:
+        raise MeasureError(f"{len(inside)} output crossings from {t_start * 1e9:g} to {t_end * 1e9:g} ns, need 4")
+    phase = output_phase(inside, f_in, t_ref)
+    difference = wrap(phase - final_phase(phase))
+    return float(difference.max() - difference.min())
+
+
 # STEPPED INPUT
 
 def input_phase(steps, times):

@@ -184,21 +184,47 @@ def searches(corner):
     return 1 if missing or "largest_error_mhz" not in found else 0
 
 
+RIPPLE_CORNERS = ["ss_cold", "ff_hot"]
+
+
+def ripple():
+    """The output phase's peak-to-peak with 10 mV peak on vdda, locked at 4.5 GHz, at ss_cold and ff_hot."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import ripple as ripple_bench
+    found = simulate("ripple", RIPPLE_CORNERS, "ripple")
+    print("\n| ripple | " + " | ".join(f"{corner} phase (deg pp) | locked" for corner in RIPPLE_CORNERS) + " |")
+    print("|" + " --- |" * (2 * len(RIPPLE_CORNERS) + 1))
+    missing = 0
+    for frequency in ripple_bench.FREQUENCIES:
+        label = ripple_bench.label(frequency)
+        values = [found[corner].get(f"{name}_{label}") for corner in RIPPLE_CORNERS
+                  for name in ("phase_pp_deg", "locked")]
+        missing += values.count(None)
+        print(f"| {label} | " + " | ".join(cell(value, 3) for value in values) + " |")
+    codes = [found[corner].get("code") for corner in RIPPLE_CORNERS]
+    missing += codes.count(None)
+    print("code: " + ", ".join(f"{corner} {cell(code, 2)}" for corner, code in zip(RIPPLE_CORNERS, codes)))
+    return 1 if missing else 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["wake", "tuning", "windows", "spread", "crossed", "bandmap", "searches"],
+    parser.add_argument("what", choices=["wake", "tuning", "windows", "spread", "crossed", "bandmap", "searches",
+                                         "ripple"],
                         help="wake: the whole circuit from pd release at 4.5 GHz, tt, with the model's "
                              "code, and its wake-up plot; tuning: every code's free-running frequency, schematic and extracted, at "
                              "the three corners; windows: codes 0, 8 and 15 searched on the core's "
                              "schematic at tt; spread: the bias currents over 100 mismatch samples at "
                              "ss_cold; crossed: each block's shortest bench at the crossed corners; "
                              "bandmap: every code's model window at the three corners; searches: every "
-                             "code's window searched on transistors at --corner")
+                             "code's window searched on transistors at --corner; ripple: the "
+                             "output phase against 10 mV on the supply at ss_cold and ff_hot")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     if arguments.what == "searches":
         return searches(arguments.corner)
-    choices = {"wake": wake, "tuning": tuning, "windows": windows, "spread": spread, "crossed": crossed, "bandmap": bandmap}
+    choices = {"wake": wake, "tuning": tuning, "windows": windows, "spread": spread, "crossed": crossed, "bandmap": bandmap,
+               "ripple": ripple}
     return choices[arguments.what]()
 
 

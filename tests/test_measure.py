@@ -188,6 +188,31 @@ class LockTest(unittest.TestCase):
             measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1], window_ns=1.0)
 
 
+class PhaseSwingTest(unittest.TestCase):
+    def modulated(self, peak, centre=179.0, frequency=37e6, count=300):
+        cycles = np.arange(count)
+        return output_edges(centre + peak * np.sin(2 * np.pi * frequency * cycles * T_OUT), t_ref=1e-9)
+
+    def test_known_peak_to_peak_across_the_seam(self):
+        edges = self.modulated(1.5)
+        swing = measure.phase_swing(edges, F_IN, 1e-9, edges[0], edges[-1])
+        self.assertAlmostEqual(swing, 3.0, delta=0.05)
+
+    def test_window_excludes_a_larger_swing_outside_it(self):
+        early = self.modulated(4.0, count=100)
+        late = output_edges(179.0 + 0.5 * np.sin(np.arange(200)), t_ref=1e-9) + 100 * T_OUT
+        edges = np.concatenate((early, late))
+        self.assertAlmostEqual(measure.phase_swing(edges, F_IN, 1e-9, late[0], late[-1]), 1.0, delta=0.05)
+        self.assertAlmostEqual(measure.phase_swing(edges, F_IN, 1e-9, early[0], early[-1]), 8.0, delta=0.1)
+
+    def test_too_few_crossings_fail(self):
+        edges = self.modulated(1.0)
+        with self.assertRaises(MeasureError):
+            measure.phase_swing(edges, F_IN, 1e-9, edges[-1] + 1e-12, edges[-1] + 1e-9)
+        with self.assertRaises(MeasureError):
+            measure.phase_swing([], F_IN, 1e-9, 0.0, 1e-6)
+
+
 class SwingTest(unittest.TestCase):
     def test_sine_pair(self):
         time = np.arange(0, 20e-9, 1e-12)
