@@ -436,6 +436,23 @@ def judge(data, f_in, tstop):
     return measure.judge_lock(tank_edges(data), f_in, 0.0, tstop)
 
 
+def code_wake(corner, densities, folder, *, f_in, code_before, code, tstop, seed, vectors=(), **pins):
+    """A run whose code steps from code_before to code at pd release, against a run that holds
+    code throughout, with the same input and noise: (measure.CodeWake, changed data, steady data).
+    """
+    cases = [("changed", [(0.0, code_before), (PD_RELEASE, code)]), ("steady", None)]
+
+    def run(case):
+        label, code_steps = case
+        return lock_run(corner, densities, os.path.join(folder, label), f_in=f_in, code=code, tstop=tstop,
+                        seed=seed, vectors=vectors, code_steps=code_steps, **pins)
+
+    changed, steady = parallel(run, cases)
+    # both inputs are the same sine from time zero, so t_ref is 0 in both
+    found = measure.code_wake(tank_edges(changed), tank_edges(steady), f_in, 0.0, PD_RELEASE, tstop)
+    return found, changed, steady
+
+
 OSCILLATING_MV = 100.0  # least tank swing that counts as oscillation
 
 

@@ -164,6 +164,63 @@ def settle_time(out_rising, f_in, t_ref, t_start, t_end, window_ns=20.0, windows
     return float(after[first] - t_start)
 
 
+CodeWake = namedtuple("CodeWake", "settle within offset reference")
+
+CODE_WAKE_LIMIT = 50e-9  # s from pd release
+GAP_LIMIT = 1.5  # output periods between crossings, once settled
+
+
+def code_wake(changed_rising, steady_rising, f_in, t_ref, t_start, t_end, limit=CODE_WAKE_LIMIT,
+              window_ns=20.0, windows=2):
+    """A run whose code changes at t_start against the lock phase of a steady-code run:
+    CodeWake(settle, within, offset, reference).
+
+    Both runs must have the same input, phased by f_in from t_ref. reference is the steady run's
+    final phase, and settle the seconds from t_start after which every crossing of the changed
+    run stays within SETTLE_BAND of it, wrapped into (-90, 90], or None when the run ends
+    outside the band. within says whether that holds by limit after t_start, and offset is the
+    wrapped difference of the changed run's own final phase from reference.
+    """
+    numbers = (f_in, t_ref, t_start, t_end, limit)
+    if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
+        raise MeasureError(f"the code wake needs finite numbers, got {numbers}")
+    if f_in <= 0 or limit <= 0:
+        raise MeasureError(f"input frequency {f_in} and limit {limit} must be positive")
+    if t_end < t_start + limit:
+        raise MeasureError(f"the record ends {(t_end - t_start) * 1e9:.3g} ns after the change, "
+                           f"before the {limit * 1e9:.3g} ns limit")
+    runs = []
+    for name, rising in (("changed", changed_rising), ("steady", steady_rising)):
+        rising = np.asarray(rising, dtype=float)
+        if rising.ndim != 1 or not np.all(np.isfinite(rising)) or np.any(np.diff(rising) <= 0):
+            raise MeasureError(f"the {name} run's crossings are not a rising list of times")
+        runs.append(rising)
+    changed, steady = runs
+
+    lock = judge_lock(steady, f_in, t_ref, t_end, window_ns, windows)
+    if not lock.locked:
+        raise MeasureError(f"the steady run is not locked (drift {lock.drift:.3g} degrees, "
+                           f"{lock.period_ppm:.3g} ppm), so there is no lock phase to compare with")
+    own = judge_lock(changed, f_in, t_ref, t_end, window_ns, 1)
+    offset = float(wrap(own.final - lock.final))
+
+    after = changed[(changed >= t_start) & (changed <= t_end)]
+    difference = wrap(output_phase(after, f_in, t_ref) - lock.final)
+    outside = np.flatnonzero(np.abs(difference) > SETTLE_BAND)
+    first = outside[-1] + 1 if len(outside) else 0
+    if first == len(after):
+        return CodeWake(None, False, offset, lock.final)
+
+    # A tank that stops leaves no crossing outside the band, so the settled part must be whole.
+    period = 2.0 / f_in
+    settled = np.concatenate((after[first:], [t_end]))
+    if np.max(np.diff(settled)) > GAP_LIMIT * period:
+        raise MeasureError(f"a gap of {np.max(np.diff(settled)) * 1e9:.3g} ns in the changed run's "
+                           f"crossings after {after[first] * 1e9:.4g} ns")
+    settle = float(after[first] - t_start)
+    return CodeWake(settle, settle <= limit, offset, lock.final)
+
+
 # STEPPED INPUT
 
 def input_phase(steps, times):

@@ -76,6 +76,38 @@ class SteppedFreeRun(unittest.TestCase):
                 bench.free_ends(type("Corner", (), {"folder": "free"})(), {}, seed=100)
 
 
+class CodeWake(unittest.TestCase):
+    F_IN = 4.8e9
+
+    def tank_at(self, phase):
+        # the input's sine starts at time zero, so phase(t) is the tank's phase against it
+        time = np.arange(0, 72e-9, 2e-12)
+        wave = 0.3 * np.sin(np.pi * self.F_IN * time - np.radians(phase(time)))
+        return {"time": time, "v(out_p)": 1.8 + wave, "v(out_n)": 1.8 - wave}
+
+    def fake_run(self, corner, densities, folder, **options):
+        if options["code_steps"]:
+            # 9 degrees off until 30 ns, then 2 degrees early
+            return self.tank_at(lambda time: np.where(time < 30e-9, 49.0, 38.0))
+        return self.tank_at(lambda time: np.full_like(time, 40.0))
+
+    def test_same_input_and_seed(self):
+        with mock.patch.object(bench, "lock_run", side_effect=self.fake_run) as run:
+            found, changed, steady = bench.code_wake(type("Corner", (), {})(), {}, "wake", f_in=self.F_IN,
+                                                     code_before=15, code=0, tstop=72e-9, seed=19)
+        calls = {call.args[2]: call.kwargs for call in run.call_args_list}
+        self.assertEqual(sorted(calls), ["wake/changed", "wake/steady"])
+        self.assertEqual(calls["wake/changed"]["code_steps"], [(0.0, 15), (bench.PD_RELEASE, 0)])
+        self.assertIsNone(calls["wake/steady"]["code_steps"])
+        for key in ("f_in", "seed", "tstop", "code"):
+            self.assertEqual(calls["wake/changed"][key], calls["wake/steady"][key])
+        self.assertAlmostEqual(found.reference, 40.0, delta=0.05)
+        self.assertAlmostEqual(found.offset, -2.0, delta=0.05)
+        # the first crossing at 38 degrees comes within one output period of 30 ns
+        self.assertAlmostEqual(found.settle + bench.PD_RELEASE, 30e-9, delta=2 / self.F_IN)
+        self.assertTrue(found.within)
+
+
 class CodePick(unittest.TestCase):
     def test_nearest_half_input(self):
         frequencies = [2.55e9, 2.40e9, 2.26e9, 2.12e9]

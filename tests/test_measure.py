@@ -188,6 +188,86 @@ class LockTest(unittest.TestCase):
             measure.judge_lock(edges, F_IN, 0.0, t_end=edges[-1], window_ns=1.0)
 
 
+class CodeWakeTest(unittest.TestCase):
+    # 162 output cycles at 4.5 GHz from 0.2 ns, so 72 ns; the code changes at 2 ns
+    T_REF = 0.2e-9
+    START = 2e-9
+
+    def runs(self, changed_phase, steady_phase=30.0):
+        count = 162
+        steady = output_edges(np.full(count, steady_phase), self.T_REF)
+        changed = output_edges(np.asarray(changed_phase, dtype=float), self.T_REF)
+        return changed, steady
+
+    def wake(self, changed, steady, **options):
+        return measure.code_wake(changed, steady, F_IN, self.T_REF, self.START, 72e-9, **options)
+
+    def test_known_settle_and_offset(self):
+        # far off, then 12 degrees late up to cycle 60, then 3 degrees early
+        phase = np.concatenate((np.full(10, 120.0), np.full(50, 42.0), np.full(102, 27.0)))
+        changed, steady = self.runs(phase)
+        found = self.wake(changed, steady)
+        self.assertAlmostEqual(found.settle, changed[60] - self.START, delta=1e-15)
+        self.assertTrue(found.within)
+        self.assertAlmostEqual(found.offset, -3.0, delta=1e-6)
+        self.assertAlmostEqual(found.reference, 30.0, delta=1e-6)
+
+    def test_late_settle_is_not_within(self):
+        # within 5 degrees only from cycle 120, 53.5 ns
+        phase = np.concatenate((np.full(120, 38.0), np.full(42, 33.0)))
+        changed, steady = self.runs(phase)
+        found = self.wake(changed, steady)
+        self.assertAlmostEqual(found.settle, changed[120] - self.START, delta=1e-15)
+        self.assertGreater(found.settle, 50e-9)
+        self.assertFalse(found.within)
+        self.assertTrue(self.wake(changed, steady, limit=55e-9).within)
+
+    def test_held_off_never_settles(self):
+        # the failing case: locked, but 8.4 degrees from the steady run throughout
+        changed, steady = self.runs(np.full(162, 38.4))
+        found = self.wake(changed, steady)
+        self.assertIsNone(found.settle)
+        self.assertFalse(found.within)
+        self.assertAlmostEqual(found.offset, 8.4, delta=1e-6)
+
+    def test_across_the_seam_and_the_other_state(self):
+        # 178 against 2 is 4 degrees, and a lock 180 degrees away is the same state
+        changed, steady = self.runs(np.full(162, 2.0), steady_phase=178.0)
+        found = self.wake(changed, steady)
+        self.assertAlmostEqual(found.offset, 4.0, delta=1e-6)
+        self.assertTrue(found.within)
+        changed, steady = self.runs(np.full(162, 207.0), steady_phase=30.0)
+        self.assertAlmostEqual(self.wake(changed, steady).offset, -3.0, delta=1e-6)
+
+    def test_own_final_phase_is_not_the_reference(self):
+        # settle_time passes this run against its own final phase
+        changed, steady = self.runs(np.full(162, 38.4))
+        self.assertLess(measure.settle_time(changed, F_IN, self.T_REF, self.START, 72e-9), 1e-9)
+        self.assertIsNone(self.wake(changed, steady).settle)
+
+    def test_bad_runs_fail(self):
+        changed, steady = self.runs(np.full(162, 31.0))
+        drifting = output_edges(30.0 + 0.5 * np.arange(162), self.T_REF)
+        stopped = changed[changed < 40e-9]
+        garbled = changed.copy()
+        garbled[80] = np.nan
+        cases = {
+            "steady run not locked": (changed, drifting),
+            "no changed crossings": ([], steady),
+            "tank stops after settling": (np.concatenate((stopped, changed[-10:])), steady),
+            "NaN crossing": (garbled, steady),
+            "crossings out of order": (changed[::-1], steady),
+        }
+        for name, (first, second) in cases.items():
+            with self.subTest(name):
+                with self.assertRaises(MeasureError):
+                    self.wake(first, second)
+        with self.assertRaises(MeasureError):
+            measure.code_wake(changed, steady, F_IN, self.T_REF, self.START, 40e-9)
+        with self.assertRaises(MeasureError):
+            measure.code_wake(changed, steady, float("nan"), self.T_REF, self.START, 72e-9)
+
+
 class SwingTest(unittest.TestCase):
     def test_sine_pair(self):
         time = np.arange(0, 20e-9, 1e-12)
