@@ -8,7 +8,7 @@ xbias pd vdda vssa ib_inbuf vbias_inj ib_pre1 ib_pre2 ib_pre3 ib_pre4 ib_c2c bia
 * INJECTION PATH
 xinbuf clk_in_p clk_in_n inj_in ib_inbuf vbias_inj vdda vssa inbuf
 xcore out_p out_n cs inj_d inj_g cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 vssa ilfd_core
-xsupport code0 code1 code2 code3 cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 inj_in inj_g vbias_inj vdda vssa
+xsupport pd code0 code1 code2 code3 cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 inj_in inj_g vbias_inj vdda vssa
 + ilfd_support
 xcoils out_p out_n vdda inj_d cs coils peak={peak}
 

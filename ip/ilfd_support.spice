@@ -1,4 +1,4 @@
-.subckt ilfd_support code0 code1 code2 code3 cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 inj_in inj_g
+.subckt ilfd_support pd code0 code1 code2 code3 cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 inj_in inj_g
 + vbias_inj vdda vssa
 
 * INJECTION BIAS
@@ -25,8 +25,8 @@ XRc3 code3 cg3 vssa sky130_fd_pr__res_high_po w=0.35 l=9
 XCc3 cg3 vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * BANK DRIVERS
-* An off bit rests at vmid, so its switch never sees more than the single-ended swing from
-* gate to drain. Each bit's driver runs from vmid, and nothing draws DC from vmid but leakage.
+* An off bit rests near mid-rail, so its switch never sees more than the single-ended swing
+* from gate to drain. In power-down each bit's driver holds it at vmid, which feeds only leakage.
 XRm1 vdda vmid vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XRm2 vmid vssa vssa sky130_fd_pr__res_high_po w=0.35 l=500
 XCm vmid vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -38,6 +38,34 @@ XPk2 bk2 cg2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XNk2 bk2 cg2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPk3 bk3 cg3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNk3 bk3 cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* AWAKE REST DIVIDERS
+* A bit that turns off at pd release or on a code step starts from 0 V, with up to 1 pF on its
+* bank nodes. XPk has only vmid on its gate and gives 0.1 uA at ss_cold, less than the rectified
+* tank swing takes from the nodes, so while awake an off bit is also driven by a divider of its
+* own, switched at both rails. The dividers carry current only while awake and only for off bits
+* (79 uA at code 0, tt), and hold an off bit about 25 mV below vmid at every corner. Each bit
+* has its own low-side switch, because a shared low node would tie the off bits to an on bit's
+* grounded driver through their dividers in power-down.
+XMa1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, because it leaks for the whole of power-down
+XMa2 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMa3 vhi pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 32 mV with all four dividers at ss_cold; twice the minimum length to cut its leakage
+XPr0 rt0 cg0 vhi vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few percent of its divider
+XRt0 rt0 bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6 $ 48 kohm, so 24 kohm from bk, half the bit's two bank resistors
+XRl0 bk0 lo0 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6
+XNl0 lo0 pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about XPr's drop
+XPr1 rt1 cg1 vhi vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few percent of its divider
+XRt1 rt1 bk1 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6 $ 48 kohm, so 24 kohm from bk, half the bit's two bank resistors
+XRl1 bk1 lo1 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6
+XNl1 lo1 pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about XPr's drop
+XPr2 rt2 cg2 vhi vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few percent of its divider
+XRt2 rt2 bk2 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6 $ 48 kohm, so 24 kohm from bk, half the bit's two bank resistors
+XRl2 bk2 lo2 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6
+XNl2 lo2 pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about XPr's drop
+XPr3 rt3 cg3 vhi vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the others for a divider of half their value
+XRt3 rt3 bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=25.8 $ 24 kohm, because the MSB's 1 pF pair sets the wake
+XRl3 bk3 lo3 vssa sky130_fd_pr__res_high_po w=0.35 l=25.8
+XNl3 lo3 pdb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about XPr's drop
 
 * ESTIMATED WIRE LOADS
 cwire_inj_g inj_g vssa 5f
