@@ -25,6 +25,17 @@ After pd falls the bias lines settle within 7 to 14 ns, depending on the corner,
 
 In power-down the bias, every tail and the converter are off. Three resistive dividers stay on (the buffer's input common mode, the prescaler's clock common mode and the bank's mid-rail), so that wake-up waits for no coupling network. They draw most of the 5.8 uA that the macro takes in power-down at ff_hot.
 
+An off bank bit rests near mid-rail. In power-down its driver holds it at vmid. While awake each off bit is also held by a divider of its own, switched at both rails, because a bit that turns off at pd release starts from 0 V and the vmid driver alone gives 0.1 uA at ss_cold. Before the dividers, a code step from 15 in power-down to 0 at pd release (4.8 GHz, ss_cold) left the lock phase 8.3 degrees from that of code 0 held throughout, with the MSB's bank nodes still at 0 V after 70 ns. The dividers draw 79 uA at code 0 at tt while awake and nothing in power-down (5.759 uA at ff_hot with code 15, 5.760 uA with code 0, as before). They leave the free-running frequency and swing of codes 0 and 15 at ss_cold unchanged (2.4028 and 1.8735 GHz, 1342 and 783 mVpp).
+
+The codewake bench (`signoff sim sweeps/halver_sweeps.toml codewake --corner CORNER`, commit 40f1b40, merged core) steps the code from 15 to the code nearest half of 4.8 GHz at pd release and compares the phase with the final phase of that code held throughout, with the same input and noise.
+
+| corner | code | pd release to 5 degrees (ns) | offset over the last 20 ns (degrees) | MSB bank nodes at 52 ns / 72 ns (V) |
+| --- | --- | --- | --- | --- |
+| ss_cold | 0 | 19.70 | 1.87 | 0.37 / 0.49 |
+| tt | 2 | 12.61 | 1.14 | 0.46 / 0.58 |
+
+The MSB's nodes charge through its two 93 kohm bank resistors and set the pace. On the core's schematic at ss_cold, halving them took the offset 50 ns after pd release from 1.67 to 1.15 degrees and code 0's free-running swing from 1418.6 to 1412.9 mVpp, so they were left as drawn.
+
 ## Specification rows
 
 Each row at its worst corner, from the CI run of commit 9c865e6. Lock, swing and wake-up come from the whole circuit started at pd release with the model's code.
