@@ -74,7 +74,7 @@ def lock_case(corner, densities, label, f_in, code, seed, tstop, pins=None):
     data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=tstop,
                           seed=seed, vectors=VECTORS + [vdsat], **(pins or {}))
     time = data["time"]
-    result = {"code": code, "stress": stress(data, bench.PD_RELEASE)}
+    result = {"code": code, "stress": stress(data, bench.PD_RELEASE), "edges": bench.tank_edges(data)}
     lock = bench.judge(data, f_in, tstop)
     result["lock"] = lock
     result["settle"] = measure.settle_time(bench.tank_edges(data), f_in, 0.0, bench.PD_RELEASE, tstop)
@@ -124,6 +124,10 @@ def report(label, result):
 SMALL_INPUT_CORNER = "ss_cold"
 LARGE_INPUT_CORNER = "ff_hot"
 HEAVY_LOAD_CORNER = "ss_cold"
+# A code change at pd release, from every bit on, is judged against the steady-code run's lock
+# phase at the band's top at ss_cold, where the bank's rest is slowest.
+CODE_CHANGE_CORNER = "ss_cold"
+CODE_BEFORE = 15
 
 
 def range_cases(corner, densities, cases):
@@ -147,6 +151,11 @@ def range_cases(corner, densities, cases):
         bench.figure("heavy_free_ghz_code0", heavy[0] / 1e9)
         bench.figure("heavy_code_4g8", code)
         extra.append(("4g8_heavy_load", INPUTS["4g8"], code, corner.seed * 10 + 15, LOCK_TSTOP, {"load": load}))
+    if corner.name == CODE_CHANGE_CORNER:
+        # the same noise as the steady run, so that only the code's history differs
+        steady = next(case for case in cases if case[0] == "4g8")
+        extra.append(("4g8_code_change", INPUTS["4g8"], steady[2], steady[3], steady[4],
+                      {"code_steps": [(0.0, CODE_BEFORE), (bench.PD_RELEASE, steady[2])]}))
     return extra
 
 
@@ -164,6 +173,15 @@ def range_figures(results):
         if any(label in results for label in labels):
             locked = all(label in results and results[label]["lock"].locked for label in labels)
             bench.figure(f"locked_{name}", int(locked))
+    if "4g8_code_change" in results:
+        found = measure.code_wake(results["4g8_code_change"]["edges"], results["4g8"]["edges"], INPUTS["4g8"],
+                                  0.0, bench.PD_RELEASE, LOCK_TSTOP)
+        bench.figure("code_change_ok", int(found.within))
+        bench.figure("code_change_offset_deg", found.offset)
+        if found.settle is None:
+            bench.note("after the code change the phase never stays within 5 degrees of the steady run's")
+        else:
+            bench.figure("code_change_ns", found.settle * 1e9)
 
 
 def body(corner):
