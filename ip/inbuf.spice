@@ -12,17 +12,28 @@ XRcm1 vdda vcm vssa sky130_fd_pr__res_high_po w=0.35 l=400
 XRcm2 vcm vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 XCcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* DIFFERENTIAL PAIR
-* 0.55 mA a side into 600 ohm puts 0.2 V at the injection gate from 600 mVppd at 4.5 GHz
-XM1 out_n g_p tail vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
-XM2 out_p g_n tail vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
-XRL_p vdda out_p vssa sky130_fd_pr__res_high_po w=2.85 l=4
-XRL_n vdda out_n vssa sky130_fd_pr__res_high_po w=2.85 l=4
+* PREAMPLIFIER
+* Gain of about 2 at 4.5 GHz, so that 0.5 Vppd at ss_cold still switches the second pair fully.
+* Its 600 ohm loads see only the second pair's gates, which keeps its pole near 7 GHz.
+XMa1 pre_n g_p tail_pre vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
+XMa2 pre_p g_n tail_pre vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
+XRa_p vdda pre_p vssa sky130_fd_pr__res_high_po w=2.85 l=4
+XRa_n vdda pre_n vssa sky130_fd_pr__res_high_po w=2.85 l=4
 
-* TAIL
-* 100 uA line into a 4 um diode, mirrored 12:1 for 1.2 mA
+* LIMITING PAIR
+* Fully switched from the smallest input at every corner, so the drive follows its tail current
+* and not the input. 0.9 mA into 420 ohm gives about 215 mV at the injection gate at ff_hot,
+* where 1.2 Vppd into a single stage gave 280 mV and 2.04 V on M_inj's drain.
+XM1 out_n pre_p tail vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
+XM2 out_p pre_n tail vssa sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=16.16 ps=24.24
+XRL_p vdda out_p vssa sky130_fd_pr__res_high_po w=2.85 l=2.8
+XRL_n vdda out_n vssa sky130_fd_pr__res_high_po w=2.85 l=2.8
+
+* TAILS
+* 100 uA line into a 4 um diode, mirrored 12:1 for the preamplifier and 9:1 for the limiter
 XMdio ib_inbuf ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMtail tail ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=55.16 ps=57.74
+XMtail_pre tail_pre ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=55.16 ps=57.74
+XMtail tail ib_inbuf vssa vssa sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=18 ad=5.22 as=5.8 pd=41.37 ps=45.96
 
 * DUMMY INJECTION GATE
 * out_n sees the same load as out_p. The dummy's channel is tied to vssa, where it is only
@@ -34,6 +45,8 @@ XMdum vssa g_dum vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6
 * ESTIMATED WIRE LOADS
 cwire_out_p out_p vssa 15f
 cwire_out_n out_n vssa 15f
+cwire_pre_p pre_p vssa 5f
+cwire_pre_n pre_n vssa 5f
 cwire_g_p g_p vssa 5f
 cwire_g_n g_n vssa 5f
 .ends inbuf
