@@ -1,6 +1,6 @@
 # fujin-halver datasheet
 
-fujin-halver divides a 4.2 to 4.8 GHz differential clock by two with an injection-locked LC oscillator. The input is buffered by a resistor-loaded nfet pair and injected at the oscillator's tail through a 10 nH peaking coil, whose resonance with the drain trim at inj_d nearly doubles the injected current reaching the pair. A 4-bit binary MIM bank places the free-running frequency so that every input in the band has a code whose window covers it at every corner. A CML divide-by-16 prescaler and a CML-to-CMOS converter give div_clk at f_in/32, and a test sequencer on sky130_fd_sc_hd counts its edges against the tester's reference to map which codes lock. A real-number SystemVerilog model gives each code's window, pulled frequency, swing and wake-up time.
+fujin-halver divides a 4.2 to 4.8 GHz differential clock by two with an injection-locked LC oscillator. The input is buffered by a resistor-loaded nfet preamplifier and a limiting pair and injected at the oscillator's tail through a 10 nH peaking coil, whose resonance with the drain trim at inj_d nearly doubles the injected current reaching the pair. A 4-bit binary MIM bank places the free-running frequency so that every input in the band has a code whose window covers it at every corner. A CML divide-by-16 prescaler and a CML-to-CMOS converter give div_clk at f_in/32, and a test sequencer on sky130_fd_sc_hd counts its edges against the tester's reference to map which codes lock. A real-number SystemVerilog model gives each code's window, pulled frequency, swing and wake-up time.
 
 The core (pair, M_inj, bank, fixed tank MIMs, drain trim and tank shunt) is drawn, and every figure below that involves it comes from its extracted layout, with the other blocks as schematics with junction areas and estimated wire loads. The exceptions are named where they appear: the peaking comparison stays on the core's schematic, the start-up figures come from the bias alone, the model's figures come from the model with parameters from extracted runs, and the schematic columns of the tuning table come from the core's schematic with its wiring as estimated before it was drawn.
 
@@ -10,7 +10,7 @@ Unless a section names another run, figures are from the run named in the README
 
 | pin | direction | function |
 | --- | --- | --- |
-| clk_in_p, clk_in_n | in | 4.2 to 4.8 GHz clock, at least 600 mVppd from 50 ohm a side; AC-coupled inside |
+| clk_in_p, clk_in_n | in | 4.2 to 4.8 GHz clock, 0.5 to 1.2 Vppd from 50 ohm a side; AC-coupled inside |
 | pd | in | power-down, high = off; 1.8 V logic |
 | code0 to code3 | in | bank code, code0 the LSB; code 0 is the highest frequency; 1.8 V logic |
 | out_p, out_n | out | half-rate tank outputs to the lane's clock buffer, DC level vdda |
@@ -22,6 +22,8 @@ The test logic's pins are in the Test logic section below.
 ## Operation
 
 After pd falls the bias lines settle within 7 to 14 ns, depending on the corner, and the oscillator builds up from its own noise. The input pulls it into one of two lock states 180 degrees apart, either of which is correct for a divide-by-two. The bank code is the one whose window centre, from the model at the corner, lies nearest the input. The converter gives one spurious rising edge 0.2 to 1.3 ns after pd falls (0.3 ns at tt), before the prescaler runs. Its period is f_in/32 from 11 to 19 ns after pd falls.
+
+The buffer's second pair is switched fully from 0.5 Vppd up at every corner, so the drive at M_inj's gate follows that pair's tail current rather than the input swing. In a run of the buffer with M_inj's gate network alone at ff_hot and 4.8 GHz, the drive rises by 12.5% from 0.6 to 1.2 Vppd, where a single pair gave 63% more.
 
 In power-down the bias, every tail and the converter are off. Three resistive dividers stay on (the buffer's input common mode, the prescaler's clock common mode and the bank's mid-rail), so that wake-up waits for no coupling network. They draw most of the 5.8 uA that the macro takes in power-down at ff_hot.
 

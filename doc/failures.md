@@ -9,6 +9,7 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **2.4 GHz fell outside the tuning range at ss_cold.** Code 0 ran at 2.49 GHz at tt, and the high MIM corner pulls it about 5.5% lower. We cut the fixed MIM and enlarged the bank by 3.7%, so code 0 runs at 2.62 GHz at tt.
 - **On bank switches saw 1.88 V at tt.** The on switch's gate sits at the supply while its bank nodes followed the tank's common-mode swing at 2f, and the code pins bounced through the switch's Cgd. Pull-down nfets now ground both bank nodes of an on bit, and a 10k, 100 fF filter holds each switch gate. The worst stress at ff_hot is now 1.93 V.
 - **The input buffer's tail sat in triode.** With the input common mode at 1.08 V the tail had 0.18 V. The divider now sets 1.29 V.
+- **1.2 Vppd overstressed M_inj at ff_hot.** The single buffer pair switched fully only near 0.44 V differential at ff_hot, so 1.2 Vppd gave 1.63 times the gate drive of 0.6 Vppd, and M_inj's drain reached 2.04 V from pd release at 4.8 GHz (codes 4 and 5) and 2.01 V at 4.2 GHz (code 15). In a run of the buffer with M_inj's gate network alone, a wider pair (28 to 56 um, with more tail current and smaller loads) cut the ratio of the ff_hot drive at 1.2 Vppd to the ss_cold drive at 0.5 Vppd only from 2.22 to 2.10, and pfet or nfet clamps across or beside the loads lowered every corner alike through their capacitance. A preamplifier now switches a limiting pair fully from 0.5 Vppd at every corner (ratio 1.9). At ff_hot and 1.2 Vppd M_inj's drain now peaks at 1.913 V, and the largest stress is a bank switch's 1.935 V, which the drive hardly moves.
 
 ## Bias
 
