@@ -1,8 +1,9 @@
 injection path: pair current with the peaking coil in and shorted
 
 * Two copies of the macro, one with Lp shorted, each with its own loads, share the clock.
-* The pair's common-mode current is the current in Lp's series resistor, so the ratio of
-* the two copies' currents is the peaking network's current gain over a short.
+* The pair's common-mode current is what the coil model delivers into cs: the current in Lp's
+* series resistor and in its capacitance across, less that of its capacitance from cs to the
+* shield. The ratio of the two copies' currents is the peaking network's current gain over a short.
 .include $ROOT/ip/prescaler.spice
 .include $ROOT/ip/halver.spice
 .include $ROOT/benches/lane_load.spice
@@ -32,8 +33,15 @@ vc3 c3 0 {vdd}
 .ac lin 3 4.2e9 4.8e9
 .control
 run
-let ipeak = mag((v(xpeak.xcoils.peak_mid) - v(xpeak.cs)) / 28.27)
-let ishort = mag((v(xshort.xcoils.peak_mid) - v(xshort.cs)) / 1m)
+let omega = 2 * pi * frequency
+let ipeak_series = (v(xpeak.xcoils.peak_mid) - v(xpeak.cs)) / @r.xpeak.xcoils.rpeak[resistance]
+let ipeak_across = j(omega * @c.xpeak.xcoils.cpeak[capacitance] * (v(xpeak.inj_d) - v(xpeak.cs)))
+let ipeak_shield = j(omega * @c.xpeak.xcoils.cpeak_s[capacitance] * v(xpeak.cs))
+let ipeak = mag(ipeak_series + ipeak_across - ipeak_shield)
+let ishort_series = (v(xshort.xcoils.peak_mid) - v(xshort.cs)) / @r.xshort.xcoils.rpeak[resistance]
+let ishort_across = j(omega * @c.xshort.xcoils.cpeak[capacitance] * (v(xshort.inj_d) - v(xshort.cs)))
+let ishort_shield = j(omega * @c.xshort.xcoils.cpeak_s[capacitance] * v(xshort.cs))
+let ishort = mag(ishort_series + ishort_across - ishort_shield)
 let ratio = ipeak / ishort
 let ma_per_v = ipeak * 1e3
 let gain_ratio_4g2 = ratio[0]

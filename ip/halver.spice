@@ -10,7 +10,7 @@ xinbuf clk_in_p clk_in_n inj_in ib_inbuf vbias_inj vdda vssa inbuf
 xcore out_p out_n cs inj_d inj_g cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 vssa ilfd_core
 xsupport code0 code1 code2 code3 cg0 cg1 cg2 cg3 bk0 bk1 bk2 bk3 inj_in inj_g vbias_inj vdda vssa
 + ilfd_support
-xcoils out_p out_n vdda inj_d cs coils peak={peak}
+xcoils out_p out_n vdda inj_d cs vssa coils peak={peak}
 
 * PRESCALER AND CONVERTER
 xpre out_p out_n pre_p pre_n ib_pre1 ib_pre2 ib_pre3 ib_pre4 vdda vssa prescaler

@@ -257,11 +257,15 @@ def strap_vias(d, cx, span, band):
 
 
 # CORE
+FIXED_SIDE = 15.0
+# The bank keeps the place that it had under an 18.25 um fixed MIM, clear of M_inj's gate bar.
+BANK_TOP = MIM_TOP - 18.25 - MIM_GAP
+
+
 def bank_sides():
-    """Side of each MIM, and its capm top edge, down the column from the fixed one."""
-    sides = [("f", 18.25), (3, 13.85), (2, 9.8), (1, 6.9), (0, 4.9)]
-    placed, top = {}, MIM_TOP
-    for name, side in sides:
+    """Side of each MIM, and its capm top edge: the fixed one, then the bank down the column."""
+    placed, top = {"f": (FIXED_SIDE, MIM_TOP)}, BANK_TOP
+    for name, side in [(3, 13.85), (2, 9.8), (1, 6.9), (0, 4.9)]:
         placed[name] = (side, top)
         top -= side + MIM_GAP
     return placed
@@ -270,7 +274,8 @@ def bank_sides():
 PAIR_Y0 = -8.33
 PAIR_WIDTH = 4.0
 TAP_Y = -10.1
-XCD_TOP = -11.2
+XCD_SIDE = 5.0
+XCD_Y = -14.7  # centre of the trim MIM
 INJ_TAP_Y = -19.3
 INJ_Y0 = -24.2
 INJ_WIDTH = 4.0
@@ -367,9 +372,10 @@ def draw_injection(d):
     # inj_d: met2 over the drains, met4 up through the trim MIM's top plate to the north edge
     d.rect("met2", x0, band[0], 1.6, band[1])
     d.stack("met2", "met4", 0.4, band[0], 1.6, band[1])
-    d.rect("met4", 0.4, band[0], 1.6, XCD_TOP - 6.0)
-    mim(d, -3.5, XCD_TOP - 7.0, 7.0)
-    d.rect("met4", 0.4, XCD_TOP - 1.0, 1.6, 0.0)
+    half = XCD_SIDE / 2
+    d.rect("met4", 0.4, band[0], 1.6, XCD_Y - half + 1.0)
+    mim(d, -half, XCD_Y - half, XCD_SIDE)
+    d.rect("met4", 0.4, XCD_Y + half - 1.0, 1.6, 0.0)
     d.label("met4", "inj_d", 1.0, -0.2)
 
     # inj_g comes up the axis from the south edge on met3
@@ -399,7 +405,7 @@ def draw_taps(d):
         x1, x2 = -VSSA_X - VSSA_HALF, -VSSA_X + VSSA_HALF
         d.stack("met1", "met3", x1, TAP_Y - 0.21, x2, TAP_Y + 0.21)
         d.rect("met3", x1, SOUTH, x2, TAP_Y + 0.21)
-        d.rect("met3", -XI, BRIDGE[0], -3.5, BRIDGE[1])
+        d.rect("met3", -XI, BRIDGE[0], -XCD_SIDE / 2, BRIDGE[1])
         d.label("met3", "vssa", -VSSA_X, SOUTH + 0.2)
     d.mirrored(vssa)  # the level above must tie both lines at the south edge, each taking half the tail
 
