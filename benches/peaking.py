@@ -6,11 +6,11 @@ from halver import bench  # noqa: E402
 
 CODE = 8
 # Brackets of 1.25% about the edges measured at tt, from twice the free-running frequency: with
-# the coil -5.5% and +4.8%, and shorted, where the window is about two thirds as wide and lies
-# mostly above, -2.4% and +4.2%. Four halvings leave about 3.5 MHz an edge, under 1.5% of the
-# ratio, and an edge outside its bracket moves it.
-BRACKETS = {1: {-1: (0.049, 0.0615), 1: (0.042, 0.0545)},
-            0: {-1: (0.018, 0.0305), 1: (0.036, 0.0485)}}
+# the coil -5.0% and +4.5%, and shorted, where the window is about half as wide and lies mostly
+# above, -1.5% and +3.5%. Four halvings leave about 3.5 MHz an edge, under 3% of the ratio, and
+# an edge outside its bracket moves it.
+BRACKETS = {1: {-1: (0.043, 0.0555), 1: (0.039, 0.0515)},
+            0: {-1: (0.009, 0.0215), 1: (0.029, 0.0415)}}
 STEPS = 4
 
 
