@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation. The first
 review gave R1 to R10 and the second gave S1 to S3. The review of the first landing gave T1 to
 T4. The review of the drawn core at commit 65e7198 gave N1, U2, U4, U7 and U8, and the review of
-the plan's next step (operating ranges and every block drawn) gave V1 to V4, of which V1 is
-answered here and V2 to V4 come with the blocks that they concern. The review of commit 7f60dff
+the plan's next step (operating ranges and every block drawn) gave V1 to V4, of which V1 and V2 are
+answered here and V3 and V4 come with the blocks that they concern. The review of commit 7f60dff
 gave M1 to M3, on the model's window edges, the searches and M_inj's source resistance. Each
 finding is kept here with the run or test that now covers it. Figures in the status column of R1
 to S3 are from the run of commit 3682b0b and those of T1 to T4 from the run of commit 0d1e57d,
@@ -263,6 +263,19 @@ with the core extracted. N1 to M3 give their own runs.
        CPU minutes on all eight cores of an idle machine, and 51.8 minutes (99.6 CPU minutes)
        pinned to two cores with HALVER_JOBS=2. The largest bench at one corner, lockmap at tt, took
        14.5 CPU minutes.
+   * - V2
+     - high
+     - A coil whose Q of 10 sits in its series R alone, with substrate loss added on top, is not
+       the specification's coil. With a substrate resistance of about 80 ohm to 2.7 kohm an end,
+       the injection gain falls to 1.37 to 1.55 and the code 8 range ratio to about 1.25 to 1.37.
+     - Both coils are pi models of met5 spirals over a patterned poly shield (Yue and Wong), with
+       each end's capacitance to the shield and the underpass capacitance from the kit's layer
+       stack and no substrate resistance, and R sets the whole model's Q to 10. Lp is 8 nH and the
+       drain trim a 5 um MIM, chosen with the coil's 59 fF ends in the network. The fixed tank
+       MIMs give up the tank coil's 182 fF a side (Coils, in the datasheet).
+     - The injection deck at three corners, then the peaking row.
+     - closed. The least pair-current ratio over the band is 2.08 at tt, 2.22 at ss_cold and 1.79
+       at ff_hot, and the code 8 range ratio is 1.895 on the core's schematic at tt.
    * - M1
      - high
      - The model's edges lay up to 9 MHz (code 15, 9 to 19 MHz) inside the transistors'. The fit

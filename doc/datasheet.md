@@ -1,6 +1,6 @@
 # fujin-halver datasheet
 
-fujin-halver divides a 4.2 to 4.8 GHz differential clock by two with an injection-locked LC oscillator. The input is buffered by a resistor-loaded nfet pair and injected at the oscillator's tail through a 10 nH peaking coil, whose resonance with the drain trim at inj_d nearly doubles the injected current reaching the pair. A 4-bit binary MIM bank places the free-running frequency so that every input in the band has a code whose window covers it at every corner. A CML divide-by-16 prescaler and a CML-to-CMOS converter give div_clk at f_in/32, and a test sequencer on sky130_fd_sc_hd counts its edges against the tester's reference to map which codes lock. A real-number SystemVerilog model gives each code's window, pulled frequency, swing and wake-up time.
+fujin-halver divides a 4.2 to 4.8 GHz differential clock by two with an injection-locked LC oscillator. The input is buffered by a resistor-loaded nfet pair and injected at the oscillator's tail through an 8 nH peaking coil, whose resonance with the capacitance at inj_d about doubles the injected current reaching the pair. A 4-bit binary MIM bank places the free-running frequency so that every input in the band has a code whose window covers it at every corner. A CML divide-by-16 prescaler and a CML-to-CMOS converter give div_clk at f_in/32, and a test sequencer on sky130_fd_sc_hd counts its edges against the tester's reference to map which codes lock. A real-number SystemVerilog model gives each code's window, pulled frequency, swing and wake-up time.
 
 The core (pair, M_inj, bank, fixed tank MIMs, drain trim and tank shunt) is drawn, and every figure below that involves it comes from its extracted layout, with the other blocks as schematics with junction areas and estimated wire loads. The exceptions are named where they appear: the peaking comparison stays on the core's schematic, the start-up figures come from the bias alone, the model's figures come from the model with parameters from extracted runs, and the schematic columns of the tuning table come from the core's schematic with its wiring as estimated before it was drawn.
 
@@ -13,7 +13,7 @@ Unless a section names another run, figures are from the run named in the README
 | clk_in_p, clk_in_n | in | 4.2 to 4.8 GHz clock, at least 600 mVppd from 50 ohm a side; AC-coupled inside |
 | pd | in | power-down, high = off; 1.8 V logic |
 | code0 to code3 | in | bank code, code0 the LSB; code 0 is the highest frequency; 1.8 V logic |
-| out_p, out_n | out | half-rate tank outputs to the lane's clock buffer, DC level vdda |
+| out_p, out_n | out | half-rate tank outputs to the lane's clock buffer, DC level vdda; 31 to 100 fF a side, wire included |
 | div_clk | out | f_in/32, rail to rail; held low in power-down |
 | vdda, vssa | supply | 1.71 to 1.89 V |
 
@@ -24,6 +24,36 @@ The test logic's pins are in the Test logic section below.
 After pd falls the bias lines settle within 7 to 14 ns, depending on the corner, and the oscillator builds up from its own noise. The input pulls it into one of two lock states 180 degrees apart, either of which is correct for a divide-by-two. The bank code is the one whose window centre, from the model at the corner, lies nearest the input. The converter gives one spurious rising edge 0.2 to 1.3 ns after pd falls (0.3 ns at tt), before the prescaler runs. Its period is f_in/32 from 11 to 19 ns after pd falls.
 
 In power-down the bias, every tail and the converter are off. Three resistive dividers stay on (the buffer's input common mode, the prescaler's clock common mode and the bank's mid-rail), so that wake-up waits for no coupling network. They draw most of the 5.8 uA that the macro takes in power-down at ff_hot.
+
+## Coils
+
+Neither coil is drawn. `ip/coils.spice` models each as a square met5 spiral over a patterned poly shield tied to vssa, in the pi form of Yue and Wong (Physical Modeling of Spiral Inductors on Silicon): series L and R, the underpass capacitance across them, and half of the winding's capacitance to the shield at each end. The shield keeps the field out of the substrate, so the model has no substrate resistance. We put the shield in poly because it lies farther below met5 than met1 (7.21 against 9.48 aF/um2). Its 48 ohm/sq costs little, because the winding lies within 56 um of the shield's grounded outer ring: with 2 um fingers at a 2.5 um pitch the shield adds about 1.4 ohm in series with its capacitance, a Q near 200.
+
+The footprints come from the modified Wheeler formula for a square spiral, L = 2.34 mu0 n^2 d_avg / (1 + 2.75 rho) (Mohan et al., Simple Accurate Expressions for Planar Spiral Inductances), at the kit's met5 minimum spacing of 1.6 um. The capacitances come from the nominal extraction table of Magic's sky130A tech file: met5 over poly 7.21 aF/um2 over the trace's area and 39.91 aF/um along the winding's inner and outer edges (the turns shield each other's facing edges), and met5 over met4 68.33 aF/um2 for the underpass, n w^2 as Yue and Wong take it.
+
+| figure | tank coil | peaking coil |
+| --- | --- | --- |
+| inductance | 8 nH differential, two 4 nH halves to the centre tap | 8 nH |
+| turns, trace width | 6, 8 um | 8, 4 um |
+| outside and inside size | 208 and 96 um | 139 and 52 um |
+| trace length | 3650 um | 3054 um |
+| capacitance to the shield, each end | 129.6 fF | 59.3 fF |
+| underpass capacitance across | 26.2 fF | 8.75 fF |
+| series R for Q = 10 | 9.65 ohm, 4.83 ohm a half | 12.75 ohm |
+| self-resonance | 5.90 GHz, differential | 6.82 GHz with cs grounded, 9.1 GHz with both ends free |
+
+R gives the whole model the specification's Q of 10 at its own frequency (2.25 and 4.5 GHz). Q is Im(Z)/Re(Z) of a one-port: the tank coil between out_p and out_n with the centre tap at AC ground, and the peaking coil at inj_d with cs at AC ground. The model's own capacitance stores energy against the coil's, so R comes out below the bare coil's omega L / 10 (11.31 and 22.62 ohm). Note that met5 alone would not reach this Q. Its 29 mohm/sq (Magic's tech file) over the 1.2 um of the kit's tech LEF, with the skin depth in Yue and Wong's form, gives 17.7 ohm for the tank coil at 2.25 GHz and 33.0 ohm for the peaking coil at 4.5 GHz, a Q of about 5.5 and 3.8 with the same capacitance. The models keep the specification's Q.
+
+The tank coil's 8 um trace keeps the metal's Q within 20% of the best that a wider trace gives (6.6 at 15 um, which would bring 286 fF an end and resonate at 3.9 GHz), and its self-resonance lies at 2.5 times the band's top. The peaking coil's trace is narrow because at 4.5 GHz its capacitance matters more than its loss. A 10 nH coil of the same 4 um trace brings 68.5 fF an end. With a 5 to 6 um trace it brings 90 to 120 fF, resonates between 4.4 and 5.0 GHz with cs grounded, and no R gives it a Q of 10 at 4.5 GHz.
+
+The peaking coil resonates at inj_d with M_inj's drain, the 5 um drain trim (53 fF), its own 59.3 fF end and the wiring. We chose 8 nH and the trim together so that the pair current peaks at 4.5 GHz (9.22 mA a volt of input at tt, with the injection deck swept from 3.9 to 5.2 GHz). `peak = 0` puts a strap across the coil, as the peaking comparison needs: the series branch and the underpass capacitance are shorted, and both ends' capacitance stays on the strapped node. If the ends' capacitance went with the coil, as though none were there, the shorted window would widen to 4.393 to 4.677 GHz and the range ratio fall to 1.51 (the peaking bench at tt on a copy of the model with both ends scaled by `peak`), and the least pair-current ratio to 1.88 at tt, 1.99 at ss_cold and 1.63 at ff_hot. The injection deck takes the pair's current as what the model delivers into cs, the current in the series resistor and the underpass capacitance less that into the cs end's capacitance.
+
+| figure, `signoff sim signoff/halver.toml BENCH --corner CORNER` at commit ef3d3b6 | ss_cold | tt | ff_hot |
+| --- | --- | --- | --- |
+| pair current with the coil over that with it shorted, 4.2 / 4.5 / 4.8 GHz (injection) | 2.22 / 2.34 / 2.31 | 2.08 / 2.20 / 2.20 | 1.79 / 1.86 / 1.86 |
+| code 8 window with the coil and shorted, core's schematic (peaking) | | 4.292 to 4.719 GHz (9.48%), 4.449 to 4.677 GHz (5.00%), ratio 1.895 | |
+| least V(inj_d) minus M_inj's Vdsat, locked (lock) | 473.5 mV | | |
+| largest device voltage (lock) | 1.738 V | | 1.924 V |
 
 ## Specification rows
 
@@ -199,6 +229,16 @@ From `make tuning` at commit 3b0eca8, free-running frequencies in GHz. The schem
 
 At ss_cold twice code 0's frequency is 4.806 GHz, just above the band's top, and at ff_hot twice code 15's is 4.190 GHz, just below the band's bottom. The lock windows below show the margin that is left at each end.
 
+The table predates the coils' pi models. The tank coil now brings 129.6 fF an end and 26.2 fF across, or 182 fF a side in the differential mode, and that was taken out of the fixed MIMs together with 36 fF a side more for the output load range of 31 to 100 fF. XCfp and XCfn are now 15 um squares (459 fF at nominal, from 677 fF). The coil's capacitance does not follow the MIM corners, so the band moved up more at ss_cold than at ff_hot. The free-running ends below come from single runs of the merged netlist at commit ef3d3b6, free-running from pd release at code 0 and stepped to code 15 at 32 ns as `bench.free_ends` does, with the load set through `bench.lock_run`.
+
+| corner, whole load a side | code 0 (GHz) | code 15 (GHz) |
+| --- | --- | --- |
+| ss_cold, 31 fF | 2.489 | 1.920 |
+| ss_cold, 100 fF | 2.412 | 1.883 |
+| ff_hot, 31 fF | 2.660 | 2.110 |
+
+The band's top sits at the slow corner with the largest load and its bottom at the fast corner with the smallest. Both lock from pd release (70 ns runs through `bench.lock_run`, judged by `bench.judge`): 4.8 GHz at ss_cold with code 0 and 100 fF a side, drift 0.018 degrees and 5 degrees reached in 16.2 ns, and 4.2 GHz at ff_hot with code 15 and 31 fF a side, drift 0.013 degrees and 10.4 ns. Twice the free-running frequency lies 24 MHz above the input at the top and 20 MHz above it at the bottom.
+
 ## Test logic
 
 `rtl/halver_test.sv` steps the bank while TEST is high. For each code it waits 32 reference cycles, counts div_clk edges over W = 8 * 2^win reference cycles and marks the code locked when the count is within one of W. After code 15 it shifts out the 16-bit map, code 0 first, one bit a reference cycle with map_valid high, and any_lock stays set from the first locked code until TEST falls. The tester drives ref_clk at exactly f_in/32 and repeats the scan at each input frequency.
@@ -301,7 +341,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ![The drawn ILFD core, 76.5 by 66.6 um](layout.png)
 
-The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. Every pair finger is contacted at both ends of its gate. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis as two half strips, the n half mirroring the p half, so that both bank nodes carry the same diffusion (1.74, 2.58, 4.26 and 7.62 um2 for bits 0 to 3). The tank nodes run as equal met4 straps down each column. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS. Antenna and density rules were not run, because signoff's checks of a drawn block leave out antennas and run density only on a finished tile.
+The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. Every pair finger is contacted at both ends of its gate. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis as two half strips, the n half mirroring the p half, so that both bank nodes carry the same diffusion (1.74, 2.58, 4.26 and 7.62 um2 for bits 0 to 3). The tank nodes run as equal met4 straps down each column. Each column starts with its 15 um fixed MIM, and the bank keeps the place that it had below the earlier 18.25 um one, clear of M_inj's gate bar, so only the tank strap crosses the 5.25 um between them. The 5 um drain trim sits on the axis between the two fixed MIMs, joined to their vssa plates by a met3 bridge. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS. Antenna and density rules were not run, because signoff's checks of a drawn block leave out antennas and run density only on a finished tile.
 
 Each pair device's gate resistance is about 26 ohm by hand (13.4 ohm of poly and 12.7 ohm of gate contacts), against its 99 ohm 1/gm. Magic's resistance extraction, used as a probe at commit 7c4bc2a, gives 65 ohm, against 111 ohm when each finger was contacted at one end.
 
@@ -355,10 +395,10 @@ The simulated figures therefore overstate the tail by about 4.5% at ff_hot and 4
 The core is simulated from a netlist that `make merged` writes at build time from Magic's (`halver/merged.py`), and both configurations give it to signoff through the core's `extracted` key, whose LVS matches it to the schematic. Three things are changed from Magic's netlist.
 
 - Parallel fingers with the same nets and length become one finger with m copies, and with the kit's mult, which sizes the mismatch draw by the whole area. The 98 devices become 44. Merging into one device of summed width with nf fingers would move the slow and fast corners, because the kit sizes its corner threshold shift by an instance's width (Design failures, Drawn core).
-- Magic keeps capm on a plane of its own and counts the met4 over every MIM against that MIM's met3 plate, at 84.03 aF/um2 (its tech file's met4 over met3 overlap). The kit's MIM model holds the measured stack with its fringe, in one capacitor from the top plate to the bottom (2.0 fF/um2 with each side grown by 0.15 um at nominal), and over the capm's area the capm plate, tied to met4 through via3, screens met4 from the met3 plate. The met4 top plate is drawn exactly over the capm, so each term is 84.03 aF/um2 times the capm's area, 4.2% of the model's area capacitance. These terms, 58.2 fF on each tank node and 4.1 fF on inj_d, are subtracted (`python3 -m halver.merged --keep-mim` keeps them).
+- Magic keeps capm on a plane of its own and counts the met4 over every MIM against that MIM's met3 plate, at 84.03 aF/um2 (its tech file's met4 over met3 overlap). The kit's MIM model holds the measured stack with its fringe, in one capacitor from the top plate to the bottom (2.0 fF/um2 with each side grown by 0.15 um at nominal), and over the capm's area the capm plate, tied to met4 through via3, screens met4 from the met3 plate. The met4 top plate is drawn exactly over the capm, so each term is 84.03 aF/um2 times the capm's area, 4.2% of the model's area capacitance. These terms, 49.1 fF on each tank node and 2.1 fF on inj_d, are subtracted (`python3 -m halver.merged --keep-mim` keeps them).
 - Magic gives one shorted dummy of the pair the whole cs node (12.4 um2) as its source, on top of each finger's share. That source keeps only what the rest of the node leaves.
 
-The core's 350.8 fF of wiring capacitance in Magic's netlist becomes 230.3 fF. What is left between each bank MIM's plates (0.5 to 1.1 fF) is the edge capacitance of the straps and tabs beyond the capm.
+The core's 330.3 fF of wiring capacitance in Magic's netlist becomes 230.0 fF. What is left between each bank MIM's plates (0.5 to 1.1 fF) is the edge capacitance of the straps and tabs beyond the capm.
 
 Over their copies the merged devices carry each node's total ad, as, pd and ps, the convention of `ip/ilfd_core.spice` (perimeters with the gate edge, as BSIM4's permod = 1 reads them). Read from the netlist that `make merged` writes at commit 7f60dff, M_inj's and the bank switches' areas and perimeters equal the schematic's, and the pull-downs' lie within 0.06 um2 and 0.04 um of it, their inner diffusions being drawn 0.28 um wide where the schematic takes 0.29. Each pair device has 4.48 um2 of drain and 4.48 um2 of source against the schematic's 4.64 and 5.8, because the layout shares every cs diffusion between an XMp and an XMn finger where the schematic gives each device five of its own. With the dummies' 3.44 um2, cs carries the drawn 12.4 um2 against the schematic's 11.6. The schematic's devices with nf are binned by their fingers' width, because signoff's start-up file and `halver/bench.py` both set ngbehavior=hsa.
 

@@ -8,6 +8,7 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **Code 15 would not start at ss_cold.** With a 16 um pair and the tail at 0.55x, the loop gain at 1.9 GHz was under one. The pair is now 32 um, and the fixed tank MIM was cut to return the frequency.
 - **2.4 GHz fell outside the tuning range at ss_cold.** Code 0 ran at 2.49 GHz at tt, and the high MIM corner pulls it about 5.5% lower. We cut the fixed MIM and enlarged the bank by 3.7%, so code 0 runs at 2.62 GHz at tt.
 - **On bank switches saw 1.88 V at tt.** The on switch's gate sits at the supply while its bank nodes followed the tank's common-mode swing at 2f, and the code pins bounced through the switch's Cgd. Pull-down nfets now ground both bank nodes of an on bit, and a 10k, 100 fF filter holds each switch gate. The worst stress at ff_hot is now 1.93 V.
+- **The peaking coil's own capacitance detuned its network.** With 60 fF from each end of the 10 nH Lp to ground and the whole Q of 10 still in its series R, the pair current over a short fell to 1.79, 1.54 and 1.31 at 4.2, 4.5 and 4.8 GHz at tt, and to 1.25 at ss_cold, 4.8 GHz, under the goal of 1.3. Lp is now a pi model whose R gives the whole model the Q of 10, and it is 8 nH with a 5 um drain trim, chosen with its 59 fF ends in the network, which puts the ratio at 2.08 to 2.20 at tt.
 - **The input buffer's tail sat in triode.** With the input common mode at 1.08 V the tail had 0.18 V. The divider now sets 1.29 V.
 
 ## Bias
@@ -54,6 +55,7 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **CI took 348 CPU minutes.** The whole macro's runs cost most where the noise currents' 20 ps breakpoints are, and lockrange searched three codes at three corners with one-sided widening. The noise now stops 18 ns after pd release, the lock bench fits the tuning line to codes 0 and 15 in place of a 16-code sweep, each edge is bisected inside a bracket set from the windows measured so far, away from tt lockrange searches only the band's end that the corner moves toward, and every ngspice run of every command bench takes a slot of one pool of the cores. On the lock bench at tt, with the core's schematic, the codes and lock verdicts were unchanged, settle times moved by at most 0.44 ns, swings by 4 mV and the supply current by 0.1%, and the bench's CPU time fell from 714 s to 256 s. Stopping the noise at 20 ns in place of 30 ns then left the lock verdict, final phase, settle time and swing of a tt and an ss_cold mismatch lock run unchanged, and the code 15 free-running frequency at ss_cold within 3 kHz, while the runs took 13 to 16% less time. The code 8 window on the core's schematic came out at 4.176 to 4.643 GHz in 100 ns runs, against 4.175 to 4.640 GHz from the old search, whose last step was 5.6 MHz.
 - **CI still took 150 CPU minutes with the drawn core and the mismatch rows.** The extracted core has 70 transistors, one for each finger, where its schematic has 15, and 175 wiring capacitors, which made every run about 22% slower, and the mismatch row adds 40 runs. Two cuts went in. KLU for the harness's transients gave crossings equal to 1e-17 s and ran 6 to 15% sooner, and a low-edge bracket that holds code 15's edge at ff_hot (3.9% below twice the free-running frequency) saved the six runs that moving the bracket had cost. Two more were tried on the six edge pairs of the schematic search at tt and left out. A 7 or 10 ps step moved edges by over 2 MHz (code 0's 5.399 GHz and code 8's 4.643 GHz no longer locked), and 40 or 100 ps noise samples saved 7 or 11% but turned code 0's 4.968 GHz to locked, a 2 MHz move. The whole CI then took 118.2 CPU minutes on 8 cores, at commit 0d1e57d.
 - **The shorted-coil window missed its bracket.** The first bracket put its low edge 2.5 to 5% below twice the free-running frequency, but the window lies mostly above, with its low edge 2.4% below. The search moved the bracket once, at the cost of seven runs. The brackets now come from the measured edges.
+- **The shorted-coil window missed its bracket again.** With the coil's ends left on the strapped node, the shorted window narrowed to 5.0% with its low edge 1.5% and its high edge 3.5% from twice the free-running frequency, both inside the brackets' inner ends. The search moved both brackets, at the cost of ten runs. The brackets now sit about those edges.
 - **make wake stopped without matplotlib.** On a fresh clone the README's first command ran the model's runs and the lock run and then stopped in doc/plots.py, because nothing installed matplotlib and CI never imported the plotting code. `make wake` and `make unit` now install NumPy, matplotlib and KLayout's module where they are missing, with the step that .ci/run uses, and a unit test draws the wake-up plot from a known wave.
 - **CI took 121 minutes pinned to two cores with the merged netlist.** The clean clone of commit 0f355c2 on cores 0 and 1 (HALVER_JOBS=2, empty HOME) took 7282 s and 226 CPU minutes, against 100 minutes, though other runs shared the machine for about half of it. The merged netlist had cut a lock run of the whole macro by about a third, but the lock map, the lockrange searches and the model's parameter runs still took most of the time, and the start-up deck and its planted fault took about 27 CPU minutes between them. Three cuts went in, each compared on the same cases. One free-running run that steps code 0 to code 15 replaced the two runs that fit the tuning line in the lock, lockrange, lockmap and mismatch benches. In the mismatch bench (commit f1e35ce) samples 1 and 2 at ss_cold, whose tuning lines put 4.2 GHz within 1.31 and 0.80 MHz (in free-running frequency) of the midpoint between codes 6 and 7, one on each side, kept their codes and every lock figure, and their free-running frequencies moved by at most 20 kHz. The lock bench at ss_cold, tt and ff_hot then gave the same codes, lock verdicts, settle times, swings and model windows, and only the free-running figures moved (M_inj's current by up to 0.3%, swings by 1 mV), and lockrange at tt gave the same edges. The peaking search bisects brackets of 1.25% about the edges measured so far four times in place of 2.5% brackets five times, which keeps its 3.5 MHz step and saved four runs; the ratio moved from 1.571 to 1.565, within that step. The start-up deck caps its step at 1 ns in place of 0.5 ns. Over the 30 samples its currents moved by under 0.01% and every time to 98% by at most 0.07 ns, against 0.02 ns between 0.5 ns and a 0.1 ns reference in the slowest sample, and it runs in half the time. Two other start-up cuts were left out: a 2 ns cap moved one time to 98% by 0.75 ns, and a 5 ns cap with a 0.5 ns grid from just before the pd pulse moved them by up to 0.28 ns, because the state that the ramp leaves matters.
 - **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
