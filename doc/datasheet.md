@@ -46,7 +46,7 @@ R gives the whole model the specification's Q of 10 at its own frequency (2.25 a
 
 The tank coil's 8 um trace keeps the metal's Q within 20% of the best that a wider trace gives (6.6 at 15 um, which would bring 286 fF an end and resonate at 3.9 GHz), and its self-resonance lies at 2.5 times the band's top. The peaking coil's trace is narrow because at 4.5 GHz its capacitance matters more than its loss. A 10 nH coil of the same 4 um trace brings 68.5 fF an end. With a 5 to 6 um trace it brings 90 to 120 fF, resonates between 4.4 and 5.0 GHz with cs grounded, and no R gives it a Q of 10 at 4.5 GHz.
 
-The peaking coil resonates at inj_d with M_inj's drain, the 5 um drain trim (53 fF), its own 59.3 fF end and the wiring. We chose 8 nH and the trim together so that the pair current peaks at 4.5 GHz (9.22 mA a volt of input at tt, with the injection deck swept from 3.9 to 5.2 GHz). `peak = 0` puts a strap across the coil, as the peaking comparison needs: the series branch and the underpass capacitance are shorted, and both ends' capacitance stays on the strapped node. If the ends' capacitance went with the coil, as though none were there, the shorted window would widen to 4.393 to 4.677 GHz and the range ratio fall to 1.51 (the peaking bench at tt on a copy of the model with both ends scaled by `peak`), and the least pair-current ratio to 1.88 at tt, 1.99 at ss_cold and 1.63 at ff_hot. The injection deck takes the pair's current as what the model delivers into cs, the current in the series resistor and the underpass capacitance less that into the cs end's capacitance.
+The peaking coil resonates at inj_d with M_inj's drain, the 5 um drain trim (53 fF), its own 59.3 fF end and the wiring. We chose 8 nH and the trim together so that the pair current peaks at 4.5 GHz (9.22 mA a volt of input at tt, with the injection deck swept from 3.9 to 5.2 GHz). `peak = 0` puts a strap across the coil, as the peaking comparison needs: the series branch and the underpass capacitance are shorted, and both ends' capacitance stays on the strapped node. If the ends' capacitance went with the coil, as though none were there, the shorted window would widen to 4.393 to 4.677 GHz and the range ratio fall to 1.51 (the peaking bench at tt on a copy of the model with both ends scaled by `peak`), and the least pair-current ratio to 1.88 at tt, 1.99 at ss_cold and 1.63 at ff_hot. The lower R leaves the tank less loss, so the swings rose: code 15 free-running at ss_cold gives 825 mVpp at the prescaler input against 678 mVpp in the CI run named above, and the least locked swing at ff_hot is 2496 against 2248 mVpp. The injection deck takes the pair's current as what the model delivers into cs, the current in the series resistor and the underpass capacitance less that into the cs end's capacitance.
 
 | figure, `signoff sim signoff/halver.toml BENCH --corner CORNER` at commit ef3d3b6 | ss_cold | tt | ff_hot |
 | --- | --- | --- | --- |
@@ -54,6 +54,7 @@ The peaking coil resonates at inj_d with M_inj's drain, the 5 um drain trim (53 
 | code 8 window with the coil and shorted, core's schematic (peaking) | | 4.292 to 4.719 GHz (9.48%), 4.449 to 4.677 GHz (5.00%), ratio 1.895 | |
 | least V(inj_d) minus M_inj's Vdsat, locked (lock) | 473.5 mV | | |
 | largest device voltage (lock) | 1.738 V | | 1.924 V |
+| swing at the prescaler input, code 15 free-running (core, in `signoff/ilfd_core.toml`) | 825.1 mVpp | | |
 
 ## Specification rows
 
