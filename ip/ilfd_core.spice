@@ -12,7 +12,7 @@ XMn out_n out_p cs vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 
 * layout takes drain current out below mid-finger and source current above it, for met1's limit.
 XMinj inj_d inj_g vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=25.68 ps=34.28
 * drain trim sets the resonance of inj_d with the peaking coil
-XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCd inj_d vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ with the coil's own 59 fF end, peaks the pair current at 4.5 GHz
 
 * CAPACITOR BANK
 * Binary, about 48 fF a side for the LSB. Each bit is a series pair of MIMs across the tank
@@ -52,6 +52,8 @@ XRb3p b3p bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XRb3n b3n bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 
 * FIXED TANK CAPACITANCE
+* The tank coil brings 182 fF a side (its ends and twice its underpass), and 36 fF more came out
+* so that the band's ends hold over 31 to 100 fF of output load.
 XCfp out_p vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCfn out_n vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
