@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation. The first
 review gave R1 to R10 and the second gave S1 to S3. The review of the first landing gave T1 to
-T4. The review of the drawn core at commit 65e7198 gave N1, U2, U4, U7 and U8, and the review of
-the plan's next step (operating ranges and every block drawn) gave V1 to V4, of which V1 and V2 are
-answered here and V3 and V4 come with the blocks that they concern. The review of commit 7f60dff
+T4. The review of the drawn core at commit 65e7198 gave N1 and U1 to U8, and the review of
+the plan's next step (operating ranges and every block drawn) gave V1 to V4, of which V1 to V3 are
+answered here and V4 comes with the blocks that it concerns. The review of commit 7f60dff
 gave M1 to M3, on the model's window edges, the searches and M_inj's source resistance. Each
 finding is kept here with the run or test that now covers it. Figures in the status column of R1
 to S3 are from the run of commit 3682b0b and those of T1 to T4 from the run of commit 0d1e57d,
@@ -247,6 +247,52 @@ with the core extracted. N1 to M3 give their own runs.
        the schematic gives equal ad and as.
      - LVS of the core (sizes within 1%), and the extracted diffusion of each bank node.
      - closed. b_p and b_n carry 1.74, 2.58, 4.26 and 7.62 um2 each for bits 0 to 3.
+   * - U1
+     - medium
+     - The pin table gave no load limit. At ss_cold, 4.8 GHz, code 0, the macro locked with 80 fF
+       more on each tank side, at 82 degrees, and lost lock with 110 fF, while the bench's lane
+       load is 31 fF a side.
+     - The outputs take 31 to 100 fF a side, wire included. The fixed tank MIMs give up 36 fF a
+       side beyond the tank coil's share, so that both load ends reach the band.
+     - The lock bench's heavy-load case (4.8 GHz at ss_cold with 100 fF a side, at the code
+       nearest half the input with that load) under the project's lock_heavy_load row, and its
+       4.2 GHz run at ff_hot with the lane load alone under lock_light_load.
+     - closed. @U1@
+   * - U3
+     - high
+     - Both coils were lumped series L-R, so the peaking network resonated at inj_d on about
+       125 fF, the order of a real coil's own capacitance. With 60 fF from each end of Lp to ground
+       the pair current over a short fell to 1.31 at tt and 1.25 at ss_cold, 4.8 GHz.
+     - The coils' pi models of V2, with Lp and the drain trim chosen again with the coil's ends in
+       the network and the fixed tank MIMs cut by what the tank coil brings.
+     - The injection deck at the three corners, the peaking row at tt, and every row again.
+     - closed. See V2. @U3@
+   * - U5
+     - medium
+     - With code 15 in power-down and 0 from pd release (ss_cold, 4.8 GHz), the lock phase stayed
+       8.9 degrees from the steady-code run's at 50 ns and 8.4 degrees at 385 ns, because the
+       rectified tank swing held the off bits' bank nodes near 0 V against 93 kohm and a driver
+       that gives 0.1 uA at ss_cold. The settle measure passed it, since it compares each run
+       with its own final phase.
+     - Each off bit has a divider of its own while awake, switched at both rails and off in
+       power-down, which costs about 80 uA at code 0 and nothing in power-down. The lock bench
+       changes the code from 15 to the model's 4.8 GHz code at pd release and judges the phase
+       against the steady run's (measure.code_wake, with unit tests).
+     - The project's code_change_wake row at ss_cold, and the codewake bench at any corner
+       (`signoff sim sweeps/halver_sweeps.toml codewake`).
+     - closed. @U5@
+   * - U6
+     - high
+     - The pin table gave only a minimum input. At ff_hot, 4.8 GHz, code 4, M_inj's drain reached
+       2.041 V at 1.2 Vppd on every wake (202 ps above 1.95 V while carrying 1.0 mA), because the
+       buffer's single pair did not limit there.
+     - The input takes 0.5 to 1.2 Vppd from 50 ohm a side. A preamplifier switches a limiting
+       pair fully from 0.5 Vppd at every corner, so the drive at ff_hot rises 12.5% from 0.6 to
+       1.2 Vppd where it rose 63%.
+     - The lock bench's small-input runs at ss_cold and large-input runs at ff_hot, under the
+       project's lock_small_input and lock_large_input rows, with their stress in device_stress;
+       code 0 at 4.8 GHz runs with 1.2 Vppd at every corner.
+     - closed. @U6@
    * - V1
      - high
      - Extracting every block breaks the CPU budget. Pinned to two cores, CI on a clean clone of
@@ -276,6 +322,12 @@ with the core extracted. N1 to M3 give their own runs.
      - The injection deck at three corners, then the peaking row.
      - closed. The least pair-current ratio over the band is 2.08 at tt, 2.22 at ss_cold and 1.79
        at ff_hot, and the code 8 range ratio is 1.895 on the core's schematic at tt.
+   * - V3
+     - high
+     - The buffer did not limit at ff_hot, so 1.2 Vppd would take the 1.927 V stress to about 2.0 V.
+     - The limiting buffer of U6. The ff_hot swing was not cut, because the buffer limits.
+     - The stress goal over the 1.2 Vppd runs from pd release at 4.2 and 4.8 GHz at ff_hot.
+     - closed. @V3@
    * - M1
      - high
      - The model's edges lay up to 9 MHz (code 15, 9 to 19 MHz) inside the transistors'. The fit

@@ -11,6 +11,7 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The peaking coil's own capacitance detuned its network.** With 60 fF from each end of the 10 nH Lp to ground and the whole Q of 10 still in its series R, the pair current over a short fell to 1.79, 1.54 and 1.31 at 4.2, 4.5 and 4.8 GHz at tt, and to 1.25 at ss_cold, 4.8 GHz, under the goal of 1.3. Lp is now a pi model whose R gives the whole model the Q of 10, and it is 8 nH with a 5 um drain trim, chosen with its 59 fF ends in the network, which puts the ratio at 2.08 to 2.20 at tt.
 - **The input buffer's tail sat in triode.** With the input common mode at 1.08 V the tail had 0.18 V. The divider now sets 1.29 V.
 - **1.2 Vppd overstressed M_inj at ff_hot.** The single buffer pair switched fully only near 0.44 V differential at ff_hot, so 1.2 Vppd gave 1.63 times the gate drive of 0.6 Vppd, and M_inj's drain reached 2.04 V from pd release at 4.8 GHz (codes 4 and 5) and 2.01 V at 4.2 GHz (code 15). In a run of the buffer with M_inj's gate network alone, a wider pair (28 to 56 um, with more tail current and smaller loads) cut the ratio of the ff_hot drive at 1.2 Vppd to the ss_cold drive at 0.5 Vppd only from 2.22 to 2.10, and pfet or nfet clamps across or beside the loads lowered every corner alike through their capacitance. A preamplifier now switches a limiting pair fully from 0.5 Vppd at every corner (ratio 1.9). At ff_hot and 1.2 Vppd M_inj's drain now peaks at 1.913 V, and the largest stress is a bank switch's 1.935 V, which the drive hardly moves.
+- **A code change at pd release left the lock phase off for microseconds.** With code 15 in power-down and code 0 from pd release (ss_cold, 4.8 GHz), the tank locked 8.3 degrees from the phase of code 0 held throughout, and the MSB's bank nodes were still at 0 V after 70 ns. An off bit's bank nodes rest through 93 kohm to its driver, whose pfet has only vmid across its gate and gives 0.1 uA at ss_cold, less than the tank swing's current rectified by the off switch and the pull-downs, so the driver's own output sat at -0.03 V. At tt the driver is stronger, but vmid's 230 kohm divider sagged to 0.68 V. The settle measure had passed the run, because it compares each run with its own final phase. While awake, each off bit now has a divider of its own, switched at both rails. Two first tries failed. A stiff shared vmid through nfet pass gates stalled near 0.65 V at ss_cold (body effect), still left 1.6 to 2.8 degrees at 50 ns and drew 90 to 180 uA whatever the code. Dividers with one shared low-side node let an on bit's grounded driver pull every off bit down in power-down, so at tt with code 2 the bank nodes sat at 0.06 V and vmid at 0.68 V. The new devices first leaked 54 to 71 nA in power-down at ff_hot, until the inverter's pfet and the shared top switch were lengthened.
 
 ## Bias
 
