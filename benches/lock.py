@@ -124,12 +124,11 @@ def report(label, result):
 SMALL_INPUT_CORNER = "ss_cold"
 LARGE_INPUT_CORNER = "ff_hot"
 HEAVY_LOAD_CORNER = "ss_cold"
-# A code change at pd release from every bit on to every bit off is judged against the lock
-# phase of a run that holds the new code, at the band's top at ss_cold, where the bank's rest is
+# A code change at pd release, from every bit on to the model's code at the band's top, is judged
+# against the lock phase of the run that holds that code, at ss_cold, where the bank's rest is
 # slowest.
 CODE_CHANGE_CORNER = "ss_cold"
 CODE_BEFORE = 15
-CODE_AFTER = 0
 
 
 def range_cases(corner, densities, cases):
@@ -156,11 +155,8 @@ def range_cases(corner, densities, cases):
     if corner.name == CODE_CHANGE_CORNER:
         # the same noise as the steady run, so that only the code's history differs
         steady = next(case for case in cases if case[0] == "4g8")
-        if steady[2] != CODE_AFTER:
-            steady = ("4g8_code_after", INPUTS["4g8"], CODE_AFTER, steady[3], LOCK_TSTOP)
-            extra.append(steady)
-        extra.append(("4g8_code_change", INPUTS["4g8"], CODE_AFTER, steady[3], LOCK_TSTOP,
-                      {"code_steps": [(0.0, CODE_BEFORE), (bench.PD_RELEASE, CODE_AFTER)]}))
+        extra.append(("4g8_code_change", INPUTS["4g8"], steady[2], steady[3], steady[4],
+                      {"code_steps": [(0.0, CODE_BEFORE), (bench.PD_RELEASE, steady[2])]}))
     return extra
 
 
@@ -179,9 +175,8 @@ def range_figures(results):
             locked = all(label in results and results[label]["lock"].locked for label in labels)
             bench.figure(f"locked_{name}", int(locked))
     if "4g8_code_change" in results:
-        steady = results["4g8_code_after"] if "4g8_code_after" in results else results["4g8"]
         try:
-            found = measure.code_wake(results["4g8_code_change"]["edges"], steady["edges"], INPUTS["4g8"],
+            found = measure.code_wake(results["4g8_code_change"]["edges"], results["4g8"]["edges"], INPUTS["4g8"],
                                       0.0, bench.PD_RELEASE, LOCK_TSTOP)
         except measure.MeasureError as error:
             # no steady lock phase to judge against, so the row fails and the others still count
