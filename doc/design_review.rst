@@ -257,7 +257,7 @@ with the core extracted. N1 to M3 give their own runs.
      - The lock bench's heavy-load case (4.8 GHz at ss_cold with 100 fF a side, at the code
        nearest half the input with that load) under the project's lock_heavy_load row, and its
        4.2 GHz run at ff_hot with the lane load alone under lock_light_load.
-     - closed. @U1@
+     - closed. At ss_cold the code nearest 4.8 GHz with 100 fF a side is 1 (code 0 free-running at 2.429 GHz with that load), and it locks in 13.68 ns; at ff_hot code 15 locks 4.2 GHz with the lane's load alone (CI run of commit 2cc43fb).
    * - U3
      - high
      - Both coils were lumped series L-R, so the peaking network resonated at inj_d on about
@@ -266,7 +266,7 @@ with the core extracted. N1 to M3 give their own runs.
      - The coils' pi models of V2, with Lp and the drain trim chosen again with the coil's ends in
        the network and the fixed tank MIMs cut by what the tank coil brings.
      - The injection deck at the three corners, the peaking row at tt, and every row again.
-     - closed. See V2. @U3@
+     - closed. See V2. Every row holds with the coils' pi models (CI run of commit 2cc43fb).
    * - U5
      - medium
      - With code 15 in power-down and 0 from pd release (ss_cold, 4.8 GHz), the lock phase stayed
@@ -280,7 +280,7 @@ with the core extracted. N1 to M3 give their own runs.
        against the steady run's (measure.code_wake, with unit tests).
      - The project's code_change_wake row at ss_cold, and the codewake bench at any corner
        (`signoff sim sweeps/halver_sweeps.toml codewake`).
-     - closed. @U5@
+     - closed. Code 15 to code 2 at 4.8 GHz, ss_cold: within 5 degrees of the steady run's phase from 22.0 ns, 2.21 degrees off at the end (CI run of commit 2cc43fb). Before the dividers the codewake bench gave no settling at all at ss_cold and 55.9 ns at tt.
    * - U6
      - high
      - The pin table gave only a minimum input. At ff_hot, 4.8 GHz, code 4, M_inj's drain reached
@@ -292,7 +292,7 @@ with the core extracted. N1 to M3 give their own runs.
      - The lock bench's small-input runs at ss_cold and large-input runs at ff_hot, under the
        project's lock_small_input and lock_large_input rows, with their stress in device_stress;
        code 0 at 4.8 GHz runs with 1.2 Vppd at every corner.
-     - closed. @U6@
+     - closed. At ff_hot with 1.2 Vppd both band ends lock and the largest device voltage is 1.930 V (a bank switch, which follows the tank's swing); at ss_cold with 0.5 Vppd both ends lock within 15.9 ns (CI run of commit 2cc43fb).
    * - V1
      - high
      - Extracting every block breaks the CPU budget. Pinned to two cores, CI on a clean clone of
@@ -321,13 +321,16 @@ with the core extracted. N1 to M3 give their own runs.
        MIMs give up the tank coil's 182 fF a side (Coils, in the datasheet).
      - The injection deck at three corners, then the peaking row.
      - closed. The least pair-current ratio over the band is 2.08 at tt, 2.22 at ss_cold and 1.79
-       at ff_hot, and the code 8 range ratio is 1.895 on the core's schematic at tt.
+       at ff_hot (injection deck, commit ef3d3b6), and in the CI run of commit 2cc43fb it is 2.10
+       at tt and the code 8 range ratio is 1.955 on the core's schematic. With the coil's ends
+       taken away with it in place of a strap, the ratio came to 1.51 (one peaking run on a copy
+       of the model, not kept).
    * - V3
      - high
      - The buffer did not limit at ff_hot, so 1.2 Vppd would take the 1.927 V stress to about 2.0 V.
      - The limiting buffer of U6. The ff_hot swing was not cut, because the buffer limits.
      - The stress goal over the 1.2 Vppd runs from pd release at 4.2 and 4.8 GHz at ff_hot.
-     - closed. @V3@
+     - closed. 1.930 V at 4.8 GHz and 1.926 V at 4.2 GHz from pd release with 1.2 Vppd at ff_hot (CI run of commit 2cc43fb).
    * - M1
      - high
      - The model's edges lay up to 9 MHz (code 15, 9 to 19 MHz) inside the transistors'. The fit
@@ -349,7 +352,10 @@ with the core extracted. N1 to M3 give their own runs.
        5.2 MHz off (`make searches`, commit 9c865e6), every high edge but one 1.9 to 5.0 MHz
        inside. The low edge depends on how it is approached, and three other methods did no
        better (Design failures, Model and test logic). The budget is the plan's, not a row, and
-       lockrange prints every edge's error in each CI run.
+       lockrange prints every edge's error in each CI run. With the coils' capacitance the low
+       edges at tt moved to 7.1 to 8.3 MHz inside, and code 6's high edge came to rest 3 MHz below
+       4.8 GHz, which cost one bit of the lock map until the fixed MIMs were cut by 15 fF a side
+       (CI runs of commits e6045be and 2cc43fb).
    * - M2
      - medium
      - lockrange halved a 0.45% bracket about the model's edge twice, leaving cells of about

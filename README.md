@@ -15,7 +15,7 @@ fujin-halver is a divide-by-two injection-locked frequency divider hard macro on
           v div_clk (f_in/32)
 ```
 
-Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The two coils are lumped models in `ip/coils.spice`, and the top level is `ip/halver.spice`.
+Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The two coils are pi models of met5 spirals over a patterned shield in `ip/coils.spice`, with their winding and shield capacitance, and the top level is `ip/halver.spice`. The input takes 0.5 to 1.2 Vppd from 50 ohm a side through a preamplifier and a limiting pair, and each output drives 31 to 100 fF.
 
 The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The parts around it stay a schematic leaf, `ip/ilfd_support.spice`: M_inj's replica, its coupling MIM and bias resistor, the code-line filters, the mid-rail divider, the bank drivers and the awake rest dividers that recharge a bank bit turned off at pd release. The core measures 76.5 by 66.6 um, and every DC path in it is within the kit's electromigration limits at 95 C. `make merged` extracts it with Magic and writes the netlist that every bench simulates (`halver/merged.py`): parallel fingers merged into copies of one finger, and the met4 over each MIM, which Magic counts against the MIM's met3 plate, taken out.
 
@@ -31,20 +31,20 @@ It installs NumPy and matplotlib where they are missing, extracts the core, runs
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a clean clone of commit 9c865e6, which ran `signoff run` on `signoff/halver.toml` and `signoff/ilfd_core.toml`. Both ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only, fingers merged) with the other blocks as schematics, with junction areas and estimated wire loads. The peaking row stays on the core's schematic, the start-up rows run the bias alone, the model's rows compare the real-number model (with parameters from extracted runs) with the extracted transistors, and the logic rows come from the logic bench and the routed logic. The worst corner is given.
+Every figure below is from one run: `.ci/run` on a clean clone of commit 2cc43fb, which ran `signoff run` on `signoff/halver.toml` and `signoff/ilfd_core.toml`. Both ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only, fingers merged) with the other blocks as schematics, with junction areas and estimated wire loads, and the coils as pi models of met5 spirals. The peaking row stays on the core's schematic, the start-up rows run the bias alone, the model's rows compare the real-number model (with parameters from extracted runs) with the extracted transistors, and the logic rows come from the logic bench and the routed logic. The worst corner is given.
 
 | row | limit | worst | where | from |
 | --- | --- | --- | --- | --- |
 | lock at 4.2, 4.5 and 4.8 GHz from pd release, with the model's code | locked | locked | every corner | extracted |
 | whole circuit: locked with f_in/32 at div_clk | 1 | 1 | every corner | extracted |
-| locking range, code 0 / 8 / 15 | at least 5% | 8.19 / 10.12 / 10.78% | tt | extracted |
-| code 8 range with Lp over Lp shorted | at least 1.5 | 1.565 | tt | schematic |
-| differential swing at the prescaler input, locked | at least 400 mVpp | 1184 mVpp | ss_cold | extracted |
-| differential swing at the prescaler input, code 15 free-running | at least 400 mVpp | 678 mVpp | ss_cold | extracted |
-| pd release to phase within 5 degrees | at most 50 ns | 16.78 ns | ss_cold | extracted |
-| supply current, locked at 4.5 GHz | at most 18 mA | 7.75 mA | tt | extracted |
+| locking range, code 0 / 8 / 15 | at least 5% | 7.92 / 8.87 / 9.23% | tt | extracted |
+| code 8 range with Lp over Lp shorted | at least 1.5 | 1.955 | tt | schematic |
+| differential swing at the prescaler input, locked | at least 400 mVpp | 1310 mVpp | ss_cold | extracted |
+| differential swing at the prescaler input, code 15 free-running | at least 400 mVpp | 833 mVpp | ss_cold | extracted |
+| pd release to phase within 5 degrees | at most 50 ns | 17.84 ns | ss_cold | extracted |
+| supply current, locked at 4.5 GHz | at most 18 mA | 8.70 mA | tt | extracted |
 | power-down current | at most 10 uA | 5.76 uA | ff_hot | extracted |
-| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 2.46% | ff_hot | model, extracted |
+| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 2.76% | tt | model, extracted |
 | lock map against per-code transistor runs, 4.2 / 4.5 / 4.8 GHz | 0 | 0 | tt | model and logic, extracted |
 | reference current after a supply ramp, 10 samples | at least 5 uA | 45.1 uA | ss_cold | bias alone |
 | reference current 20 ns after wake-up, 10 samples | at least 5 uA | 45.1 uA | ss_cold | bias alone |
@@ -58,16 +58,21 @@ Stretch rows and the project's own rows and goals:
 
 | row | limit | worst | where |
 | --- | --- | --- | --- |
-| band covered, low edge (code 15) | at most 4.0 GHz | 3.732 GHz | tt |
-| band covered, high edge (code 0) | at least 5.0 GHz | 5.226 GHz | tt |
-| wake-up | at most 25 ns | 13.49 ns | tt |
+| band covered, low edge (code 15) | at most 4.0 GHz | 3.854 GHz | tt |
+| band covered, high edge (code 0) | at least 5.0 GHz | 5.390 GHz | tt |
+| wake-up | at most 25 ns | 12.08 ns | tt |
 | whole circuit at 4.2 and 4.8 GHz with the kit's mismatch, 10 samples | 1 in every sample | 1 in every sample | ss_cold |
-| largest device voltage (goal) | at most 1.95 V | 1.928 V | ff_hot |
-| pair current with Lp over Lp shorted (goal) | at least 1.3 | 1.79 | tt |
+| largest device voltage, every lock run including 1.2 Vppd (goal) | at most 1.95 V | 1.930 V | ff_hot |
+| pair current with Lp over Lp shorted (goal) | at least 1.3 | 2.10 | tt |
+| lock at 4.2 and 4.8 GHz with 0.5 Vppd (goal) | locked | locked | ss_cold |
+| lock at 4.2 and 4.8 GHz with 1.2 Vppd (goal) | locked | locked | ff_hot |
+| lock at 4.8 GHz with 100 fF a side (goal) | locked | locked | ss_cold |
+| lock at 4.2 GHz with the lane's 31 fF a side alone (goal) | locked | locked | ff_hot |
+| code 15 in power-down, the model's code from pd release, to 5 degrees of the steady run (goal) | at most 50 ns | 22.0 ns | ss_cold |
 
-Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 98.0 CPU minutes (user plus sys, with an empty HOME) and 13.5 minutes on 8 cores, and 51.8 minutes pinned to two cores with HALVER_JOBS=2, with the same figures. A clean clone of commit 10574af, whose only code change moves lockrange's figure printing into one helper, gave the same table in 97.2 CPU minutes and 13.7 minutes on 8 cores.
+Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 116.8 CPU minutes (user plus sys, with an empty HOME) and 16.8 minutes on 8 cores, and {PINNED} pinned to two cores with HALVER_JOBS=2, with the same figures.
 
-`signoff/pending`, which CI prints, holds only the locked rows of the five blocks that are not drawn yet (bias, inbuf, ilfd_support, prescaler and cml2cmos), whose configurations come with their layouts; nothing of halver or ilfd_core is pending. The model's window edges lie within 5.2 MHz of the transistors' at tt (lockrange and `make searches`), against the plan's edge budget of 1 MHz, which only 4 of 32 edges meet. The lockrange bench prints every edge's error in each run, and the datasheet's model section gives the method and its limits.
+`signoff/pending`, which CI prints, holds only the locked rows of the five blocks that are not drawn yet (bias, inbuf, ilfd_support, prescaler and cml2cmos), whose configurations come with their layouts; nothing of halver or ilfd_core is pending. The model's window edges lie up to 9.4 MHz from the transistors' (lockrange, code 0's low edge at ss_cold), against the plan's edge budget of 1 MHz. The lockrange bench prints every edge's error in each run, and the datasheet's model section gives the method and its limits. The bank is placed so that at tt no edge lies within 11 MHz of the lock map's test frequencies.
 
 ## Use
 
@@ -92,11 +97,12 @@ Other targets:
 | `make windows` | codes 0, 8 and 15 searched on the core's schematic at tt |
 | `make bandmap` | every code's window from the model at the three corners, against the band |
 | `make searches CORNER=tt` | every code's window searched on transistors at one corner, beside the model's, in MHz |
+| `make ripple` | the locked output phase against 10 mV of supply ripple from 21 MHz to 3.1 GHz, at ss_cold and ff_hot |
 | `make spread` | the bias currents over 100 mismatch samples at ss_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make cosim F_IN=4.5` | the test logic, in Verilator through ngspice's d_cosim, scanning every code of the whole macro at tt and shifting out its lock map |
 
-`make wake` and the last seven run outside CI, from `sweeps/halver_sweeps.toml`, and all but `make cosim` print markdown tables. The plots in `doc/` are made by `python3 doc/plots.py` from the outputs of a signoff run and of `make tuning` and `make bandmap` in `build/`, with matplotlib.
+`make wake` and the last eight run outside CI, from `sweeps/halver_sweeps.toml`, and all but `make cosim` print markdown tables. The plots in `doc/` are made by `python3 doc/plots.py` from the outputs of a signoff run and of `make tuning` and `make bandmap` in `build/`, with matplotlib.
 
 ## Tools
 
