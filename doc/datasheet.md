@@ -283,7 +283,7 @@ From `make tuning` at commit 3b0eca8, free-running frequencies in GHz. The schem
 
 At ss_cold twice code 0's frequency is 4.806 GHz, just above the band's top, and at ff_hot twice code 15's is 4.190 GHz, just below the band's bottom. The lock windows below show the margin that is left at each end.
 
-The table predates the coils' pi models. The tank coil now brings 129.6 fF an end and 26.2 fF across, or 182 fF a side in the differential mode, and that was taken out of the fixed MIMs together with 36 fF a side more for the output load range of 31 to 100 fF. XCfp and XCfn are now 15 um squares (459 fF at nominal, from 677 fF). The coil's capacitance does not follow the MIM corners, so the band moved up more at ss_cold than at ff_hot. The free-running ends below come from single runs of the merged netlist at commit ef3d3b6, free-running from pd release at code 0 and stepped to code 15 at 32 ns as `bench.free_ends` does, with the load set through `bench.lock_run`.
+The table predates the coils' pi models. The tank coil now brings 129.6 fF an end and 26.2 fF across, or 182 fF a side in the differential mode, and that was taken out of the fixed MIMs together with 36 fF a side more for the output load range of 31 to 100 fF. XCfp and XCfn became 15 um squares (459 fF at nominal, from 677 fF), and then 14.75 um squares, 15 fF less, to keep every window edge at tt at least 11 MHz from the lock map's test frequencies (Lock map). The coil's capacitance does not follow the MIM corners, so the band moved up more at ss_cold than at ff_hot. The free-running ends below come from single runs of the merged netlist at commit ef3d3b6, free-running from pd release at code 0 and stepped to code 15 at 32 ns as `bench.free_ends` does, with the load set through `bench.lock_run`.
 
 | corner, whole load a side | code 0 (GHz) | code 15 (GHz) |
 | --- | --- | --- |
