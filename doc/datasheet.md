@@ -464,10 +464,12 @@ The merge alone reproduces Magic's netlist. With Magic's MIM terms kept and the 
 
 The MIM terms are the larger change: without them the tank runs 1.5 to 1.8% faster, so every code's window and the model's picks move up by as much. The band's ends lock on both netlists with the model's code:
 
-| case | Magic's netlist (commit bf13ffb) | merged netlist (CI run of commit 9c865e6) |
+| case | Magic's netlist | merged netlist (CI run) |
 | --- | --- | --- |
-| 4.8 GHz at ss_cold | code 0, locked, 13.26 ns | code 0, locked, 16.78 ns |
-| 4.2 GHz at ff_hot | code 13, locked, 10.16 ns | code 15, locked, 10.16 ns |
+| 4.8 GHz at ss_cold | code 2, locked, 12.85 ns | code 2, locked, 17.84 ns |
+| 4.2 GHz at ff_hot | code 14, locked, 9.22 ns | code 15, locked, 9.68 ns |
+
+Both columns are from commit 2cc43fb: the merged one from its CI run, and Magic's from `signoff sim signoff/halver.toml lock --corner ss_cold,ff_hot -D core_netlist=build/extracted/ilfd_core.spice` on the same design, in which every lock case of the two corners locked (the small and large inputs, the heavy load and the code change too) and the largest device voltage at ff_hot was 1.937 V.
 
 ## Curves
 
