@@ -23,11 +23,11 @@ The datasheet, the design review table and the note of design failures met so fa
 
 ## Quick start
 
-Run the whole circuit at tt from pd release at 4.5 GHz, with the code that the model picks (1.7 minutes on 8 cores on a fresh clone of commit 9c865e6, with another job beside it). It prints the lock verdict, the settle time, the swing at the prescaler input and the supply current, and draws the wake-up into build/sweeps/wake.png:
+Run the whole circuit at tt from pd release at 4.5 GHz, with the code that the model picks (1.4 minutes on six cores on a fresh clone of commit 2cc43fb, with other jobs beside it). It prints the lock verdict, the settle time, the swing at the prescaler input and the supply current, and draws the wake-up into build/sweeps/wake.png:
 
     make wake
 
-It installs NumPy and matplotlib where they are missing, extracts the core, runs the model's parameter runs for the two codes on either side of the input, and then the macro from pd release for 70 ns. On a fresh clone of commit 9c865e6 with an empty HOME it printed code 6, locked, 12.91 ns to 5 degrees (the model said 13.7 ns), 1899 mVpp and 7.745 mA, and drew the plot.
+It installs NumPy and matplotlib where they are missing, extracts the core, runs the model's parameter runs for the two codes on either side of the input, and then the macro from pd release for 70 ns. On a fresh clone of commit 2cc43fb with an empty HOME it printed code 8, locked, 11.16 ns to 5 degrees (the model said 14.4 ns), 2102 mVpp and 8.698 mA, and drew the plot.
 
 ## Results
 

@@ -473,6 +473,8 @@ Both columns are from commit 2cc43fb: the merged one from its CI run, and Magic'
 
 ## Curves
 
+The windows and the wake-up below are drawn by `python3 doc/plots.py` from the CI run of commit 2cc43fb. The tuning curve is from `make tuning` at commit 3b0eca8, before the coils' pi models, and was not drawn again.
+
 ![Free-running frequency against bank code at three corners, extracted and schematic](tuning.png)
 
 ![Lock windows at tt, searched and from the model, and on the core's schematic with and without the peaking coil](windows.png)
