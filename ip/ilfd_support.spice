@@ -5,7 +5,7 @@
 * The replica sets M_inj's current 5:1 from the 300 uA vbias_inj line, 1.5 mA with both drains
 * at the gate voltage. Running, M_inj's drain sits near 1 V and swings with cs at 2f, so it
 * carries about 1.7 mA at tt, free-running or locked.
-XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56 $ three 1.6 um fingers keep its share of M_inj's spread near 5%
+XMrep vbias_inj vbias_inj vssa vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=3 ad=0.912 as=0.912 pd=7.54 ps=7.54 $ three 1.6 um fingers keep its share of M_inj's spread near 5%
 * coupling cap 6x the gate, so 85% of the buffer swing reaches it
 XCinj inj_in inj_g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 4k against 235 fF is a 1 ns time constant and loses under 1% at 4.5 GHz. The vbias_inj line
@@ -49,7 +49,7 @@ XNk3 bk3 cg3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * grounded driver through their dividers in power-down.
 XMa1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, because it leaks for the whole of power-down
 XMa2 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMa3 vhi pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 32 mV with all four dividers at ss_cold; twice the minimum length to cut its leakage
+XMa3 vhi pd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72 $ 32 mV with all four dividers at ss_cold; twice the minimum length to cut its leakage
 XPr0 rt0 cg0 vhi vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few percent of its divider
 XRt0 rt0 bk0 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6 $ 48 kohm, so 24 kohm from bk, half the bit's two bank resistors
 XRl0 bk0 lo0 vssa sky130_fd_pr__res_high_po w=0.35 l=51.6
@@ -66,7 +66,4 @@ XPr3 rt3 cg3 vhi vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XRt3 rt3 bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=25.8 $ 24 kohm, because the MSB's 1 pF pair sets the wake
 XRl3 bk3 lo3 vssa sky130_fd_pr__res_high_po w=0.35 l=25.8
 XNl3 lo3 pdb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about XPr's drop
-
-* ESTIMATED WIRE LOADS
-cwire_inj_g inj_g vssa 5f
 .ends ilfd_support
