@@ -19,6 +19,7 @@ def mean_before(data, vector, end, width=REST_WINDOW):
 
 
 def body(corner):
+    corner.includes = bench.missing_blocks(corner.netlist)
     densities = bench.noise_densities(corner, os.path.join(corner.folder, "noise"))
     code = bench.pick_code(model.tuning_line(model.free_ends(corner, densities)), F_IN)
     bench.figure("code", code)
@@ -26,7 +27,9 @@ def body(corner):
     found, changed, _ = bench.code_wake(corner, densities, corner.folder, f_in=F_IN, code_before=CODE_BEFORE,
                                         code=code, tstop=TSTOP, seed=corner.seed * 10 + 1, vectors=BANK)
     if found.settle is None:
-        bench.note("the phase never stays within 5 degrees of the steady run's")
+        bench.note("the phase never stays within 5 degrees of the steady run's, so settle_ns is the "
+                   "run's length after pd release")
+        bench.figure("settle_ns", (TSTOP - bench.PD_RELEASE) * 1e9)
     else:
         bench.figure("settle_ns", found.settle * 1e9)
     bench.figure("within_50ns", int(found.within))

@@ -136,14 +136,29 @@ def noise_sigma(density):
     return density / np.sqrt(2 * NOISE_STEP)
 
 
-# The core's wiring as estimated before it was drawn. A bench that simulates the core's
-# schematic adds it; an extracted core carries its own.
+# The core's and the support's wiring as estimated before they were drawn. A bench that
+# simulates a block's schematic adds its estimate; an extracted block carries its own.
 CORE_WIRES = [
     "cwire_core_out_p out_p 0 30f",
     "cwire_core_out_n out_n 0 30f",
     "cwire_core_cs xdut.cs 0 15f",
     "cwire_core_inj_d xdut.inj_d 0 10f",
 ]
+SUPPORT_WIRES = [
+    "cwire_support_inj_g xdut.inj_g 0 5f",
+]
+
+# The leaf blocks and their schematics. A configuration that lists only some of them as cells
+# leaves the others to the bench (missing_blocks).
+BLOCK_FILES = {
+    "bias": "ip/bias.spice",
+    "inbuf": "ip/inbuf.spice",
+    "ilfd_core": "ip/ilfd_core.spice",
+    "ilfd_support": "ip/ilfd_support.spice",
+    "coils": "ip/coils.spice",
+    "cml_latch": "ip/cml_latch.spice",
+    "cml2cmos": "ip/cml2cmos.spice",
+}
 
 
 def subckt_elements(netlist, subckt):
@@ -164,9 +179,30 @@ def subckt_elements(netlist, subckt):
 
 
 @functools.lru_cache(maxsize=None)
+def extracted(netlist, subckt):
+    """True when the netlist defines subckt with extracted wiring capacitance in it."""
+    return any(tokens[0].lower().startswith("c") for tokens in subckt_elements(netlist, subckt))
+
+
 def extracted_core(netlist):
-    """True when the netlist defines ilfd_core with extracted wiring capacitance in it."""
-    return any(tokens[0].lower().startswith("c") for tokens in subckt_elements(netlist, "ilfd_core"))
+    return extracted(netlist, "ilfd_core")
+
+
+@functools.lru_cache(maxsize=None)
+def defined(netlist):
+    """Names of the subcircuits that a netlist file defines."""
+    names = set()
+    with open(netlist) as handle:
+        for line in handle:
+            tokens = line.split()
+            if len(tokens) > 1 and tokens[0].lower() == ".subckt":
+                names.add(tokens[1])
+    return frozenset(names)
+
+
+def missing_blocks(netlist):
+    """Schematic files of the leaf blocks that the netlist does not define, for corner.includes."""
+    return [path for name, path in BLOCK_FILES.items() if name not in defined(netlist)]
 
 
 def stepped_clock(steps, amplitude, tstop):
@@ -238,6 +274,7 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
         f"xdut clk_p clk_n pd code0 code1 code2 code3 out_p out_n div_clk vdda 0 halver peak={peak}",
         supply,
         *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
+        *([] if extracted(corner.netlist, "ilfd_support") else ["", "* SUPPORT WIRE LOADS, ESTIMATED", *SUPPORT_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",

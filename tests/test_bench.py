@@ -231,6 +231,14 @@ class CoreNetlist(unittest.TestCase):
         self.assertTrue(bench.extracted_core(self.write(extracted)))
         self.assertFalse(bench.extracted_core(self.write(elsewhere)))
 
+    def test_support_and_missing_blocks(self):
+        support = ".subckt ilfd_support pd inj_g vssa\nXRinj vbias_inj inj_g vssa res w=0.35 l=3.3\n"
+        netlist = self.write(support + "Cw1 inj_g vssa 2.1e-15\n.ends\n.subckt coils out_p\n.ends\n")
+        self.assertTrue(bench.extracted(netlist, "ilfd_support"))
+        self.assertFalse(bench.extracted(self.write(support + ".ends\n"), "ilfd_support"))
+        self.assertEqual(bench.missing_blocks(netlist), ["ip/bias.spice", "ip/inbuf.spice", "ip/ilfd_core.spice",
+                                                         "ip/cml_latch.spice", "ip/cml2cmos.spice"])
+
     def test_device_probe(self):
         netlist = self.write(".subckt ilfd_core inj_d inj_g vssa\n"
                              "X4 vssa inj_g inj_d vssa sky130_fd_pr__nfet_01v8 w=4\n"
