@@ -108,6 +108,32 @@ class CodeWake(unittest.TestCase):
         self.assertTrue(found.within)
 
 
+class CodeWakeBench(unittest.TestCase):
+    def run_body(self, found):
+        codewake = load_bench("codewake")
+        time = np.arange(0, codewake.TSTOP, 1e-9)
+        data = {"time": time, **{vector: np.full_like(time, 0.5) for vector in codewake.BANK}}
+        corner = type("Corner", (), {"netlist": os.path.join(ROOT, "ip", "ilfd_support.spice"), "folder": "wake",
+                                     "seed": 1})()
+        with mock.patch.object(bench, "noise_densities", return_value={}), \
+                mock.patch.object(codewake.model, "free_ends", return_value={}), \
+                mock.patch.object(codewake.model, "tuning_line", return_value=[2.4e9] * 16), \
+                mock.patch.object(bench, "code_wake", return_value=(found, data, data)), \
+                mock.patch("builtins.print") as printed:
+            codewake.body(corner)
+        self.assertEqual(corner.includes, [path for name, path in bench.BLOCK_FILES.items() if name != "ilfd_support"])
+        return [call.args[0] for call in printed.call_args_list]
+
+    def test_unsettled_phase_fails_the_row(self):
+        lines = self.run_body(measure.CodeWake(None, False, 8.0, 40.0))
+        self.assertIn("settle_ns = 70", lines)
+        self.assertTrue(any(line.startswith("note: the phase never stays") for line in lines))
+
+    def test_settled_phase(self):
+        lines = self.run_body(measure.CodeWake(25.5e-9, True, 2.0, 40.0))
+        self.assertIn("settle_ns = 25.5", lines)
+
+
 class CodePick(unittest.TestCase):
     def test_nearest_half_input(self):
         frequencies = [2.55e9, 2.40e9, 2.26e9, 2.12e9]
