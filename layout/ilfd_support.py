@@ -1,10 +1,9 @@
 from primitives import (BAR, Drawing, gate_contact, gate_x, mim, mos, poly_resistor, resistor_implants,
                         strip_length, tap_strip, write)
 
-# The support sits south of the core with its north edge on the core's south edge (y = 0 here)
-# and its axis on the core's, so that every pin at the north edge meets the core's own.
-
-# NORTH EDGE, as in layout/ilfd_core.py
+# NORTH EDGE
+# The support abuts the core's south edge at y = 0 on the core's axis, so these pins meet the
+# core's own (layout/ilfd_core.py). The replica sits on the axis at this edge, facing M_inj.
 INJ_G_X = 0.0
 CG_X = [1.0, -1.0, 2.0, -2.0]
 VSSA_X = 5.8
@@ -45,7 +44,8 @@ CM_X = -17.0
 CC_SIDE = 7.0
 CC_X0 = 6.6
 CC_PITCH = 7.9
-PLATE_STEP = -16.0  # the vssa lines step out here, 1.2 um clear of the injection MIM's plate
+# Other met3 keeps 1.2 um from a MIM's bottom plate, so the vssa lines step out below the rows.
+PLATE_STEP = -16.0
 PLATE_CLEAR = 6.4
 
 # RESISTORS
