@@ -166,14 +166,15 @@ def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(),
         d.rect("met1", cx - strap / 2, low, cx + strap / 2, high)
 
     # dummies: gate, source and drain all on the strip's end net, so LVS drops them. The gate
-    # contact sits outboard, clear of the next gate's own bar segment.
+    # contact sits outboard, clear of the next gate's own bar segment, at a fixed distance from
+    # the gate's outer edge so that its li meets the end region's for every gate length.
     for k, kind in enumerate(gates):
         if kind not in ("db", "dt"):
             continue
         gx = gate_x(x0, k, length)
         side = -1 if k == 0 else 1
         outer = centres[0] if k == 0 else centres[-1]
-        cx = gx + length / 2 + 0.23 * side
+        cx = (gx + length + 0.155) if side > 0 else (gx - 0.155)
         bar_y = bottom_bar if kind == "db" else top_bar
         d.rect("poly", min(gx, cx - 0.185), bar_y, max(gx + length, cx + 0.185), bar_y + BAR)
         d.rect("licon", cx - 0.085, bar_y + 0.1, cx + 0.085, bar_y + 0.27)
