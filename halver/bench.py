@@ -136,8 +136,8 @@ def noise_sigma(density):
     return density / np.sqrt(2 * NOISE_STEP)
 
 
-# The core's and the support's wiring as estimated before they were drawn. A bench that
-# simulates a block's schematic adds its estimate; an extracted block carries its own.
+# The drawn blocks' wiring as estimated before they were drawn. A bench that simulates a
+# block's schematic adds its estimate; an extracted block carries its own.
 CORE_WIRES = [
     "cwire_core_out_p out_p 0 30f",
     "cwire_core_out_n out_n 0 30f",
@@ -146,6 +146,11 @@ CORE_WIRES = [
 ]
 SUPPORT_WIRES = [
     "cwire_support_inj_g xdut.inj_g 0 5f",
+]
+BIAS_WIRES = [
+    "cwire_bias_pref xdut.xbias.pref 0 5f",
+    "cwire_bias_nref xdut.xbias.nref 0 5f",
+    "cwire_bias_pmirror xdut.xbias.pmirror 0 20f",
 ]
 
 # The leaf blocks and their schematics. A configuration that lists only some of them as cells
@@ -275,6 +280,7 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
         supply,
         *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
         *([] if extracted(corner.netlist, "ilfd_support") else ["", "* SUPPORT WIRE LOADS, ESTIMATED", *SUPPORT_WIRES]),
+        *([] if extracted(corner.netlist, "bias") else ["", "* BIAS WIRE LOADS, ESTIMATED", *BIAS_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",

@@ -4,21 +4,19 @@
 * The reference spread comes from the offsets of XM1 against XM2 and of XM3 against XM4, taken
 * over only 63 mV across XR1 at ss_cold. Wide units at 72 uA hold it near 4%. L stays short
 * because at a fixed overdrive the loop's settling time grows as L squared.
-XM1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ nfet unit, W/L 16 in 4 fingers
-XM2A pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ K = 4 as four units of XM1
-XM2B pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
-XM2C pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
-XM2D pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
-XR1 rtop vssa vssa sky130_fd_pr__res_high_po w=2.85 l=8.867 $ about 1.2 kohm, sets 72 uA at tt; wide so that its own mismatch stays small
-XM3 pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ 16 times the area of a line unit
-XM4 nref pref vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-Cwire_pref pref vssa 5f
-Cwire_nref nref vssa 5f
+XM1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.568 as=2.408 pd=12.32 ps=18.52 $ nfet unit, W/L 16 in 4 fingers
+XM2A pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.568 as=2.408 pd=12.32 ps=18.52 $ K = 4 as four units of XM1
+XM2B pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.568 as=2.408 pd=12.32 ps=18.52
+XM2C pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.568 as=2.408 pd=12.32 ps=18.52
+XM2D pref nref rtop vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.568 as=2.408 pd=12.32 ps=18.52
+XR1 rtop vssa vssa sky130_fd_pr__res_high_po w=2.85 l=8.865 $ about 1.2 kohm, sets 72 uA at tt; wide so that its own mismatch stays small
+XM3 pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=4 ad=1.344 as=1.344 pd=10.72 ps=10.72 $ 16 times the area of a line unit
+XM4 nref pref vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=4 ad=1.344 as=1.344 pd=10.72 ps=10.72
 
 * DISTRIBUTION
 * The lines hang on their own diode so that their gate load stays out of the multiplier loop.
-XMNA pmirror nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ two nfet units, twice the reference
-XMNB pmirror nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMNA pmirror nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.568 as=1.988 pd=12.32 ps=15.42 $ two nfet units, twice the reference
+XMNB pmirror nref vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=0.7 nf=4 ad=1.568 as=1.988 pd=12.32 ps=15.42
 XMQA pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ eight units at 18 uA each; a line unit gives 16.7 uA because it sees less Vds
 XMQB pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMQC pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -27,7 +25,6 @@ XMQE pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0
 XMQF pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMQG pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMQH pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Cwire_pmirror pmirror vssa 20f
 
 * OUTPUT LINES
 * Every line is built from the same 16.7 uA pfet unit as XMQA, each unit its own device.

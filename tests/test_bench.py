@@ -306,6 +306,24 @@ class PinRanges(unittest.TestCase):
         self.assertIn("cwire_lane_n out_n 0 69.00f", lines)
         self.assertFalse([line for line in self.lines() if line.startswith("cwire_lane")])
 
+    def test_schematic_blocks_get_their_wire_estimates(self):
+        lines = self.lines()
+        for wire in bench.SUPPORT_WIRES + bench.BIAS_WIRES:
+            self.assertIn(wire, lines)
+
+    def test_extracted_bias_keeps_its_own_wiring(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+        handle.write(".subckt bias pd vdda vssa\nX0 pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=2.4\n"
+                     "C0 pref vssa 3.3e-14\n.ends\n")
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+
+        class Drawn(self.Corner):
+            netlist = handle.name
+        lines = bench.dut_lines(Drawn, f_in=4.8e9, code=3)
+        self.assertFalse([line for line in lines if line.startswith("cwire_bias")])
+        self.assertIn(bench.SUPPORT_WIRES[0], lines)
+
     def test_ripple_rides_on_the_supply(self):
         self.assertIn("vdd vdda 0 sin(1.8 1.0000e-02 2.000000e+08)", self.lines(ripple=(0.01, 2e8)))
         self.assertIn("vdd vdda 0 1.8", self.lines())
