@@ -44,21 +44,25 @@ flow:
 layout:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds
 	$(PYTHON_EXE) layout/ilfd_support.py build/gds/ilfd_support.gds
+	$(PYTHON_EXE) layout/bias.py build/gds/bias.gds
 
 # the drawn blocks' netlists that the benches simulate: Magic's extraction with its parallel fingers merged and
 # the met4 over met3 terms of its MIMs taken out. A layout that fails LVS stops here with no netlist left, since
 # signoff extract writes nothing then and a stale netlist would be simulated.
 merged: layout
-	rm -f build/merged/ilfd_core.spice build/merged/ilfd_support.spice
+	rm -f build/merged/ilfd_core.spice build/merged/ilfd_support.spice build/merged/bias.spice
 	signoff extract -D core_netlist= signoff/ilfd_core.toml ilfd_core
 	signoff extract -D support_netlist= signoff/ilfd_support.toml ilfd_support
+	signoff extract -D bias_netlist= signoff/bias.toml bias
 	mkdir -p build/merged
 	$(PYTHON) -m halver.merged --copies build/extracted/ilfd_core.spice build/merged/ilfd_core.spice
 	$(PYTHON) -m halver.merged --copies build/extracted/ilfd_support.spice build/merged/ilfd_support.spice
+	$(PYTHON) -m halver.merged --copies build/extracted/bias.spice build/merged/bias.spice
 
 layout-png:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png
 	$(PYTHON_EXE) layout/ilfd_support.py build/gds/ilfd_support.gds --png doc/ilfd_support.png
+	$(PYTHON_EXE) layout/bias.py build/gds/bias.gds --png doc/bias.png
 
 # outside CI: every code's free-running frequency, schematic and extracted, at the three corners
 tuning: merged
