@@ -40,22 +40,26 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.flip = False
         self.transpose = False
+        self.origin = (0.0, 0.0)  # added after any flip, to draw one part at several places
 
     def shapes(self, layer, purpose=LAYERS):
         return self.cell.shapes(self.layout.layer(*purpose[layer]))
 
     def x(self, value):
-        return -value if self.flip else value
+        return self.origin[0] + (-value if self.flip else value)
+
+    def y(self, value):
+        return self.origin[1] + value
 
     def rect(self, layer, x1, y1, x2, y2):
         if self.transpose:
             x1, y1, x2, y2 = y1, x1, y2, x2
         x1, x2 = sorted((snap(self.x(x1)), snap(self.x(x2))))
-        y1, y2 = sorted((snap(y1), snap(y2)))
+        y1, y2 = sorted((snap(self.y(y1)), snap(self.y(y2))))
         self.shapes(layer).insert(db.DBox(x1, y1, x2, y2))
 
     def label(self, layer, text, x, y):
-        self.shapes(layer, LABELS).insert(db.DText(text, db.DTrans(snap(self.x(x)), snap(y))))
+        self.shapes(layer, LABELS).insert(db.DText(text, db.DTrans(snap(self.x(x)), snap(self.y(y)))))
 
     def cuts(self, layer, x1, y1, x2, y2, margin=None):
         """Fill a metal overlap with as many cuts as fit, centred."""
@@ -84,28 +88,29 @@ class Drawing:
 
     def mirrored(self, draw):
         """Draw the p-side part, then its n-side twin mirrored about the axis."""
+        outer = self.flip
         for flip in (False, True):
-            self.flip = flip
+            self.flip = outer != flip
             draw("n" if flip else "p")
-        self.flip = False
+        self.flip = outer
 
 
 # TRANSISTORS
-def gate_x(x0, k):
-    return x0 + END + k * PITCH
+def gate_x(x0, k, length=GATE):
+    return x0 + END + k * (length + CONTACTED)
 
 
-def region_x(x0, count, i):
+def region_x(x0, count, i, length=GATE):
     """Centre of source or drain region i of a strip with count gates."""
     if i == 0:
         return x0 + END - 0.055 - 0.085
     if i == count:
-        return gate_x(x0, count - 1) + GATE + 0.055 + 0.085
-    return gate_x(x0, i - 1) + GATE + CONTACTED / 2
+        return gate_x(x0, count - 1, length) + length + 0.055 + 0.085
+    return gate_x(x0, i - 1, length) + length + CONTACTED / 2
 
 
-def strip_length(count):
-    return 2 * END + count * GATE + (count - 1) * CONTACTED
+def strip_length(count, length=GATE):
+    return 2 * END + count * length + (count - 1) * CONTACTED
 
 
 def column_span(y1, y2, size, space, margin):
@@ -126,8 +131,9 @@ def pfet(d, *args, **options):
 NWELL_ENCLOSURE = 0.18  # of p+ diffusion
 
 
-def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), raise_to=None, strap=0.26):
-    """A strip of nfet or pfet fingers (kind "n" or "p") with vertical gates, on diffusion from y0 to y0 + width.
+def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), raise_to=None, strap=0.26,
+        length=GATE):
+    """A strip of nfet or pfet fingers (kind "n" or "p") with vertical gates of length, on diffusion from y0 to y0 + width.
 
     gates holds, for each gate, the gate bars it reaches ("b", "t" or "tb"), and "db" or "dt" for a
     dummy that gets its own contact outboard of it there. The met1 straps of the regions in raised
@@ -135,7 +141,8 @@ def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(),
     Returns the region centres and the y span of the contact straps.
     """
     count = len(gates)
-    length = strip_length(count)
+    gate = length
+    length = strip_length(count, gate)
     bottom_bar = y0 - BAR_GAP - BAR if bottom_bar is None else bottom_bar
     top_bar = y0 + width + BAR_GAP if top_bar is None else top_bar
     d.rect("diff", x0, y0, x0 + length, y0 + width)
@@ -145,15 +152,15 @@ def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(),
                y0 + width + NWELL_ENCLOSURE)
 
     for k, kind in enumerate(gates):
-        gx = gate_x(x0, k)
+        gx = gate_x(x0, k, gate)
         low = bottom_bar if "b" in kind else y0 - 0.13
         high = top_bar + BAR if "t" in kind else y0 + width + 0.13
-        d.rect("poly", gx, low, gx + GATE, high)
+        d.rect("poly", gx, low, gx + gate, high)
 
     licons = column_span(y0, y0 + width, 0.17, 0.17, 0.06)
     li_low, li_high = licons[0] - 0.08, licons[-1] + 0.17 + 0.08
     mcons = column_span(li_low, li_high, 0.17, 0.19, 0.06)
-    centres = [region_x(x0, count, i) for i in range(count + 1)]
+    centres = [region_x(x0, count, i, gate) for i in range(count + 1)]
     for i, cx in enumerate(centres):
         for ly in licons:
             d.rect("licon", cx - 0.085, ly, cx + 0.085, ly + 0.17)
@@ -167,12 +174,12 @@ def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(),
     for k, kind in enumerate(gates):
         if kind not in ("db", "dt"):
             continue
-        gx = gate_x(x0, k)
+        gx = gate_x(x0, k, gate)
         side = -1 if k == 0 else 1
         outer = centres[0] if k == 0 else centres[-1]
-        cx = gx + GATE / 2 + 0.23 * side
+        cx = gx + gate / 2 + 0.23 * side
         bar_y = bottom_bar if kind == "db" else top_bar
-        d.rect("poly", min(gx, cx - 0.185), bar_y, max(gx + GATE, cx + 0.185), bar_y + BAR)
+        d.rect("poly", min(gx, cx - 0.185), bar_y, max(gx + gate, cx + 0.185), bar_y + BAR)
         d.rect("licon", cx - 0.085, bar_y + 0.1, cx + 0.085, bar_y + 0.27)
         d.rect("npc", cx - 0.185, bar_y, cx + 0.185, bar_y + BAR)
         d.rect("li", cx - 0.165, bar_y, cx + 0.165, bar_y + BAR)
