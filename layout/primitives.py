@@ -137,7 +137,7 @@ def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(),
 
     gates holds, for each gate, the gate bars it reaches ("b", "t" or "tb"), and "db" or "dt" for a
     dummy that gets its own contact outboard of it there. The met1 straps of the regions in raised
-    run up to raise_to, to meet a tap strip or a source plate.
+    run on to raise_to, above or below the strip, to meet a tap strip or a source plate.
     Returns the region centres and the y span of the contact straps.
     """
     count = len(gates)
@@ -167,7 +167,8 @@ def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(),
         d.rect("li", cx - 0.085, li_low, cx + 0.085, li_high)
         for my in mcons:
             d.rect("mcon", cx - 0.085, my, cx + 0.085, my + 0.17)
-        d.rect("met1", cx - strap / 2, li_low, cx + strap / 2, raise_to if i in raised else li_high)
+        low, high = (min(li_low, raise_to), max(li_high, raise_to)) if i in raised else (li_low, li_high)
+        d.rect("met1", cx - strap / 2, low, cx + strap / 2, high)
 
     # dummies: gate, source and drain all on the strip's end net, so LVS drops them. The gate
     # contact sits outboard, clear of the next gate's own bar segment.
