@@ -4,10 +4,10 @@
 * 2 um of width per 50 uA at l = 0.5, the unit that every latch tail mirrors. Every line is
 * 100 uA into two fingers, which cuts the diode's own share of the stage-3 and stage-4 tail
 * spread under mismatch from 3.2% to 2.4%.
-xdb1 ib_pre1 ib_pre1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdb2 ib_pre2 ib_pre2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdb3 ib_pre3 ib_pre3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdb4 ib_pre4 ib_pre4 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdb1 ib_pre1 ib_pre1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+xdb2 ib_pre2 ib_pre2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+xdb3 ib_pre3 ib_pre3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+xdb4 ib_pre4 ib_pre4 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
 
 * CLOCK COMMON MODE
 * vcm sits at 0.75 vdda, high enough to keep the stage-1 tails near saturation at ss_cold.
@@ -23,10 +23,6 @@ xccn in_n ck1_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * About 26 kohm, some 50 times the reactance at ck1 in the band
 xrbp ck1_p vcm vssa sky130_fd_pr__res_high_po w=0.35 l=25
 xrbn ck1_n vcm vssa sky130_fd_pr__res_high_po w=0.35 l=25
-cwire_inp in_p vssa 3f
-cwire_inn in_n vssa 3f
-cwire_ckp ck1_p vssa 3f
-cwire_ckn ck1_n vssa 3f
 
 * STAGE 1
 * A narrow sense pair and a wide cross-coupled pair keep the latch close to static. Its
@@ -39,10 +35,6 @@ xl1m ck1_p ck1_n s1_n s1_p s1m_p s1m_n ib_pre1 vdda vssa cml_latch
 xl1s ck1_n ck1_p s1m_p s1m_n s1_p s1_n ib_pre1 vdda vssa cml_latch
 + clock_width=12 clock_fingers=4 sense_width=4 sense_fingers=2
 + cross_width=24 cross_fingers=8 tail_fingers=17 load_width=2.85 load_length=4.2
-cwire_s1mp s1m_p vssa 2f
-cwire_s1mn s1m_n vssa 2f
-cwire_s1p s1_p vssa 2f
-cwire_s1n s1_n vssa 2f
 
 * STAGE 2
 * 0.4 mA a latch, 1.25 kohm loads
