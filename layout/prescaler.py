@@ -326,10 +326,11 @@ def assign_tracks(spans):
     return levels
 
 
-def draw_channel(d, columns, feeds, bottom, right_edge):
+def draw_channel(d, columns, feeds, bottom, right_edge, shield_x):
     """met4 tracks over the latches, one via3 on each met3 column that ends on it.
 
     feeds are further (x, net) points that reach a track from above; the out nets run to right_edge.
+    The stage-1 clock takes the two lowest tracks between two vdda shields, tied down at shield_x.
     """
     spans = {}
     for x, net, _ in columns + [(x, net, None) for x, net in feeds]:
@@ -337,7 +338,10 @@ def draw_channel(d, columns, feeds, bottom, right_edge):
         spans[net] = (min(low, x), max(high, x))
     for net in ("out_p", "out_n"):
         spans[net] = (spans[net][0], right_edge)
-    levels = assign_tracks(spans)
+    clock = {"ck1_p": 1, "ck1_n": 2}
+    levels = {net: level + 4 for net, level in assign_tracks(
+        {net: span for net, span in spans.items() if net not in clock}).items()}
+    levels.update(clock)
     track_y = {net: bottom + TRACK_WIDTH / 2 + level * TRACK_PITCH for net, level in levels.items()}
     for net, (x1, x2) in spans.items():
         y = track_y[net]
@@ -351,9 +355,20 @@ def draw_channel(d, columns, feeds, bottom, right_edge):
         d.cuts("via3", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
     for net in ("out_p", "out_n"):
         d.label("met4", net, right_edge, track_y[net])
-    top = bottom + len(set(levels.values())) * TRACK_PITCH
-    return track_y, top
 
+    # vdda shields on either side of the clock tracks
+    x1 = min(spans[net][0] for net in clock) - PAD / 2
+    x2 = max(spans[net][1] for net in clock) + PAD / 2
+    for level in (0, 3):
+        y = bottom + TRACK_WIDTH / 2 + level * TRACK_PITCH
+        d.rect("met4", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+        for x in shield_x:
+            d.cuts("via3", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    for x in shield_x:
+        d.stack("met2", "met3", x - PAD / 2, bottom - 0.6 - PAD, x + PAD / 2, bottom - 0.6)
+        d.rect("met3", x - PAD / 2, bottom - 0.6 - PAD, x + PAD / 2, bottom + 3 * TRACK_PITCH + TRACK_WIDTH)
+    top = bottom + (max(levels.values()) + 1) * TRACK_PITCH
+    return track_y, top
 
 # PASSIVES
 MIM_SIDE = 10.0
@@ -466,7 +481,8 @@ def build():
     columns = [column for stage in stages for column in stage.columns()]
     x1 = stages[0].x
     feeds = [(x1 - MIM_GAP + 0.14 - PAD / 2, "ck1_p"), (x1 + MIM_GAP - 0.14 + PAD / 2, "ck1_n")]
-    track_y, top = draw_channel(d, columns, feeds, rail + RAIL_HEIGHT + 0.6, right + RISER + 0.4)
+    shield_x = [x1 - stages[0].offset, x1 + stages[0].offset]
+    track_y, top = draw_channel(d, columns, feeds, rail + RAIL_HEIGHT + 0.6, right + RISER + 0.4, shield_x)
 
     # passives, then the risers up to their lines
     line = draw_passives(d, x1, top, track_y, left, right)
