@@ -23,6 +23,7 @@ CS_BAND = (3.0, 3.55)
 CLOCK_BAR = 3.9
 STRAP = 0.26  # met1 and met2 straps of every source and drain
 PAD = 0.4  # met2 and met3 pads and columns
+JUNCTION = 1.0  # q band to q column, inward from the column's centre
 XQ = 1.29  # q columns, over a cross-pair drain of stages 1 and 2
 X_HOLD = 1.85  # hold's met2 link up the right side
 X_D = 2.4  # data columns
@@ -32,7 +33,7 @@ DIODE_GAP = 0.75  # tail strip to line diode, for nsdm spacing
 STAGE_GAP = 0.8
 
 VSSA_RAIL = (-2.2, -0.21)
-RAIL_HEIGHT = 1.6
+RAIL_HEIGHT = 2.0
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 
@@ -201,8 +202,10 @@ class Latch:
             x1 = min(drains + [column]) - (PAD / 2 if column < 0 else STRAP / 2)
             x2 = max(drains + [column]) + (PAD / 2 if column > 0 else STRAP / 2)
             d.rect("met2", x1, band[0], x2, band[1])
-            d.cuts("via2", column - PAD / 2, band[0], column + PAD / 2, band[1])
-            d.rect("met3", column - PAD / 2, band[0], column + PAD / 2, band[1])
+            # three via2 cuts for the load's current, on the inner side of the column
+            inner = (column + JUNCTION, column - PAD / 2) if column < 0 else (column - JUNCTION, column + PAD / 2)
+            d.cuts("via2", min(inner), band[0], max(inner), band[1])
+            d.rect("met3", min(inner), band[0], max(inner), band[1])
 
     # CROSS-COUPLED PAIR
     def draw_cross(self, d):
@@ -244,7 +247,7 @@ class Latch:
         for xc, column in ((-self.load_x, -XQ), (self.load_x, XQ)):
             poly_resistor(d, xc, y1, width, length)
             head = y1 - 1.0
-            pad_stack(d, column, head, "met1", "met3")
+            d.stack("met1", "met3", column - 0.6, y1 - 1.9, column + 0.6, y1 - 0.1)
             d.rect("met1", xc - width / 2, y1 + length, xc + width / 2, rail)
         outer = self.load_x + width / 2 + 0.2
         resistor_implants(d, -outer, y1 - 2.28, outer, y1 + length + 2.28)
