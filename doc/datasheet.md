@@ -446,6 +446,57 @@ With 4.0 ohm between M_inj's source and vssa in a copy of the merged netlist, th
 
 The simulated figures therefore overstate the tail by about 4.5% at ff_hot and 4% at ss_cold, and the swing at the prescaler input by 4 to 4.5%. The replica holds the kit's resistance but nothing beyond it, so none of the 4.0 ohm is cancelled in the mirror. tt and the whole-macro benches were not run with the resistance.
 
+### Prescaler
+
+![The drawn prescaler, 84.1 by 77.0 um](prescaler.png)
+
+The prescaler is drawn as one leaf by `layout/prescaler.py` and measures 84.1 by 77.0 um. Its four master-slave stages sit left to right on one vssa rail and substrate tap row, stage 1 at the left. One function draws a latch of `ip/cml_latch.spice` about its own axis, and each stage places it twice, the slave mirrored about the stage's axis, with the line diode on that axis sharing the two tails' gate bar. The vdda rail runs over the loads, and above it a met4 channel carries every net from latch to latch. The coupling MIMs and the ck1 bias resistors sit above stage 1, and the common-mode divider (48 segments of 25 um) and its MIM above the later stages.
+
+Each latch is built up from its tail in rows: the tail, the clock pair, the sense pair, the cross-coupled pair and the loads. Each pair is one strip whose halves mirror each other about the latch axis and share the middle source, with the q_n half on the left. Sources and drains leave the strips on met2 straps, with via1 along the whole of each finger. Nothing is common-centroid. Two things break the mirror inside a latch:
+
+- the cross-coupled pair's gate bars lie on two rows below the strip, the left one lower, so that each crosses to the opposite q column on met3 with the same length;
+- hold rises to the cross-coupled pair on a met2 link at the right side, while track meets the sense pair directly (7.4 fF on track, 22.7 fF on hold in stage 1).
+
+Stage 1's tail has 17 fingers, so its cs and vssa regions do not mirror either. The stage-1 clock comes down from the coupling MIMs on the stage's axis and runs on two met4 tracks that are mirror images of each other, between two vdda shield tracks. The master and the slave therefore see the same clock wires, and ck1_p and ck1_n carry 22.8 and 23.1 fF of wiring. A second substrate tap row runs over the clock pairs, because Magic's LU.2 rule wants every n-diffusion within 15 um of a p-tap. It is tied to vssa at both ends of the row.
+
+`signoff run signoff/prescaler.toml` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches 83 devices and 10 ports to `ip/prescaler.spice` with `ip/cml_latch.spice`. The merged netlist has 129 devices (291 in Magic's) and 558.1 fF of wiring (prescaler.wiring_fF), Magic's 583.3 fF less 25.2 fF of MIM area terms. The latch's junction areas in the schematic now follow the drawing: inner diffusions 0.28 um wide and the middle source shared by the two halves. Over their copies the merged devices carry exactly the schematic's ad, as, pd and ps in every stage. The schematic's estimated wire loads are gone.
+
+#### Prescaler current density
+
+Every DC path of the prescaler is within the kit's electromigration limits at 95 C with ff_hot's currents. The limits are those of the core's table, the tech LEF's average figures derated by 0.8. The currents come from the prescaler bench's circuit at ff_hot on the schematic, averaged over the last 20 ns of the 2.1 GHz run (the 2.4 GHz run gives the same to 0.1%): tails of 1.149, 0.576, 0.433 and 0.433 mA for stages 1 to 4, and 0.149 mA in each line. A pair device's figure is its own average. The clock pair does not switch fully at 400 mVppd, so stage 1's xmc2 (hold) carries 0.653 mA and xmc1 0.496 mA. Each load carries its side's sense and cross-coupled currents, 0.575 mA in stage 1. Stages 2 to 4 carry less through the same or more cuts.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| vssa rail at its port, met1 and met2 | 2.41 and 1.99 um | 5.78 | 9.86 | 0.59 |
+| vdda rail at its port, met1 and met2 | 2.0 um each | 5.18 | 8.96 | 0.58 |
+| met1, stage-1 tail source strap (2 fingers) | 0.26 um | 0.135 | 0.582 | 0.23 |
+| mcon, one tail source column | 5 cuts | 0.135 | 1.44 | 0.09 |
+| met2, stage-1 cs band beside the clock pair (half the tail) | 0.55 um | 0.575 | 1.23 | 0.47 |
+| met2, stage-1 clock drain strap (2 fingers of xmc2) | 0.26 um | 0.327 | 0.582 | 0.56 |
+| via1 and mcon, that strap | 8 and 7 cuts | 0.327 | 1.86 and 2.02 | 0.18 and 0.16 |
+| met2, stage-1 hold band and link | 0.50 and 0.40 um | 0.653 | 1.12 and 0.90 | 0.58 and 0.73 |
+| met2, stage-1 track band | 0.50 um | 0.496 | 1.12 | 0.44 |
+| met2, stage-1 sense drain strap (both fingers of xmd1) | 0.26 um | 0.251 | 0.582 | 0.43 |
+| via1, that strap | 6 cuts | 0.251 | 1.39 | 0.18 |
+| via2, q band to q column, cross-coupled side | 3 cuts | 0.327 | 1.15 | 0.28 |
+| met3, q column from the load | 0.40 um | 0.575 | 2.18 | 0.26 |
+| via1 and via2, load head to q column | 15 and 12 cuts | 0.575 | 3.48 and 4.61 | 0.17 and 0.12 |
+| via1 and via2, line diode's gate stack | 1 cut each | 0.149 | 0.232 and 0.384 | 0.64 and 0.39 |
+
+The rails' rows assume that the level above ties each rail at its labelled end. The load resistors and the divider are not listed, because the kit gives no limit for poly or licon, and the bias resistors and the common-mode divider carry under 2 uA.
+
+#### Prescaler divide test
+
+The prescaler bench (`benches/prescaler.py`) runs the merged prescaler with the bias and the converter on their schematics, loaded by the test logic's input, from pd release. The clock reaches in_p and in_n through the tank's source impedance: its differential resistance at resonance and its capacitance, 697 ohm and 709 fF at 2.1 GHz, 855 ohm and 545 fF at 2.4 GHz. We took both from AC runs of the merged core with the coil models at tt, M_inj off and the bank at each code in turn. The peak of the differential impedance gives R, half the slope of the admittance's imaginary part gives C, and the values are interpolated between the two codes that resonate either side of each frequency. The source is scaled to 400 mVppd at ck1 by an AC run at the operating point, aimed 3% high because the clock pair's large-signal load takes a few percent more, and one more run rescales it if ck1 still falls short. divide_ok is 1 when div_clk's last four periods are 16 tank periods within 0.5% (`measure.divider_check`) and each of them crosses 10% and 90% of vdda, at both frequencies.
+
+| corner | ck1 at 2.1 / 2.4 GHz (mVpp) | f/16 from pd release, 2.1 / 2.4 GHz (ns) | divide_ok | CPU (s) |
+| --- | --- | --- | --- | --- |
+| tt | 407.3 / 407.7 | 13.2 / 12.2 | 1 | 25.8 |
+| ss_cold | 409.2 / 409.2 | 9.0 / 14.8 | 1 | 25.9 |
+| ff_hot | 405.3 / 406.3 | 8.3 / 11.3 | 1 | 26.2 |
+
+Each corner takes two 60 ns transients of about 12 CPU s and two AC runs under 0.5 s (`signoff run signoff/prescaler.toml`, HALVER_JOBS=2, pinned to six cores). Each stage's outputs get four 20 uA, 200 ps differential kicks in the first 18 ns after pd release, so that a balanced netlist cannot sit in the latches' metastable state.
+
 ## Extraction
 
 The core is simulated from a netlist that `make merged` writes at build time from Magic's (`halver/merged.py`), and both configurations give it to signoff through the core's `extracted` key, whose LVS matches it to the schematic. Three things are changed from Magic's netlist.
