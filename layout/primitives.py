@@ -24,7 +24,6 @@ STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 GATE = 0.15
 CONTACTED = 0.28  # source or drain between two gates
 END = 0.29  # source or drain at a strip end
-PITCH = GATE + CONTACTED
 BAR = 0.37  # gate bar, poly under a row of contacts
 BAR_GAP = 0.36  # diffusion to gate bar, past the other comb's endcaps
 
