@@ -24,7 +24,6 @@ STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 GATE = 0.15
 CONTACTED = 0.28  # source or drain between two gates
 END = 0.29  # source or drain at a strip end
-PITCH = GATE + CONTACTED
 BAR = 0.37  # gate bar, poly under a row of contacts
 BAR_GAP = 0.36  # diffusion to gate bar, past the other comb's endcaps
 
@@ -40,22 +39,26 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.flip = False
         self.transpose = False
+        self.origin = (0.0, 0.0)  # added after any flip, to draw one part at several places
 
     def shapes(self, layer, purpose=LAYERS):
         return self.cell.shapes(self.layout.layer(*purpose[layer]))
 
     def x(self, value):
-        return -value if self.flip else value
+        return self.origin[0] + (-value if self.flip else value)
+
+    def y(self, value):
+        return self.origin[1] + value
 
     def rect(self, layer, x1, y1, x2, y2):
         if self.transpose:
             x1, y1, x2, y2 = y1, x1, y2, x2
         x1, x2 = sorted((snap(self.x(x1)), snap(self.x(x2))))
-        y1, y2 = sorted((snap(y1), snap(y2)))
+        y1, y2 = sorted((snap(self.y(y1)), snap(self.y(y2))))
         self.shapes(layer).insert(db.DBox(x1, y1, x2, y2))
 
     def label(self, layer, text, x, y):
-        self.shapes(layer, LABELS).insert(db.DText(text, db.DTrans(snap(self.x(x)), snap(y))))
+        self.shapes(layer, LABELS).insert(db.DText(text, db.DTrans(snap(self.x(x)), snap(self.y(y)))))
 
     def cuts(self, layer, x1, y1, x2, y2, margin=None):
         """Fill a metal overlap with as many cuts as fit, centred."""
@@ -84,10 +87,11 @@ class Drawing:
 
     def mirrored(self, draw):
         """Draw the p-side part, then its n-side twin mirrored about the axis."""
+        outer = self.flip
         for flip in (False, True):
-            self.flip = flip
+            self.flip = outer != flip
             draw("n" if flip else "p")
-        self.flip = False
+        self.flip = outer
 
 
 # TRANSISTORS
