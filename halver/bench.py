@@ -148,6 +148,18 @@ SUPPORT_WIRES = [
     "cwire_support_inj_g xdut.inj_g 0 5f",
 ]
 
+# The prescaler's stage-1 wiring as estimated before it was drawn, for its schematic
+PRESCALER_WIRES = [
+    "cwire_pre_in_p out_p 0 3f",
+    "cwire_pre_in_n out_n 0 3f",
+    "cwire_pre_ck_p xdut.xpre.ck1_p 0 3f",
+    "cwire_pre_ck_n xdut.xpre.ck1_n 0 3f",
+    "cwire_pre_s1m_p xdut.xpre.s1m_p 0 2f",
+    "cwire_pre_s1m_n xdut.xpre.s1m_n 0 2f",
+    "cwire_pre_s1_p xdut.xpre.s1_p 0 2f",
+    "cwire_pre_s1_n xdut.xpre.s1_n 0 2f",
+]
+
 # The leaf blocks and their schematics. A configuration that lists only some of them as cells
 # leaves the others to the bench (missing_blocks).
 BLOCK_FILES = {
@@ -275,6 +287,7 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
         supply,
         *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
         *([] if extracted(corner.netlist, "ilfd_support") else ["", "* SUPPORT WIRE LOADS, ESTIMATED", *SUPPORT_WIRES]),
+        *([] if extracted(corner.netlist, "prescaler") else ["", "* PRESCALER WIRE LOADS, ESTIMATED", *PRESCALER_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",

@@ -314,3 +314,13 @@ class PinRanges(unittest.TestCase):
         for pins in ({"vppd": 0.4}, {"vppd": 1.3}, {"load": 20e-15}):
             with self.assertRaises(ValueError):
                 self.lines(**pins)
+
+    def test_schematic_prescaler_gets_its_wire_estimate(self):
+        lines = self.lines()
+        self.assertIn("cwire_pre_ck_p xdut.xpre.ck1_p 0 3f", lines)
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
+            handle.write(".subckt prescaler in_p in_n\nXM1 a in_p b vssa nfet w=1\nC1 in_p vssa 3.1e-15\n.ends\n")
+        self.addCleanup(os.remove, handle.name)
+        corner = type("Extracted", (self.Corner,), {"netlist": handle.name})
+        extracted = bench.dut_lines(corner, f_in=4.8e9, code=3)
+        self.assertFalse([line for line in extracted if line.startswith("cwire_pre_")])
