@@ -24,7 +24,6 @@ STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 GATE = 0.15
 CONTACTED = 0.28  # source or drain between two gates
 END = 0.29  # source or drain at a strip end
-PITCH = GATE + CONTACTED
 BAR = 0.37  # gate bar, poly under a row of contacts
 BAR_GAP = 0.36  # diffusion to gate bar, past the other comb's endcaps
 
@@ -91,21 +90,21 @@ class Drawing:
 
 
 # TRANSISTORS
-def gate_x(x0, k):
-    return x0 + END + k * PITCH
+def gate_x(x0, k, length=GATE):
+    return x0 + END + k * (length + CONTACTED)
 
 
-def region_x(x0, count, i):
+def region_x(x0, count, i, length=GATE):
     """Centre of source or drain region i of a strip with count gates."""
     if i == 0:
         return x0 + END - 0.055 - 0.085
     if i == count:
-        return gate_x(x0, count - 1) + GATE + 0.055 + 0.085
-    return gate_x(x0, i - 1) + GATE + CONTACTED / 2
+        return gate_x(x0, count - 1, length) + length + 0.055 + 0.085
+    return gate_x(x0, i - 1, length) + length + CONTACTED / 2
 
 
-def strip_length(count):
-    return 2 * END + count * GATE + (count - 1) * CONTACTED
+def strip_length(count, length=GATE):
+    return 2 * END + count * length + (count - 1) * CONTACTED
 
 
 def column_span(y1, y2, size, space, margin):
@@ -126,53 +125,58 @@ def pfet(d, *args, **options):
 NWELL_ENCLOSURE = 0.18  # of p+ diffusion
 
 
-def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), raise_to=None, strap=0.26):
-    """A strip of nfet or pfet fingers (kind "n" or "p") with vertical gates, on diffusion from y0 to y0 + width.
+def mos(d, kind, x0, y0, width, gates, bottom_bar=None, top_bar=None, raised=(), raise_to=None, strap=0.26,
+        length=GATE):
+    """A strip of nfet or pfet fingers (kind "n" or "p") with vertical gates of the given length, on diffusion
+    from y0 to y0 + width.
 
     gates holds, for each gate, the gate bars it reaches ("b", "t" or "tb"), and "db" or "dt" for a
     dummy that gets its own contact outboard of it there. The met1 straps of the regions in raised
-    run up to raise_to, to meet a tap strip or a source plate.
+    run on to raise_to, above or below the strip, to meet a tap strip or a source plate.
     Returns the region centres and the y span of the contact straps.
     """
     count = len(gates)
-    length = strip_length(count)
+    extent = strip_length(count, length)
     bottom_bar = y0 - BAR_GAP - BAR if bottom_bar is None else bottom_bar
     top_bar = y0 + width + BAR_GAP if top_bar is None else top_bar
-    d.rect("diff", x0, y0, x0 + length, y0 + width)
-    d.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
+    d.rect("diff", x0, y0, x0 + extent, y0 + width)
+    d.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x0 + extent + 0.125, y0 + width + 0.125)
     if kind == "p":
-        d.rect("nwell", x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x0 + length + NWELL_ENCLOSURE,
+        d.rect("nwell", x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x0 + extent + NWELL_ENCLOSURE,
                y0 + width + NWELL_ENCLOSURE)
 
     for k, kind in enumerate(gates):
-        gx = gate_x(x0, k)
+        gx = gate_x(x0, k, length)
         low = bottom_bar if "b" in kind else y0 - 0.13
         high = top_bar + BAR if "t" in kind else y0 + width + 0.13
-        d.rect("poly", gx, low, gx + GATE, high)
+        d.rect("poly", gx, low, gx + length, high)
 
     licons = column_span(y0, y0 + width, 0.17, 0.17, 0.06)
     li_low, li_high = licons[0] - 0.08, licons[-1] + 0.17 + 0.08
     mcons = column_span(li_low, li_high, 0.17, 0.19, 0.06)
-    centres = [region_x(x0, count, i) for i in range(count + 1)]
+    centres = [region_x(x0, count, i, length) for i in range(count + 1)]
     for i, cx in enumerate(centres):
         for ly in licons:
             d.rect("licon", cx - 0.085, ly, cx + 0.085, ly + 0.17)
         d.rect("li", cx - 0.085, li_low, cx + 0.085, li_high)
         for my in mcons:
             d.rect("mcon", cx - 0.085, my, cx + 0.085, my + 0.17)
-        d.rect("met1", cx - strap / 2, li_low, cx + strap / 2, raise_to if i in raised else li_high)
+        if i in raised:
+            d.rect("met1", cx - strap / 2, min(li_low, raise_to), cx + strap / 2, max(li_high, raise_to))
+        else:
+            d.rect("met1", cx - strap / 2, li_low, cx + strap / 2, li_high)
 
     # dummies: gate, source and drain all on the strip's end net, so LVS drops them. The gate
     # contact sits outboard, clear of the next gate's own bar segment.
     for k, kind in enumerate(gates):
         if kind not in ("db", "dt"):
             continue
-        gx = gate_x(x0, k)
+        gx = gate_x(x0, k, length)
         side = -1 if k == 0 else 1
         outer = centres[0] if k == 0 else centres[-1]
-        cx = gx + GATE / 2 + 0.23 * side
+        cx = (gx if side < 0 else gx + length) + 0.155 * side
         bar_y = bottom_bar if kind == "db" else top_bar
-        d.rect("poly", min(gx, cx - 0.185), bar_y, max(gx + GATE, cx + 0.185), bar_y + BAR)
+        d.rect("poly", min(gx, cx - 0.185), bar_y, max(gx + length, cx + 0.185), bar_y + BAR)
         d.rect("licon", cx - 0.085, bar_y + 0.1, cx + 0.085, bar_y + 0.27)
         d.rect("npc", cx - 0.185, bar_y, cx + 0.185, bar_y + BAR)
         d.rect("li", cx - 0.165, bar_y, cx + 0.165, bar_y + BAR)
