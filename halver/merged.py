@@ -116,15 +116,17 @@ def device(tokens, where):
     return found
 
 
-# SHORTED DUMMIES
-# Magic writes a node's whole diffusion as the source of a dummy whose drain, gate and source are that
-# node, on top of every other device's share of it. Such a source keeps only what the others leave.
+# ONE-NET DEVICES
+# Magic writes a node's whole diffusion as the source of a device whose drain and source are both that
+# node (a shorted dummy, or a gate used as a capacitor), on top of every other device's share of it.
+# Such a source keeps only what the others leave.
 
 def dummy_diffusion(devices):
-    """Shorted dummies' source area and perimeter, less the rest of their node: [names changed]."""
+    """Source area and perimeter of devices with drain and source on one net, less the rest of that net:
+    [names changed]."""
     changed = []
     for one in devices:
-        if not is_mos(one.model) or len(set(one.nodes[:3])) != 1:
+        if not is_mos(one.model) or one.nodes[0] != one.nodes[2]:
             continue
         net = one.nodes[0]
         left = {}

@@ -100,6 +100,24 @@ class MergeTest(CaseTest):
         self.assertAlmostEqual(float(params["ad"]), 1.72, places=9)
         self.assertAlmostEqual(float(devices["X0"][2]["as"]), 2.42, places=9)
 
+    def test_gate_capacitor_with_the_whole_node(self):
+        # X13 and X14 have drain and source on b and their gates on h. X13's source is given as b's
+        # whole diffusion: X4, X9 and X10 hold 5.56 um2 and 19.28 um of it, X14 and X13's drains 1 and 6.
+        path = self.changed(".ends", "X13 b h b vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=7.56 ps=29.28 w=2 l=0.15\n"
+                                     "X14 b h b vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0 ps=0 w=2 l=0.15\n.ends")
+        text, note = merged.netlist(path)
+        params = devices_of(text)["X13"][2]
+        self.assertEqual(devices_of(text)["X13"][0], ["b", "h", "b", "vss"])
+        for key, value in {"w": 4, "nf": 2, "ad": 1.0, "pd": 6, "as": 1.0, "ps": 4}.items():
+            self.assertAlmostEqual(float(params[key]), value, places=9, msg=key)
+        self.assertIn("node diffusion taken off the sources of X13", note)
+
+    def test_gate_capacitor_with_its_own_share(self):
+        path = self.changed(".ends", "X13 b h b vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15\n.ends")
+        text, note = merged.netlist(path)
+        self.assertAlmostEqual(float(devices_of(text)["X13"][2]["as"]), 0.5, places=9)
+        self.assertNotIn("X13", note)
+
     def test_resistors_and_mims_unchanged(self):
         lines = set(self.text.splitlines())
         for name in ("X6", "X7", "X8"):
