@@ -163,10 +163,25 @@ def subckt_elements(netlist, subckt):
                 yield tokens
 
 
+# The input buffer's wiring as estimated before it was drawn, likewise. out_p is the macro's inj_in.
+INBUF_WIRES = [
+    "cwire_inbuf_out_p xdut.inj_in 0 15f",
+    "cwire_inbuf_out_n xdut.xinbuf.out_n 0 15f",
+    "cwire_inbuf_pre_p xdut.xinbuf.pre_p 0 5f",
+    "cwire_inbuf_pre_n xdut.xinbuf.pre_n 0 5f",
+    "cwire_inbuf_g_p xdut.xinbuf.g_p 0 5f",
+    "cwire_inbuf_g_n xdut.xinbuf.g_n 0 5f",
+]
+
+
 @functools.lru_cache(maxsize=None)
+def extracted(netlist, subckt):
+    """True when the netlist defines subckt with extracted wiring capacitance in it."""
+    return any(tokens[0].lower().startswith("c") for tokens in subckt_elements(netlist, subckt))
+
+
 def extracted_core(netlist):
-    """True when the netlist defines ilfd_core with extracted wiring capacitance in it."""
-    return any(tokens[0].lower().startswith("c") for tokens in subckt_elements(netlist, "ilfd_core"))
+    return extracted(netlist, "ilfd_core")
 
 
 def stepped_clock(steps, amplitude, tstop):
@@ -238,6 +253,7 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
         f"xdut clk_p clk_n pd code0 code1 code2 code3 out_p out_n div_clk vdda 0 halver peak={peak}",
         supply,
         *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
+        *([] if extracted(corner.netlist, "inbuf") else ["", "* INPUT BUFFER WIRE LOADS, ESTIMATED", *INBUF_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",
@@ -520,6 +536,9 @@ def tail_current(data, window=10e-9):
     return -float(np.mean(data[COIL_CURRENT][keep]))
 
 
+INSTANCES = {"ilfd_core": "xcore", "inbuf": "xinbuf"}  # in ip/halver.spice
+
+
 def device_probe(netlist, subckt, drain, gate, parameter):
     """ngspice vector of a MOS parameter, for the device of subckt with this drain and gate.
 
@@ -527,7 +546,7 @@ def device_probe(netlist, subckt, drain, gate, parameter):
     """
     for tokens in subckt_elements(netlist, subckt):
         if tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[1:3] == [drain, gate]:
-            return f"@m.xdut.xcore.{tokens[0].lower()}.m{tokens[5].lower()}[{parameter}]"
+            return f"@m.xdut.{INSTANCES[subckt]}.{tokens[0].lower()}.m{tokens[5].lower()}[{parameter}]"
     raise BenchError(f"no device of {subckt} in {netlist} has drain {drain} and gate {gate}")
 
 

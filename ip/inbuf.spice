@@ -41,11 +41,4 @@ XCdum out_n g_dum sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRdum vbias_inj g_dum vssa sky130_fd_pr__res_high_po w=0.35 l=3.3
 XMdum vssa g_dum vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=43.16 ps=50.32
 
-* ESTIMATED WIRE LOADS
-cwire_out_p out_p vssa 15f
-cwire_out_n out_n vssa 15f
-cwire_pre_p pre_p vssa 5f
-cwire_pre_n pre_n vssa 5f
-cwire_g_p g_p vssa 5f
-cwire_g_n g_n vssa 5f
 .ends inbuf

@@ -231,6 +231,21 @@ class CoreNetlist(unittest.TestCase):
         self.assertTrue(bench.extracted_core(self.write(extracted)))
         self.assertFalse(bench.extracted_core(self.write(elsewhere)))
 
+    def test_buffer_wires_only_on_its_schematic(self):
+        class Corner:
+            vdd = 1.8
+            header = "header.spice"
+            includes = []
+
+        schematic = ".subckt inbuf in_p in_n out_p vssa\nXCin_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends\n"
+        Corner.netlist = self.write(schematic)
+        lines = bench.dut_lines(Corner, f_in=4.8e9, code=3)
+        for wire in bench.INBUF_WIRES:
+            self.assertIn(wire, lines)
+        Corner.netlist = self.write(schematic.replace(".ends", "C3 out_p vssa 9.3e-15\n.ends"))
+        lines = bench.dut_lines(Corner, f_in=4.8e9, code=3)
+        self.assertFalse([line for line in lines if line.startswith("cwire_inbuf")])
+
     def test_device_probe(self):
         netlist = self.write(".subckt ilfd_core inj_d inj_g vssa\n"
                              "X4 vssa inj_g inj_d vssa sky130_fd_pr__nfet_01v8 w=4\n"
