@@ -40,21 +40,25 @@ sim: merged
 flow:
 	$(PYTHON) benches/flow.py
 
-# the drawn core; PYTHON_EXE must have the klayout module
+# the drawn blocks; PYTHON_EXE must have the klayout module
 layout:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds
+	$(PYTHON_EXE) layout/inbuf.py build/gds/inbuf.gds
 
-# the core's netlist that the benches simulate: Magic's extraction with its parallel fingers merged and
-# the met4 over met3 terms of its MIMs taken out. A layout that fails LVS stops here with no netlist left, since
-# signoff extract writes nothing then and a stale netlist would be simulated.
+# the drawn blocks' netlists that the benches simulate: Magic's extraction with its parallel fingers merged
+# and the met4 over met3 terms of its MIMs taken out. A layout that fails LVS stops here with no netlist left,
+# since signoff extract writes nothing then and a stale netlist would be simulated.
 merged: layout
-	rm -f build/merged/ilfd_core.spice
+	rm -f build/merged/ilfd_core.spice build/merged/inbuf.spice
 	signoff extract -D core_netlist= signoff/ilfd_core.toml ilfd_core
+	signoff extract -D inbuf_netlist= signoff/inbuf.toml inbuf
 	mkdir -p build/merged
 	$(PYTHON) -m halver.merged --copies build/extracted/ilfd_core.spice build/merged/ilfd_core.spice
+	$(PYTHON) -m halver.merged --copies build/extracted/inbuf.spice build/merged/inbuf.spice
 
 layout-png:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png
+	$(PYTHON_EXE) layout/inbuf.py build/gds/inbuf.gds --png doc/inbuf.png
 
 # outside CI: every code's free-running frequency, schematic and extracted, at the three corners
 tuning: merged
