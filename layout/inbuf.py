@@ -196,7 +196,7 @@ def draw_tails(d):
     for net, band, y0 in (("tail_pre", p_band, PRE_Y0), ("tail", t_band, LIM_Y0)):
         x1, x2 = RISERS[net]
         d.cuts("via2", x1, band[0], x2, band[1])
-        d.rect("met3", x1, band[0], x2, y0 + 3.4)
+        d.rect("met3", x1, band[0], x2, y0 + 3.45)
 
 
 # PAIRS
@@ -212,7 +212,7 @@ def draw_pair(d, y0, tail):
     x0 = -length / 2
     centres, span, (bottom, top) = nfet(d, x0, y0, PAIR_WIDTH, gates)
 
-    bands = {"A": (y0 + 0.1, y0 + 1.05), tail: (y0 + 1.3, y0 + 2.2), "B": (y0 + 2.45, y0 + 3.4)}
+    bands = {"A": (y0 + 0.05, y0 + 1.05), tail: (y0 + 1.25, y0 + 2.25), "B": (y0 + 2.45, y0 + 3.45)}  # 3 via1 a strap
     for cx, net in zip(centres, nets):
         strap_vias(d, cx, span, bands[net])
     # A's drains lie at both ends of the strip, so B's band runs as far over the strip, mirrored,
