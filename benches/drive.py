@@ -13,7 +13,20 @@ WINDOW = 20e-9
 # core gets the wiring that bench.dut_lines estimates for it.
 BLOCKS = ["ip/bias.spice", "ip/ilfd_core.spice", "ip/ilfd_support.spice", "ip/coils.spice",
           "ip/cml_latch.spice", "ip/cml2cmos.spice"]
-TAILS = {"tail_pre": ("tail_pre", "ib_inbuf"), "tail": ("tail", "ib_inbuf")}  # drain and gate
+TAILS = ["tail_pre", "tail"]
+
+
+def tail_probes(netlist, tail):
+    """Drain current vectors of every finger of one tail: the merged netlist has one device with m
+    copies, Magic's a device a finger, some of them written with drain and source swapped."""
+    probes = []
+    for tokens in bench.subckt_elements(netlist, "inbuf"):
+        if tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[2] == "ib_inbuf" \
+                and {tokens[1], tokens[3]} == {tail, "vssa"}:
+            probes.append(f"@m.xdut.xinbuf.{tokens[0].lower()}.m{tokens[5].lower()}[id]")
+    if not probes:
+        raise bench.BenchError(f"no device of inbuf in {netlist} drives {tail} from ib_inbuf")
+    return probes
 
 
 def body(corner):
@@ -28,14 +41,13 @@ def body(corner):
     bench.figure("heavy_free_ghz_code0", ends[0][0] / 1e9)
     bench.figure("code_4g8", code)
 
-    probes = {name: bench.device_probe(corner.netlist, "inbuf", drain, gate, "id")
-              for name, (drain, gate) in TAILS.items()}
+    probes = {tail: tail_probes(corner.netlist, tail) for tail in TAILS}
     data = bench.lock_run(corner, densities, os.path.join(corner.folder, "lock"), f_in=F_IN, code=code,
-                          tstop=TSTOP, seed=corner.seed * 10 + 17, vectors=list(probes.values()),
+                          tstop=TSTOP, seed=corner.seed * 10 + 17, vectors=sum(probes.values(), []),
                           vppd=vppd, load=load)
     last = data["time"] >= TSTOP - WINDOW
-    for name, vector in probes.items():
-        bench.figure(f"{name}_ma", float(np.mean(data[vector][last])) * 1e3)
+    for tail, vectors in probes.items():
+        bench.figure(f"{tail}_ma", sum(abs(float(np.mean(data[vector][last]))) for vector in vectors) * 1e3)
 
     # A tank that never starts has too few crossings to judge, and that is no lock.
     try:

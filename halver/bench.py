@@ -536,9 +536,6 @@ def tail_current(data, window=10e-9):
     return -float(np.mean(data[COIL_CURRENT][keep]))
 
 
-INSTANCES = {"ilfd_core": "xcore", "inbuf": "xinbuf"}  # in ip/halver.spice
-
-
 def device_probe(netlist, subckt, drain, gate, parameter):
     """ngspice vector of a MOS parameter, for the device of subckt with this drain and gate.
 
@@ -546,7 +543,7 @@ def device_probe(netlist, subckt, drain, gate, parameter):
     """
     for tokens in subckt_elements(netlist, subckt):
         if tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[1:3] == [drain, gate]:
-            return f"@m.xdut.{INSTANCES[subckt]}.{tokens[0].lower()}.m{tokens[5].lower()}[{parameter}]"
+            return f"@m.xdut.xcore.{tokens[0].lower()}.m{tokens[5].lower()}[{parameter}]"
     raise BenchError(f"no device of {subckt} in {netlist} has drain {drain} and gate {gate}")
 
 
