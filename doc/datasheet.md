@@ -446,6 +446,59 @@ With 4.0 ohm between M_inj's source and vssa in a copy of the merged netlist, th
 
 The simulated figures therefore overstate the tail by about 4.5% at ff_hot and 4% at ss_cold, and the swing at the prescaler input by 4 to 4.5%. The replica holds the kit's resistance but nothing beyond it, so none of the 4.0 ohm is cancelled in the mirror. tt and the whole-macro benches were not run with the resistance.
 
+### Input buffer
+
+![The drawn input buffer, 69.8 by 56.5 um](inbuf.png)
+
+The input buffer is 69.8 by 56.5 um. The clock enters at the south edge on the input MIMs' top plates (met4), and out_p leaves at the north edge on met4, toward M_inj's coupling MIM in ilfd_support. Every part on the signal path mirrors its twin about the buffer's north-south axis, with the p side (in_p, g_p, pre_n, out_p) to the west.
+
+- Each pair is one strip on the axis in the order ABBA, in pairs of fingers sharing a drain, with a shorted dummy at each end, and every finger is contacted at both ends of its gate. Its two drain bands run equally far over the strip, and its gate joins mirror each other at the strip's ends.
+- Each pair's loads mirror each other beside it, and each drain node goes on up from the same place on its load's head.
+- Cin_p and Cin_n mirror each other, with Ccm between them on the axis.
+- out_p and out_n rise on equal met4 straps to the north edge, where out_n's strap meets the dummy injection gate (Cdum, Rdum and the 40 um Mdum) in the north-east corner.
+
+The tails share one gate bar, with the preamplifier's 24 fingers below it and the limiter's 18 fingers above it, the diode's two beside the middle. Rcm1 and Rcm2 are 28 series segments of 50 um in a column down each side, each Rin inside its column. vdda runs in a met3 strap down each side, the two joined at the south edge, and vssa in a met3 strap down the east side. ib_inbuf enters at the west edge and vbias_inj at the north edge, both on met2. The block has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches its 21 devices and 7 ports to `ip/inbuf.spice`, whose junction areas are the drawn ones (each pair's sources hold half of its dummies' diffusion).
+
+`make merged` writes its merged netlist as for the core: 113 of Magic's devices become 49 (28 of them the divider's segments), and its 216.5 fF of wiring becomes 182.9 fF (signoff's inbuf.wiring_fF) once the four MIMs' met4 over met3 terms, 33.6 fF, are taken out. Magic gives one of Mdum's fingers, whose drain and source are both vssa, the whole vssa diffusion of the block (25.9 um2) as its source, and `halver.merged` treats it as it treats a shorted dummy. In that netlist out_p carries 9.48 fF and out_n 10.67 fF, of which 1.45 fF (0.66 fF to g_dum, 0.79 fF to vssa) is the edge of Cdum's top plate, 40 um of met4 at Magic's 36.7 aF/um, which stands for the edge of the coupling MIM on out_p. pre_p and pre_n carry 12.47 and 12.97 fF, g_p and g_n 13.50 and 13.88 fF.
+
+The buffer's row holds the whole macro from pd release at 4.8 GHz with 0.5 Vppd through 50 ohm a side and 100 fF a side at the outputs, at the code nearest half the input on the tuning line of a free-running run with that load, around the extracted buffer, with every other block on its schematic and the core with its estimated wiring (`signoff sim signoff/inbuf.toml drive --corner CORNER`, commit 9330296; ss_cold is the row's corner).
+
+| corner | code | locked | pd release to 5 degrees | drift over the last 40 ns | tail_pre / tail current |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | 2 | yes | 13.47 ns | 0.045 degrees | 0.719 / 0.570 mA |
+| tt | 4 | yes | 7.23 ns | 0.034 degrees | 1.104 / 0.869 mA |
+| ff_hot | 5 | yes | 8.45 ns | 0.022 degrees | 1.632 / 1.282 mA |
+
+On Magic's own netlist (`-D inbuf_netlist=build/extracted/inbuf.spice`) ss_cold also locks at code 2, in 13.89 ns. The macro's configuration still simulates the buffer's schematic, to which the harness adds the wiring estimated before it was drawn.
+
+Every DC path of the buffer is within the kit's electromigration limits at 95 C, derated from the tech LEF's figures as for the core. The currents are the drive bench's tail currents at ff_hot on the schematic (1.623 mA in the preamplifier's tail and 1.276 mA in the limiter's, commit 9330296), which the extracted buffer matches within 0.6%. Each load carries half of its pair's tail on average, and each two-finger drain or tail strap of a pair a quarter of it. The bias line's diode (about 0.14 mA) and the divider (1.3 uA) are far from every limit, and Cdum, Rdum, Mdum and the input network carry no DC. The kit gives no figure for licon or li1, so those are not listed.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| met3, vdda strap, one side | 2.0 um | 1.450 | 10.9 | 0.13 |
+| via2, vdda strap to a preamplifier load's met2 bar | 20 cuts | 0.812 | 7.68 | 0.11 |
+| met2, preamplifier load's vdda bar | 1.76 um | 0.812 | 3.94 | 0.21 |
+| via1, a load's top head (preamplifier, limiter) | 40, 48 cuts | 0.812 | 9.28 | 0.09 |
+| mcon, a load's head | 48 cuts | 0.812 | 13.8 | 0.06 |
+| via1, a load's bottom head to its drain band and pad | 32 cuts | 0.812 | 7.42 | 0.11 |
+| met2, preamplifier drain band | 1.0 um | 0.812 | 2.24 | 0.36 |
+| via1, one preamplifier drain or tail strap (2 fingers) | 3 cuts | 0.406 | 0.696 | 0.58 |
+| met1, preamplifier drain or tail strap | 0.26 um | 0.406 | 0.582 | 0.70 |
+| mcon, one pair strap | 9 cuts | 0.406 | 2.59 | 0.16 |
+| met2, preamplifier tail band | 1.0 um | 1.623 | 2.24 | 0.72 |
+| via2, preamplifier tail band to its riser | 6 cuts | 1.623 | 2.30 | 0.70 |
+| met3, tail riser | 1.4 um | 1.623 | 7.62 | 0.21 |
+| via2, riser to the mirror's drain band | 9 cuts | 1.623 | 3.46 | 0.47 |
+| met2, mirror drain band | 1.5 um | 1.623 | 3.36 | 0.48 |
+| via1, one mirror drain strap (2 fingers) | 4 cuts | 0.142 | 0.928 | 0.15 |
+| met1, mirror drain or source strap | 0.26 um | 0.142 | 0.582 | 0.24 |
+| via1, tap strip to its source bar | 64 or more cuts | 1.623 | 14.8 | 0.11 |
+| met2, source bar over each tap | 1.4 um | 1.623 | 3.14 | 0.52 |
+| via2, source bar to the vssa strap | 15 cuts | 1.623 | 5.76 | 0.28 |
+| met3, vssa strap | 2.0 um | 3.03 | 10.9 | 0.28 |
+
+The limiter's path has the same drawn widths and cuts with its own 1.276 mA, so its ratios are 0.79 times those above, and its loads reach vdda through 48 via1 and 35 via2 onto a 2.16 um met3 bar. The tail bands are counted with the whole tail, though part of it reaches the riser from the other side.
+
 ## Extraction
 
 The core is simulated from a netlist that `make merged` writes at build time from Magic's (`halver/merged.py`), and both configurations give it to signoff through the core's `extracted` key, whose LVS matches it to the schematic. Three things are changed from Magic's netlist.
