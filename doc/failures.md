@@ -43,10 +43,10 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 
 ## Drawn input buffer
 
-- **out_p shorted to vdda in the first LVS.** The preamplifier loads' met2 vdda bar covered the whole top head, whose top edge lies 0.08 um above the limiter's out_p band. The bar now stops 0.4 um short of the head's top.
+- **out_p shorted to vdda in the first LVS.** The preamplifier loads' met2 vdda bar covered the whole top head, whose top edge lies 0.08 um above the bottom of the limiter's out_p band. The bar now stops 0.4 um short of the head's top.
 - **The loads' implants came too near each other.** Each load had its own rpm, psdm and npc rectangle, and the preamplifier's and the limiter's on one side lay 0.14 um apart (rpm.2, npc.2, psdm.1). Rdum's came within 0.23 um of the divider column's, which then covered Rin's width over its whole height. Both loads of a side now share one rectangle, and Rin has its own beside the column's.
 - **Magic gave one Mdum finger the block's whole vssa diffusion.** Mdum's drain and source are both vssa, and Magic wrote all 25.9 um2 of vssa diffusion, the tails' sources included, as one finger's source. The merged netlist now treats every device with drain and source on one net as it treated the shorted dummies. It changed nothing in the simulation, since that junction lies between vssa and vssa, and it left the core's merged netlist as it was.
-- **pre_n carried 0.8 fF more than pre_p.** A's drains lie at both ends of an ABBA strip, so A's drain band ran 1.2 um further over the strip than B's, and each node went on up from its own band, A's 2.4 um below B's. B's band now runs as far over the strip, each node goes on up from a pad at the same place on its load's head, and each tail riser crosses both drain bands. pre_n now carries 0.5 fF more than pre_p (12.97 against 12.47 fF).
+- **pre_n carried 1.0 fF more than pre_p.** A's drains lie at both ends of an ABBA strip, so A's drain band ran 1.2 um further over the strip than B's, and each node went on up from its own band, A's 2.4 um below B's. B's band now runs as far over the strip, each node goes on up from a pad at the same place on its load's head, and each tail riser crosses both drain bands. pre_n now carries 0.5 fF more than pre_p (12.97 against 12.47 fF).
 - **Two via1 a strap used 0.88 of the limit.** With 0.95 um drain and tail bands each pair strap met its band with two via1, and a preamplifier strap's 0.41 mA at ff_hot was 0.88 of their limit. The bands are now 1.0 um, with three via1 a strap (0.58).
 
 ## Prescaler and converter
