@@ -17,7 +17,7 @@ fujin-halver is a divide-by-two injection-locked frequency divider hard macro on
 
 Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The two coils are pi models of met5 spirals over a patterned shield in `ip/coils.spice`, with their winding and shield capacitance, and the top level is `ip/halver.spice`. The input takes 0.5 to 1.2 Vppd from 50 ohm a side through a preamplifier and a limiting pair, and each output drives 31 to 100 fF.
 
-The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The parts around it stay a schematic leaf, `ip/ilfd_support.spice`: M_inj's replica, its coupling MIM and bias resistor, the code-line filters, the mid-rail divider, the bank drivers and the awake rest dividers that recharge a bank bit turned off at pd release. The core measures 76.5 by 66.6 um, and every DC path in it is within the kit's electromigration limits at 95 C. `make merged` extracts it with Magic and writes the netlist that every bench simulates (`halver/merged.py`): parallel fingers merged into copies of one finger, and the met4 over each MIM, which Magic counts against the MIM's met3 plate, taken out.
+The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The parts around it stay a schematic leaf, `ip/ilfd_support.spice`: M_inj's replica, its coupling MIM and bias resistor, the code-line filters, the mid-rail divider, the bank drivers and the awake rest dividers that recharge a bank bit turned off at pd release. The core measures 76.5 by 66.6 um, and every DC path in it is within the kit's electromigration limits at 95 C. `make merged` extracts it with Magic and writes the netlist that every bench simulates (`halver/merged.py`): parallel fingers merged into copies of one finger, and the met4 over each MIM, which Magic counts against the MIM's met3 plate, taken out. The input buffer is drawn too (`layout/inbuf.py`, 69.8 by 56.5 um, both pairs common-centroid and everything on its signal path mirrored) and signed off alone in `signoff/inbuf.toml`, while the macro's configuration still simulates its schematic.
 
 The datasheet, the design review table and the note of design failures met so far (Design failures) are kept in `doc/`.
 
@@ -88,9 +88,9 @@ Other targets:
 
 | target | what it does |
 | --- | --- |
-| `make layout` | draws the core into build/gds/ilfd_core.gds |
-| `make merged` | draws and extracts the core, and writes the merged netlist build/merged/ilfd_core.spice that the benches simulate |
-| `make layout-png` | draws the core and renders doc/layout.png |
+| `make layout` | draws the core and the input buffer into build/gds/ |
+| `make merged` | draws and extracts the core and the input buffer, and writes the merged netlists in build/merged/ that the benches simulate |
+| `make layout-png` | draws the core and the input buffer and renders doc/layout.png and doc/inbuf.png |
 | `make sim BENCH=lockrange CORNER=ss_cold` | one bench at one corner |
 | `make flow` | the test logic through the OpenROAD flow on sky130hd, with its slack and violations |
 | `make tuning` | every code's free-running frequency on the schematic, Magic's netlist and the merged netlist, at the three corners |
