@@ -202,7 +202,10 @@ def draw_tails(d):
 # PAIRS
 def draw_pair(d, y0, tail):
     """One pair on the axis, ABBA with a shorted dummy at each end. A's gate joins at the west end,
-    B's at the east, each on met3 from its bottom pad to its top pad. Returns the drain bands (A, B)."""
+    B's at the east, each on met3 from its bottom pad to its top pad.
+
+    Returns A's and B's drain bands, the y span of the bottom pads and the x span of the east join.
+    """
     gates = ["db"] + ["tb"] * (2 * len(PAIR_UNITS)) + ["dt"]
     nets = [tail, tail]
     for unit in PAIR_UNITS:
@@ -212,7 +215,8 @@ def draw_pair(d, y0, tail):
     x0 = -length / 2
     centres, span, (bottom, top) = nfet(d, x0, y0, PAIR_WIDTH, gates)
 
-    bands = {"A": (y0 + 0.05, y0 + 1.05), tail: (y0 + 1.25, y0 + 2.25), "B": (y0 + 2.45, y0 + 3.45)}  # 3 via1 a strap
+    # 1 um bands, for three via1 a strap
+    bands = {"A": (y0 + 0.05, y0 + 1.05), tail: (y0 + 1.25, y0 + 2.25), "B": (y0 + 2.45, y0 + 3.45)}
     for cx, net in zip(centres, nets):
         strap_vias(d, cx, span, bands[net])
     # A's drains lie at both ends of the strip, so B's band runs as far over the strip, mirrored,
@@ -259,7 +263,7 @@ def draw_pair(d, y0, tail):
     d.stack("met2", "met3", east[0], low[0], east[1], low[1])
     for x1, x2 in (west, east):
         d.rect("met3", x1, low[0], x2, high[1])
-    return bands["A"], bands["B"], low, (west, east)
+    return bands["A"], bands["B"], low, east
 
 
 def draw_loads(d, y0, length, bands, vdda_metal):
@@ -295,20 +299,21 @@ def draw_loads(d, y0, length, bands, vdda_metal):
 
 
 def draw_signal(d):
-    pre_a, pre_b, pre_low, _ = draw_pair(d, PRE_Y0, "tail_pre")
+    pre_a, pre_b, pre_low, join = draw_pair(d, PRE_Y0, "tail_pre")
     pre_pad = draw_loads(d, PRE_Y0, PRE_LOAD, (pre_a, pre_b), "met2")
-    lim_a, lim_b, lim_low, (_, lim_east) = draw_pair(d, LIM_Y0, "tail")
+    lim_a, lim_b, lim_low, _ = draw_pair(d, LIM_Y0, "tail")
     lim_pad = draw_loads(d, LIM_Y0, LIM_LOAD, (lim_a, lim_b), "met3")
+    outer = LOAD_X + LOAD_WIDTH / 2
 
     # one implant over both loads of a side
     def implants(side):
-        resistor_implants(d, -LOAD_X - LOAD_WIDTH / 2 - 0.2, PRE_Y0 + LOAD_RISE - 2.28, -LOAD_X + LOAD_WIDTH / 2 + 0.2,
+        resistor_implants(d, -outer - 0.2, PRE_Y0 + LOAD_RISE - 2.28, -outer + LOAD_WIDTH + 0.2,
                           LIM_Y0 + LOAD_RISE + LIM_LOAD + 2.28)
     d.mirrored(implants)
 
-    # g_p and g_n: each input MIM's bottom plate up to its preamplifier join
-    outer = LOAD_X + LOAD_WIDTH / 2
-    x_join = lim_east[0]
+    # g_p and g_n: each input MIM's bottom plate up to its preamplifier join; both pairs' joins
+    # lie at the same x
+    x_join = join[0]
     for sign in (-1, 1):
         d.flip = sign < 0
         d.rect("met3", GATE_TAB[0], MIM_Y + MIM_SIDE, GATE_TAB[1], pre_low[1])
