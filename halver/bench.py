@@ -190,6 +190,17 @@ def subckt_elements(netlist, subckt):
                 yield tokens
 
 
+# The input buffer's wiring as estimated before it was drawn, likewise. out_p is the macro's inj_in.
+INBUF_WIRES = [
+    "cwire_inbuf_out_p xdut.inj_in 0 15f",
+    "cwire_inbuf_out_n xdut.xinbuf.out_n 0 15f",
+    "cwire_inbuf_pre_p xdut.xinbuf.pre_p 0 5f",
+    "cwire_inbuf_pre_n xdut.xinbuf.pre_n 0 5f",
+    "cwire_inbuf_g_p xdut.xinbuf.g_p 0 5f",
+    "cwire_inbuf_g_n xdut.xinbuf.g_n 0 5f",
+]
+
+
 @functools.lru_cache(maxsize=None)
 def extracted(netlist, subckt):
     """True when the netlist defines subckt with extracted wiring capacitance in it."""
@@ -288,6 +299,7 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
         *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
         *([] if extracted(corner.netlist, "ilfd_support") else ["", "* SUPPORT WIRE LOADS, ESTIMATED", *SUPPORT_WIRES]),
         *([] if extracted(corner.netlist, "prescaler") else ["", "* PRESCALER WIRE LOADS, ESTIMATED", *PRESCALER_WIRES]),
+        *([] if extracted(corner.netlist, "inbuf") else ["", "* INPUT BUFFER WIRE LOADS, ESTIMATED", *INBUF_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",
