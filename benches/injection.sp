@@ -14,6 +14,39 @@ xpeak clk_p clk_n pd c0 c0 c0 c3 out_p out_n div_clk vdda 0 halver peak=1
 xshort clk_p clk_n pd c0 c0 c0 c3 short_p short_n short_div vdda 0 halver peak=0
 vdd vdda 0 {vdd}
 
+* ESTIMATED WIRE LOADS
+* The buffer, the support and the prescaler run on their schematics here, which hold no wiring.
+cwire_xpeak_inj_in xpeak.inj_in 0 15f
+cwire_xpeak_buf_out_n xpeak.xinbuf.out_n 0 15f
+cwire_xpeak_buf_pre_p xpeak.xinbuf.pre_p 0 5f
+cwire_xpeak_buf_pre_n xpeak.xinbuf.pre_n 0 5f
+cwire_xpeak_buf_g_p xpeak.xinbuf.g_p 0 5f
+cwire_xpeak_buf_g_n xpeak.xinbuf.g_n 0 5f
+cwire_xpeak_inj_g xpeak.inj_g 0 5f
+cwire_xpeak_pre_in_p out_p 0 3f
+cwire_xpeak_pre_in_n out_n 0 3f
+cwire_xpeak_pre_ck_p xpeak.xpre.ck1_p 0 3f
+cwire_xpeak_pre_ck_n xpeak.xpre.ck1_n 0 3f
+cwire_xpeak_pre_s1m_p xpeak.xpre.s1m_p 0 2f
+cwire_xpeak_pre_s1m_n xpeak.xpre.s1m_n 0 2f
+cwire_xpeak_pre_s1_p xpeak.xpre.s1_p 0 2f
+cwire_xpeak_pre_s1_n xpeak.xpre.s1_n 0 2f
+cwire_xshort_inj_in xshort.inj_in 0 15f
+cwire_xshort_buf_out_n xshort.xinbuf.out_n 0 15f
+cwire_xshort_buf_pre_p xshort.xinbuf.pre_p 0 5f
+cwire_xshort_buf_pre_n xshort.xinbuf.pre_n 0 5f
+cwire_xshort_buf_g_p xshort.xinbuf.g_p 0 5f
+cwire_xshort_buf_g_n xshort.xinbuf.g_n 0 5f
+cwire_xshort_inj_g xshort.inj_g 0 5f
+cwire_xshort_pre_in_p short_p 0 3f
+cwire_xshort_pre_in_n short_n 0 3f
+cwire_xshort_pre_ck_p xshort.xpre.ck1_p 0 3f
+cwire_xshort_pre_ck_n xshort.xpre.ck1_n 0 3f
+cwire_xshort_pre_s1m_p xshort.xpre.s1m_p 0 2f
+cwire_xshort_pre_s1m_n xshort.xpre.s1m_n 0 2f
+cwire_xshort_pre_s1_p xshort.xpre.s1_p 0 2f
+cwire_xshort_pre_s1_n xshort.xpre.s1_n 0 2f
+
 * LOADS
 vlane vlane 0 {vdd}
 xlane_peak out_p out_n vlane 0 lane_load

@@ -9,6 +9,24 @@ power-down current of the whole macro with the clock running
 xdut clk_p clk_n pd c15 c15 c15 c15 out_p out_n div_clk vdda 0 halver
 vdd vdda 0 {vdd}
 
+* ESTIMATED WIRE LOADS
+* The buffer, the support and the prescaler run on their schematics here, which hold no wiring.
+cwire_xdut_inj_in xdut.inj_in 0 15f
+cwire_xdut_buf_out_n xdut.xinbuf.out_n 0 15f
+cwire_xdut_buf_pre_p xdut.xinbuf.pre_p 0 5f
+cwire_xdut_buf_pre_n xdut.xinbuf.pre_n 0 5f
+cwire_xdut_buf_g_p xdut.xinbuf.g_p 0 5f
+cwire_xdut_buf_g_n xdut.xinbuf.g_n 0 5f
+cwire_xdut_inj_g xdut.inj_g 0 5f
+cwire_xdut_pre_in_p out_p 0 3f
+cwire_xdut_pre_in_n out_n 0 3f
+cwire_xdut_pre_ck_p xdut.xpre.ck1_p 0 3f
+cwire_xdut_pre_ck_n xdut.xpre.ck1_n 0 3f
+cwire_xdut_pre_s1m_p xdut.xpre.s1m_p 0 2f
+cwire_xdut_pre_s1m_n xdut.xpre.s1m_n 0 2f
+cwire_xdut_pre_s1_p xdut.xpre.s1_p 0 2f
+cwire_xdut_pre_s1_n xdut.xpre.s1_n 0 2f
+
 * LOADS
 vlane vlane 0 {vdd}
 xlane out_p out_n vlane 0 lane_load
