@@ -446,6 +446,39 @@ With 4.0 ohm between M_inj's source and vssa in a copy of the merged netlist, th
 
 The simulated figures therefore overstate the tail by about 4.5% at ff_hot and 4% at ss_cold, and the swing at the prescaler input by 4 to 4.5%. The replica holds the kit's resistance but nothing beyond it, so none of the 4.0 ohm is cancelled in the mirror. tt and the whole-macro benches were not run with the resistance.
 
+### Core support block
+
+![The drawn support block, 66.9 by 64.6 um](ilfd_support.png)
+
+The support block (`layout/ilfd_support.py`) is 66.9 by 64.6 um and spans x = -29.2 to +37.7 um about the core's axis, inside the core's width. Its north edge is meant to abut the core's south edge, and carries inj_g (met3, x = 0), cg0 to cg3 (met3, at the core's x = 1, -1, 2 and -2), vssa (met3 at plus and minus 5.8 um, as on the core) and bk0 to bk3 (met2 at x = -9.5, -15, -20.5 and -26, from which the level above runs met2 up to the core's met1 bk rails). code0 to code3, vbias_inj and inj_in leave at the south edge, vdda and pd at the east edge.
+
+- M_inj's replica (three 1.6 um fingers) sits on the axis at the north edge, facing M_inj, with its gates vertical as M_inj's and no other device within about 8 um.
+- The four code slices (driver, rest switches, code filter resistor and rest divider) run westward from the axis in bit order, bit 0 nearest, as translated copies; the code MIMs run eastward in bit order on one vssa plate. Nothing in the block is common-centroid.
+- The vmid divider is one chain of 32 segments of 31.25 um east of the axis; Cinj lies on the axis and Cm west of it.
+
+It has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_support.spice`, whose replica and XMa3 junction areas are the drawn ones. Its merged netlist has 77 devices (82 in Magic's) and 230.9 fF of wiring (Magic's 264.1 fF less 33.3 fF of MIM met4 over met3 terms); inj_g carries 8.6 fF against the 5 fF estimated before. Its row, the code change at pd release at 4.8 GHz from 15 to the code nearest half the input, around the drawn support with the other blocks on their schematics (`signoff run signoff/ilfd_support.toml` for ss_cold, `signoff sim signoff/ilfd_support.toml codewake --corner CORNER` for the others, commit 7fd6afc):
+
+| corner | code | pd release to 5 degrees of the steady run (ns) | final offset (degrees) |
+| --- | --- | --- | --- |
+| ss_cold | 3 | 25.54 | 2.34 |
+| tt | 5 | 10.55 | 1.09 |
+| ff_hot | 7 | 8.66 | 0.53 |
+
+Every DC path is within the kit's electromigration limits at 95 C, derated from the tech LEF's figures as for the core. The currents were taken at ff_hot from the macro at code 0 (all four rest dividers on) and 4.8 GHz, averaged over 30 to 40 ns, with ammeters in a copy of the support's schematic (a run that was not kept). The other rest dividers carry 18.8 uA each, the vmid divider 2.1 uA and the drivers under 2.4 uA at their peak.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| met2, vbias_inj line to the replica | 0.40 um | 0.447 | 0.896 | 0.50 |
+| met2, replica drain bar | 1.15 um | 0.447 | 2.58 | 0.17 |
+| via1, replica inner drain strap | 3 cuts | 0.298 | 0.696 | 0.43 |
+| met1, replica inner drain or source strap | 0.26 um | 0.298 | 0.582 | 0.51 |
+| mcon, replica inner drain or source strap | 3 cuts | 0.298 | 0.864 | 0.34 |
+| met1, vssa strip, all of it one way | 0.42 um | 0.447 | 0.941 | 0.48 |
+| via1 / via2, vssa stack to one north line | 5 / 4 cuts | 0.447 | 1.16 / 1.54 | 0.39 / 0.29 |
+| met1, switched supply of the four rest dividers (XMa3) | 0.30 um | 0.098 at its peak | 0.672 | 0.15 |
+| via1, MSB rest divider at each drop | 1 cut | 0.037 | 0.232 | 0.16 |
+| met1, MSB rest divider strap | 0.26 um | 0.037 | 0.582 | 0.06 |
+
 ### Prescaler
 
 ![The drawn prescaler, 84.1 by 77.0 um](prescaler.png)
