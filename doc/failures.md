@@ -49,6 +49,10 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **pre_n carried 1.0 fF more than pre_p.** A's drains lie at both ends of an ABBA strip, so A's drain band ran 1.2 um further over the strip than B's, and each node went on up from its own band, A's 2.4 um below B's. B's band now runs as far over the strip, each node goes on up from a pad at the same place on its load's head, and each tail riser crosses both drain bands. pre_n now carries 0.5 fF more than pre_p (12.97 against 12.47 fF).
 - **Two via1 a strap used 0.88 of the limit.** With 0.95 um drain and tail bands each pair strap met its band with two via1, and a preamplifier strap's 0.41 mA at ff_hot was 0.88 of their limit. The bands are now 1.0 um, with three via1 a strap (0.58).
 
+## Drawn support block
+
+- **The first DRC of the support found five slips.** The n-well under the east end of the vdda tap strip was 0.78 um wide against 0.84; the gate-contact bars of XMa1 and XMa3 abutted, so their npc and mcon came too close; Cinj lay 0.6 um from Cc0 against 0.84; the MIM bottom plates and the met3 beside them broke the kit's 1.2 um plate rule and Magic's 1.34 um from capm to other met3; and a via2 sat under Cinj's capm. The well was widened, XMa1 and XMa3 share one pd gate bar, Cc0 moved out to x = 6.6 um, the vssa lines step out below the device rows, the vmid via stack moved 1.2 um clear of Cm's plate, and Cinj's plate reaches past its capm to the via2.
+
 ## Prescaler and converter
 
 - **The first latch did not hold a state.** With 6 um sense and cross pairs at 0.8 mA, the cross pair's gain with its load was only about one at 0.4 V swing. The pairs were widened.
