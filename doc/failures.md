@@ -61,6 +61,11 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The converter's mirror failed at ss_cold.** A 2 um pfet diode needed 1.25 V, which pushed the input pair into triode. The mirror is now 8 um.
 - **The first converter power-down drew 300 uA.** The stage-4 outputs rest at vdda in power-down, so current flowed from the mirror through both input devices into the grounded output. A pfet now opens the mirror's supply in power-down.
 
+- **The drawn prescaler opened its tail sources.** A strip's met1 straps that ran down to the tap row did not cover their own contacts, so LVS found the tails' sources open. The strip primitive now runs a raised strap over its contacts in either direction, and the block's own met2 straps were drawn the same way; the core's GDS was unchanged.
+- **The prescaler's first DRC and LVS found six more slips.** The gap between split gate bars was under npc's spacing, so one npc now covers both bars; Magic's latch-up rule wanted every n diffusion within 15 um of a tap, so a second tap row runs over the clock pairs; the tails came too near the line diode's nsdm; a via pad at ccm was under met3's minimum area; the first tie from the middle tap row to vssa touched stage 4's clock pad; and a via-cut call with its arguments swapped shorted the outputs to the substrate, which LVS found.
+- **The prescaler bench crashed ngspice.** A kick source pointed at a net that the prescaler does not have, which left two floating nodes; with KLU ngspice stopped with "free(): invalid size" or put those nodes 0.8 V above vdda. The kicks now go on the prescaler's output nets.
+- **ck1_p and ck1_n first had unequal neighbours.** The two stage-1 clock tracks landed next to different nets in the met4 channel, so vdda shield tracks now flank them, and they carry 22.8 and 23.1 fF.
+
 ## Benches and measurement
 
 - **The free-running sweep read noise as oscillation.** A tank that had not started still gave zero crossings from the noise currents. A run now counts as oscillating only with at least 100 mVpp of tank swing.
