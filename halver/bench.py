@@ -153,6 +153,18 @@ BIAS_WIRES = [
     "cwire_bias_pmirror xdut.xbias.pmirror 0 20f",
 ]
 
+# The prescaler's stage-1 wiring as estimated before it was drawn, for its schematic
+PRESCALER_WIRES = [
+    "cwire_pre_in_p out_p 0 3f",
+    "cwire_pre_in_n out_n 0 3f",
+    "cwire_pre_ck_p xdut.xpre.ck1_p 0 3f",
+    "cwire_pre_ck_n xdut.xpre.ck1_n 0 3f",
+    "cwire_pre_s1m_p xdut.xpre.s1m_p 0 2f",
+    "cwire_pre_s1m_n xdut.xpre.s1m_n 0 2f",
+    "cwire_pre_s1_p xdut.xpre.s1_p 0 2f",
+    "cwire_pre_s1_n xdut.xpre.s1_n 0 2f",
+]
+
 # The leaf blocks and their schematics. A configuration that lists only some of them as cells
 # leaves the others to the bench (missing_blocks).
 BLOCK_FILES = {
@@ -181,6 +193,17 @@ def subckt_elements(netlist, subckt):
                 inside = False
             elif inside and keyword[0].isalpha():
                 yield tokens
+
+
+# The input buffer's wiring as estimated before it was drawn, likewise. out_p is the macro's inj_in.
+INBUF_WIRES = [
+    "cwire_inbuf_out_p xdut.inj_in 0 15f",
+    "cwire_inbuf_out_n xdut.xinbuf.out_n 0 15f",
+    "cwire_inbuf_pre_p xdut.xinbuf.pre_p 0 5f",
+    "cwire_inbuf_pre_n xdut.xinbuf.pre_n 0 5f",
+    "cwire_inbuf_g_p xdut.xinbuf.g_p 0 5f",
+    "cwire_inbuf_g_n xdut.xinbuf.g_n 0 5f",
+]
 
 
 @functools.lru_cache(maxsize=None)
@@ -280,6 +303,8 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
         supply,
         *([] if extracted_core(corner.netlist) else ["", "* CORE WIRE LOADS, ESTIMATED", *CORE_WIRES]),
         *([] if extracted(corner.netlist, "ilfd_support") else ["", "* SUPPORT WIRE LOADS, ESTIMATED", *SUPPORT_WIRES]),
+        *([] if extracted(corner.netlist, "prescaler") else ["", "* PRESCALER WIRE LOADS, ESTIMATED", *PRESCALER_WIRES]),
+        *([] if extracted(corner.netlist, "inbuf") else ["", "* INPUT BUFFER WIRE LOADS, ESTIMATED", *INBUF_WIRES]),
         *([] if extracted(corner.netlist, "bias") else ["", "* BIAS WIRE LOADS, ESTIMATED", *BIAS_WIRES]),
         "",
         "* LOADS",

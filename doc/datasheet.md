@@ -446,6 +446,143 @@ With 4.0 ohm between M_inj's source and vssa in a copy of the merged netlist, th
 
 The simulated figures therefore overstate the tail by about 4.5% at ff_hot and 4% at ss_cold, and the swing at the prescaler input by 4 to 4.5%. The replica holds the kit's resistance but nothing beyond it, so none of the 4.0 ohm is cancelled in the mirror. tt and the whole-macro benches were not run with the resistance.
 
+### Core support block
+
+![The drawn support block, 66.9 by 64.6 um](ilfd_support.png)
+
+The support block (`layout/ilfd_support.py`) is 66.9 by 64.6 um and spans x = -29.2 to +37.7 um about the core's axis, inside the core's width. Its north edge is meant to abut the core's south edge, and carries inj_g (met3, x = 0), cg0 to cg3 (met3, at the core's x = 1, -1, 2 and -2), vssa (met3 at plus and minus 5.8 um, as on the core) and bk0 to bk3 (met2 at x = -9.5, -15, -20.5 and -26, from which the level above runs met2 up to the core's met1 bk rails). code0 to code3, vbias_inj and inj_in leave at the south edge, vdda and pd at the east edge.
+
+- M_inj's replica (three 1.6 um fingers) sits on the axis at the north edge, facing M_inj, with its gates vertical as M_inj's and no other device within about 8 um.
+- The four code slices (driver, rest switches, code filter resistor and rest divider) run westward from the axis in bit order, bit 0 nearest, as translated copies; the code MIMs run eastward in bit order on one vssa plate. Nothing in the block is common-centroid.
+- The vmid divider is one chain of 32 segments of 31.25 um east of the axis; Cinj lies on the axis and Cm west of it.
+
+It has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_support.spice`, whose replica and XMa3 junction areas are the drawn ones. Its merged netlist has 77 devices (82 in Magic's) and 230.9 fF of wiring (Magic's 264.1 fF less 33.3 fF of MIM met4 over met3 terms); inj_g carries 8.6 fF against the 5 fF estimated before. Its row, the code change at pd release at 4.8 GHz from 15 to the code nearest half the input, around the drawn support with the other blocks on their schematics (`signoff run signoff/ilfd_support.toml` for ss_cold, `signoff sim signoff/ilfd_support.toml codewake --corner CORNER` for the others, commit 7fd6afc):
+
+| corner | code | pd release to 5 degrees of the steady run (ns) | final offset (degrees) |
+| --- | --- | --- | --- |
+| ss_cold | 3 | 25.54 | 2.34 |
+| tt | 5 | 10.55 | 1.09 |
+| ff_hot | 7 | 8.66 | 0.53 |
+
+Every DC path is within the kit's electromigration limits at 95 C, derated from the tech LEF's figures as for the core. The currents were taken at ff_hot from the macro at code 0 (all four rest dividers on) and 4.8 GHz, averaged over 30 to 40 ns, with ammeters in a copy of the support's schematic (a run that was not kept). The other rest dividers carry 18.8 uA each, the vmid divider 2.1 uA and the drivers under 2.4 uA at their peak.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| met2, vbias_inj line to the replica | 0.40 um | 0.447 | 0.896 | 0.50 |
+| met2, replica drain bar | 1.15 um | 0.447 | 2.58 | 0.17 |
+| via1, replica inner drain strap | 3 cuts | 0.298 | 0.696 | 0.43 |
+| met1, replica inner drain or source strap | 0.26 um | 0.298 | 0.582 | 0.51 |
+| mcon, replica inner drain or source strap | 3 cuts | 0.298 | 0.864 | 0.34 |
+| met1, vssa strip, all of it one way | 0.42 um | 0.447 | 0.941 | 0.48 |
+| via1 / via2, vssa stack to one north line | 5 / 4 cuts | 0.447 | 1.16 / 1.54 | 0.39 / 0.29 |
+| met1, switched supply of the four rest dividers (XMa3) | 0.30 um | 0.098 at its peak | 0.672 | 0.15 |
+| via1, MSB rest divider at each drop | 1 cut | 0.037 | 0.232 | 0.16 |
+| met1, MSB rest divider strap | 0.26 um | 0.037 | 0.582 | 0.06 |
+
+### Prescaler
+
+![The drawn prescaler, 84.1 by 77.0 um](prescaler.png)
+
+The prescaler is drawn as one leaf by `layout/prescaler.py` and measures 84.1 by 77.0 um. Its four master-slave stages sit left to right on one vssa rail and substrate tap row, stage 1 at the left. One function draws a latch of `ip/cml_latch.spice` about its own axis, and each stage places it twice, the slave mirrored about the stage's axis, with the line diode on that axis sharing the two tails' gate bar. The vdda rail runs over the loads, and above it a met4 channel carries every net from latch to latch. The coupling MIMs and the ck1 bias resistors sit above stage 1, and the common-mode divider (48 segments of 25 um) and its MIM above the later stages.
+
+Each latch is built up from its tail in rows: the tail, the clock pair, the sense pair, the cross-coupled pair and the loads. Each pair is one strip whose halves mirror each other about the latch axis and share the middle source, with the q_n half on the left. Sources and drains leave the strips on met2 straps, with via1 along the whole of each finger. Nothing is common-centroid. Two things break the mirror inside a latch:
+
+- the cross-coupled pair's gate bars lie on two rows below the strip, the left one lower, so that each crosses to the opposite q column on met3 with the same length;
+- hold rises to the cross-coupled pair on a met2 link at the right side, while track meets the sense pair directly (7.4 fF on track, 22.7 fF on hold in stage 1).
+
+Stage 1's tail has 17 fingers, so its cs and vssa regions do not mirror either. The stage-1 clock comes down from the coupling MIMs on the stage's axis and runs on two met4 tracks that are mirror images of each other, between two vdda shield tracks. The master and the slave therefore see the same clock wires, and ck1_p and ck1_n carry 22.8 and 23.1 fF of wiring. A second substrate tap row runs over the clock pairs, because Magic's LU.2 rule wants every n-diffusion within 15 um of a p-tap. It is tied to vssa at both ends of the row.
+
+`signoff run signoff/prescaler.toml` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches 83 devices and 10 ports to `ip/prescaler.spice` with `ip/cml_latch.spice`. The merged netlist has 129 devices (291 in Magic's) and 558.1 fF of wiring (prescaler.wiring_fF), Magic's 583.3 fF less 25.2 fF of MIM area terms. The latch's junction areas in the schematic now follow the drawing: inner diffusions 0.28 um wide and the middle source shared by the two halves. Over their copies the merged devices carry exactly the schematic's ad, as, pd and ps in every stage. The schematic's estimated wire loads are gone.
+
+#### Prescaler current density
+
+Every DC path of the prescaler is within the kit's electromigration limits at 95 C with ff_hot's currents. The limits are those of the core's table, the tech LEF's average figures derated by 0.8. The currents come from the prescaler bench's circuit at ff_hot on the schematic, averaged over the last 20 ns of the 2.1 GHz run (the 2.4 GHz run gives the same to 0.1%): tails of 1.149, 0.576, 0.433 and 0.433 mA for stages 1 to 4, and 0.149 mA in each line. A pair device's figure is its own average. The clock pair does not switch fully at 400 mVppd, so stage 1's xmc2 (hold) carries 0.653 mA and xmc1 0.496 mA. Each load carries its side's sense and cross-coupled currents, 0.575 mA in stage 1. Stages 2 to 4 carry less through the same or more cuts.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| vssa rail at its port, met1 and met2 | 2.41 and 1.99 um | 5.78 | 9.86 | 0.59 |
+| vdda rail at its port, met1 and met2 | 2.0 um each | 5.18 | 8.96 | 0.58 |
+| met1, stage-1 tail source strap (2 fingers) | 0.26 um | 0.135 | 0.582 | 0.23 |
+| mcon, one tail source column | 5 cuts | 0.135 | 1.44 | 0.09 |
+| met2, stage-1 cs band beside the clock pair (half the tail) | 0.55 um | 0.575 | 1.23 | 0.47 |
+| met2, stage-1 clock drain strap (2 fingers of xmc2) | 0.26 um | 0.327 | 0.582 | 0.56 |
+| via1 and mcon, that strap | 8 and 7 cuts | 0.327 | 1.86 and 2.02 | 0.18 and 0.16 |
+| met2, stage-1 hold band and link | 0.50 and 0.40 um | 0.653 | 1.12 and 0.90 | 0.58 and 0.73 |
+| met2, stage-1 track band | 0.50 um | 0.496 | 1.12 | 0.44 |
+| met2, stage-1 sense drain strap (both fingers of xmd1) | 0.26 um | 0.251 | 0.582 | 0.43 |
+| via1, that strap | 6 cuts | 0.251 | 1.39 | 0.18 |
+| via2, q band to q column, cross-coupled side | 3 cuts | 0.327 | 1.15 | 0.28 |
+| met3, q column from the load | 0.40 um | 0.575 | 2.18 | 0.26 |
+| via1 and via2, load head to q column | 15 and 12 cuts | 0.575 | 3.48 and 4.61 | 0.17 and 0.12 |
+| via1 and via2, line diode's gate stack | 1 cut each | 0.149 | 0.232 and 0.384 | 0.64 and 0.39 |
+
+The rails' rows assume that the level above ties each rail at its labelled end. The load resistors and the divider are not listed, because the kit gives no limit for poly or licon, and the bias resistors and the common-mode divider carry under 2 uA.
+
+#### Prescaler divide test
+
+The prescaler bench (`benches/prescaler.py`) runs the merged prescaler with the bias and the converter on their schematics, loaded by the test logic's input, from pd release. The clock reaches in_p and in_n through the tank's source impedance: its differential resistance at resonance and its capacitance, 697 ohm and 709 fF at 2.1 GHz, 855 ohm and 545 fF at 2.4 GHz. We took both from AC runs of the merged core with the coil models at tt, M_inj off and the bank at each code in turn. The peak of the differential impedance gives R, half the slope of the admittance's imaginary part gives C, and the values are interpolated between the two codes that resonate either side of each frequency. The source is scaled to 400 mVppd at ck1 by an AC run at the operating point, aimed 3% high because the clock pair's large-signal load takes a few percent more, and one more run rescales it if ck1 still falls short. divide_ok is 1 when div_clk's last four periods are 16 tank periods within 0.5% (`measure.divider_check`) and each of them crosses 10% and 90% of vdda, at both frequencies.
+
+| corner | ck1 at 2.1 / 2.4 GHz (mVpp) | f/16 from pd release, 2.1 / 2.4 GHz (ns) | divide_ok | CPU (s) |
+| --- | --- | --- | --- | --- |
+| tt | 407.3 / 407.7 | 13.2 / 12.2 | 1 | 25.8 |
+| ss_cold | 409.2 / 409.2 | 9.0 / 14.8 | 1 | 25.9 |
+| ff_hot | 405.3 / 406.3 | 8.3 / 11.3 | 1 | 26.2 |
+
+Each corner takes two 60 ns transients of about 12 CPU s and two AC runs under 0.5 s (`signoff run signoff/prescaler.toml`, HALVER_JOBS=2, pinned to six cores). Each stage's outputs get four 20 uA, 200 ps differential kicks in the first 18 ns after pd release, so that a balanced netlist cannot sit in the latches' metastable state.
+
+### Input buffer
+
+![The drawn input buffer, 69.8 by 56.5 um](inbuf.png)
+
+The input buffer is 69.8 by 56.5 um. The clock enters at the south edge on the input MIMs' top plates (met4), and out_p leaves at the north edge on met4, toward M_inj's coupling MIM in ilfd_support. Every part on the signal path mirrors its twin about the buffer's north-south axis, with the p side (in_p, g_p, pre_n, out_p) to the west.
+
+- Each pair is one strip on the axis in the order ABBA, in pairs of fingers sharing a drain, with a shorted dummy at each end, and every finger is contacted at both ends of its gate. Its two drain bands run equally far over the strip, and its gate joins mirror each other at the strip's ends.
+- Each pair's loads mirror each other beside it, and each drain node goes on up from the same place on its load's head.
+- Cin_p and Cin_n mirror each other, with Ccm between them on the axis.
+- out_p and out_n rise on equal met4 straps to the north edge, where out_n's strap meets the dummy injection gate (Cdum, Rdum and the 40 um Mdum) in the north-east corner.
+
+The tails share one gate bar, with the preamplifier's 24 fingers below it and the limiter's 18 fingers above it, the diode's two beside the middle. Rcm1 and Rcm2 are 28 series segments of 50 um in a column down each side, each Rin inside its column. vdda runs in a met3 strap down each side, the two joined at the south edge, and vssa in a met3 strap down the east side. ib_inbuf enters at the west edge and vbias_inj at the north edge, both on met2. The block has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches its 21 devices and 7 ports to `ip/inbuf.spice`, whose junction areas are the drawn ones (each pair's sources hold half of its dummies' diffusion).
+
+`make merged` writes its merged netlist as for the core: 113 of Magic's devices become 49 (28 of them the divider's segments), and its 216.5 fF of wiring becomes 182.9 fF (signoff's inbuf.wiring_fF) once the four MIMs' met4 over met3 terms, 33.6 fF, are taken out. Magic gives one of Mdum's fingers, whose drain and source are both vssa, the whole vssa diffusion of the block (25.9 um2) as its source, and `halver.merged` treats it as it treats a shorted dummy. In that netlist out_p carries 9.48 fF and out_n 10.67 fF, of which 1.45 fF (0.66 fF to g_dum, 0.79 fF to vssa) is the edge of Cdum's top plate, 40 um of met4 at Magic's 36.7 aF/um, which stands for the edge of the coupling MIM on out_p. pre_p and pre_n carry 12.47 and 12.97 fF, g_p and g_n 13.50 and 13.88 fF.
+
+The buffer's row holds the whole macro from pd release at 4.8 GHz with 0.5 Vppd through 50 ohm a side and 100 fF a side at the outputs, at the code nearest half the input on the tuning line of a free-running run with that load, around the extracted buffer, with every other block on its schematic and the core with its estimated wiring (`signoff sim signoff/inbuf.toml drive --corner CORNER`, commit 9330296; ss_cold is the row's corner).
+
+| corner | code | locked | pd release to 5 degrees | drift over the last 40 ns | tail_pre / tail current |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | 2 | yes | 13.47 ns | 0.045 degrees | 0.719 / 0.570 mA |
+| tt | 4 | yes | 7.23 ns | 0.034 degrees | 1.104 / 0.869 mA |
+| ff_hot | 5 | yes | 8.45 ns | 0.022 degrees | 1.632 / 1.282 mA |
+
+On Magic's own netlist (`-D inbuf_netlist=build/extracted/inbuf.spice`) ss_cold also locks at code 2, in 13.89 ns. The macro's configuration still simulates the buffer's schematic, to which the harness adds the wiring estimated before it was drawn.
+
+Every DC path of the buffer is within the kit's electromigration limits at 95 C, derated from the tech LEF's figures as for the core. The currents are the drive bench's tail currents at ff_hot on the schematic (1.623 mA in the preamplifier's tail and 1.276 mA in the limiter's, commit 9330296), which the extracted buffer matches within 0.6%. Each load carries half of its pair's tail on average, and each two-finger drain or tail strap of a pair a quarter of it. The bias line's diode (about 0.14 mA) and the divider (1.3 uA) are far from every limit, and Cdum, Rdum, Mdum and the input network carry no DC. The kit gives no figure for licon or li1, so those are not listed.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| met3, vdda strap, one side | 2.0 um | 1.450 | 10.9 | 0.13 |
+| via2, vdda strap to a preamplifier load's met2 bar | 20 cuts | 0.812 | 7.68 | 0.11 |
+| met2, preamplifier load's vdda bar | 1.76 um | 0.812 | 3.94 | 0.21 |
+| via1, a load's top head (preamplifier, limiter) | 40, 48 cuts | 0.812 | 9.28 | 0.09 |
+| mcon, a load's head | 48 cuts | 0.812 | 13.8 | 0.06 |
+| via1, a load's bottom head to its drain band and pad | 32 cuts | 0.812 | 7.42 | 0.11 |
+| met2, preamplifier drain band | 1.0 um | 0.812 | 2.24 | 0.36 |
+| via1, one preamplifier drain or tail strap (2 fingers) | 3 cuts | 0.406 | 0.696 | 0.58 |
+| met1, preamplifier drain or tail strap | 0.26 um | 0.406 | 0.582 | 0.70 |
+| mcon, one pair strap | 9 cuts | 0.406 | 2.59 | 0.16 |
+| met2, preamplifier tail band | 1.0 um | 1.623 | 2.24 | 0.72 |
+| via2, preamplifier tail band to its riser | 6 cuts | 1.623 | 2.30 | 0.70 |
+| met3, tail riser | 1.4 um | 1.623 | 7.62 | 0.21 |
+| via2, riser to the mirror's drain band | 9 cuts | 1.623 | 3.46 | 0.47 |
+| met2, mirror drain band | 1.5 um | 1.623 | 3.36 | 0.48 |
+| via1, one mirror drain strap (2 fingers) | 4 cuts | 0.142 | 0.928 | 0.15 |
+| met1, mirror drain or source strap | 0.26 um | 0.142 | 0.582 | 0.24 |
+| via1, tap strip to its source bar | 64 or more cuts | 1.623 | 14.8 | 0.11 |
+| met2, source bar over each tap | 1.4 um | 1.623 | 3.14 | 0.52 |
+| via2, source bar to the vssa strap | 15 cuts | 1.623 | 5.76 | 0.28 |
+| met3, vssa strap | 2.0 um | 3.03 | 10.9 | 0.28 |
+
+The limiter's path has the same drawn widths and cuts with its own 1.276 mA, so its ratios are 0.79 times those above, and its loads reach vdda through 48 via1 and 35 via2 onto a 2.16 um met3 bar. The tail bands are counted with the whole tail, though part of it reaches the riser from the other side.
+
 ## Extraction
 
 The core is simulated from a netlist that `make merged` writes at build time from Magic's (`halver/merged.py`), and both configurations give it to signoff through the core's `extracted` key, whose LVS matches it to the schematic. Three things are changed from Magic's netlist.

@@ -41,6 +41,18 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The tank blocks met the vssa stack at the pair's tap.** Grown to reach the pair's new gate rails, each met2 block is wider than 3 um and came within 0.25 um of the stack (KLayout m2.3ab and Magic met2.3b ask 0.28 um). The pair's tap strip moved 0.2 um down.
 - **The split bank switches left a gap in nsdm.** Each half strip's own nsdm left 0.02 um between them (nsdm.1). One nsdm now covers both halves.
 
+## Drawn input buffer
+
+- **out_p shorted to vdda in the first LVS.** The preamplifier loads' met2 vdda bar covered the whole top head, whose top edge lies 0.08 um above the bottom of the limiter's out_p band. The bar now stops 0.4 um short of the head's top.
+- **The loads' implants came too near each other.** Each load had its own rpm, psdm and npc rectangle, and the preamplifier's and the limiter's on one side lay 0.14 um apart (rpm.2, npc.2, psdm.1). Rdum's came within 0.23 um of the divider column's, which then covered Rin's width over its whole height. Both loads of a side now share one rectangle, and Rin has its own beside the column's.
+- **Magic gave one Mdum finger the block's whole vssa diffusion.** Mdum's drain and source are both vssa, and Magic wrote all 25.9 um2 of vssa diffusion, the tails' sources included, as one finger's source. The merged netlist now treats every device with drain and source on one net as it treated the shorted dummies. It changed nothing in the simulation, since that junction lies between vssa and vssa, and it left the core's merged netlist as it was.
+- **pre_n carried 1.0 fF more than pre_p.** A's drains lie at both ends of an ABBA strip, so A's drain band ran 1.2 um further over the strip than B's, and each node went on up from its own band, A's 2.4 um below B's. B's band now runs as far over the strip, each node goes on up from a pad at the same place on its load's head, and each tail riser crosses both drain bands. pre_n now carries 0.5 fF more than pre_p (12.97 against 12.47 fF).
+- **Two via1 a strap used 0.88 of the limit.** With 0.95 um drain and tail bands each pair strap met its band with two via1, and a preamplifier strap's 0.41 mA at ff_hot was 0.88 of their limit. The bands are now 1.0 um, with three via1 a strap (0.58).
+
+## Drawn support block
+
+- **The first DRC of the support found five slips.** The n-well under the east end of the vdda tap strip was 0.78 um wide against 0.84; the gate-contact bars of XMa1 and XMa3 abutted, so their npc and mcon came too close; Cinj lay 0.6 um from Cc0 against 0.84; the MIM bottom plates and the met3 beside them broke the kit's 1.2 um plate rule and Magic's 1.34 um from capm to other met3; and a via2 sat under Cinj's capm. The well was widened, XMa1 and XMa3 share one pd gate bar, Cc0 moved out to x = 6.6 um, the vssa lines step out below the device rows, the vmid via stack moved 1.2 um clear of Cm's plate, and Cinj's plate reaches past its capm to the via2.
+
 ## Prescaler and converter
 
 - **The first latch did not hold a state.** With 6 um sense and cross pairs at 0.8 mA, the cross pair's gain with its load was only about one at 0.4 V swing. The pairs were widened.
@@ -48,6 +60,11 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The stage-1 tail was squeezed.** The clock common mode at 0.62 vdda left 0.24 V across the tail, so stage 1 drew 1.32 mA instead of 1.6 mA. The common mode is now 0.75 vdda, with 17 tail fingers.
 - **The converter's mirror failed at ss_cold.** A 2 um pfet diode needed 1.25 V, which pushed the input pair into triode. The mirror is now 8 um.
 - **The first converter power-down drew 300 uA.** The stage-4 outputs rest at vdda in power-down, so current flowed from the mirror through both input devices into the grounded output. A pfet now opens the mirror's supply in power-down.
+
+- **The drawn prescaler opened its tail sources.** A strip's met1 straps that ran down to the tap row did not cover their own contacts, so LVS found the tails' sources open. The strip primitive now runs a raised strap over its contacts in either direction, and the block's own met2 straps were drawn the same way; the core's GDS was unchanged.
+- **The prescaler's first DRC and LVS found six more slips.** The gap between split gate bars was under npc's spacing, so one npc now covers both bars; Magic's latch-up rule wanted every n diffusion within 15 um of a tap, so a second tap row runs over the clock pairs; the tails came too near the line diode's nsdm; a via pad at ccm was under met3's minimum area; the first tie from the middle tap row to vssa touched stage 4's clock pad; and a via-cut call with its arguments swapped shorted the outputs to the substrate, which LVS found.
+- **The prescaler bench crashed ngspice.** A kick source pointed at a net that the prescaler does not have, which left two floating nodes; with KLU ngspice stopped with "free(): invalid size" or put those nodes 0.8 V above vdda. The kicks now go on the prescaler's output nets.
+- **ck1_p and ck1_n first had unequal neighbours.** The two stage-1 clock tracks landed next to different nets in the met4 channel, so vdda shield tracks now flank them, and they carry 22.8 and 23.1 fF.
 
 ## Benches and measurement
 
