@@ -15,7 +15,8 @@ xshort clk_p clk_n pd c0 c0 c0 c3 short_p short_n short_div vdda 0 halver peak=0
 vdd vdda 0 {vdd}
 
 * ESTIMATED WIRE LOADS
-* The buffer, the support and the prescaler run on their schematics here, which hold no wiring.
+* The buffer, the support, the prescaler, the bias and the converter run on their schematics here,
+* which hold no wiring.
 cwire_xpeak_inj_in xpeak.inj_in 0 15f
 cwire_xpeak_buf_out_n xpeak.xinbuf.out_n 0 15f
 cwire_xpeak_buf_pre_p xpeak.xinbuf.pre_p 0 5f
@@ -31,6 +32,11 @@ cwire_xpeak_pre_s1m_p xpeak.xpre.s1m_p 0 2f
 cwire_xpeak_pre_s1m_n xpeak.xpre.s1m_n 0 2f
 cwire_xpeak_pre_s1_p xpeak.xpre.s1_p 0 2f
 cwire_xpeak_pre_s1_n xpeak.xpre.s1_n 0 2f
+cwire_xpeak_bias_pref xpeak.xbias.pref 0 5f
+cwire_xpeak_bias_nref xpeak.xbias.nref 0 5f
+cwire_xpeak_bias_pmirror xpeak.xbias.pmirror 0 20f
+cwire_xpeak_c2c_amp xpeak.xc2c.amp 0 2f
+cwire_xpeak_c2c_out div_clk 0 3f
 cwire_xshort_inj_in xshort.inj_in 0 15f
 cwire_xshort_buf_out_n xshort.xinbuf.out_n 0 15f
 cwire_xshort_buf_pre_p xshort.xinbuf.pre_p 0 5f
@@ -46,6 +52,11 @@ cwire_xshort_pre_s1m_p xshort.xpre.s1m_p 0 2f
 cwire_xshort_pre_s1m_n xshort.xpre.s1m_n 0 2f
 cwire_xshort_pre_s1_p xshort.xpre.s1_p 0 2f
 cwire_xshort_pre_s1_n xshort.xpre.s1_n 0 2f
+cwire_xshort_bias_pref xshort.xbias.pref 0 5f
+cwire_xshort_bias_nref xshort.xbias.nref 0 5f
+cwire_xshort_bias_pmirror xshort.xbias.pmirror 0 20f
+cwire_xshort_c2c_amp xshort.xc2c.amp 0 2f
+cwire_xshort_c2c_out short_div 0 3f
 
 * LOADS
 vlane vlane 0 {vdd}

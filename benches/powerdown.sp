@@ -10,7 +10,8 @@ xdut clk_p clk_n pd c15 c15 c15 c15 out_p out_n div_clk vdda 0 halver
 vdd vdda 0 {vdd}
 
 * ESTIMATED WIRE LOADS
-* The buffer, the support and the prescaler run on their schematics here, which hold no wiring.
+* The buffer, the support, the prescaler, the bias and the converter run on their schematics here,
+* which hold no wiring.
 cwire_xdut_inj_in xdut.inj_in 0 15f
 cwire_xdut_buf_out_n xdut.xinbuf.out_n 0 15f
 cwire_xdut_buf_pre_p xdut.xinbuf.pre_p 0 5f
@@ -26,6 +27,11 @@ cwire_xdut_pre_s1m_p xdut.xpre.s1m_p 0 2f
 cwire_xdut_pre_s1m_n xdut.xpre.s1m_n 0 2f
 cwire_xdut_pre_s1_p xdut.xpre.s1_p 0 2f
 cwire_xdut_pre_s1_n xdut.xpre.s1_n 0 2f
+cwire_xdut_bias_pref xdut.xbias.pref 0 5f
+cwire_xdut_bias_nref xdut.xbias.nref 0 5f
+cwire_xdut_bias_pmirror xdut.xbias.pmirror 0 20f
+cwire_xdut_c2c_amp xdut.xc2c.amp 0 2f
+cwire_xdut_c2c_out div_clk 0 3f
 
 * LOADS
 vlane vlane 0 {vdd}

@@ -10,24 +10,24 @@ xbias pd vdda 0 ib_inbuf vbias_inj ib_pre1 ib_pre2 ib_pre3 ib_pre4 ib_c2c bias
 * Each line drives the diode and the tail gates of its own block. The tails' drains sit at a
 * fixed 0.5 V, about their running level, so that they load the line and take none of its current.
 vtail tail 0 0.5
-xrx_inbuf ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xtail_inbuf_pre tail ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=55.16 ps=57.74
-xtail_inbuf tail ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=18 ad=5.22 as=5.8 pd=41.37 ps=45.96
-xrx_pre1 ib_pre1 ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xtail_pre1m tail ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-xtail_pre1s tail ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
-xrx_pre2 ib_pre2 ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xtail_pre2m tail ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xtail_pre2s tail ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xrx_pre3 ib_pre3 ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xtail_pre3m tail ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xtail_pre3s tail ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xrx_pre4 ib_pre4 ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xtail_pre4m tail ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xtail_pre4s tail ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xrx_inbuf ib_inbuf ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=0.56 pd=4.56 ps=4.56
+xtail_inbuf_pre tail ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=24 ad=6.72 as=7.32 pd=54.72 ps=59.32
+xtail_inbuf tail ib_inbuf 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=18 ad=5.04 as=5.64 pd=41.04 ps=45.64
+xrx_pre1 ib_pre1 ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+xtail_pre1m tail ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=17 ad=5.06 as=5.06 pd=41.06 ps=41.06
+xtail_pre1s tail ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=17 ad=5.06 as=5.06 pd=41.06 ps=41.06
+xrx_pre2 ib_pre2 ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+xtail_pre2m tail ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.24 as=2.84 pd=18.24 ps=22.84
+xtail_pre2s tail ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.24 as=2.84 pd=18.24 ps=22.84
+xrx_pre3 ib_pre3 ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+xtail_pre3m tail ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.68 as=2.28 pd=13.68 ps=18.28
+xtail_pre3s tail ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.68 as=2.28 pd=13.68 ps=18.28
+xrx_pre4 ib_pre4 ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+xtail_pre4m tail ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.68 as=2.28 pd=13.68 ps=18.28
+xtail_pre4s tail ib_pre4 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.68 as=2.28 pd=13.68 ps=18.28
 xrx_c2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_c2c tail ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xoff_c2c ib_c2c pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtail_c2c tail ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.12 as=2.32 pd=9.12 ps=18.32
+xoff_c2c ib_c2c pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vbias_inj feeds the replica, M_inj's gate through its 4k and the buffer's dummy gate through
 * another. The coupling MIMs' far plates are buffer outputs, held here at vdda.
@@ -37,7 +37,7 @@ xminj inj_d inj_g 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 p
 vinj_d inj_d 0 1.0
 xcinj vdda inj_g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrdum vbias_inj g_dum 0 sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmdum 0 g_dum 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=43.16 ps=50.32
+xmdum 0 g_dum 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=6.2 as=6.2 pd=47.1 ps=47.1
 xcdum vdda g_dum sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * LINE WIRES

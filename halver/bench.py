@@ -152,6 +152,10 @@ BIAS_WIRES = [
     "cwire_bias_nref xdut.xbias.nref 0 5f",
     "cwire_bias_pmirror xdut.xbias.pmirror 0 20f",
 ]
+CONVERTER_WIRES = [
+    "cwire_c2c_amp xdut.xc2c.amp 0 2f",
+    "cwire_c2c_out div_clk 0 3f",
+]
 
 # The prescaler's stage-1 wiring as estimated before it was drawn, for its schematic
 PRESCALER_WIRES = [
@@ -306,6 +310,7 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
         *([] if extracted(corner.netlist, "prescaler") else ["", "* PRESCALER WIRE LOADS, ESTIMATED", *PRESCALER_WIRES]),
         *([] if extracted(corner.netlist, "inbuf") else ["", "* INPUT BUFFER WIRE LOADS, ESTIMATED", *INBUF_WIRES]),
         *([] if extracted(corner.netlist, "bias") else ["", "* BIAS WIRE LOADS, ESTIMATED", *BIAS_WIRES]),
+        *([] if extracted(corner.netlist, "cml2cmos") else ["", "* CONVERTER WIRE LOADS, ESTIMATED", *CONVERTER_WIRES]),
         "",
         "* LOADS",
         f"vlane vlane 0 {vdd}",

@@ -323,7 +323,7 @@ class PinRanges(unittest.TestCase):
 
     def test_schematic_blocks_get_their_wire_estimates(self):
         lines = self.lines()
-        for wire in bench.SUPPORT_WIRES + bench.BIAS_WIRES:
+        for wire in bench.SUPPORT_WIRES + bench.BIAS_WIRES + bench.CONVERTER_WIRES:
             self.assertIn(wire, lines)
 
     def test_extracted_bias_keeps_its_own_wiring(self):
