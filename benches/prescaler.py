@@ -7,8 +7,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from halver import bench, measure  # noqa: E402
 
-# The converter and the bias stay on their schematics around the drawn prescaler.
-BLOCKS = ["ip/bias.spice", "ip/cml2cmos.spice", "benches/logic_load.spice"]
+# The blocks that the configuration has not drawn stay on their schematics around the drawn one.
+SCHEMATICS = {"bias": ["ip/bias.spice"], "prescaler": ["ip/prescaler.spice", "ip/cml_latch.spice"],
+              "cml2cmos": ["ip/cml2cmos.spice"]}
+LOADS = ["benches/logic_load.spice"]
 
 # Tank clock (Hz) and the tank's source impedance there: differential resistance at resonance and
 # capacitance. Both come from an AC run of the merged core with the coil models at tt, M_inj off
@@ -28,8 +30,26 @@ RAIL_LOW, RAIL_HIGH = 0.1, 0.9  # of vdda
 KICKS = [4e-9, 8e-9, 12e-9, 16e-9]  # after pd release
 
 
+def includes(netlist):
+    """Schematic files of the blocks that the netlist does not define, and the bench's loads."""
+    drawn = bench.defined(netlist)
+    return [path for name, paths in SCHEMATICS.items() if name not in drawn for path in paths] + LOADS
+
+
+def schematic_wires(netlist):
+    """The macro's wire estimates for the blocks that run on their schematics, on this bench's nets.
+    The prescaler's inputs are the macro's out_p and out_n."""
+    estimates = {"bias": bench.BIAS_WIRES, "prescaler": bench.PRESCALER_WIRES, "cml2cmos": bench.CONVERTER_WIRES}
+    lines = []
+    for name, wires in estimates.items():
+        if not bench.extracted(netlist, name):
+            lines += [wire.replace("xdut.", "").replace(" out_p ", " in_p ").replace(" out_n ", " in_n ")
+                      for wire in wires]
+    return lines
+
+
 def circuit(corner, tank, amplitude, transient):
-    """The drawn prescaler with the bias and the converter, fed from the tank's source impedance."""
+    """The prescaler, the bias and the converter, fed from the tank's source impedance."""
     frequency, resistance, capacitance = tank
     vdd = corner.vdd
     if transient:
@@ -55,6 +75,9 @@ def circuit(corner, tank, amplitude, transient):
         *[f"cwire_{line} {line} 0 20f" for line in ("ib_pre1", "ib_pre2", "ib_pre3", "ib_pre4", "ib_c2c")],
         "cwire_pre_p pre_p 0 5f",
         "cwire_pre_n pre_n 0 5f",
+        "",
+        "* WIRES OF THE BLOCKS ON THEIR SCHEMATICS, ESTIMATED",
+        *schematic_wires(corner.netlist),
         "",
         "* TANK, at the coil's centre-tap level",
         f"vtank_p tank_p 0 {source_p}",
@@ -121,7 +144,7 @@ def judge(data, frequency, vdd):
 
 
 def body(corner):
-    corner.includes = BLOCKS
+    corner.includes = includes(corner.netlist)
     gains = ck1_gain(corner, os.path.join(corner.folder, "gain"))
 
     def run(name):

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import tempfile
 import unittest
 
 import numpy as np
@@ -50,6 +51,38 @@ class Judge(unittest.TestCase):
         self.assertFalse(divides)
         self.assertTrue(np.isnan(error))
         self.assertEqual(edges, 0)
+
+
+class Blocks(unittest.TestCase):
+    def setUp(self):
+        self.prescaler = load_prescaler_bench()
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_drawn_prescaler(self):
+        netlist = self.write(".subckt prescaler in_p in_n\nX0 a b c vssa sky130_fd_pr__nfet_01v8 w=2\n"
+                             "C0 a vssa 1e-15\n.ends\n")
+        self.assertEqual(self.prescaler.includes(netlist),
+                         ["ip/bias.spice", "ip/cml2cmos.spice", "benches/logic_load.spice"])
+        wires = self.prescaler.schematic_wires(netlist)
+        self.assertIn("cwire_bias_pmirror xbias.pmirror 0 20f", wires)
+        self.assertIn("cwire_c2c_amp xc2c.amp 0 2f", wires)
+        self.assertFalse([wire for wire in wires if wire.startswith("cwire_pre")])
+
+    def test_drawn_converter_behind_the_prescaler_schematic(self):
+        netlist = self.write(".subckt cml2cmos in_p in_n out pd ib_c2c vdda vssa\n"
+                             "X0 amp in_n cs vssa sky130_fd_pr__nfet_01v8 w=2\nC0 amp vssa 2e-15\n.ends\n")
+        self.assertEqual(self.prescaler.includes(netlist),
+                         ["ip/bias.spice", "ip/prescaler.spice", "ip/cml_latch.spice", "benches/logic_load.spice"])
+        wires = self.prescaler.schematic_wires(netlist)
+        self.assertIn("cwire_pre_in_p in_p 0 3f", wires)
+        self.assertIn("cwire_pre_ck_n xpre.ck1_n 0 3f", wires)
+        self.assertFalse([wire for wire in wires if wire.startswith("cwire_c2c")])
 
 
 if __name__ == "__main__":
