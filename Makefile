@@ -47,24 +47,27 @@ layout:
 	$(PYTHON_EXE) layout/inbuf.py build/gds/inbuf.gds
 	$(PYTHON_EXE) layout/prescaler.py build/gds/prescaler.gds
 	$(PYTHON_EXE) layout/bias.py build/gds/bias.gds
+	$(PYTHON_EXE) layout/cml2cmos.py build/gds/cml2cmos.gds
 
 # the drawn blocks' netlists that the benches simulate: Magic's extraction with its parallel fingers merged and
 # the met4 over met3 terms of its MIMs taken out. A layout that fails LVS stops here with no netlist left, since
 # signoff extract writes nothing then and a stale netlist would be simulated.
 merged: layout
 	rm -f build/merged/ilfd_core.spice build/merged/ilfd_support.spice build/merged/inbuf.spice build/merged/prescaler.spice \
-		build/merged/bias.spice
+		build/merged/bias.spice build/merged/cml2cmos.spice
 	signoff extract -D core_netlist= signoff/ilfd_core.toml ilfd_core
 	signoff extract -D support_netlist= signoff/ilfd_support.toml ilfd_support
 	signoff extract -D inbuf_netlist= signoff/inbuf.toml inbuf
 	signoff extract -D prescaler_netlist= signoff/prescaler.toml prescaler
 	signoff extract -D bias_netlist= signoff/bias.toml bias
+	signoff extract -D converter_netlist= signoff/cml2cmos.toml cml2cmos
 	mkdir -p build/merged
 	$(PYTHON) -m halver.merged --copies build/extracted/ilfd_core.spice build/merged/ilfd_core.spice
 	$(PYTHON) -m halver.merged --copies build/extracted/ilfd_support.spice build/merged/ilfd_support.spice
 	$(PYTHON) -m halver.merged --copies build/extracted/inbuf.spice build/merged/inbuf.spice
 	$(PYTHON) -m halver.merged --copies build/extracted/prescaler.spice build/merged/prescaler.spice
 	$(PYTHON) -m halver.merged --copies build/extracted/bias.spice build/merged/bias.spice
+	$(PYTHON) -m halver.merged --copies build/extracted/cml2cmos.spice build/merged/cml2cmos.spice
 
 layout-png:
 	$(PYTHON_EXE) layout/ilfd_core.py build/gds/ilfd_core.gds --png doc/layout.png
@@ -72,6 +75,7 @@ layout-png:
 	$(PYTHON_EXE) layout/inbuf.py build/gds/inbuf.gds --png doc/inbuf.png
 	$(PYTHON_EXE) layout/prescaler.py build/gds/prescaler.gds --png doc/prescaler.png
 	$(PYTHON_EXE) layout/bias.py build/gds/bias.gds --png doc/bias.png
+	$(PYTHON_EXE) layout/cml2cmos.py build/gds/cml2cmos.gds --png doc/cml2cmos.png
 
 # outside CI: every code's free-running frequency, schematic and extracted, at the three corners
 tuning: merged
