@@ -70,7 +70,7 @@ Stretch rows and the project's own rows and goals:
 | lock at 4.2 GHz with the lane's 31 fF a side alone (goal) | locked | locked | ff_hot |
 | code 15 in power-down, the model's code from pd release, to 5 degrees of the steady run (goal) | at most 50 ns | 22.0 ns | ss_cold |
 
-Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 116.8 CPU minutes (user plus sys, with an empty HOME) and 16.8 minutes on 8 cores, and {PINNED} pinned to two cores with HALVER_JOBS=2, with the same figures.
+Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 116.8 CPU minutes (user plus sys, with an empty HOME) and 16.8 minutes on 8 cores, and 55.9 minutes (107.9 CPU minutes) pinned to two cores with HALVER_JOBS=2, with the same figures.
 
 `signoff/pending`, which CI prints, holds only the locked rows of the five blocks that are not drawn yet (bias, inbuf, ilfd_support, prescaler and cml2cmos), whose configurations come with their layouts; nothing of halver or ilfd_core is pending. The model's window edges lie up to 9.4 MHz from the transistors' (lockrange, code 0's low edge at ss_cold), against the plan's edge budget of 1 MHz. The lockrange bench prints every edge's error in each run, and the datasheet's model section gives the method and its limits. The bank is placed so that at tt no edge lies within 11 MHz of the lock map's test frequencies.
 
