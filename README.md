@@ -17,7 +17,7 @@ fujin-halver is a divide-by-two injection-locked frequency divider hard macro on
 
 Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The two coils are pi models of met5 spirals over a patterned shield in `ip/coils.spice`, with their winding and shield capacitance, and the top level is `ip/halver.spice`. The input takes 0.5 to 1.2 Vppd from 50 ohm a side through a preamplifier and a limiting pair, and each output drives 31 to 100 fF.
 
-The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The core measures 76.5 by 66.6 um, and every DC path in it is within the kit's electromigration limits at 95 C. `make merged` extracts it with Magic and writes the netlist that every bench simulates (`halver/merged.py`): parallel fingers merged into copies of one finger, and the met4 over each MIM, which Magic counts against the MIM's met3 plate, taken out. Three more leaf blocks are drawn on the same primitives (`layout/primitives.py`) and signed off each in a configuration of its own: the core's support block (`layout/ilfd_support.py`, 66.9 by 64.6 um, M_inj's replica at its north edge on the core's axis, the code slices in bit order), the input buffer (`layout/inbuf.py`, 69.8 by 56.5 um, both pairs common-centroid and its signal path mirrored) and the prescaler (`layout/prescaler.py`, 84.1 by 77.0 um, its eight latches in mirrored master-slave pairs). The macro's configuration still simulates those three from their schematics, with their estimated wire loads, and the bias and the converter are not drawn yet.
+The ILFD core is drawn. `layout/ilfd_core.py` draws `ip/ilfd_core.spice` with klayout.db: the cross-coupled pair (common-centroid, with dummies), M_inj on the tank's axis, its drain trim MIM, the 4-bit bank (MIMs, switches, pull-downs and bank-node resistors, mirrored about the axis), the fixed tank MIMs and the tank shunt. The core measures 76.5 by 66.6 um, and every DC path in it is within the kit's electromigration limits at 95 C. `make merged` extracts it with Magic and writes the netlist that every bench simulates (`halver/merged.py`): parallel fingers merged into copies of one finger, and the met4 over each MIM, which Magic counts against the MIM's met3 plate, taken out. Three more leaf blocks are drawn on the same primitives (`layout/primitives.py`) and signed off each in a configuration of its own: the core's support block (`layout/ilfd_support.py`, 66.9 by 64.6 um, M_inj's replica at its north edge on the core's axis, the code slices in bit order), the input buffer (`layout/inbuf.py`, 69.8 by 56.5 um, both pairs common-centroid and its signal path mirrored) and the prescaler (`layout/prescaler.py`, 84.1 by 77.0 um, its eight latches in mirrored master-slave pairs). The bias (`layout/bias.py`, 87.6 by 28.2 um, the multiplier common-centroid and the line units in one symmetric row) and the converter (`layout/cml2cmos.py`, 14.6 by 14.7 um) are drawn and signed off the same way. The macro's configuration still simulates every block but the core from its schematic, with the wire loads estimated before it was drawn.
 
 The datasheet, the design review table and the note of design failures met so far (Design failures) are kept in `doc/`.
 

@@ -583,6 +583,46 @@ Every DC path of the buffer is within the kit's electromigration limits at 95 C,
 
 The limiter's path has the same drawn widths and cuts with its own 1.276 mA, so its ratios are 0.79 times those above, and its loads reach vdda through 48 via1 and 35 via2 onto a 2.16 um met3 bar. The tail bands are counted with the whole tail, though part of it reaches the riser from the other side.
 
+### Bias
+
+![The drawn bias, 87.6 by 28.2 um](bias.png)
+
+The bias (`layout/bias.py`) is 87.6 by 28.2 um. Its seven nfet units lie in one row, common-centroid about XM1 (XMNA, XM2A, XM2B, XM1, XM2C, XM2D, XMNB) with a dummy at each end, and XM3 and XM4 share one strip as ABBA units of two fingers with end dummies. The 59 line units are identical single-finger islands of 1.2/0.5 um in one row that mirrors itself about its centre unit, so every line's units share one centroid, with each line spread evenly along the row and a dummy at each end. The start-up and power-down devices sit west of the multiplier, the lines' pull-downs above the line tracks, and XR1 east of the nfet row. It has no DRC error in either deck and matches `ip/bias.spice` (XR1 is now 8.865 um long, on the 5 nm grid). Its merged netlist has 37 devices (122 in Magic's) and 315.3 fF of wiring.
+
+The start-up deck now loads each line with the gates that it feeds in its block (the buffer's two tails, the replica and M_inj's gate network, the latch tails of each stage, the converter's tail) and 20 fF of wire for a 200 um run, and prints the latest line's time to 98% after pd falls. The locked row samples tt alone, so a row of the project's own holds the same figure over 10 samples at every corner (`signoff run signoff/bias.toml`, commit 5415553): 8.60 to 12.41 ns at tt, 14.84 to 17.25 ns at ss_cold and 8.01 to 9.70 ns at ff_hot, against 25 ns, the vbias_inj line the slowest in every sample. The 30 deck runs took 91.8 CPU s on the drawn bias.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| met1, vdda rail | 1.21 um | 1.687 | 2.71 | 0.62 |
+| met2, vbias_inj track | 0.30 um | 0.447 | 0.672 | 0.67 |
+| met2, other line tracks | 0.30 um | 0.149 | 0.672 | 0.22 |
+| met2, pfet mirror track and rise | 0.30 um | 0.209 | 0.672 | 0.31 |
+| via1, XM4's drains to the nfet gate bar | 1 cut | 0.107 | 0.232 | 0.46 |
+| via1, reference rise onto the mirror's gate bar | 1 cut | 0.107 | 0.232 | 0.46 |
+| via1, nfet gate bar to XM1's band | 1 cut | 0.107 | 0.232 | 0.46 |
+| via1, a multiplier drain strap | 1 cut | 0.053 | 0.232 | 0.23 |
+| via1, XR1's head | 2 cuts | 0.107 | 0.464 | 0.23 |
+| via1, a line unit's drain | 1 cut | 0.025 | 0.232 | 0.11 |
+| met1, vssa rail | 0.91 um | 0.426 | 2.04 | 0.21 |
+
+### Converter
+
+![The drawn converter, 14.6 by 14.7 um](cml2cmos.png)
+
+The converter (`layout/cml2cmos.py`) is 14.6 by 14.7 um. Its input pair is one strip with the shared source in the middle, mirrored, with in_p's gate bar below and in_n's above, the pfet load mirror is ABBA on one strip, and the tail diode sits between the two halves of the tail. It has no DRC error in either deck and matches `ip/cml2cmos.spice`; its merged netlist has 13 devices and 40.6 fF of wiring. Its row, the same divide test as the prescaler's with the converter drawn and the prescaler on its schematic (`signoff run signoff/cml2cmos.toml`, commit 709d4ea), gave divide_ok = 1 at every corner, with 408 to 413 mVpp at the stage-1 clock inputs, in 24 CPU s a corner.
+
+| path segment | drawn | current at ff_hot (mA) | limit at 95 C (mA) | ratio |
+| --- | --- | --- | --- | --- |
+| via1, pair or load drain to its band | 2 cuts | 0.280 | 0.464 | 0.60 |
+| met1, pair drain strap | 0.26 um | 0.280 | 0.582 | 0.48 |
+| via1, pair source to its band | 3 cuts | 0.280 | 0.696 | 0.40 |
+| met2, mirror line | 0.32 um | 0.280 | 0.717 | 0.39 |
+| via2, source and mirror links at each end | 2 cuts | 0.280 | 0.768 | 0.36 |
+| via1, a tail half's drain | 2 cuts | 0.140 | 0.464 | 0.30 |
+| met1, vssa and vdda rails | 0.66 and 0.61 um | 0.355 and 0.280 | 1.48 and 1.37 | 0.24 and 0.20 |
+
+The converter's currents assume the whole tail (0.280 mA at ff_hot) on one side of the pair.
+
 ## Extraction
 
 The core is simulated from a netlist that `make merged` writes at build time from Magic's (`halver/merged.py`), and both configurations give it to signoff through the core's `extracted` key, whose LVS matches it to the schematic. Three things are changed from Magic's netlist.

@@ -66,6 +66,10 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The prescaler bench crashed ngspice.** A kick source pointed at a net that the prescaler does not have, which left two floating nodes; with KLU ngspice stopped with "free(): invalid size" or put those nodes 0.8 V above vdda. The kicks now go on the prescaler's output nets.
 - **ck1_p and ck1_n first had unequal neighbours.** The two stage-1 clock tracks landed next to different nets in the met4 channel, so vdda shield tracks now flank them, and they carry 22.8 and 23.1 fF.
 
+- **Long-gate strips left their end dummies floating.** With gates over 0.15 um the dummy's gate contact missed the end region, so LVS saw floating dummies in the bias and the converter. The strip primitive now places it by the gate length; the core, support, buffer and prescaler drew identical GDS after the fix.
+- **The bias's line pull-downs shorted two lines.** Their drain straps overlapped the line units' straps on met1 and tied ib_pre3 to ib_pre4; each pull-down's drain now sits over a line unit's source. The first placement also put ss_cold's slowest line at 17.1 ns without mismatch, through long channel tracks, and moving the start-up and power-down pfets beside the nfets brought it to 15.2 ns.
+- **A via2 fill shorted pd to ib_c2c in the converter.** A via call with its arguments in the wrong order filled the met3 links with via2.
+
 ## Benches and measurement
 
 - **The free-running sweep read noise as oscillation.** A tank that had not started still gave zero crossings from the noise currents. A run now counts as oscillating only with at least 100 mVpp of tank swing.
