@@ -4,8 +4,7 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation. The first
 review gave R1 to R10 and the second gave S1 to S3. The review of the first landing gave T1 to
 T4. The review of the drawn core at commit 65e7198 gave N1 and U1 to U8, and the review of
-the plan's next step (operating ranges and every block drawn) gave V1 to V4, of which V1 to V3 are
-answered here and V4 comes with the blocks that it concerns. The review of commit 7f60dff
+the plan's next step (operating ranges and every block drawn) gave V1 to V4. The review of commit 7f60dff
 gave M1 to M3, on the model's window edges, the searches and M_inj's source resistance. Each
 finding is kept here with the run or test that now covers it. Figures in the status column of R1
 to S3 are from the run of commit 3682b0b and those of T1 to T4 from the run of commit 0d1e57d,
@@ -331,6 +330,22 @@ with the core extracted. N1 to M3 give their own runs.
      - The limiting buffer of U6. The ff_hot swing was not cut, because the buffer limits.
      - The stress goal over the 1.2 Vppd runs from pd release at 4.2 and 4.8 GHz at ff_hot.
      - closed. 1.930 V at 4.8 GHz and 1.926 V at 4.2 GHz from pd release with 1.2 Vppd at ff_hot (CI run of commit 2cc43fb).
+   * - V4
+     - medium
+     - Three locked block rows could not fail for their own blocks: a free-running swing at
+       code 15 exercises none of the support's bank drivers, a lock at a window's centre holds
+       until the buffer's drive falls to 11 to 26%, and the bias row watched a reference at
+       45 uA against 5 uA while the lines that set wake-up went unmeasured.
+     - ilfd_support: lock after the code changes at pd release, judged against the steady
+       code's phase (ss_cold). inbuf: lock at the band's top at ss_cold with the smallest input
+       and the largest load. bias: the latest line's time to 98% after pd falls, 10 samples, with
+       each line loaded by the gates that it feeds.
+     - support_rest (codewake bench), inbuf_lock (drive bench) and bias_lines (start-up deck),
+       each in its drawn block's configuration, with the bias's figure held at every corner by a
+       row of the project's own because the locked row samples tt alone.
+     - closed for each block alone: 25.54 ns at ss_cold (support, commit 7fd6afc), locked in
+       13.47 ns (buffer, commit 9330296) and 17.25 ns at worst over 30 samples (bias, commit
+       5415553). The macro's own configuration does not yet simulate these blocks' layouts.
    * - M1
      - high
      - The model's edges lay up to 9 MHz (code 15, 9 to 19 MHz) inside the transistors'. The fit
