@@ -107,7 +107,50 @@ def wake(wave=os.path.join(RUN, "lock", "tt", "4g5", "wave.txt"), path=os.path.j
     fig.savefig(path)
 
 
+# FLOORPLAN
+# Block outlines in the macro's frame, um: the core's axis at x = 0 and its north edge at y = 0.
+# Sizes are the drawn blocks' and the coils' outside size from their models.
+FLOORPLAN = [
+    ("ilfd_core", -38.2, -66.6, 76.5, 66.6),
+    ("ilfd_support", -29.2, -131.2, 66.9, 64.6),
+    ("inbuf", -34.9, -197.7, 69.8, 56.5),
+    ("prescaler (mirrored)", -132.3, -77.0, 84.1, 77.0),
+    ("cml2cmos", -151.9, -40.0, 14.6, 14.7),
+    ("bias", -140.0, -131.2, 87.6, 28.2),
+    ("tank coil, 8 nH", -104.0, 20.0, 208.0, 208.0),
+    ("peaking coil, 8 nH", 48.2, -139.0, 139.0, 139.0),
+]
+PINS = [
+    ("clk_in_p, clk_in_n", 0.0, -207.7), ("out_p, out_n", -161.9, 10.0), ("pd, code0-3", -161.9, -120.0),
+    ("div_clk", -161.9, -75.0), ("vdda, vssa", 197.2, -160.0),
+]
+
+
+def floorplan(path=os.path.join(OUT, "floorplan.png")):
+    fig, axis = plt.subplots(figsize=(5.2, 5.2), dpi=100)
+    for name, x, y, width, height in FLOORPLAN:
+        coil = "coil" in name
+        axis.add_patch(plt.Rectangle((x, y), width, height, fill=not coil, alpha=0.25 if not coil else 1,
+                                     edgecolor="C3" if coil else "C0", linestyle="--" if coil else "-"))
+        # a small block gets its name below it
+        small = width < 30
+        axis.text(x + width / 2, y - 7 if small else y + height / 2, name, ha="center", va="center",
+                  fontsize=6 if small else 7)
+    for name, x, y in PINS:
+        axis.plot(x, y, "k^", ms=4)
+        axis.text(x, y + 6, name, ha="center", fontsize=6)
+    axis.set_xlim(-175, 215)
+    axis.set_ylim(-220, 250)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 if __name__ == "__main__":
+    floorplan()
     tuning()
     windows()
     bandmap()

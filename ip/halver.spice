@@ -17,7 +17,9 @@ xpre out_p out_n pre_p pre_n ib_pre1 ib_pre2 ib_pre3 ib_pre4 vdda vssa prescaler
 xc2c pre_p pre_n div_clk pd ib_c2c vdda vssa cml2cmos
 
 * ESTIMATED WIRE LOADS
-* bias lines run about 200 um to their blocks, and the tank and injection wires are short
+* From the floorplan in the datasheet: the bias lines run 30 to 110 um to their blocks (20 fF
+* each is about twice that), the tank nodes about 90 um to the coil and the prescaler, inj_in
+* about 10 um, and pre_p and pre_n under 20 um to the converter.
 cwire_ib_inbuf ib_inbuf vssa 20f
 cwire_vbias_inj vbias_inj vssa 20f
 cwire_ib_pre1 ib_pre1 vssa 20f

@@ -393,6 +393,40 @@ Nothing failed at the crossings. The least margins are the device voltage at ff_
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from .noise. The lock bench's .noise run at tt gives 11.4 pA/sqrt(Hz) across the tank at 2.25 GHz, input-referred, at the operating point with pd low. With the 8 nH differential coil the tank holds 0.63 pF, and at the 2.2 Vpp locked swing of code 5, the code at 4.5 GHz in the run of commit 3682b0b, its charge swing is 0.70 pC. Taking Hajimiri's impulse sensitivity as a sine (Gamma_rms squared of 1/2), the free-running tank would give about -118 dBc/Hz at 1 MHz and -138 dBc/Hz at 10 MHz from 2.25 GHz. Locked, the injection pulls the tank's phase back at N sqrt(wL^2 - dw^2), about 2 pi times 210 MHz at the window's centre, so the tank's own noise is suppressed by about 46 dB at 1 MHz, and the output follows the input's phase noise less 6 dB out to offsets near 100 MHz. The prescaler and converter were not included.
 
+## Floorplan
+
+![The macro's floorplan: drawn blocks, the coils' footprints and the pins](floorplan.png)
+
+The floorplan places the drawn blocks around the core's axis, with the core's north edge at y = 0. Every block is drawn, but the blocks are not yet assembled into one layout, and the macro's configuration still simulates every block but the core from its schematic. The coils' footprints are their outside sizes from the coil models (Coils). The drawing is made by `python3 doc/plots.py` from the table in it.
+
+| block | size (um) | place, south-west corner (um) | area (um2) |
+| --- | --- | --- | --- |
+| ilfd_core | 76.5 by 66.6 | (-38.2, -66.6) | 5093 |
+| ilfd_support, abutting the core's south edge | 66.9 by 64.6 | (-29.2, -131.2) | 4319 |
+| inbuf, on the axis below the support | 69.8 by 56.5 | (-34.9, -197.7) | 3944 |
+| prescaler, mirrored so that stage 1 faces the core | 84.1 by 77.0 | (-132.3, -77.0) | 6468 |
+| cml2cmos, beside the prescaler's last stage | 14.6 by 14.7 | (-151.9, -40.0) | 213 |
+| bias | 87.6 by 28.2 | (-140.0, -131.2) | 2474 |
+| tank coil, north of the core | 208 by 208 | (-104.0, 20.0) | 43264 |
+| peaking coil, east of the core and support | 139 by 139 | (48.2, -139.0) | 19321 |
+
+The drawn blocks take 22,511 um2 and the coils 62,585 um2; the macro's outline, with the pins at its edges, is about 390 by 470 um. The clock enters at the south edge under the buffer, out_p and out_n leave at the west edge between the prescaler and the tank coil, and pd, the code pins and div_clk at the west edge.
+
+The wire loads between blocks stay estimates in `ip/halver.spice`, each at or above what the floorplan's Manhattan length gives on met2 to met4 at about 0.085 to 0.1 fF/um (Magic's figures for a 0.3 um track on met3, 17 fF for 200 um):
+
+| net | route | length (um) | estimate (fF) |
+| --- | --- | --- | --- |
+| out_p, out_n | core's plates up to the tank coil, and west to the prescaler's stage-1 coupling | about 20 and 70 | 15 |
+| inj_in | the buffer's north edge to the support's south edge, on the axis | about 10 | 10 |
+| vbias_inj | the bias's east end to the support's south edge | about 80 | 20 |
+| ib_inbuf | the bias to the buffer's west edge | about 60 | 20 |
+| ib_pre1 to ib_pre4 | the bias's north edge up into the prescaler's tails | 30 to 110 | 20 |
+| ib_c2c | the bias to the converter | about 100 | 20 |
+| pre_p, pre_n | the prescaler's last stage to the converter beside it | under 20 | 5 |
+| inj_d, cs | the core's north edge to the peaking coil | about 60 | not yet estimated |
+
+The peaking coil's two wires (inj_d and cs) are not in the estimates yet: at about 6 fF each they add to the 53 fF drain trim and the coil's 59 fF ends, and move the peaking network's resonance by about 5%. They are left for the assembled layout, whose extraction will carry them.
+
 ## Layout
 
 ![The drawn ILFD core, 76.5 by 66.6 um](layout.png)
