@@ -410,7 +410,7 @@ The floorplan places the drawn blocks around the core's axis, with the core's no
 | tank coil, north of the core | 208 by 208 | (-104.0, 20.0) | 43264 |
 | peaking coil, east of the core and support | 139 by 139 | (48.2, -139.0) | 19321 |
 
-The drawn blocks take 22,511 um2 and the coils 62,585 um2; the macro's outline, with the pins at its edges, is about 390 by 470 um. The clock enters at the south edge under the buffer, out_p and out_n leave at the west edge between the prescaler and the tank coil, and pd, the code pins and div_clk at the west edge.
+The drawn blocks take 22,511 um2 and the coils 62,585 um2; the macro's outline, with the pins at its edges, is about 360 by 440 um. The clock enters at the south edge under the buffer, out_p and out_n leave at the west edge between the prescaler and the tank coil, and pd, the code pins and div_clk at the west edge.
 
 The wire loads between blocks stay estimates in `ip/halver.spice`, each at or above what the floorplan's Manhattan length gives on met2 to met4 at about 0.085 to 0.1 fF/um (Magic's figures for a 0.3 um track on met3, 17 fF for 200 um):
 
@@ -425,7 +425,7 @@ The wire loads between blocks stay estimates in `ip/halver.spice`, each at or ab
 | pre_p, pre_n | the prescaler's last stage to the converter beside it | under 20 | 5 |
 | inj_d, cs | the core's north edge to the peaking coil | about 60 | not yet estimated |
 
-The peaking coil's two wires (inj_d and cs) are not in the estimates yet: at about 6 fF each they add to the 53 fF drain trim and the coil's 59 fF ends, and move the peaking network's resonance by about 5%. They are left for the assembled layout, whose extraction will carry them.
+The peaking coil's two wires (inj_d and cs) are not in the estimates yet. At about 6 fF each, by hand, they would add about 4% to inj_d's capacitance (M_inj's drain, the 53 fF trim and the coil's 59 fF end) and lower the peaking network's resonance by about 2%. They are left for the assembled layout, whose extraction will carry them.
 
 ## Layout
 
