@@ -72,7 +72,20 @@ Stretch rows and the project's own rows and goals:
 
 Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 116.8 CPU minutes (user plus sys, with an empty HOME) and 16.8 minutes on 8 cores, and 55.9 minutes (107.9 CPU minutes) pinned to two cores with HALVER_JOBS=2, with the same figures.
 
-`signoff/pending`, which CI prints, holds only the locked rows of the five blocks that are not drawn yet (bias, inbuf, ilfd_support, prescaler and cml2cmos), whose configurations come with their layouts; nothing of halver or ilfd_core is pending. The model's window edges lie up to 9.4 MHz from the transistors' (lockrange, code 0's low edge at ss_cold), against the plan's edge budget of 1 MHz. The lockrange bench prints every edge's error in each run, and the datasheet's model section gives the method and its limits. The bank is placed so that at tt no edge lies within 11 MHz of the lock map's test frequencies.
+Each drawn block is signed off alone in a configuration of its own, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match and its locked row, around its extracted layout with the other blocks on their schematics. From the CI run of commit b225c6c, where all seven configurations ended SIGNOFF PASS:
+
+| block | row | limit | figure | corner | area (um2) | wiring (fF) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ilfd_core | swing at the prescaler input, code 15 free-running | at least 400 mVpp | 833.5 mVpp | ss_cold | 5093 | 230.0 |
+| ilfd_support | code change at pd release to 5 degrees of the steady lock | at most 50 ns | 25.54 ns | ss_cold | 4319 | 230.9 |
+| inbuf | lock at 4.8 GHz with 0.5 Vppd and 100 fF a side | locked | locked | ss_cold | 3944 | 182.9 |
+| prescaler | div_clk at f/16 from 400 mVpp at 2.1 and 2.4 GHz | 1 | 1 | every corner | 6468 | 558.1 |
+| cml2cmos | the same, with the converter drawn | 1 | 1 | every corner | 213 | 40.6 |
+| bias | latest line to 98% after pd falls, 10 samples | at most 25 ns | 12.41 ns (tt); 17.25 ns at ss_cold in the project's own row at every corner | tt | 2474 | 315.3 |
+
+A planted layout fault in the bias, its multiplier's last K unit drawn one finger short, is caught by LVS. The rows of the macro in the tables above still run on the core's layout and the other blocks' schematics.
+
+`signoff/pending`, which CI prints, is empty: every block is drawn and meets its own row. The model's window edges lie up to 9.4 MHz from the transistors' (lockrange, code 0's low edge at ss_cold), against the plan's edge budget of 1 MHz. The lockrange bench prints every edge's error in each run, and the datasheet's model section gives the method and its limits. The bank is placed so that at tt no edge lies within 11 MHz of the lock map's test frequencies.
 
 ## Use
 
