@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import tempfile
 import unittest
 
@@ -180,6 +181,58 @@ class Includes(Netlists):
         self.assertEqual(self.includes(netlist).count(f".include {ROOT}/ip/prescaler.spice"), 1)
         lines = self.includes(netlist, bench.missing_blocks(netlist))
         self.assertEqual(lines.count(f".include {ROOT}/ip/prescaler.spice"), 1)
+
+
+class StartupDeck(Netlists):
+    def corner(self, netlist):
+        return type("Corner", (), {"netlist": netlist, "header": "header.spice"})()
+
+    def test_drawn_bias(self):
+        startup = load_bench("startup")
+        netlist = self.write(MAGIC_BIAS)
+        deck = startup.deck(self.corner(netlist)).splitlines()
+        start = deck.index(".control")
+        self.assertEqual(deck[start + 1], "set bias_reference = ( " + " ".join(
+            f"@m.xbias.{name}.m{NFET}[id]" for name in ("x10", "x92", "x114", "x118")) + " )")
+        self.assertEqual(deck[start + 2], "set bias_drawn")
+        self.assertEqual(deck[1:3], [".include header.spice", f".include {netlist}"])
+
+    def test_schematic_bias(self):
+        startup = load_bench("startup")
+        netlist = os.path.join(ROOT, "ip", "bias.spice")
+        deck = startup.deck(self.corner(netlist)).splitlines()
+        start = deck.index(".control")
+        self.assertEqual(deck[start + 1], f"set bias_reference = ( @m.xbias.xm1.m{NFET}[id] )")
+        self.assertNotIn("set bias_drawn", deck)
+        self.assertEqual(deck[2], f".include {netlist}")
+
+    def test_missing_reference_fails(self):
+        startup = load_bench("startup")
+        with self.assertRaises(bench.BenchError):
+            startup.deck(self.corner(self.write(MAGIC_BIAS.replace("nref nref vssa", "nref pref vssa")
+                                                .replace("vssa nref nref", "vssa pref nref"))))
+
+
+class DeckEstimates(unittest.TestCase):
+    """Every estimate in the injection and power-down decks is zeroed by exactly one block's flag."""
+
+    def check(self, name, duts):
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            text = handle.read()
+        wires = set(re.findall(r"(?m)^(cwire_\w+) ", text))
+        control = text[text.index(".control"):]
+        zeroed = []
+        for flag, body in re.findall(r"(?ms)^  if \$\?(\w+)\n(.*?)^  end$", control):
+            names = re.findall(r"foreach wire (.*)", body)
+            suffixes = names[0].split() if names else re.findall(r"alter cwire_\{\$dut\}_(\w+) = 0", body)
+            zeroed += [f"cwire_{dut}_{suffix}" for dut in duts for suffix in suffixes]
+        self.assertEqual(sorted(zeroed), sorted(wires))
+
+    def test_injection(self):
+        self.check("injection.sp", ("xpeak", "xshort"))
+
+    def test_powerdown(self):
+        self.check("powerdown.sp", ("xdut",))
 
 
 if __name__ == "__main__":
