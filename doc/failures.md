@@ -97,3 +97,4 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The searches read a ringing lock as a slip near a low edge.** The search runs judged two 20 ns windows from 10 ns after the step from the window's centre. Near a low edge the phase rings for 20 to 30 ns after that step, so points that lock read unlocked. Against 200 ns runs of the same deck (a scratch bench at commit 7f60dff), 14 of 53 points near the edges of codes 0, 5, 8, 9 and 15 at tt read unlocked at 74 ns and locked at 224 ns. That is why codes 0 and 8 seemed to fail at the model's low edges (4.8130 and 4.1286 GHz) and lock 9 to 11 MHz further in; with 200 ns they lock at 4.8138 and 4.1296 GHz. The searches about a model's edge now run to 94 ns, with windows from 30 ns after the step, which gave the 224 ns verdict at 52 of the 53 points (the other lies 0.5 MHz inside code 0's low edge).
 - **The model's edges still miss the 1 MHz budget.** With the method above, the edges at tt lie from 5.2 MHz outside to 5.0 MHz inside the searched ones (Every code against its search). Three other ways to the edges were tried on the 200 ns runs and the lock map's parameter runs at tt (commit 7f60dff), against edges bisected to 1 MHz in the 200 ns runs. The slipping runs' beat, put into Adler's relation through the fitted shape, gave high edges 0.2 to 5.6 MHz inside, within 1 MHz only from runs under 1 MHz past the edge (and code 0's from 8 MHz past), and low edges 7 to 18 MHz inside, because just past a low edge the tank beats at 67 to 111 MHz. A first-order phase equation fitted to each near-edge step's trajectory, with one side's strength free, could not reproduce the steps at all: the tank frequency lags the relation by about 1.2 ns (mid-window increments fall by 0.69 a cycle), and a slow mode of about 50 ns remains near every high edge (a late decay rate of 16 to 30 per us from 0.3 to 3 MHz inside). Steps of 10 and 15 ns from +3.6% and -4.0% out (scratch runs of codes 0, 5, 8, 9 and 15 at tt, commit b0e2dde) moved the high edges by up to 2.2 MHz either way and the low edges by up to 13 MHz further out, because longer low steps lock where a step from the centre does not. The high edges' bias is the same sign for every code (1.9 to 5.0 MHz inside but code 2), which points at the tank's lag at the bottleneck, but no correction for it was found that does not rest on the searches themselves.
 - **Code 6's high edge came to rest 3 MHz below 4.8 GHz at tt.** With the coils' capacitance in the tank and the bank re-centred for the load range, the CI run of commit e6045be missed the lock map by one bit. The model put code 6's high edge at 4.797 GHz, its last converging step, while the transistors lock at 4.800 GHz and not at 4.806 GHz (200 ns after a step from the window's centre, a scratch run at tt). The model's edges lay 1.8 to 7.1 MHz from the searched ones at tt (lockrange in the same run), so an edge that close to a test frequency leaves the map's bit to that error. The fixed MIMs were cut by a further 15 fF a side (14.75 um squares), which moved every edge at tt by 20 to 30 MHz, and the nearest now lies 11 MHz from a test frequency (code 9's low edge, 4.211 GHz). The lock map then matched in all 48 bits (`signoff sim signoff/halver.toml lockmap --corner tt`, commit bfde37e).
+- **With every block extracted, code 6's high edge came back to 4.8 GHz.** Commit 1b5d932 put every drawn block's merged netlist into the macro's configuration (probes found by their terminals, the start-up deck run from a command bench, the estimates zeroed for drawn blocks). Its clean-clone CI passed 22 of 23 rows and every other configuration in 18.4 minutes and 125.2 CPU minutes, but missed the lock map by one bit: the extracted prescaler and buffer load the tank differently, the model put code 6's high edge at 4.800 GHz, and the transistors locked there. The nearest edges then lay 0 and 1 MHz from a test frequency (code 6's high edge, code 5's low edge at 4.499 GHz). The change was reverted, so the macro's configuration again simulates the core's layout with the other blocks' schematics. Placing the bank once more would only hold until the next change of load, so the lasting fix is the model's edge accuracy (the plan's 1 MHz).
