@@ -72,7 +72,7 @@ Stretch rows and the project's own rows and goals:
 
 Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 116.8 CPU minutes (user plus sys, with an empty HOME) and 16.8 minutes on 8 cores, and 55.9 minutes (107.9 CPU minutes) pinned to two cores with HALVER_JOBS=2, with the same figures.
 
-Each drawn block is signed off alone in a configuration of its own, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match and its locked row, around its extracted layout with the other blocks on their schematics. From the CI run of commit b225c6c, where all seven configurations ended SIGNOFF PASS:
+Each drawn block is signed off alone in a configuration of its own, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match and its locked row, around its extracted layout with the other blocks on their schematics. From the CI run of commit 71c077b, where all seven configurations ended SIGNOFF PASS in 17.1 minutes and 110.5 CPU minutes on all eight cores of an idle machine (the same figures as at commit b225c6c):
 
 | block | row | limit | figure | corner | area (um2) | wiring (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
