@@ -694,7 +694,7 @@ The windows and the wake-up below are drawn by `python3 doc/plots.py` from the C
 
 ## Run time
 
-The CI run of commit 2cc43fb, on a clean clone with an empty HOME and all eight cores of an otherwise idle machine, took 16.8 minutes and 116.8 CPU minutes (user plus sys of `.ci/run`), against the 190 that CI is given. Pinned to two cores (`taskset -c 0,1` with HALVER_JOBS=2, a clean clone with an empty HOME), the same commit took 55.9 minutes and 107.9 CPU minutes, against 100 minutes, with other work on the six other cores throughout (`make ripple`, two lock benches on Magic's netlist, `make wake`, and the drawing and sign-off of four more blocks), and gave the same figures. A clean clone of commit b225c6c, which adds the five other drawn blocks' own configurations (their DRC, LVS, extraction and rows), ended SIGNOFF PASS on all seven configurations in 20.0 minutes and 114.1 CPU minutes on all eight cores, with other lock benches running beside it on two of them, and one of commit 71c077b, which adds the bias's planted layout fault, in 17.1 minutes and 110.5 CPU minutes on an idle machine. Neither was timed pinned to two cores; by its CPU time the second would take about 57 minutes there. A clean clone of commit bfde37e, which differs only in the code-change case, took 106.4 CPU minutes and 14.5 minutes on all eight cores, so the same work costs 10% more from one run to the next. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
+The CI run of commit 2cc43fb, on a clean clone with an empty HOME and all eight cores of an otherwise idle machine, took 16.8 minutes and 116.8 CPU minutes (user plus sys of `.ci/run`), against the 190 that CI is given. Pinned to two cores (`taskset -c 0,1` with HALVER_JOBS=2, a clean clone with an empty HOME), the same commit took 55.9 minutes and 107.9 CPU minutes, against 100 minutes, with other work on the six other cores throughout (`make ripple`, two lock benches on Magic's netlist, `make wake`, and the drawing and sign-off of four more blocks), and gave the same figures. A clean clone of commit b225c6c, which adds the five other drawn blocks' own configurations (their DRC, LVS, extraction and rows), ended SIGNOFF PASS on all seven configurations in 20.0 minutes and 114.1 CPU minutes on all eight cores, with other lock benches running beside it on two of them, and one of commit 71c077b, which adds the bias's planted layout fault, in 17.1 minutes and 110.5 CPU minutes on an idle machine. Neither was timed pinned to two cores; from its CPU time we estimate about 57 minutes there for the second, not measured. A clean clone of commit bfde37e, which differs only in the code-change case, took 106.4 CPU minutes and 14.5 minutes on all eight cores, so the same work costs 10% more from one run to the next. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
 
 | bench | corners | runs |
 | --- | --- | --- |
