@@ -1,5 +1,5 @@
-from primitives import (BAR, BAR_GAP, Drawing, column_span, gate_contact, gate_x, mos, poly_resistor, region_x,
-                        resistor_implants, strip_length, tap_strip, write)
+from primitives import (BAR, BAR_GAP, Drawing, column_span, gate_contact, gate_pad, gate_x, mos, poly_resistor,
+                        region_x, resistor_implants, strip_length, tap_strip, write)
 
 # FLOOR PLAN
 # From the top: the pull-downs on the lines, the line tracks, the line row, the vdda rail, the
@@ -96,17 +96,6 @@ def stub(d, x, y_from, net, via=True):
 def track(d, net, x1, x2):
     y = channel_y(net)
     d.rect("met3", x1 - 0.3, y - CHANNEL_HALF, x2 + 0.3, y + CHANNEL_HALF)
-
-
-def pad(d, x, y, gx, length):
-    """A gate contact at x on a bar at y, the bar reaching the gate at gx."""
-    d.rect("poly", min(gx, x - 0.185), y, max(gx + length, x + 0.185), y + BAR)
-    d.rect("licon", x - 0.085, y + 0.1, x + 0.085, y + 0.27)
-    d.rect("npc", x - 0.185, y, x + 0.185, y + BAR)
-    d.rect("li", x - 0.165, y, x + 0.165, y + BAR)
-    d.rect("mcon", x - 0.085, y + 0.1, x + 0.085, y + 0.27)
-    d.rect("met1", x - 0.145, y, x + 0.145, y + BAR)
-    return y + BAR / 2
 
 
 def implant(d, kind, x1, x2, y0, width):
@@ -368,7 +357,7 @@ def single(d, kind, x0, width, length, pad_x, source, source_net, drain_net, gat
                                raised={source} if source_net == "vssa" else (), raise_to=rail, length=length)
         end = span[1] - 0.165
     gx = gate_x(x0, 0, length)
-    stub(d, pad_x, pad(d, pad_x, bar, gx, length), gate_net)
+    stub(d, pad_x, gate_pad(d, pad_x, bar, gx, length), gate_net)
     for region, net in ((source, source_net), (1 - source, drain_net)):
         on_rail = (kind, net) in (("p", "vdda"), ("n", "vssa"))
         if net is not None and not on_rail:

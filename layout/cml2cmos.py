@@ -1,5 +1,5 @@
-from primitives import (BAR, BAR_GAP, Drawing, column_span, gate_contact, gate_x, mos, strip_length, tap_strip,
-                        write)
+from primitives import (BAR, BAR_GAP, Drawing, column_span, gate_contact, gate_pad, gate_x, mos, strip_length,
+                        tap_strip, write)
 
 # FLOOR PLAN
 # Three rows: the nfets (tail mirror, inverters, pd switches) over the vssa rail, the input pair,
@@ -49,17 +49,6 @@ def band_vias(d, cx, span, band):
 
 def band(y0, rows, name):
     return y0 + rows[name][0], y0 + rows[name][1]
-
-
-def pad(d, x, y, gx, length=0.15):
-    """A gate contact at x on a bar at y, the bar reaching the gate at gx."""
-    d.rect("poly", min(gx, x - 0.185), y, max(gx + length, x + 0.185), y + BAR)
-    d.rect("licon", x - 0.085, y + 0.1, x + 0.085, y + 0.27)
-    d.rect("npc", x - 0.185, y, x + 0.185, y + BAR)
-    d.rect("li", x - 0.165, y, x + 0.165, y + BAR)
-    d.rect("mcon", x - 0.085, y + 0.1, x + 0.085, y + 0.27)
-    d.rect("met1", x - 0.145, y, x + 0.145, y + BAR)
-    return y + BAR / 2
 
 
 def vertical(d, x, y1, y2):
@@ -188,7 +177,7 @@ def inverter(d, x0, n_width, p_width):
         options = {"top_bar": N_BAR} if kind == "n" else {"bottom_bar": P_BAR}
         centres, span, _ = mos(d, kind, x0, y0, width, ["t" if kind == "n" else "b"], raised={0}, raise_to=rail,
                                **options)
-        gate = pad(d, x0 - 0.16, N_BAR if kind == "n" else P_BAR, gate_x(x0, 0))
+        gate = gate_pad(d, x0 - 0.16, N_BAR if kind == "n" else P_BAR, gate_x(x0, 0))
         via1(d, x0 - 0.16, gate)
         end = span[1] - 0.165 if kind == "n" else span[0] + 0.165
         via1(d, centres[1], end)

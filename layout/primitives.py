@@ -203,6 +203,17 @@ def gate_contact(d, x1, x2, y, metal=True):
         d.rect("met1", x1, y, x2, y + BAR)
 
 
+def gate_pad(d, x, y, gx, length=GATE):
+    """A single gate contact at x on a bar at y, the bar reaching the gate at gx; returns the pad's middle."""
+    d.rect("poly", min(gx, x - 0.185), y, max(gx + length, x + 0.185), y + BAR)
+    d.rect("licon", x - 0.085, y + 0.1, x + 0.085, y + 0.27)
+    d.rect("npc", x - 0.185, y, x + 0.185, y + BAR)
+    d.rect("li", x - 0.165, y, x + 0.165, y + BAR)
+    d.rect("mcon", x - 0.085, y + 0.1, x + 0.085, y + 0.27)
+    d.rect("met1", x - 0.145, y, x + 0.145, y + BAR)
+    return y + BAR / 2
+
+
 def tap_strip(d, x1, x2, yc, kind="p"):
     """Substrate tap row (kind "p") or n-well tap row (kind "n", with its well), contacted to a met1 strip."""
     y1, y2 = yc - 0.21, yc + 0.21
