@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from halver import bench, measure  # noqa: E402
+from halver import bench, measure, model  # noqa: E402
 
 F_IN = 4.8e9
 TSTOP = 70e-9
@@ -36,7 +36,7 @@ def body(corner):
 
     # the code nearest half the input on the tuning line with the largest load, as the lock bench picks it
     ends = bench.free_ends(corner, densities, seed=corner.seed * 100, load=load, name="free_heavy")
-    tuning = bench.fit_tuning(list(ends), [frequency for frequency, _, _ in ends.values()])
+    tuning = model.tuning_line(ends)
     code = bench.pick_code(tuning, F_IN)
     bench.figure("heavy_free_ghz_code0", ends[0][0] / 1e9)
     bench.figure("code_4g8", code)

@@ -161,8 +161,7 @@ def range_cases(corner, densities, cases):
 
 
 def heavy_tuning(corner, densities, load):
-    ends = bench.free_ends(corner, densities, seed=corner.seed * 100, load=load, name="free_heavy")
-    return bench.fit_tuning(list(ends), [frequency for frequency, _, _ in ends.values()])
+    return model.tuning_line(bench.free_ends(corner, densities, seed=corner.seed * 100, load=load, name="free_heavy"))
 
 
 def range_figures(results):
