@@ -15,8 +15,8 @@ xshort clk_p clk_n pd c0 c0 c0 c3 short_p short_n short_div vdda 0 halver peak=0
 vdd vdda 0 {vdd}
 
 * ESTIMATED WIRE LOADS
-* The buffer, the support, the prescaler, the bias and the converter run on their schematics here,
-* which hold no wiring.
+* The schematics of the buffer, the support, the prescaler, the bias and the converter hold no
+* wiring, so these stand in for it.
 cwire_xpeak_inj_in xpeak.inj_in 0 15f
 cwire_xpeak_buf_out_n xpeak.xinbuf.out_n 0 15f
 cwire_xpeak_buf_pre_p xpeak.xinbuf.pre_p 0 5f
@@ -76,6 +76,35 @@ vc3 c3 0 {vdd}
 
 .ac lin 3 4.2e9 4.8e9
 .control
+* DRAWN BLOCKS
+* A drawn block carries its own wiring, so the estimates of each block whose flag the
+* configuration sets are zeroed.
+foreach dut xpeak xshort
+  if $?inbuf_drawn
+    foreach wire inj_in buf_out_n buf_pre_p buf_pre_n buf_g_p buf_g_n
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+  if $?support_drawn
+    alter cwire_{$dut}_inj_g = 0
+  end
+  if $?prescaler_drawn
+    foreach wire pre_in_p pre_in_n pre_ck_p pre_ck_n pre_s1m_p pre_s1m_n pre_s1_p pre_s1_n
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+  if $?bias_drawn
+    foreach wire bias_pref bias_nref bias_pmirror
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+  if $?converter_drawn
+    foreach wire c2c_amp c2c_out
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+end
+
 run
 let omega = 2 * pi * frequency
 let ipeak_series = (v(xpeak.xcoils.peak_mid) - v(xpeak.cs)) / @r.xpeak.xcoils.rpeak[resistance]

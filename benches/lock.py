@@ -11,18 +11,19 @@ LOCK_TSTOP = 70e-9
 STRESS_TSTOP = 60e-9
 WINDOW = 20e-9
 
-DEVICE = "msky130_fd_pr__nfet_01v8"
+# Each bias line's diode at its block: drain and gate on the line, source on vssa
 LINES = {
-    "ib_inbuf": f"@m.xdut.xinbuf.xmdio.{DEVICE}[id]",
-    "vbias_inj": f"@m.xdut.xsupport.xmrep.{DEVICE}[id]",
-    "ib_pre1": f"@m.xdut.xpre.xdb1.{DEVICE}[id]",
-    "ib_pre2": f"@m.xdut.xpre.xdb2.{DEVICE}[id]",
-    "ib_pre3": f"@m.xdut.xpre.xdb3.{DEVICE}[id]",
-    "ib_pre4": f"@m.xdut.xpre.xdb4.{DEVICE}[id]",
-    "ib_c2c": f"@m.xdut.xc2c.xdb.{DEVICE}[id]",
+    "ib_inbuf": "inbuf",
+    "vbias_inj": "ilfd_support",
+    "ib_pre1": "prescaler",
+    "ib_pre2": "prescaler",
+    "ib_pre3": "prescaler",
+    "ib_pre4": "prescaler",
+    "ib_c2c": "cml2cmos",
 }
 
-# drain, gate, source of every device that the 1.95 V stress goal covers
+# drain, gate, source of every device that the 1.95 V stress goal covers. A pair (block, net)
+# is a net inside a block, as its schematic names it.
 STRESSED = {
     "pair_p": ("out_p", "out_n", "xdut.cs"),
     "pair_n": ("out_n", "out_p", "xdut.cs"),
@@ -30,17 +31,42 @@ STRESSED = {
 }
 for _bit in range(4):
     _gate = f"xdut.cg{_bit}"
-    STRESSED[f"bank{_bit}"] = (f"xdut.xcore.b{_bit}p", _gate, f"xdut.xcore.b{_bit}n")
-    STRESSED[f"bank{_bit}_down_p"] = (f"xdut.xcore.b{_bit}p", _gate, "0")
-    STRESSED[f"bank{_bit}_down_n"] = (f"xdut.xcore.b{_bit}n", _gate, "0")
+    _plus, _minus = ("ilfd_core", f"b{_bit}p"), ("ilfd_core", f"b{_bit}n")
+    STRESSED[f"bank{_bit}"] = (_plus, _gate, _minus)
+    STRESSED[f"bank{_bit}_down_p"] = (_plus, _gate, "0")
+    STRESSED[f"bank{_bit}_down_n"] = (_minus, _gate, "0")
 for _latch, (_gate1, _gate2) in {"xl1m": ("ck1_p", "ck1_n"), "xl1s": ("ck1_n", "ck1_p")}.items():
-    STRESSED[f"clock_{_latch}_1"] = (f"xdut.xpre.{_latch}.track", f"xdut.xpre.{_gate1}", f"xdut.xpre.{_latch}.cs")
-    STRESSED[f"clock_{_latch}_2"] = (f"xdut.xpre.{_latch}.hold", f"xdut.xpre.{_gate2}", f"xdut.xpre.{_latch}.cs")
+    _tail = ("prescaler", f"{_latch}.cs")
+    STRESSED[f"clock_{_latch}_1"] = (("prescaler", f"{_latch}.track"), ("prescaler", _gate1), _tail)
+    STRESSED[f"clock_{_latch}_2"] = (("prescaler", f"{_latch}.hold"), ("prescaler", _gate2), _tail)
+CK1 = [("prescaler", "ck1_p"), ("prescaler", "ck1_n")]
 
-STRESS_NODES = sorted({node for nodes in STRESSED.values() for node in nodes if node != "0"})
-VECTORS = ([f"v({node})" for node in STRESS_NODES]
-           + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", "i(vdd)", bench.COIL_CURRENT]
-           + list(LINES.values()))
+
+def net_name(netlist, net):
+    return bench.block_net(netlist, *net) if isinstance(net, tuple) else net
+
+
+def stressed(netlist):
+    """STRESSED with every block's net under the name that the netlist gives it."""
+    return {device: tuple(net_name(netlist, net) for net in nets) for device, nets in STRESSED.items()}
+
+
+def line_probes(netlist):
+    """{line: [vector, ...]} of each line diode's drain current."""
+    return {line: bench.current_probes(netlist, block, line, line, "vssa") for line, block in LINES.items()}
+
+
+class Probes:
+    """The names of every vector that a lock case reads, from the netlist that is simulated."""
+
+    def __init__(self, netlist):
+        self.stressed = stressed(netlist)
+        self.ck1 = [f"v({net_name(netlist, net)})" for net in CK1]
+        self.lines = line_probes(netlist)
+        nodes = sorted({node for nodes in self.stressed.values() for node in nodes if node != "0"})
+        self.nodes = [f"v({node})" for node in nodes]
+        self.vectors = (self.nodes + self.ck1 + ["v(div_clk)", "i(vdd)", bench.COIL_CURRENT]
+                        + [vector for probes in self.lines.values() for vector in probes])
 
 
 def node(data, name):
@@ -49,11 +75,11 @@ def node(data, name):
     return data[f"v({name})"]
 
 
-def stress(data, t_from):
-    """Largest |Vgd|, |Vgs| or |Vds| of the stressed devices after t_from: (name, volts)."""
+def stress(data, t_from, devices):
+    """Largest |Vgd|, |Vgs| or |Vds| of the devices {name: (drain, gate, source)} after t_from: (name, volts)."""
     keep = data["time"] >= t_from
     named = {}
-    for device, (drain, gate, source) in STRESSED.items():
+    for device, (drain, gate, source) in devices.items():
         d, g, s = (node(data, name)[keep] for name in (drain, gate, source))
         named[f"{device}.vgd"] = g - d
         named[f"{device}.vgs"] = g - s
@@ -70,16 +96,17 @@ def nearest_codes(frequencies, f_in, count=2):
 def lock_case(corner, densities, label, f_in, code, seed, tstop, pins=None):
     """One lock run from pd release; pins go to bench.lock_run (vppd, load, code_steps)."""
     folder = os.path.join(corner.folder, label)
+    probes = Probes(corner.netlist)
     vdsat = bench.device_probe(corner.netlist, "ilfd_core", "inj_d", "inj_g", "vdsat")
     data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=tstop,
-                          seed=seed, vectors=VECTORS + [vdsat], **(pins or {}))
+                          seed=seed, vectors=probes.vectors + [vdsat], **(pins or {}))
     time = data["time"]
-    result = {"code": code, "stress": stress(data, bench.PD_RELEASE), "edges": bench.tank_edges(data)}
+    result = {"code": code, "stress": stress(data, bench.PD_RELEASE, probes.stressed),
+              "edges": bench.tank_edges(data)}
     lock = bench.judge(data, f_in, tstop)
     result["lock"] = lock
     result["settle"] = measure.settle_time(bench.tank_edges(data), f_in, 0.0, bench.PD_RELEASE, tstop)
-    result["swing"] = measure.swing_mv(time, data["v(xdut.xpre.ck1_p)"], data["v(xdut.xpre.ck1_n)"],
-                                       tstop - WINDOW, tstop)
+    result["swing"] = measure.swing_mv(time, *(data[vector] for vector in probes.ck1), tstop - WINDOW, tstop)
     converter = measure.crossings(time, data["v(div_clk)"], "rising", level=corner.vdd / 2)
     result["divider"] = measure.divider_check(converter, f_in, bench.PD_RELEASE, tstop, periods=2)
     result["divider_settle"] = measure.divider_settle(converter, f_in, bench.PD_RELEASE)
@@ -90,8 +117,8 @@ def lock_case(corner, densities, label, f_in, code, seed, tstop, pins=None):
     # Each line carries its blocks' switching ripple, so settling is judged on a 1 ns average,
     # which lags by 0.5 ns.
     result["lines"] = {}
-    for line, vector in LINES.items():
-        grid, average = measure.moving_average(time, data[vector], 1e-9)
+    for line, currents in probes.lines.items():
+        grid, average = measure.moving_average(time, bench.probed_current(data, currents), 1e-9)
         result["lines"][line] = measure.settle_to_final(grid, average, bench.PD_RELEASE)
     return result
 

@@ -9,19 +9,20 @@ import lock  # noqa: E402
 INPUTS = {"4g2": 4.2e9, "4g8": 4.8e9}
 LOCK_TSTOP = 70e-9
 WINDOW = 20e-9
-VECTORS = ([f"v({node})" for node in lock.STRESS_NODES]
-           + ["v(xdut.xpre.ck1_p)", "v(xdut.xpre.ck1_n)", "v(div_clk)", bench.COIL_CURRENT])
+
 
 def lock_case(corner, densities, label, f_in, code, seed):
     folder = os.path.join(corner.folder, label)
+    probes = lock.Probes(corner.netlist)
+    vectors = probes.nodes + probes.ck1 + ["v(div_clk)", bench.COIL_CURRENT]
     data = bench.lock_run(corner, densities, folder, f_in=f_in, code=code, tstop=LOCK_TSTOP,
-                          seed=seed, vectors=VECTORS)
+                          seed=seed, vectors=vectors)
     time = data["time"]
-    result = {"code": code, "stress": lock.stress(data, bench.PD_RELEASE)}
+    result = {"code": code, "stress": lock.stress(data, bench.PD_RELEASE, probes.stressed)}
     result["lock"] = bench.judge(data, f_in, LOCK_TSTOP)
     result["settle"] = measure.settle_time(bench.tank_edges(data), f_in, 0.0, bench.PD_RELEASE, LOCK_TSTOP)
-    result["swing"] = measure.swing_mv(time, data["v(xdut.xpre.ck1_p)"], data["v(xdut.xpre.ck1_n)"],
-                                       LOCK_TSTOP - WINDOW, LOCK_TSTOP)
+    result["swing"] = measure.swing_mv(time, *(data[vector] for vector in probes.ck1), LOCK_TSTOP - WINDOW,
+                                       LOCK_TSTOP)
     result["inj_dc"] = bench.tail_current(data, WINDOW)
 
     # A stopped or stuck converter is a divider failure, not a bench failure.

@@ -10,8 +10,8 @@ xdut clk_p clk_n pd c15 c15 c15 c15 out_p out_n div_clk vdda 0 halver
 vdd vdda 0 {vdd}
 
 * ESTIMATED WIRE LOADS
-* The buffer, the support, the prescaler, the bias and the converter run on their schematics here,
-* which hold no wiring.
+* The schematics of the buffer, the support, the prescaler, the bias and the converter hold no
+* wiring, so these stand in for it.
 cwire_xdut_inj_in xdut.inj_in 0 15f
 cwire_xdut_buf_out_n xdut.xinbuf.out_n 0 15f
 cwire_xdut_buf_pre_p xdut.xinbuf.pre_p 0 5f
@@ -65,6 +65,35 @@ inoise_s4 xdut.pre_p xdut.pre_n dc 0 trrandom(2 10p 0 4.0u 0)
 
 .tran 10p 50n 0 10p
 .control
+* DRAWN BLOCKS
+* A drawn block carries its own wiring, so the estimates of each block whose flag the
+* configuration sets are zeroed.
+foreach dut xdut
+  if $?inbuf_drawn
+    foreach wire inj_in buf_out_n buf_pre_p buf_pre_n buf_g_p buf_g_n
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+  if $?support_drawn
+    alter cwire_{$dut}_inj_g = 0
+  end
+  if $?prescaler_drawn
+    foreach wire pre_in_p pre_in_n pre_ck_p pre_ck_n pre_s1m_p pre_s1m_n pre_s1_p pre_s1_n
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+  if $?bias_drawn
+    foreach wire bias_pref bias_nref bias_pmirror
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+  if $?converter_drawn
+    foreach wire c2c_amp c2c_out
+      alter cwire_{$dut}_{$wire} = 0
+    end
+  end
+end
+
 save i(vdd) v(div_clk)
 run
 let idd = -i(vdd)

@@ -52,21 +52,28 @@ cwire_pre4 ib_pre4 0 20f
 cwire_c2c ib_c2c 0 20f
 
 * SCHEMATIC WIRING, ESTIMATED
-* The drawn bias carries its own, and its configuration sets bias_drawn, which zeroes these.
+* The drawn bias carries its own, and bias_drawn (set by its configuration or by
+* benches/startup.py) zeroes these.
 cwire_bias_pref xbias.pref 0 5f
 cwire_bias_nref xbias.nref 0 5f
 cwire_bias_pmirror xbias.pmirror 0 20f
 
 .control
 set num_threads=1
-* The drawn bias is renumbered, so XM1's current is probed on the schematic alone.
+* The drawn bias is renumbered, so its reference device is probed only where bias_reference lists
+* the vectors whose sum is its current (benches/startup.py finds them by their terminals). On the
+* schematic it is XM1.
 if $?bias_drawn
   alter cwire_bias_pref = 0
   alter cwire_bias_nref = 0
   alter cwire_bias_pmirror = 0
-  save i(vsup)
 else
-  save i(vsup) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+  set bias_reference = ( @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] )
+end
+if $?bias_reference
+  save i(vsup) $bias_reference
+else
+  save i(vsup)
 end
 save @m.xrx_inbuf.msky130_fd_pr__nfet_01v8[id] @m.xrx_inj.msky130_fd_pr__nfet_01v8[id]
 + @m.xrx_pre1.msky130_fd_pr__nfet_01v8[id] @m.xrx_pre2.msky130_fd_pr__nfet_01v8[id]
@@ -81,9 +88,11 @@ tran 10p 13.5u 0 1n
 let idd = -i(vsup)
 
 * REFERENCE AFTER THE RAMP AND AFTER WAKE-UP, AND ITS TIME TO 98 PERCENT AFTER PD FALLS
-if $?bias_drawn
-else
-  let iref = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+if $?bias_reference
+  let iref = 0 * idd
+  foreach vector $bias_reference
+    let iref = iref + $vector
+  end
   let ramp_a = -1
   meas tran ramp_a find iref at=11u
   if ramp_a > -1

@@ -177,8 +177,20 @@ BLOCK_FILES = {
     "ilfd_core": "ip/ilfd_core.spice",
     "ilfd_support": "ip/ilfd_support.spice",
     "coils": "ip/coils.spice",
+    "prescaler": "ip/prescaler.spice",
     "cml_latch": "ip/cml_latch.spice",
     "cml2cmos": "ip/cml2cmos.spice",
+}
+
+# Each leaf block's instance in ip/halver.spice, as dut_lines places the macro
+INSTANCES = {
+    "bias": "xdut.xbias",
+    "inbuf": "xdut.xinbuf",
+    "ilfd_core": "xdut.xcore",
+    "ilfd_support": "xdut.xsupport",
+    "coils": "xdut.xcoils",
+    "prescaler": "xdut.xpre",
+    "cml2cmos": "xdut.xc2c",
 }
 
 
@@ -235,6 +247,15 @@ def defined(netlist):
 def missing_blocks(netlist):
     """Schematic files of the leaf blocks that the netlist does not define, for corner.includes."""
     return [path for name, path in BLOCK_FILES.items() if name not in defined(netlist)]
+
+
+def block_includes(corner):
+    """The block files that a bench includes: its own, and the prescaler's schematic where neither
+    they nor the netlist define the prescaler."""
+    paths = list(corner.includes)
+    if "prescaler" not in defined(corner.netlist) and BLOCK_FILES["prescaler"] not in paths:
+        paths.append(BLOCK_FILES["prescaler"])
+    return paths
 
 
 def stepped_clock(steps, amplitude, tstop):
@@ -296,8 +317,7 @@ def dut_lines(corner, *, f_in, code, vppd=INPUT_VPPD, load=LANE_LOAD, ripple=Non
     lines = [
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *[f".include {ROOT}/{path}" for path in corner.includes],
-        f".include {ROOT}/ip/prescaler.spice",
+        *[f".include {ROOT}/{path}" for path in block_includes(corner)],
         f".include {ROOT}/ip/halver.spice",
         f".include {ROOT}/benches/lane_load.spice",
         f".include {ROOT}/benches/logic_load.spice",
@@ -593,15 +613,81 @@ def tail_current(data, window=10e-9):
     return -float(np.mean(data[COIL_CURRENT][keep]))
 
 
-def device_probe(netlist, subckt, drain, gate, parameter):
-    """ngspice vector of a MOS parameter, for the device of subckt with this drain and gate.
+# PROBES
+# Extraction flattens a block and renames its devices, so every probe inside a block is found
+# from the netlist that is simulated: by a device's terminals, or by a net's name as extraction
+# writes it (xl1m.track becomes xl1m_track).
 
-    Extraction renames devices, so the name is read from the netlist that is simulated.
-    """
-    for tokens in subckt_elements(netlist, subckt):
+def block_file(netlist, subckt):
+    """The file that defines subckt for a bench: the netlist, or else the block's schematic, which
+    the bench then includes itself."""
+    if subckt in defined(netlist):
+        return netlist
+    if subckt not in BLOCK_FILES:
+        raise BenchError(f"{netlist} does not define {subckt}, and it has no schematic")
+    return os.path.join(ROOT, BLOCK_FILES[subckt])
+
+
+def mos_devices(netlist, subckt, drain, gate, source):
+    """[(name, model)] of the MOS devices of subckt with these terminals, drain and source either way
+    round: Magic writes a device a finger, some of them swapped, and the merged netlist one device
+    with m copies."""
+    found = []
+    for tokens in subckt_elements(block_file(netlist, subckt), subckt):
+        if tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[2] == gate \
+                and sorted((tokens[1], tokens[3])) == sorted((drain, source)):
+            found.append((tokens[0].lower(), tokens[5].lower()))
+    if not found:
+        raise BenchError(f"no device of {subckt} in {block_file(netlist, subckt)} has drain {drain}, "
+                         f"gate {gate} and source {source}")
+    return found
+
+
+# ngspice's [id] of a device with m copies is the whole device's current, and a device written with
+# drain and source swapped gives it in the same sense, so the fingers' currents add.
+def current_probes(netlist, subckt, drain, gate, source, instance=None):
+    """Vectors whose sum is one device's drain current, in the block's instance (by default its
+    place in the macro)."""
+    return [f"@m.{instance or INSTANCES[subckt]}.{name}.m{model}[id]"
+            for name, model in mos_devices(netlist, subckt, drain, gate, source)]
+
+
+def probed_current(data, probes):
+    return sum(data[vector] for vector in probes)
+
+
+def device_probe(netlist, subckt, drain, gate, parameter):
+    """ngspice vector of a MOS parameter, for the device of subckt with this drain and gate."""
+    for tokens in subckt_elements(block_file(netlist, subckt), subckt):
         if tokens[0].lower().startswith("x") and len(tokens) > 5 and tokens[1:3] == [drain, gate]:
-            return f"@m.xdut.xcore.{tokens[0].lower()}.m{tokens[5].lower()}[{parameter}]"
-    raise BenchError(f"no device of {subckt} in {netlist} has drain {drain} and gate {gate}")
+            return f"@m.{INSTANCES[subckt]}.{tokens[0].lower()}.m{tokens[5].lower()}[{parameter}]"
+    raise BenchError(f"no device of {subckt} in {block_file(netlist, subckt)} has drain {drain} and gate {gate}")
+
+
+def block_net(netlist, subckt, net):
+    """ngspice name of a net inside a block, given as its schematic names it (xl1m.track).
+
+    An instance that the block still holds keeps the hierarchical name; once extracted, the net
+    must be on one of the block's elements under its flat name.
+    """
+    source = block_file(netlist, subckt)
+    elements = list(subckt_elements(source, subckt))
+    instance = net.split(".")[0].lower() if "." in net else None
+    if instance and any(tokens[0].lower() == instance for tokens in elements):
+        return f"{INSTANCES[subckt]}.{net}"
+    flat = net.replace(".", "_")
+    if any(flat in tokens[1:] for tokens in elements) or flat in subckt_ports(source, subckt):
+        return f"{INSTANCES[subckt]}.{flat}"
+    raise BenchError(f"{subckt} in {source} has no net {flat}")
+
+
+def subckt_ports(netlist, subckt):
+    with open(netlist) as handle:
+        for line in handle:
+            tokens = line.split()
+            if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1] == subckt:
+                return [token for token in tokens[2:] if "=" not in token]
+    return []
 
 
 # LOCK WINDOWS

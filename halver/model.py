@@ -141,7 +141,11 @@ OFFSETS = (0.010, 0.020, 0.026, 0.031, 0.036, 0.041, 0.046, 0.051, 0.056,
 RELOCK = 1 + next(index for index, offset in enumerate(OFFSETS) if offset < 0)
 SWING_RISE = 0.9  # of the locked swing, for the build-up time
 
-REPLICA = "@m.xdut.xsupport.xmrep.msky130_fd_pr__nfet_01v8[id]"
+
+def replica_probes(netlist):
+    """Vectors whose sum is the drain current of M_inj's replica, the diode on vbias_inj in the support block."""
+    return bench.current_probes(netlist, "ilfd_support", "vbias_inj", "vbias_inj", "vssa")
+
 
 Bracket = namedtuple("Bracket", "inside outside")  # input frequencies (Hz); outside None when every step held
 
@@ -212,15 +216,16 @@ def fit_steps(tracks):
 def code_run(corner, densities, folder, code, f_free, seed):
     """The parameter run of one code: Code, with its steps and brackets."""
     steps, tstop = step_plan(2 * f_free)
+    replica = replica_probes(corner.netlist)
     data = bench.lock_run(corner, densities, folder, f_in=steps[0][1], code=code, tstop=tstop,
-                          seed=seed, steps=steps, vectors=[REPLICA])
+                          seed=seed, steps=steps, vectors=replica)
     tracks = measure.step_tracks(bench.tank_edges(data), steps, tstop)
     fit, brackets = fit_steps(tracks)
 
     time = data["time"]
     first_end = steps[1][0]
     swing = measure.swing_mv(time, data["v(out_p)"], data["v(out_n)"], first_end - 4e-9, first_end)
-    grid, average = measure.moving_average(time, data[REPLICA], 1e-9)
+    grid, average = measure.moving_average(time, bench.probed_current(data, replica), 1e-9)
     early = grid < first_end
     bias = measure.settle_to_final(grid[early], average[early], bench.PD_RELEASE)
     if bias is None:

@@ -220,25 +220,32 @@ class Windows(unittest.TestCase):
 class Stress(unittest.TestCase):
     def setUp(self):
         self.lock = load_lock_bench()
+        self.probes = self.lock.Probes(os.path.join(ROOT, "ip", "ilfd_core.spice"))
         time = np.linspace(0, 10e-9, 101)
         self.data = {"time": time}
-        for name in self.lock.STRESS_NODES:
-            self.data[f"v({name})"] = np.full_like(time, 1.0)
+        for name in self.probes.nodes:
+            self.data[name] = np.full_like(time, 1.0)
 
     def test_gate_drain_sign(self):
         # the off pair device: gate low, drain high
         self.data["v(out_n)"][50] = 0.2
         self.data["v(out_p)"][50] = 2.3
-        name, value = self.lock.stress(self.data, 0.0)
+        name, value = self.lock.stress(self.data, 0.0, self.probes.stressed)
         self.assertAlmostEqual(value, 2.1)
         self.assertIn(name, ("pair_p.vgd", "pair_n.vgd"))
 
     def test_only_after_release(self):
         self.data["v(xdut.inj_d)"][10] = 3.0
         self.data["v(xdut.inj_d)"][60] = 2.0
-        name, value = self.lock.stress(self.data, 5e-9)
+        name, value = self.lock.stress(self.data, 5e-9, self.probes.stressed)
         self.assertEqual(name, "m_inj.vds")
         self.assertAlmostEqual(value, 2.0)
+
+    def test_stage1_clock_pair(self):
+        self.data["v(xdut.xpre.xl1m.track)"][70] = 2.9
+        name, value = self.lock.stress(self.data, 0.0, self.probes.stressed)
+        self.assertEqual(name, "clock_xl1m_1.vds")
+        self.assertAlmostEqual(value, 1.9)
 
 
 class CoreNetlist(unittest.TestCase):
@@ -263,7 +270,8 @@ class CoreNetlist(unittest.TestCase):
         self.assertTrue(bench.extracted(netlist, "ilfd_support"))
         self.assertFalse(bench.extracted(self.write(support + ".ends\n"), "ilfd_support"))
         self.assertEqual(bench.missing_blocks(netlist), ["ip/bias.spice", "ip/inbuf.spice", "ip/ilfd_core.spice",
-                                                         "ip/cml_latch.spice", "ip/cml2cmos.spice"])
+                                                         "ip/prescaler.spice", "ip/cml_latch.spice",
+                                                         "ip/cml2cmos.spice"])
 
     def test_buffer_wires_only_on_its_schematic(self):
         class Corner:
