@@ -82,6 +82,8 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **make wake stopped without matplotlib.** On a fresh clone the README's first command ran the model's runs and the lock run and then stopped in doc/plots.py, because nothing installed matplotlib and CI never imported the plotting code. `make wake` and `make unit` now install NumPy, matplotlib and KLayout's module where they are missing, with the step that .ci/run uses, and a unit test draws the wake-up plot from a known wave.
 - **CI took 121 minutes pinned to two cores with the merged netlist.** The clean clone of commit 0f355c2 on cores 0 and 1 (HALVER_JOBS=2, empty HOME) took 7282 s and 226 CPU minutes, against 100 minutes, though other runs shared the machine for about half of it. The merged netlist had cut a lock run of the whole macro by about a third, but the lock map, the lockrange searches and the model's parameter runs still took most of the time, and the start-up deck and its planted fault took about 27 CPU minutes between them. Three cuts went in, each compared on the same cases. One free-running run that steps code 0 to code 15 replaced the two runs that fit the tuning line in the lock, lockrange, lockmap and mismatch benches. In the mismatch bench (commit f1e35ce) samples 1 and 2 at ss_cold, whose tuning lines put 4.2 GHz within 1.31 and 0.80 MHz (in free-running frequency) of the midpoint between codes 6 and 7, one on each side, kept their codes and every lock figure, and their free-running frequencies moved by at most 20 kHz. The lock bench at ss_cold, tt and ff_hot then gave the same codes, lock verdicts, settle times, swings and model windows, and only the free-running figures moved (M_inj's current by up to 0.3%, swings by 1 mV), and lockrange at tt gave the same edges. The peaking search bisects brackets of 1.25% about the edges measured so far four times in place of 2.5% brackets five times, which keeps its 3.5 MHz step and saved four runs; the ratio moved from 1.571 to 1.565, within that step. The start-up deck caps its step at 1 ns in place of 0.5 ns. Over the 30 samples its currents moved by under 0.01% and every time to 98% by at most 0.07 ns, against 0.02 ns between 0.5 ns and a 0.1 ns reference in the slowest sample, and it runs in half the time. Two other start-up cuts were left out: a 2 ns cap moved one time to 98% by 0.75 ns, and a 5 ns cap with a 0.5 ns grid from just before the pd pulse moved them by up to 0.28 ns, because the state that the ramp leaves matters.
 - **The lock bench ran out of time in a whole run.** With 2 ps steps and 10 ps noise samples, the tt lock bench needed over 30 minutes beside the other benches, and signoff stopped it. A 5 ps step and 20 ps noise samples moved the final phase of a 4.5 GHz lock by 0.3 degrees, left its drift and settle time unchanged, and ran 2.3 times faster. The bench may now take an hour.
+- **The planted start-up fault stopped being caught once the bias was extracted.** The patch changed only the bias's schematic, so the extracted layout no longer matched it and the row read "not measured", which is no catch. The patch now makes the same slip in `layout/bias.py` as well (XMS2's gate on pref, with the pref track drawn west to reach it), and the fault is built with `make merged`; in a copy the rebuilt layout matched its patched schematic and startup_wake failed at every corner.
+- **The start-up deck could not name the drawn bias's reference.** Extraction renumbers XM1, and a deck inside signoff cannot look a device up, so the first start-up run on the extracted bias printed no reference figures. In the macro's configuration the start-up deck is now run by a command bench (`benches/startup.py`) that finds the reference diode by its terminals and hands its name to the unchanged deck.
 
 ## Model and test logic
 
