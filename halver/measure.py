@@ -290,6 +290,21 @@ def converging(track):
                 and increments[-3:].mean() < CONVERGED_RATIO * increments[:3].mean())
 
 
+# A fine step of the low edge walk starts close to its own lock phase, so its increments are at the
+# noise floor from the first cycle and need not die out, and near the low edge the phase rings, so
+# it may swing back. Such a step holds unless p moves on in the sense of a slip. The limit was set
+# on the fine steps of codes 0, 8 and 15 at tt against their searched edges.
+STILL_INCREMENT = 0.005  # radians a tank cycle, about 1.7 MHz of p at a 2.1 GHz tank
+
+
+def still(track, sense):
+    """True when p moves in the sense of a slip (sense +1 or -1) by less than STILL_INCREMENT a
+    cycle over the step's last three cycles."""
+    if sense not in (1, -1):
+        raise ValueError("sense must be +1 or -1")
+    return bool(sense * np.diff(track.phases)[-3:].mean() < STILL_INCREMENT)
+
+
 def settled_phase(track):
     """The phase that a converging step heads for, in [0, 2 pi).
 

@@ -157,12 +157,12 @@ def step_plan(f_first):
     return steps, LOCK_START + len(OFFSETS) * STEP_TIME
 
 
-def walk(tracks, indices):
-    """Steps of one side that converge, from the centre out to the first that does not:
+def walk(tracks, indices, holds=measure.converging):
+    """Steps of one side that hold by holds, from the centre out to the first that does not:
     ([index, ...], Bracket, index of that first step or None)."""
     held = []
     for index in indices:
-        if not measure.converging(tracks[index]):
+        if not holds(tracks[index]):
             if not held:
                 raise measure.MeasureError(f"the first step of a side, at {tracks[index].frequency:.6e} Hz, slips")
             return held, Bracket(tracks[held[-1]].frequency, tracks[index].frequency), index
@@ -193,11 +193,15 @@ def clamp(fit, brackets):
     return fit._replace(low=float(strengths[-1]), high=float(strengths[1]))
 
 
-def fit_steps(tracks):
-    """The relation of one parameter run's steps, each edge inside its bracket: (Relation, {side: Bracket})."""
+def fit_steps(tracks, low=None):
+    """The relation of one parameter run's steps, each edge inside its bracket: (Relation, {side: Bracket}).
+
+    low, when given, is the low edge walk's bracket and stands in for that of the steps."""
     # A converging step is taken at the phase that it heads for, where the tank runs at half the
     # input. Its mean over the step still lags the step before and pulls the relation inward.
     held, brackets, slip = sides(tracks)
+    if low is not None:
+        brackets[-1] = low
     tanks = [tracks[index].frequency / 2 for index in held]
     phases = [measure.settled_phase(tracks[index]) for index in held]
     frequencies = [tracks[index].frequency for index in held]
@@ -213,14 +217,59 @@ def fit_steps(tracks):
     return clamp(fit, brackets), brackets
 
 
+# LOW EDGE WALK
+# The low edge is a loss of stability short of the relation's fold: the last locked phases stop well
+# before it, so neither the relation nor a fold through those phases places it, and the relation
+# puts it 5 to 10 MHz inside at tt. A second run walks the low side from the centre through the
+# same steps as far as the last that held, holds that step once more so that its phase settles,
+# then goes on through the first run's bracket in fine steps, and the low edge is clamped into the
+# finer bracket.
+FINE_STEP = 0.0006  # of the first frequency, 2.7 MHz at 4.5 GHz
+
+
+def low_plan(f_first, bracket):
+    """Steps of the low edge walk inside the first run's low bracket: (steps, t_end)."""
+    if bracket.outside is None or not bracket.outside < bracket.inside <= f_first:
+        raise measure.MeasureError(f"the low bracket {bracket} does not lie below {f_first:.6e} Hz")
+    frequencies = [f_first * (1 + offset) for offset in OFFSETS
+                   if offset < 0 and f_first * (1 + offset) >= bracket.inside * (1 - 1e-12)]
+    fine = FINE_STEP * f_first
+    count = int(np.ceil((bracket.inside - bracket.outside) / fine - 1e-9))
+    frequencies += [bracket.inside - index * fine for index in range(count + 1)]
+    steps = [(0.0, f_first)] + [(LOCK_START + index * STEP_TIME, frequency)
+                                for index, frequency in enumerate(frequencies)]
+    return steps, LOCK_START + len(frequencies) * STEP_TIME
+
+
+# below the low edge the tank runs above half the input, so p rises as it slips
+LOW_SLIP = 1
+
+
+def fine_holds(track):
+    return measure.converging(track) or measure.still(track, LOW_SLIP)
+
+
+def low_bracket(tracks):
+    """The low edge walk's bracket: its last step that held and its first that slipped (None where
+    every step held)."""
+    return walk(tracks, range(1, len(tracks)), fine_holds)[1]
+
+
 def code_run(corner, densities, folder, code, f_free, seed):
-    """The parameter run of one code: Code, with its steps and brackets."""
+    """The parameter run and low edge walk of one code: Code, with the run's steps and the brackets."""
     steps, tstop = step_plan(2 * f_free)
     replica = replica_probes(corner.netlist)
     data = bench.lock_run(corner, densities, folder, f_in=steps[0][1], code=code, tstop=tstop,
                           seed=seed, steps=steps, vectors=replica)
     tracks = measure.step_tracks(bench.tank_edges(data), steps, tstop)
-    fit, brackets = fit_steps(tracks)
+    _, first, _ = sides(tracks)
+    low = None
+    if first[-1].outside is not None:
+        low_steps, low_stop = low_plan(steps[0][1], first[-1])
+        low_data = bench.lock_run(corner, densities, folder + "_low", f_in=low_steps[0][1], code=code,
+                                  tstop=low_stop, seed=seed, steps=low_steps)
+        low = low_bracket(measure.step_tracks(bench.tank_edges(low_data), low_steps, low_stop))
+    fit, brackets = fit_steps(tracks, low)
 
     time = data["time"]
     first_end = steps[1][0]

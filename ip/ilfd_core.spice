@@ -53,11 +53,11 @@ XRb3n b3n bk3 vssa sky130_fd_pr__res_high_po w=0.35 l=100
 
 * FIXED TANK CAPACITANCE
 * The tank coil brings 182 fF a side (its ends and twice its underpass), and 36 fF more came out
-* so that the band's ends hold over 31 to 100 fF of output load. A further 15 fF moves every
-* window edge at tt at least 8 MHz from 4.2, 4.5 and 4.8 GHz, where the lock map is taken,
-* because the model's edges lie up to 8 MHz from the transistors' at tt.
-XCfp out_p vssa sky130_fd_pr__cap_mim_m3_1 w=14.75 l=14.75
-XCfn out_n vssa sky130_fd_pr__cap_mim_m3_1 w=14.75 l=14.75
+* so that the band's ends hold over 31 to 100 fF of output load. The size sets the bank's place:
+* with the drawn blocks' loads, 15 um keeps every window edge at tt far from 4.2, 4.5 and
+* 4.8 GHz, where the lock map is taken.
+XCfp out_p vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCfn out_n vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * TANK SHUNT
 * flattens the coil's f^2 parallel resistance across the band and lowers Q for a wider window

@@ -29,7 +29,7 @@ def strap_vias(d, cx, span, band):
 
 
 # CORE
-FIXED_SIDE = 14.75
+FIXED_SIDE = 15.0
 # The bank keeps the place that it had under an 18.25 um fixed MIM, clear of M_inj's gate bar.
 BANK_TOP = MIM_TOP - 18.25 - MIM_GAP
 

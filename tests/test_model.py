@@ -278,6 +278,87 @@ class Walk(unittest.TestCase):
         self.assertEqual(model.half_windows(clamped), model.half_windows(fit))
 
 
+class LowWalk(unittest.TestCase):
+    HELD = [0.06, 0.04, 0.03, 0.02, 0.01, 0.007, 0.005, 0.003]
+    SLIP = [0.06, 0.055, 0.05, 0.045, 0.042, 0.04, 0.04, 0.041]
+
+    def track(self, frequency, increments):
+        return measure.Track(frequency, np.arange(len(increments) + 1) * 0.45e-9,
+                             np.concatenate(([0.0], np.cumsum(increments))))
+
+    def test_plan_reaches_through_the_bracket(self):
+        # inside -4.0%, outside -4.6%: five coarse steps to the inside, the inside again, then ten of 2.7 MHz
+        bracket = model.Bracket(4.5e9 * 0.96, 4.5e9 * 0.954)
+        steps, t_end = model.low_plan(4.5e9, bracket)
+        frequencies = [frequency for _, frequency in steps]
+        self.assertEqual(frequencies[0], 4.5e9)
+        self.assertAlmostEqual(frequencies[5], bracket.inside, delta=1)
+        self.assertAlmostEqual(frequencies[6], bracket.inside, delta=1)
+        self.assertEqual(len(frequencies), 17)
+        self.assertTrue(np.allclose(np.diff(frequencies[6:]), -2.7e6))
+        self.assertAlmostEqual(frequencies[-1], bracket.outside, delta=1)
+        self.assertEqual(steps[1][0], model.LOCK_START)
+        self.assertAlmostEqual(t_end, model.LOCK_START + 16 * model.STEP_TIME, delta=1e-15)
+
+    def test_plan_of_an_open_or_upside_down_bracket_fails(self):
+        for bracket in (model.Bracket(4.32e9, None), model.Bracket(4.29e9, 4.32e9), model.Bracket(4.6e9, 4.5e9)):
+            with self.assertRaises(measure.MeasureError):
+                model.low_plan(4.5e9, bracket)
+
+    def test_bracket_of_the_fine_steps(self):
+        frequencies = [4.455e9, 4.41e9, 4.32e9, 4.3173e9, 4.3146e9, 4.3119e9, 4.3092e9]
+        tracks = [self.track(4.5e9, self.HELD)]
+        tracks += [self.track(frequency, self.HELD if frequency > 4.313e9 else self.SLIP) for frequency in frequencies]
+        self.assertEqual(model.low_bracket(tracks), model.Bracket(4.3146e9, 4.3119e9))
+
+    def test_still_step_holds(self):
+        # increments at the noise floor that do not die out: held by stillness, not by convergence
+        track = self.track(4.3e9, [0.0016, 0.0014, 0.0018, 0.0015, 0.0017, 0.0016, 0.0015, 0.0016])
+        self.assertFalse(measure.converging(track))
+        self.assertTrue(measure.still(track, 1))
+        self.assertTrue(model.fine_holds(track))
+
+    def test_slow_drift_slips(self):
+        # p rising 0.006 rad a cycle, 2 MHz at a 2.1 GHz tank, slips; half of it holds
+        self.assertFalse(model.fine_holds(self.track(4.3e9, [0.006] * 8)))
+        self.assertTrue(model.fine_holds(self.track(4.3e9, [0.003] * 8)))
+
+    def test_sense_of_the_slip(self):
+        # the same drift falling is a ring swinging back on the low side, and a slip on the high side
+        falling = self.track(4.3e9, [-0.001, -0.003, -0.005, -0.007, -0.008, -0.008, -0.008, -0.008])
+        self.assertTrue(measure.still(falling, 1))
+        self.assertFalse(measure.still(falling, -1))
+        self.assertTrue(model.fine_holds(falling))
+        with self.assertRaises(ValueError):
+            measure.still(falling, 0)
+
+    def test_still_uses_the_last_cycles(self):
+        # the same increments in both orders: small at the end holds, small at the start does not
+        rising = [0.001, 0.001, 0.001, 0.002, 0.004, 0.006, 0.008, 0.010]
+        self.assertFalse(measure.still(self.track(4.3e9, rising), 1))
+        self.assertTrue(measure.still(self.track(4.3e9, rising[::-1]), 1))
+
+    def test_every_fine_step_held(self):
+        tracks = [self.track(frequency, self.HELD) for frequency in (4.5e9, 4.32e9, 4.3173e9, 4.293e9)]
+        self.assertEqual(model.low_bracket(tracks), model.Bracket(4.293e9, None))
+
+    def test_first_step_slipping_fails(self):
+        tracks = [self.track(4.5e9, self.HELD), self.track(4.455e9, self.SLIP)]
+        with self.assertRaises(measure.MeasureError):
+            model.low_bracket(tracks)
+
+    def test_fit_clamps_the_low_edge_into_the_walk(self):
+        steps, t_end = model.step_plan(4.5e9)
+        record = AdlerRecord
+        crossings = adler_crossings(steps, t_end, record.CENTER, record.OFFSET, record.SHAPE, record.LOW, record.HIGH)
+        tracks = measure.step_tracks(crossings, steps, t_end)
+        # a walk bracket 10 MHz above the relation's own edge, 4.265 GHz
+        fit, brackets = model.fit_steps(tracks, model.Bracket(4.2800e9, 4.2773e9))
+        low, _ = model.half_windows(fit)
+        self.assertAlmostEqual(2 * (fit.center - low), 4.2773e9, delta=1)
+        self.assertEqual(brackets[-1], model.Bracket(4.2800e9, 4.2773e9))
+
+
 class SwingRise(unittest.TestCase):
     def test_known_rise(self):
         time = np.arange(0, 40e-9, 5e-12)
