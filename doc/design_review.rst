@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reading and hand calculation.
 review gave R1 to R10 and the second gave S1 to S3. The review of the first landing gave T1 to
 T4. The review of the drawn core at commit 65e7198 gave N1 and U1 to U8, and the review of
 the plan's next step (operating ranges and every block drawn) gave V1 to V4. The review of commit 7f60dff
-gave M1 to M3, on the model's window edges, the searches and M_inj's source resistance. Each
+gave M1 to M3, on the model's window edges, the searches and M_inj's source resistance, and the lock map on the drawn macro gave W1. Each
 finding is kept here with the run or test that now covers it. Figures in the status column of R1
 to S3 are from the run of commit 3682b0b and those of T1 to T4 from the run of commit 0d1e57d,
 with the core extracted. N1 to M3 give their own runs.
@@ -345,7 +345,8 @@ with the core extracted. N1 to M3 give their own runs.
        row of the project's own because the locked row samples tt alone.
      - closed for each block alone: 25.54 ns at ss_cold (support, commit 7fd6afc), locked in
        13.47 ns (buffer, commit 9330296) and 17.25 ns at worst over 30 samples (bias, commit
-       5415553). The macro's own configuration does not yet simulate these blocks' layouts.
+       5415553). The macro's own configuration simulates all six drawn blocks' layouts (CI run
+       of commit 24acb1b).
    * - M1
      - high
      - The model's edges lay up to 9 MHz (code 15, 9 to 19 MHz) inside the transistors'. The fit
@@ -362,15 +363,19 @@ with the core extracted. N1 to M3 give their own runs.
        lock map's runs into tests/cases, on a synthetic first-order record with known edges
        (within 1 MHz), and on the walk, the clamp and the slowest cycle. The lock_map row at tt,
        the model_agreement row at every corner, and lockrange's and `make searches`' edge errors.
-     - open. The lock map matches in all 48 bits and the ranges agree within 2.5% (CI run of
-       commit 9c865e6). The 1 MHz budget is met by 4 of 32 edges at tt, and the rest lie up to
-       5.2 MHz off (`make searches`, commit 9c865e6), every high edge but one 1.9 to 5.0 MHz
-       inside. The low edge depends on how it is approached, and three other methods did no
-       better (Design failures, Model and test logic). The budget is the plan's, not a row, and
-       lockrange prints every edge's error in each CI run. With the coils' capacitance the low
-       edges at tt moved to 7.1 to 8.3 MHz inside, and code 6's high edge came to rest 3 MHz below
-       4.8 GHz, which cost one bit of the lock map until the fixed MIMs were cut by 15 fF a side
-       (CI runs of commits e6045be and 2cc43fb).
+     - open. On the six drawn blocks the lock map matches in all 48 bits, the edges of codes 0,
+       8 and 15 lie 1.7 to 3.0 MHz from the searched ones at tt and up to 9.3 MHz at ss_cold, and
+       the ranges agree within 4.4% (CI run of commit 24acb1b). A low edge walk in fine steps
+       places each low edge, because the relation does not. The low edge depends on how it is
+       approached, and three other methods did no better (Design failures, Model and test logic).
+       The budget is the plan's, not a row, and lockrange prints every edge's error in each CI
+       run.
+   * - W1
+     - high
+     - With every block drawn, the lock map missed code 6 at 4.8 GHz.
+     - A low edge walk; fixed MIMs 15 um.
+     - lock_map on the drawn macro.
+     - closed, 13.5 MHz margin (CI run of commit 24acb1b).
    * - M2
      - medium
      - lockrange halved a 0.45% bracket about the model's edge twice, leaving cells of about

@@ -2,9 +2,9 @@
 
 fujin-halver divides a 4.2 to 4.8 GHz differential clock by two with an injection-locked LC oscillator. The input is buffered by a resistor-loaded nfet preamplifier and a limiting pair and injected at the oscillator's tail through an 8 nH peaking coil, whose resonance with the capacitance at inj_d about doubles the injected current reaching the pair. A 4-bit binary MIM bank places the free-running frequency so that every input in the band has a code whose window covers it at every corner. A CML divide-by-16 prescaler and a CML-to-CMOS converter give div_clk at f_in/32, and a test sequencer on sky130_fd_sc_hd counts its edges against the tester's reference to map which codes lock. A real-number SystemVerilog model gives each code's window, pulled frequency, swing and wake-up time.
 
-The core (pair, M_inj, bank, fixed tank MIMs, drain trim and tank shunt) is drawn, and every figure below that involves it comes from its extracted layout, with the other blocks as schematics with junction areas and estimated wire loads. The exceptions are named where they appear: the peaking comparison stays on the core's schematic, the start-up figures come from the bias alone, the model's figures come from the model with parameters from extracted runs, and the schematic columns of the tuning table come from the core's schematic with its wiring as estimated before it was drawn.
+Every analog block but the coils is drawn (the core, its support block, the input buffer, the prescaler, the converter and the bias), and every figure of the macro below comes from the six blocks' extracted layouts, each simulated from its finger-merged netlist, with the coils as pi models and the wiring between blocks estimated from the floorplan. The exceptions are named where they appear: the peaking comparison puts the core's schematic among the five other extracted blocks, the start-up figures come from the extracted bias alone, a drawn block's own row runs its extracted layout with the other blocks on their schematics, the model's figures come from the model with parameters from runs of the extracted macro, and the schematic columns of the tuning table come from the core's schematic with its wiring as estimated before it was drawn.
 
-Unless a section names another run, figures are from the run named in the README (`.ci/run` on a clean clone of commit 9c865e6).
+Unless a section names another run, figures are from the run named in the README (`.ci/run` on a clean clone of commit 24acb1b).
 
 ## Pins
 
@@ -71,90 +71,90 @@ The peaking coil resonates at inj_d with M_inj's drain, the 5 um drain trim (53 
 
 ## Specification rows
 
-Each row at its worst corner, from the CI run of commit 2cc43fb. Lock, swing and wake-up come from the whole circuit started at pd release with the model's code, 0.6 Vppd at the input and the lane's load.
+Each row at its worst corner, from the CI run of commit 24acb1b. Lock, swing and wake-up come from the whole circuit started at pd release with the model's code, 0.6 Vppd at the input and the lane's load. "Six extracted" means that the core, the support block, the buffer, the prescaler, the converter and the bias are all simulated from their layouts.
 
 | row | limit | worst | corner | from |
 | --- | --- | --- | --- | --- |
-| lock at 4.2, 4.5 and 4.8 GHz, model's code | locked | locked | every corner | extracted core |
-| locking range, codes 0 / 8 / 15 | at least 5% | 7.92 / 8.87 / 9.23% | tt | extracted core |
-| code 8 range with the peaking coil over with it shorted | at least 1.5 | 1.955 | tt | core's schematic |
-| swing at the prescaler input | at least 400 mVpp | 1310 mVpp | ss_cold | extracted core |
-| pd release to 5 degrees | at most 50 ns | 17.84 ns | ss_cold | extracted core |
-| supply current | at most 18 mA | 8.70 mA | tt | extracted core |
-| power-down current | at most 10 uA | 5.76 uA | ff_hot | extracted core |
-| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 2.76% | tt | model and extracted core |
-| lock map against per-code transistor runs | 0 codes | 0 | tt | model, logic and extracted core |
+| lock at 4.2, 4.5 and 4.8 GHz, model's code | locked | locked | every corner | six extracted |
+| locking range, codes 0 / 8 / 15 | at least 5% | 7.88 / 8.80 / 9.15% | tt | six extracted |
+| code 8 range with the peaking coil over with it shorted | at least 1.5 | 1.921 | tt | core's schematic, five others extracted |
+| swing at the prescaler input | at least 400 mVpp | 1256 mVpp | ss_cold | six extracted |
+| pd release to 5 degrees | at most 50 ns | 19.70 ns | ss_cold | six extracted |
+| supply current | at most 18 mA | 8.68 mA | tt | six extracted |
+| power-down current | at most 10 uA | 5.62 uA | ff_hot | six extracted |
+| model against transistors, ranges of codes 0, 8, 15 | at most 15% | 4.38% | ss_cold | model and six extracted |
+| lock map against per-code transistor runs | 0 codes | 0 | tt | model, logic and six extracted |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic around the model |
 | setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.161 and 0.150 ns | slow, fast | routed logic |
 | routing and antenna violations | 0 | 0 | | routed logic |
-| reference current after a supply ramp and after wake-up, 10 samples | at least 5 uA | 45.1 and 45.1 uA | ss_cold | bias alone |
-| band covered, low and high edge (stretch) | 4.0 and 5.0 GHz | 3.854 and 5.390 GHz | tt | extracted core |
-| wake-up (stretch) | at most 25 ns | 12.08 ns | tt | extracted core |
+| reference current after a supply ramp and after wake-up, 10 samples | at least 5 uA | 44.6 and 44.7 uA | ss_cold | extracted bias alone |
+| band covered, low and high edge (stretch) | 4.0 and 5.0 GHz | 3.821 and 5.310 GHz | tt | six extracted |
+| wake-up (stretch) | at most 25 ns | 12.31 ns | tt | six extracted |
 
-The project's own rows and goals hold the device voltage to 1.95 V (1.930 V at ff_hot), the injection path's current gain over a shorted coil to 1.3 (2.10 at tt), the whole chain over mismatch (every one of 10 samples at ss_cold), the core's free-running swing at code 15 to 400 mVpp (833 mVpp at ss_cold), and the lock at the ends of the input and load ranges and after a code change at pd release (Operating ranges).
+The project's own rows and goals hold the device voltage to 1.95 V (1.936 V at ff_hot), the injection path's current gain over a shorted coil to 1.3 (2.11 at tt), the whole chain over mismatch (every one of 10 samples at ss_cold), the core's free-running swing at code 15 to 400 mVpp (827 mVpp at ss_cold, in the core's own configuration), and the lock at the ends of the input and load ranges and after a code change at pd release (Operating ranges), all on the six extracted blocks.
 
 ## Results by corner
 
-Each lock run starts at pd release with 600 mVppd at the input and the lane's load, at the code that the model picks. From the CI run of commit 2cc43fb.
+Each lock run starts at pd release with 600 mVppd at the input and the lane's load, at the code that the model picks. From the CI run of commit 24acb1b, on the six extracted blocks.
 
 | figure | ss_cold | tt | ff_hot |
 | --- | --- | --- | --- |
-| free-running frequency, code 15 and code 0 (GHz) | 1.930 and 2.508 | 2.029 and 2.598 | 2.120 and 2.680 |
-| model's code at 4.2 / 4.5 / 4.8 GHz | 9 / 5 / 2 | 12 / 8 / 4 | 15 / 10 / 6 |
-| swing at the prescaler input, least locked run (mVpp) | 1310 | 1911 | 2533 |
-| swing at the prescaler input, code 15 free-running (mVpp) | 833 | 1403 | 2089 |
-| pd release to 5 degrees, worst (ns) | 17.84 | 12.08 | 9.68 |
-| the model's wake-up at the same codes, worst (ns) | 18.7 | 15.4 | 13.8 |
-| div_clk at f_in/32 after pd release, worst (ns) | 18.6 | 15.1 | 14.5 |
-| supply current at 4.5 GHz (mA) | 5.70 | 8.70 | 12.81 |
-| M_inj current, locked at 4.5 GHz (mA) | 1.16 | 1.80 | 2.66 |
-| least V(inj_d) minus M_inj's Vdsat (mV) | 381 | 396 | 219 |
-| largest device voltage (V) | 1.741 | 1.833 | 1.930 |
-| largest device voltage, code 0 at 4.8 GHz with 1.2 Vppd (V) | 1.424 | 1.735 | 1.859 |
-| bias lines, time to 98% (ns) | 11.6 to 14.7 | 6.6 to 8.5 | 9.4 to 10.4 |
-| vbias_inj line, time to 98% (ns) | 12.4 | 11.0 | 10.5 |
+| free-running frequency, code 15 and code 0 (GHz) | 1.914 and 2.472 | 2.011 and 2.560 | 2.101 and 2.641 |
+| model's code at 4.2 / 4.5 / 4.8 GHz | 8 / 5 / 1 | 11 / 7 / 3 | 15 / 10 / 5 |
+| swing at the prescaler input, least locked run (mVpp) | 1256 | 1747 | 2268 |
+| swing at the prescaler input, code 15 free-running (mVpp) | 827 | 1394 | 2082 |
+| pd release to 5 degrees, worst (ns) | 19.70 | 12.31 | 8.99 |
+| the model's wake-up at the same codes, worst (ns) | 18.2 | 14.9 | 13.4 |
+| div_clk at f_in/32 after pd release, worst (ns) | 20.3 | 15.3 | 14.0 |
+| supply current at 4.5 GHz (mA) | 5.73 | 8.68 | 12.78 |
+| M_inj current, locked at 4.5 GHz (mA) | 1.21 | 1.80 | 2.65 |
+| least V(inj_d) minus M_inj's Vdsat (mV) | 458 | 383 | 213 |
+| largest device voltage (V) | 1.748 | 1.843 | 1.936 |
+| largest device voltage, code 0 at 4.8 GHz with 1.2 Vppd (V) | 1.415 | 1.752 | 1.896 |
+| bias lines but ib_c2c, time to 98% (ns) | 12.4 to 18.2 | 8.5 to 12.2 | 8.5 to 10.3 |
+| vbias_inj line, time to 98% (ns) | 12.4 | 10.6 | 10.3 |
 
-At tt the injection path's current gain over a shorted coil is 2.10 at 4.2 GHz, 2.24 at 4.5 GHz and 2.26 at 4.8 GHz. Power-down current at ff_hot is 5.76 uA. The buffer's preamplifier adds about 0.9 mA at tt, so the supply current rose from 7.75 mA in the CI run of commit 9c865e6. The least headroom above M_inj's Vdsat is 219 mV at ff_hot, where the limited drive is higher than the single pair gave at 0.6 Vppd.
+At tt the injection path's current gain over a shorted coil is 2.11 at 4.2 GHz, 2.25 at 4.5 GHz and 2.26 at 4.8 GHz. Power-down current at ff_hot is 5.62 uA. The least headroom above M_inj's Vdsat is 213 mV at ff_hot, where the limited drive is higher than the single pair gave at 0.6 Vppd. The converter's line (ib_c2c) is not in the table: on the extracted converter its current moves with the converter's switching by more than the 2% band, so its time to 98% reads 20.8 ns at ss_cold and 61.1 ns at ff_hot, and at tt it never stays in the band to the end of a run. The converter's own row and the chain's f_in/32 at div_clk show that it works from pd release.
 
 ## Operating ranges
 
-The pin table's ranges are held at the band's ends, each at the corner where it hurts most, by the lock bench's extra runs and rows of the project's own. Every run starts at pd release. From the CI run of commit 2cc43fb.
+The pin table's ranges are held at the band's ends, each at the corner where it hurts most, by the lock bench's extra runs and rows of the project's own. Every run starts at pd release. From the CI run of commit 24acb1b, on the six extracted blocks.
 
 | case | corner | input, code | locked | pd release to 5 degrees | largest device voltage |
 | --- | --- | --- | --- | --- | --- |
-| 0.5 Vppd, the model's code | ss_cold | 4.2 GHz, code 9 | yes | 15.89 ns | 1.732 V |
-| 0.5 Vppd, the model's code | ss_cold | 4.8 GHz, code 2 | yes | 14.50 ns | 1.740 V |
-| 100 fF a side, the code nearest half the input with that load | ss_cold | 4.8 GHz, code 1 | yes | 13.68 ns | 1.739 V |
-| 1.2 Vppd, the model's code | ff_hot | 4.2 GHz, code 15 | yes | 8.97 ns | 1.926 V |
-| 1.2 Vppd, the model's code | ff_hot | 4.8 GHz, code 6 | yes | 8.03 ns | 1.930 V |
-| the lane's 31 fF a side alone, the model's code | ff_hot | 4.2 GHz, code 15 | yes | 9.68 ns | 1.924 V |
-| 1.2 Vppd, code 0, a tester's scan (60 ns) | ss_cold, tt, ff_hot | 4.8 GHz, code 0 | | | 1.424, 1.735, 1.859 V |
+| 0.5 Vppd, the model's code | ss_cold | 4.2 GHz, code 8 | yes | 16.84 ns | 1.729 V |
+| 0.5 Vppd, the model's code | ss_cold | 4.8 GHz, code 1 | yes | 16.16 ns | 1.747 V |
+| 100 fF a side, the code nearest half the input with that load | ss_cold | 4.8 GHz, code 0 | yes | 15.14 ns | 1.471 V |
+| 1.2 Vppd, the model's code | ff_hot | 4.2 GHz, code 15 | yes | 8.98 ns | 1.924 V |
+| 1.2 Vppd, the model's code | ff_hot | 4.8 GHz, code 5 | yes | 8.45 ns | 1.936 V |
+| the lane's 31 fF a side alone, the model's code | ff_hot | 4.2 GHz, code 15 | yes | 8.99 ns | 1.921 V |
+| 1.2 Vppd, code 0, a tester's scan (60 ns) | ss_cold, tt, ff_hot | 4.8 GHz, code 0 | | | 1.415, 1.752, 1.896 V |
 
 The input takes 0.5 to 1.2 Vppd from 50 ohm a side. The buffer's preamplifier switches its second pair fully from 0.5 Vppd up at every corner, so the drive at M_inj's gate follows that pair's tail current and not the input. The highest device voltage at ff_hot is a bank switch's gate to drain, which follows the tank's swing, and the largest input moves it by at most 2 mV.
 
-The outputs take 31 to 100 fF a side, wire included: the bench's lane buffer is 31 fF a side at 2.4 GHz with its 20 fF wire, and the largest load adds 69 fF a side as a longer wire. The model's windows are taken with the lane's load, so the heavy-load run takes its code from a free-running run with 100 fF a side (code 0 at 2.429 GHz at ss_cold, against 2.508 GHz with the lane's load). The band's bottom at ff_hot is held with the lane's load alone, which is the lock bench's own 4.2 GHz run there.
+The outputs take 31 to 100 fF a side, wire included: the bench's lane buffer is 31 fF a side at 2.4 GHz with its 20 fF wire, and the largest load adds 69 fF a side as a longer wire. The model's windows are taken with the lane's load, so the heavy-load run takes its code from a free-running run with 100 fF a side (code 0 at 2.397 GHz at ss_cold, against 2.472 GHz with the lane's load). The band's bottom at ff_hot is held with the lane's load alone, which is the lock bench's own 4.2 GHz run there.
 
 ### Code change at pd release
 
-A code written during power-down and changed at pd release must lock as quickly as a code held throughout. The lock bench steps the code from 15 in power-down to the model's 4.8 GHz code at pd release (code 2 at ss_cold, so bits 0, 2 and 3 turn off) and judges the phase against the final phase of the run that holds that code, with the same input and noise (`measure.code_wake`). In the CI run of commit 2cc43fb the phase stayed within 5 degrees of it from 22.0 ns after pd release, against the 50 ns limit of the project's code_change_wake row, and ended 2.21 degrees from it. The MSB's bank nodes are still charging at the end of the 70 ns run, so the phase still moves by 1.49 degrees over the last 40 ns (period 67 ppm short), within the lock judge's 2 degrees and 100 ppm. The Operation section gives the rest dividers that make this possible.
+A code written during power-down and changed at pd release must lock as quickly as a code held throughout. The lock bench steps the code from 15 in power-down to the model's 4.8 GHz code at pd release (code 1 at ss_cold, so bits 1, 2 and 3 turn off) and judges the phase against the final phase of the run that holds that code, with the same input and noise (`measure.code_wake`). In the CI run of commit 24acb1b the phase stayed within 5 degrees of it from 22.8 ns after pd release, against the 50 ns limit of the project's code_change_wake row, and ended 2.21 degrees from it. The MSB's bank nodes are still charging at the end of the 70 ns run, so the phase still moves by 1.55 degrees over the last 40 ns (period 71 ppm short), within the lock judge's 2 degrees and 100 ppm. The Operation section gives the rest dividers that make this possible.
 
 ### Supply ripple
 
-A 10 mV (peak) sine on vdda moves the locked output phase at 4.5 GHz by the peak-to-peak figures below (`make ripple`, commit 2cc43fb, the code nearest half the input at each corner). Each run is 100 ns long and the phase is read at every rising crossing from 40 ns, so the 21 MHz run holds one whole ripple period. Above half the output frequency the phase samples alias, but their peak-to-peak over the 60 ns still stands.
+A 10 mV (peak) sine on vdda moves the locked output phase at 4.5 GHz by the peak-to-peak figures below (`make ripple` on a fresh clone of commit 24acb1b, on the six extracted blocks, the code nearest half the input at each corner, 2.5 minutes on six cores). Each run is 100 ns long and the phase is read at every rising crossing from 40 ns, so the 21 MHz run holds one whole ripple period. Above half the output frequency the phase samples alias, but their peak-to-peak over the 60 ns still stands.
 
-| ripple frequency | ss_cold, code 5 (degrees pp) | ff_hot, code 11 (degrees pp) |
+| ripple frequency | ss_cold, code 5 (degrees pp) | ff_hot, code 10 (degrees pp) |
 | --- | --- | --- |
-| none, the phase's own spread | 0.049 | 0.037 |
-| 21 MHz | 0.413 | 0.045 |
-| 63 MHz | 0.716 | 0.082 |
-| 210 MHz | 0.803 | 0.045 |
-| 630 MHz | 0.433 | 0.137 |
-| 1.7 GHz | 0.203 | 0.246 |
-| 3.1 GHz | 0.322 | 0.388 |
+| none, the phase's own spread | 0.087 | 0.058 |
+| 21 MHz | 0.464 | 0.077 |
+| 63 MHz | 0.550 | 0.117 |
+| 210 MHz | 0.349 | 0.068 |
+| 630 MHz | 0.214 | 0.157 |
+| 1.7 GHz | 0.214 | 0.266 |
+| 3.1 GHz | 0.374 | 0.400 |
 
-The lock judge asks that the wrapped phase hold within 2 degrees peak to peak in each of the last two 20 ns windows and that the mean period be within 100 ppm of 2/f_in. A phase that moves with the supply but does not slip is therefore judged locked while its swing stays under 2 degrees, and unlocked above, even though the divider has not lost lock. At 10 mV the largest swing is 0.80 degrees, so every ripple run above reads locked; by linear scaling, which was not run, about 25 mV at the worst frequency would reach the judge's 2 degrees.
+The lock judge asks that the wrapped phase hold within 2 degrees peak to peak in each of the last two 20 ns windows and that the mean period be within 100 ppm of 2/f_in. A phase that moves with the supply but does not slip is therefore judged locked while its swing stays under 2 degrees, and unlocked above, even though the divider has not lost lock. At 10 mV the largest swing is 0.55 degrees, so every ripple run above reads locked; by linear scaling, which was not run, about 36 mV at the worst frequency would reach the judge's 2 degrees.
 
-At ss_cold the phase follows the supply most from 63 to 210 MHz, and at ff_hot most above 1 GHz. Which paths carry the ripple (the tank's junctions, which sit at vdda, or the bias lines) was not separated.
+At ss_cold the phase follows the supply most from 21 to 63 MHz, and at ff_hot most above 1 GHz. Which paths carry the ripple (the tank's junctions, which sit at vdda, or the bias lines) was not separated.
 
 ## Real-number model
 
@@ -164,12 +164,13 @@ At ss_cold the phase follows the supply most from 63 to 210 MHz, and at ff_hot m
 
 with its own K below and above the centre f_c. This is the large-injection relation of a tail current I(1 + n cos(2wt)) commuted by a hard-switched pair (m = n/3), and tau is the delay of the buffer, coupling and peaking network. The relation peaks at K / sqrt(1 - m^2) where cos(q) = -m, which sets each code's window. Outside the window the model integrates the slip of p to give the pulled tank frequency, and for the wake-up it adds the bias start-up, the oscillation build-up and the phase pull-in at N sqrt(wL^2 - dw^2) (Hong and Hajimiri, A General Theory of Injection Locking and Pulling in Electrical Oscillators, Part II) from a 90 degree start to 5 degrees. Its div_clk runs at the mean tank frequency over 16.
 
-The parameters come from runs of the whole macro at the same corner, never from a window search:
+The parameters come from runs of the whole macro, on its six extracted blocks, at the same corner, never from a window search:
 
 | parameter | from |
 | --- | --- |
 | free-running frequency | one free-running run of code 0 that steps to code 15 at 32 ns, with 1/f^2 linear in the code |
 | f_c, p0, m, K below and above, tau | one stepped run a code: the clock starts at twice the free-running frequency, locks, then steps with its phase continuous to 9 offsets above (1 to 5.6%) and 9 below (1 to 6.4%), 5 ns each. Each side is walked out from the centre to its first step that does not converge, the steps inside are fitted, and each edge is held between that step and the last one that converges (Window edges, below). The first step below relocks from the last step above and is left out |
+| low edge | one low edge walk a code: from the same start, the stepped run's low steps as far as its last that converged, that step once more, then steps of 0.06% of the first frequency (2.7 MHz at 4.5 GHz) through the stepped run's low bracket, 5 ns each. The low edge is held between the walk's last step that holds and its first that slips |
 | swing | the locked tank swing at the end of the first step |
 | bias start-up and build-up | the same run: the replica's current settled to 2%, and the tank at 90% of its locked swing |
 
@@ -183,32 +184,33 @@ The plan budgets 1 MHz at the input for each edge, because the lock map compares
 - Each side is walked out from the centre to its first step that slips, so that every edge is bracketed by a converging step inside and a slipping step outside, and the steps beyond are dropped. The steps at +5.1%, +5.6% and -6.4% put a slipping step past every edge measured at the three corners.
 - A converging step is fitted at half its input and at the phase that it heads for, its last p plus the rest of a geometric run of its increments. The mean over its last half, which the model used before, still lags the step before. Against 200 ns runs at tt (commit 7f60dff) it put the high edges of codes 0, 5, 8, 9 and 15 1.5 to 10.8 MHz inside.
 - The high edge is a saddle-node. Just past it the tank crawls through the relation's peak, and it beats ever slower as the input nears the edge. In 200 ns runs at tt code 0 beat at 64 MHz at 5.235 GHz and at 20 MHz at 5.2275 GHz, under 1 MHz past its edge. The slowest cycle of the first high step that slips is therefore added to the fit as a point near the peak.
-- The low edge is not a saddle-node. Within 2.5 MHz past it the tank beats at 67 to 111 MHz (codes 0, 5, 8, 9 and 15 at tt, 200 ns runs), and where it lies depends on how it is approached. From the window's centre, as the searches step, code 9 slipped at 4.0668 GHz, but it locked at 4.0635 GHz when the step went through 4.070 GHz first. The parameter run reaches its low steps by 0.6% steps, so its low bracket can hold locks that a step from the centre does not make. No point is added on the low side.
-- Each fitted edge is clamped into its bracket by setting that side's K.
+- The low edge is not a saddle-node. Within 2.5 MHz past it, stepped from the window's centre, the tank beats at 67 to 111 MHz (codes 0, 5, 8, 9 and 15 at tt, 200 ns runs), and where it lies depends on how it is approached. From the window's centre, as the searches step, code 9 slipped at 4.0668 GHz, but it locked at 4.0635 GHz when the step went through 4.070 GHz first. No point is added on the low side, and the relation does not place the low edge: the last locked phases stop well short of its fold, so the fit put the low edges of codes 0, 8 and 15 at tt 4.7 to 9.5 MHz inside the searched ones, and a parabola through the last three locked points would put them 12 to 28 MHz outside.
+- The low edge walk brackets each low edge in 2.7 MHz steps. A fine step starts close to its own lock phase, so its increments are at the noise floor from its first cycle and need not die out, and near the low edge the phase rings after each step and may swing back. A fine step therefore holds when it converges, or when p rises (the sense of a slip below the low edge) by less than 0.005 rad a cycle over its last three cycles, about 1.7 MHz at a 2.1 GHz tank. That limit was set on the walks of codes 0, 8 and 15 at tt against their searched edges.
+- Each fitted edge is clamped into its bracket by setting that side's K, the low edge into the walk's.
 
-With this the lock map matches at tt (Lock map), and the bank is placed so that no edge at tt lies within 11 MHz of 4.2, 4.5 or 4.8 GHz, since the model's edges can lie 8 MHz off (Design failures, Model and test logic). The budget is not met. In `make searches` at tt (commit 9c865e6, Every code against its search) 4 of the 32 edges lie within 1 MHz of the searched ones, every high edge but code 2's lies 1.9 to 5.0 MHz inside, and the low edges lie from 5.2 MHz outside to 3.1 MHz inside. Three other methods were tried and are kept in Design failures (Model and test logic).
+With this the lock map matches at tt (Lock map), where the model's edges of codes 0, 8 and 15 lie within 3.0 MHz of the searched ones (Lock windows). The bank is placed so that at tt every edge lies at least 13.5 MHz from 4.2, 4.5 and 4.8 GHz. The budget is not met. The walk approaches the low edge more gently than a search's step from the centre, and at ss_cold it puts code 0's low edge 9.3 MHz outside the searched one. In `make searches` at tt (commit 9c865e6, Every code against its search, before the coils, the drawn blocks and the walk) 4 of the 32 edges lay within 1 MHz of the searched ones. Three other methods were tried and are kept in Design failures (Model and test logic).
 
 ## Lock windows
 
-Each edge is searched on transistors about the model's edge. A search run locks at the window's centre, steps to the frequency under test with its phase continuous at 24 ns, and is judged on two 20 ns windows from 30 ns after the step, so the windows are holding ranges. Two runs go 1 MHz either side of the model's edge. Where one fails, the edge is bisected beyond it in a bracket reaching 0.3% from the model's edge, to 2 MHz or less at tt and 4 MHz or less at ss_cold and ff_hot, where the edges only enter the ranges. Each edge below is the last frequency that locked and the first that did not, and its error is the model's edge less the bracket's midpoint, 0 where both first runs confirmed the model's edge. The ranges are taken between the last locked frequencies. All are from the CI run of commit 2cc43fb.
+Each edge is searched on transistors about the model's edge. A search run locks at the window's centre, steps to the frequency under test with its phase continuous at 24 ns, and is judged on two 20 ns windows from 30 ns after the step, so the windows are holding ranges. Two runs go 1 MHz either side of the model's edge. Where one fails, the edge is bisected beyond it in a bracket reaching 0.3% from the model's edge, to 2 MHz or less at tt and 4 MHz or less at ss_cold and ff_hot, where the edges only enter the ranges. Each edge below is the last frequency that locked and the first that did not, and its error is the model's edge less the bracket's midpoint, 0 where both first runs confirmed the model's edge. The ranges are taken between the last locked frequencies. All are from the CI run of commit 24acb1b, on the six extracted blocks.
 
 | corner | code | low edge (GHz) | error (MHz) | high edge (GHz) | error (MHz) | range | model's window (GHz) | model's range |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | 0 | 4.82293 to 4.81956 | 9.4 | 5.19634 to 5.19834 | 0 | 7.45% | 4.831 to 5.197 | 7.31% |
-| ss_cold | 8 | 4.09111 to 4.08829 | 2.4 | 4.47058 to 4.47368 | -5.7 | 8.86% | 4.092 to 4.466 | 8.75% |
-| ss_cold | 15 | 3.66609 to 3.66359 | 7.3 | 4.01771 to 4.01971 | 0 | 9.15% | 3.672 to 4.019 | 9.01% |
-| tt | 0 | 4.97917 to 4.97743 | 7.1 | 5.38970 to 5.39159 | -3.8 | 7.92% | 4.985 to 5.387 | 7.74% |
-| tt | 8 | 4.27216 to 4.27068 | 7.7 | 4.66853 to 4.67016 | 1.8 | 8.87% | 4.279 to 4.671 | 8.76% |
-| tt | 15 | 3.85404 to 3.85272 | 8.3 | 4.22687 to 4.22833 | -3.2 | 9.23% | 3.862 to 4.224 | 8.97% |
-| ff_hot | 0 | 5.13259 to 5.12899 | -2.8 | 5.54055 to 5.54445 | -3.0 | 7.64% | 5.128 to 5.540 | 7.72% |
-| ff_hot | 8 | 4.45602 to 4.45293 | -2.5 | 4.84179 to 4.84517 | -2.7 | 8.30% | 4.452 to 4.841 | 8.37% |
-| ff_hot | 15 | 4.06565 to 4.06286 | 2.4 | 4.41260 to 4.41460 | 0 | 8.18% | 4.067 to 4.414 | 8.18% |
+| ss_cold | 0 | 4.75693 to 4.75363 | -9.3 | 5.11714 to 5.12073 | 2.8 | 7.30% | 4.746 to 5.122 | 7.62% |
+| ss_cold | 8 | 4.05025 to 4.04825 | 0 | 4.41952 to 4.42259 | -2.5 | 8.72% | 4.049 to 4.419 | 8.72% |
+| ss_cold | 15 | 3.63616 to 3.63369 | -2.2 | 3.97858 to 3.98132 | -2.4 | 8.99% | 3.633 to 3.978 | 9.06% |
+| tt | 0 | 4.90800 to 4.90628 | 1.9 | 5.31040 to 5.31227 | -1.9 | 7.88% | 4.909 to 5.309 | 7.84% |
+| tt | 8 | 4.22799 to 4.22653 | -1.7 | 4.61698 to 4.61859 | 1.8 | 8.80% | 4.226 to 4.620 | 8.91% |
+| tt | 15 | 3.82082 to 3.81951 | -3.0 | 4.18738 to 4.18882 | -1.7 | 9.15% | 3.817 to 4.186 | 9.22% |
+| ff_hot | 0 | 5.06221 to 5.05867 | -2.8 | 5.46335 to 5.46719 | -2.9 | 7.62% | 5.058 to 5.462 | 7.69% |
+| ff_hot | 8 | 4.41342 to 4.41142 | 0 | 4.78681 to 4.79015 | -2.7 | 8.12% | 4.412 to 4.786 | 8.12% |
+| ff_hot | 15 | 4.03122 to 4.02845 | 2.4 | 4.37115 to 4.37418 | 2.5 | 8.09% | 4.032 to 4.375 | 8.16% |
 
-The ranges of the model and the transistors differ by 1.9% of the range at ss_cold, 2.8% at tt and 0.9% at ff_hot. At tt the brackets are 1.3 to 1.9 MHz wide, and no edge of the six lies within the plan's 1 MHz. With the coils' capacitance the low edges at tt came out 7.1 to 8.3 MHz inside the searched ones, where they lay from 5.2 MHz outside to 1.6 MHz inside before (CI run of commit 9c865e6). The searches made 20 runs at ss_cold, 30 at tt and 22 at ff_hot.
+The ranges of the model and the transistors differ by 4.4% of the range at ss_cold, 1.3% at tt and 0.9% at ff_hot. At tt the brackets are 1.3 to 1.9 MHz wide, and the six edges lie 1.7 to 3.0 MHz from the model's, none within the plan's 1 MHz. The searches made 22 runs at ss_cold, 30 at tt and 22 at ff_hot.
 
-The band's ends are searched at every corner. At ss_cold code 0's window reaches 5.196 GHz, 396 MHz above the band's top. At ff_hot code 15's window reaches down to 4.066 GHz, 134 MHz below the band's bottom.
+The band's ends are searched at every corner. At ss_cold code 0's window reaches 5.117 GHz, 317 MHz above the band's top. At ff_hot code 15's window reaches down to 4.031 GHz, 169 MHz below the band's bottom.
 
-In the peaking bench, on the core's schematic at tt, the code 8 window is 4.322 to 4.744 GHz (9.32%) with the coil and 4.483 to 4.702 GHz (4.77%) with it shorted, a ratio of 1.955. That bench keeps the bisection from twice the free-running frequency and the 74 ns search runs. Searched from pd release in place of from lock, an earlier landing's windows were 2 to 11 MHz wider at the low edge (Design failures, Model and test logic, has the comparison).
+In the peaking bench, on the core's schematic among the five other extracted blocks at tt, the code 8 window is 4.278 to 4.689 GHz (9.16%) with the coil and 4.431 to 4.647 GHz (4.77%) with it shorted, a ratio of 1.921. That bench keeps the bisection from twice the free-running frequency and the 74 ns search runs. Searched from pd release in place of from lock, an earlier landing's windows were 2 to 11 MHz wider at the low edge (Design failures, Model and test logic, has the comparison).
 
 ## Every code against its search
 
@@ -283,15 +285,15 @@ From `make tuning` at commit 3b0eca8, free-running frequencies in GHz. The schem
 
 At ss_cold twice code 0's frequency is 4.806 GHz, just above the band's top, and at ff_hot twice code 15's is 4.190 GHz, just below the band's bottom. The lock windows below show the margin that is left at each end.
 
-The table predates the coils' pi models. The tank coil now brings 129.6 fF an end and 26.2 fF across, or 182 fF a side in the differential mode, and that was taken out of the fixed MIMs together with 36 fF a side more for the output load range of 31 to 100 fF. XCfp and XCfn became 15 um squares (459 fF at nominal, from 677 fF), and then 14.75 um squares, 15 fF less, to keep every window edge at tt at least 11 MHz from the lock map's test frequencies (Lock map). The coil's capacitance does not follow the MIM corners, so the band moved up more at ss_cold than at ff_hot. The free-running ends below come from single runs of the merged netlist at commit ef3d3b6, free-running from pd release at code 0 and stepped to code 15 at 32 ns as `bench.free_ends` does, with the load set through `bench.lock_run`.
+The table predates the coils' pi models. The tank coil now brings 129.6 fF an end and 26.2 fF across, or 182 fF a side in the differential mode, and that was taken out of the fixed MIMs together with 36 fF a side more for the output load range of 31 to 100 fF. XCfp and XCfn became 15 um squares (459 fF at nominal, from 677 fF), a size that, with the drawn blocks' loads, keeps every window edge at tt at least 13.5 MHz from the lock map's test frequencies (Lock map). The coil's capacitance does not follow the MIM corners, so the band moved up more at ss_cold than at ff_hot. The free-running ends below come from the lock bench's runs on the six extracted blocks in the CI run of commit 24acb1b, free-running from pd release at code 0 and stepped to code 15 at 32 ns as `bench.free_ends` does.
 
 | corner, whole load a side | code 0 (GHz) | code 15 (GHz) |
 | --- | --- | --- |
-| ss_cold, 31 fF | 2.489 | 1.920 |
-| ss_cold, 100 fF | 2.412 | 1.883 |
-| ff_hot, 31 fF | 2.660 | 2.110 |
+| ss_cold, 31 fF | 2.472 | 1.914 |
+| ss_cold, 100 fF | 2.397 | not run |
+| ff_hot, 31 fF | 2.641 | 2.101 |
 
-The band's top sits at the slow corner with the largest load and its bottom at the fast corner with the smallest. Both lock from pd release (70 ns runs through `bench.lock_run`, judged by `bench.judge`): 4.8 GHz at ss_cold with code 0 and 100 fF a side, drift 0.018 degrees and 5 degrees reached in 16.2 ns, and 4.2 GHz at ff_hot with code 15 and 31 fF a side, drift 0.013 degrees and 10.4 ns. Twice the free-running frequency lies 24 MHz above the input at the top and 20 MHz above it at the bottom.
+The band's top sits at the slow corner with the largest load and its bottom at the fast corner with the smallest. Both lock from pd release in the same run: 4.8 GHz at ss_cold with code 0 and 100 fF a side, drift 0.094 degrees and 5 degrees reached in 15.1 ns, and 4.2 GHz at ff_hot with code 15 and 31 fF a side, drift 0.037 degrees and 9.0 ns. Twice the free-running frequency lies 6 MHz below the input at the top and 2 MHz above it at the bottom.
 
 ## Test logic
 
@@ -325,31 +327,31 @@ The self-checking bench (tests/logic/halver_test_tb.sv, in Verilator) runs the s
 
 ## Lock map
 
-The lockmap bench runs the model's parameter runs for all 16 codes at tt, then the test logic around the model in Icarus at W = 4096 at 4.2, 4.5 and 4.8 GHz, and one transistor run at each frequency that steps the code pins from 0 to 15 as the sequencer does. Each code holds 60 ns where the model puts an edge within 1% of the input, 30 ns where it puts the input deep inside, and 16 ns where it puts it more than 1% outside. All 48 bits agree in the CI run of commit 2cc43fb.
+The lockmap bench runs the model's parameter runs for all 16 codes at tt, then the test logic around the model in Icarus at W = 4096 at 4.2, 4.5 and 4.8 GHz, and one transistor run at each frequency that steps the code pins from 0 to 15 as the sequencer does. Each code holds 60 ns where the model puts an edge within 1% of the input, 30 ns where it puts the input deep inside, and 16 ns where it puts it more than 1% outside. The model's runs and the transistor runs are all of the macro on its six extracted blocks. All 48 bits agree in the CI run of commit 24acb1b, so the lock map's figure is 0 differing bits.
 
 | input | logic around the model (code 0 first) | transistors |
 | --- | --- | --- |
-| 4.2 GHz | 0000000000111111 | 0000000000111111 |
-| 4.5 GHz | 0000001111100000 | 0000001111100000 |
-| 4.8 GHz | 0011111000000000 | 0011111000000000 |
+| 4.2 GHz | 0000000001111110 | 0000000001111110 |
+| 4.5 GHz | 0000011111000000 | 0000011111000000 |
+| 4.8 GHz | 0011110000000000 | 0011110000000000 |
 
-The nearest model edges to an input are code 9's low edge at 4.211 GHz, code 2's low edge at 4.788 GHz and code 5's low edge at 4.520 GHz, 11, 12 and 20 MHz away. The bank was placed for that margin: with 15 fF more in each fixed MIM, code 6's high edge lay at 4.797 GHz in the model while the transistors locked at 4.800 GHz, and the map missed that bit (CI run of commit e6045be; Design failures, Model and test logic).
+The nearest model edges to an input are code 15's high edge at 4.186 GHz, code 10's high edge at 4.482 GHz and code 1's low edge at 4.814 GHz, 13.6, 17.7 and 13.5 MHz away, against model edges within 3.0 MHz of the searched ones at tt. The fixed MIMs (15 um squares) place the bank for that margin. With 14.75 um squares and the drawn blocks, code 6's high edge lay at 4.800 GHz and code 5's low edge at 4.499 GHz, and the map missed code 6 at 4.8 GHz (Design failures, Model and test logic).
 
 `make cosim` at commit 79ce1b2 ran the test logic in Verilator through ngspice's d_cosim with the whole macro, around the extracted core, at tt and 4.5 GHz with win = 0 (W = 8). The full scan took 5.19 us of simulated time, 47.6 CPU minutes. It shifted out 1111111111111111, with any_lock set. That map is the short window's expected reading, not a fault: a count within one of 8 passes any div_clk within about 12% of f_in/32. Measured from the logic's own waveforms, codes 3 to 8 ran at exactly f_in/32, as in the lock map above, and the others from 0.87 to 1.10 times it. A map needs W of 4096 or more, whose scan would take hours of transistor time.
 
 ## Mismatch
 
-The whole circuit was run from pd release at each end of the band in 10 mismatch samples at ss_cold (the mismatch bench in the CI run of commit 2cc43fb). Every sample locked, with f_in/32 at div_clk, at both ends.
+The whole circuit, on its six extracted blocks, was run from pd release at each end of the band in 10 mismatch samples at ss_cold (the mismatch bench in the CI run of commit 24acb1b). Every sample locked, with f_in/32 at div_clk, at both ends.
 
 | figure, 10 samples at ss_cold | 4.2 GHz | 4.8 GHz |
 | --- | --- | --- |
-| code | 9 | 2 |
-| pd release to 5 degrees (ns) | 15.7 mean, 14.9 to 16.6 | 15.0 mean, 14.3 to 15.8 |
-| swing at the prescaler input (mVpp) | 1309 mean, 1167 to 1428, 6.9% sigma | 1668 mean, 1488 to 1816, 6.8% sigma |
-| M_inj current (mA) | 1.156 mean, 6.7% sigma | 1.161 mean, 6.7% sigma |
-| largest device voltage (V) | 1.729 to 1.734 | 1.737 to 1.743 |
+| code | 9 | 1 |
+| pd release to 5 degrees (ns) | 14.3 mean, 13.5 to 15.2 | 16.3 mean, 15.5 to 17.0 |
+| swing at the prescaler input (mVpp) | 1249 mean, 1095 to 1351, 6.2% sigma | 1569 mean, 1379 to 1692, 6.1% sigma |
+| M_inj current (mA) | 1.190 mean, 6.2% sigma | 1.197 mean, 6.2% sigma |
+| largest device voltage (V) | 1.729 to 1.733 | 1.743 to 1.750 |
 
-The spread of M_inj's current over these 10 samples is 6.7%, against 3.8% in the run of commit 9c865e6. Ten samples give sigma to about a quarter, so the difference is larger than the sampling error, and it was not looked into.
+The spread of M_inj's current over these 10 samples is 6.2%, against 3.8% in the run of commit 9c865e6. Ten samples give sigma to about a quarter, so the difference is larger than the sampling error, and it was not looked into.
 
 The bias currents over 100 samples at ss_cold, from `make spread` at commit ff399f8:
 
@@ -431,7 +433,7 @@ The peaking coil's two wires (inj_d and cs) are not in the estimates yet. At abo
 
 ![The drawn ILFD core, 76.5 by 66.6 um](layout.png)
 
-The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. Every pair finger is contacted at both ends of its gate. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis as two half strips, the n half mirroring the p half, so that both bank nodes carry the same diffusion (1.74, 2.58, 4.26 and 7.62 um2 for bits 0 to 3). The tank nodes run as equal met4 straps down each column. Each column starts with its 14.75 um fixed MIM, and the bank keeps the place that it had below the earlier 18.25 um one, clear of M_inj's gate bar, so only the tank strap crosses the 5.5 um between them. The 5 um drain trim sits on the axis between the two fixed MIMs, joined to their vssa plates by a met3 bridge. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS. Antenna and density rules were not run, because signoff's checks of a drawn block leave out antennas and run density only on a finished tile.
+The core is 76.5 by 66.6 um. The pair is one strip of 16 fingers in the order ABBABAAB, in pairs sharing a drain, with a shorted dummy at each end, and it lies on the tank's axis with M_inj and its drain trim below it. Every pair finger is contacted at both ends of its gate. The bank's p-side and n-side MIMs, pull-downs and bank-node resistors mirror each other about that axis, with each bit's switch on the axis as two half strips, the n half mirroring the p half, so that both bank nodes carry the same diffusion (1.74, 2.58, 4.26 and 7.62 um2 for bits 0 to 3). The tank nodes run as equal met4 straps down each column. Each column starts with its 15 um fixed MIM, and the bank keeps the place that it had below the earlier 18.25 um one, clear of M_inj's gate bar, so only the tank strap crosses the 5.5 um between them. The 5 um drain trim sits on the axis between the two fixed MIMs, joined to their vssa plates by a met3 bridge. In the CI run it has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `ip/ilfd_core.spice`. A planted fault (one n-side bank MIM drawn at the next bit's size) is caught by LVS. Antenna and density rules were not run, because signoff's checks of a drawn block leave out antennas and run density only on a finished tile.
 
 Each pair device's gate resistance is about 26 ohm by hand (13.4 ohm of poly and 12.7 ohm of gate contacts), against its 99 ohm 1/gm. Magic's resistance extraction, used as a probe at commit 7c4bc2a, gives 65 ohm, against 111 ohm when each finger was contacted at one end.
 
@@ -665,7 +667,7 @@ The core is simulated from a netlist that `make merged` writes at build time fro
 - Magic keeps capm on a plane of its own and counts the met4 over every MIM against that MIM's met3 plate, at 84.03 aF/um2 (its tech file's met4 over met3 overlap). The kit's MIM model holds the measured stack with its fringe, in one capacitor from the top plate to the bottom (2.0 fF/um2 with each side grown by 0.15 um at nominal), and over the capm's area the capm plate, tied to met4 through via3, screens met4 from the met3 plate. The met4 top plate is drawn exactly over the capm, so each term is 84.03 aF/um2 times the capm's area, 4.2% of the model's area capacitance. These terms, 48.5 fF on each tank node and 2.1 fF on inj_d, are subtracted (`python3 -m halver.merged --keep-mim` keeps them).
 - Magic gives one shorted dummy of the pair the whole cs node (12.4 um2) as its source, on top of each finger's share. That source keeps only what the rest of the node leaves.
 
-The core's 329.1 fF of wiring capacitance in Magic's netlist becomes 230.0 fF (commit 2cc43fb). What is left between each bank MIM's plates (0.5 to 1.1 fF) is the edge capacitance of the straps and tabs beyond the capm.
+The core's 330.3 fF of wiring capacitance in Magic's netlist becomes 230.0 fF (commit 24acb1b). What is left between each bank MIM's plates (0.5 to 1.1 fF) is the edge capacitance of the straps and tabs beyond the capm.
 
 Over their copies the merged devices carry each node's total ad, as, pd and ps, the convention of `ip/ilfd_core.spice` (perimeters with the gate edge, as BSIM4's permod = 1 reads them). Read from the netlist that `make merged` writes at commit 7f60dff, M_inj's and the bank switches' areas and perimeters equal the schematic's, and the pull-downs' lie within 0.06 um2 and 0.04 um of it, their inner diffusions being drawn 0.28 um wide where the schematic takes 0.29. Each pair device has 4.48 um2 of drain and 4.48 um2 of source against the schematic's 4.64 and 5.8, because the layout shares every cs diffusion between an XMp and an XMn finger where the schematic gives each device five of its own. With the dummies' 3.44 um2, cs carries the drawn 12.4 um2 against the schematic's 11.6. The schematic's devices with nf are binned by their fingers' width, because signoff's start-up file and `halver/bench.py` both set ngbehavior=hsa.
 
@@ -684,7 +686,7 @@ Both columns are from commit 2cc43fb: the merged one from its CI run, and Magic'
 
 ## Curves
 
-The windows and the wake-up below are drawn by `python3 doc/plots.py` from the CI run of commit 2cc43fb. The tuning curve is from `make tuning` at commit 3b0eca8, before the coils' pi models, and was not drawn again.
+The windows and the wake-up below are drawn by `python3 doc/plots.py` from the CI run of commit 24acb1b. The tuning curve is from `make tuning` at commit 3b0eca8, before the coils' pi models, and was not drawn again.
 
 ![Free-running frequency against bank code at three corners, extracted and schematic](tuning.png)
 

@@ -100,3 +100,4 @@ Each entry is a failure that a simulation showed, with its cause and the fix tha
 - **The model's edges still miss the 1 MHz budget.** With the method above, the edges at tt lie from 5.2 MHz outside to 5.0 MHz inside the searched ones (Every code against its search). Three other ways to the edges were tried on the 200 ns runs and the lock map's parameter runs at tt (commit 7f60dff), against edges bisected to 1 MHz in the 200 ns runs. The slipping runs' beat, put into Adler's relation through the fitted shape, gave high edges 0.2 to 5.6 MHz inside, within 1 MHz only from runs under 1 MHz past the edge (and code 0's from 8 MHz past), and low edges 7 to 18 MHz inside, because just past a low edge the tank beats at 67 to 111 MHz. A first-order phase equation fitted to each near-edge step's trajectory, with one side's strength free, could not reproduce the steps at all: the tank frequency lags the relation by about 1.2 ns (mid-window increments fall by 0.69 a cycle), and a slow mode of about 50 ns remains near every high edge (a late decay rate of 16 to 30 per us from 0.3 to 3 MHz inside). Steps of 10 and 15 ns from +3.6% and -4.0% out (scratch runs of codes 0, 5, 8, 9 and 15 at tt, commit b0e2dde) moved the high edges by up to 2.2 MHz either way and the low edges by up to 13 MHz further out, because longer low steps lock where a step from the centre does not. The high edges' bias is the same sign for every code (1.9 to 5.0 MHz inside but code 2), which points at the tank's lag at the bottleneck, but no correction for it was found that does not rest on the searches themselves.
 - **Code 6's high edge came to rest 3 MHz below 4.8 GHz at tt.** With the coils' capacitance in the tank and the bank re-centred for the load range, the CI run of commit e6045be missed the lock map by one bit. The model put code 6's high edge at 4.797 GHz, its last converging step, while the transistors lock at 4.800 GHz and not at 4.806 GHz (200 ns after a step from the window's centre, a scratch run at tt). The model's edges lay 1.8 to 7.1 MHz from the searched ones at tt (lockrange in the same run), so an edge that close to a test frequency leaves the map's bit to that error. The fixed MIMs were cut by a further 15 fF a side (14.75 um squares), which moved every edge at tt by 20 to 30 MHz, and the nearest now lies 11 MHz from a test frequency (code 9's low edge, 4.211 GHz). The lock map then matched in all 48 bits (`signoff sim signoff/halver.toml lockmap --corner tt`, commit bfde37e).
 - **With every block extracted, code 6's high edge came back to 4.8 GHz.** Commit 1b5d932 put every drawn block's merged netlist into the macro's configuration (probes found by their terminals, the start-up deck run from a command bench, the estimates zeroed for drawn blocks). Its clean-clone CI passed 22 of 23 rows and every other configuration in 18.4 minutes and 125.2 CPU minutes, but missed the lock map by one bit: the extracted prescaler and buffer load the tank differently, the model put code 6's high edge at 4.800 GHz, and the transistors locked there. The nearest edges then lay 0 and 1 MHz from a test frequency (code 6's high edge, code 5's low edge at 4.499 GHz). The change was reverted, so the macro's configuration again simulates the core's layout with the other blocks' schematics. Placing the bank once more would only hold until the next change of load, so the lasting fix is the model's edge accuracy (the plan's 1 MHz).
+- **On the drawn macro the model's low edges lay 5 to 10 MHz inside.** With every drawn block back in the macro's configuration (commit 6116cb0), the lock map again missed code 6 at 4.8 GHz, and lockrange at tt put the model's low edges of codes 0, 8 and 15 5.3, 4.7 and 9.5 MHz inside the searched ones while its high edges lay within 1.9 MHz. The last locked phases on the low side stop well short of the relation's fold, so neither the fit nor a parabola through the last three locked points (12 to 28 MHz outside) places the low edge. A second run a code now walks the low side again and goes on through the first run's low bracket in 0.06% steps. Judged by the first run's test (increments that die out), its fine steps read as slips from the first one (code 15's edge came out 13.7 MHz inside), because a fine step's increments start at the noise floor. Judged by the size of the last increments alone, a step 6 MHz inside code 8's edge read as a slip, because after the settling step the phase rang back by 0.06 rad. A fine step now holds unless p rises by 0.005 rad a cycle or more over its last three cycles, which put those three low edges 1.9 MHz inside and 1.7 and 3.0 MHz outside in the CI run of commit 24acb1b. Those three walks are also where the limit was set. The walk costs one run of 99 to 109 ns a code, 32 to 44 CPU s at tt. At ss_cold it puts code 0's low edge 9.3 MHz outside, because the walk approaches the edge more gently than a search's step from the centre. The fixed MIMs went back to 15 um squares, 15 fF more a side, which moved every window at tt down by about 0.6% (code 6's high edge from 4.800 to 4.770 GHz), and the nearest edges now lie 13.5 to 17.7 MHz from 4.2, 4.5 and 4.8 GHz. The lock map matched in all 48 bits (`signoff sim signoff/halver.toml lockmap --corner tt`, commit 1809345, and the CI run of commit 24acb1b).
