@@ -70,7 +70,7 @@ Stretch rows and the project's own rows and goals, every one on all six drawn bl
 | lock at 4.2 GHz with the lane's 31 fF a side alone (goal) | locked | locked | ff_hot |
 | code 15 in power-down, the model's code from pd release, to 5 degrees of the steady run (goal) | at most 50 ns | 22.8 ns | ss_cold |
 
-Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 116.8 CPU minutes (user plus sys, with an empty HOME) and 16.8 minutes on 8 cores, and 55.9 minutes (107.9 CPU minutes) pinned to two cores with HALVER_JOBS=2, with the same figures.
+Four planted faults are caught: a start-up slip in the bias (startup rows), a lock-compare slip in the test logic (logic bench), a bank MIM drawn at the next bit's size (LVS of the core), and M_inj's replica drawn twice as wide, which halves the tail (the core's swing row). The run took 151.6 CPU minutes (user plus sys, with an empty HOME) and 22.4 minutes on 8 cores, and 78.4 minutes (152.3 CPU minutes) pinned to two cores with HALVER_JOBS=2, with the same figures.
 
 Each drawn block is signed off alone in a configuration of its own, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match and its locked row, around its extracted layout with the other blocks on their schematics. From the same CI run of commit 24acb1b:
 

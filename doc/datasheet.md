@@ -21,7 +21,7 @@ The coils are not drawn. The macro is specified with the coil models of the Coil
 
 ## Operation
 
-After pd falls the bias lines settle within 7 to 15 ns, depending on the corner, and the oscillator builds up from its own noise. The input pulls it into one of two lock states 180 degrees apart, either of which is correct for a divide-by-two. The bank code is the one whose window centre, from the model at the corner, lies nearest the input. The converter gives one spurious rising edge 0.2 to 1.3 ns after pd falls (0.3 ns at tt), before the prescaler runs. Its period is f_in/32 from 12 to 19 ns after pd falls.
+After pd falls the bias lines settle within 8 to 19 ns, depending on the corner, and the oscillator builds up from its own noise. The input pulls it into one of two lock states 180 degrees apart, either of which is correct for a divide-by-two. The bank code is the one whose window centre, from the model at the corner, lies nearest the input. The converter gives one spurious rising edge 0.3 to 2.3 ns after pd falls (0.4 ns at tt), before the prescaler runs. Its period is f_in/32 from 10 to 21 ns after pd falls.
 
 The buffer's second pair is switched fully from 0.5 Vppd up at every corner, so the drive at M_inj's gate follows that pair's tail current rather than the input swing. In a run of the buffer with M_inj's gate network alone at ff_hot and 4.8 GHz, the drive rises by 12.5% from 0.6 to 1.2 Vppd, where a single pair gave 63% more.
 
@@ -696,35 +696,36 @@ The windows and the wake-up below are drawn by `python3 doc/plots.py` from the C
 
 ## Run time
 
-The CI run of commit 2cc43fb, on a clean clone with an empty HOME and all eight cores of an otherwise idle machine, took 16.8 minutes and 116.8 CPU minutes (user plus sys of `.ci/run`), against the 190 that CI is given. Pinned to two cores (`taskset -c 0,1` with HALVER_JOBS=2, a clean clone with an empty HOME), the same commit took 55.9 minutes and 107.9 CPU minutes, against 100 minutes, with other work on the six other cores throughout (`make ripple`, two lock benches on Magic's netlist, `make wake`, and the drawing and sign-off of four more blocks), and gave the same figures. A clean clone of commit b225c6c, which adds the five other drawn blocks' own configurations (their DRC, LVS, extraction and rows), ended SIGNOFF PASS on all seven configurations in 20.0 minutes and 114.1 CPU minutes on all eight cores, with other lock benches running beside it on two of them, and one of commit 71c077b, which adds the bias's planted layout fault, in 17.1 minutes and 110.5 CPU minutes on an idle machine. Neither was timed pinned to two cores; from its CPU time we estimate about 57 minutes there for the second, not measured. A clean clone of commit bfde37e, which differs only in the code-change case, took 106.4 CPU minutes and 14.5 minutes on all eight cores, so the same work costs 10% more from one run to the next. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
+The CI run of commit 24acb1b, on a clean clone with an empty HOME and all eight cores of an otherwise idle machine, ended SIGNOFF PASS on all seven configurations in 22.4 minutes and 151.6 CPU minutes (user plus sys of `.ci/run`), against the 190 that CI is given. Pinned to two cores (`taskset -c 0,1` with HALVER_JOBS=2, a clean clone with an empty HOME), the same commit took 78.4 minutes and 152.3 CPU minutes, against 100 minutes, with `make wake` and `make ripple` on the six other cores for its first 8 minutes, and gave the same figures. The CI run of commit 2cc43fb, with only the core drawn in the macro and the model's low edges taken from the stepped run alone, took 116.8 CPU minutes. The six extracted blocks make every macro run slower, and the low edge walk adds 43 runs of 99 to 109 ns (31 to 43 CPU s each). A clean clone of commit bfde37e, which differs from its predecessor only in the code-change case, took 106.4 CPU minutes against 116.8, so the same work costs about 10% more from one run to the next. signoff runs the benches and corners side by side, and every ngspice run of every command bench takes one of a pool of slots, one a core.
 
 | bench | corners | runs |
 | --- | --- | --- |
-| lock | ss_cold, tt, ff_hot | 1 free-running run of 52 ns over both bank ends, the model's runs of the 2 codes on either side of each input (114 ns), then 3 lock runs of 70 ns and a 60 ns code 0 run with 1.2 Vppd; 2 more lock runs at tt; at ss_cold 2 with 0.5 Vppd, a free-running run and a lock run with 100 fF a side and the code change; at ff_hot 2 with 1.2 Vppd |
-| lockrange | ss_cold, tt, ff_hot | 1 free-running run, the model's runs of codes 0, 8 and 15, then 2 to 12 search runs of 94 ns an edge for 6 edges, to 2 MHz at tt and 4 MHz elsewhere |
-| lockmap | tt | 1 free-running run, the model's runs of all 16 codes (114 ns), 3 code-stepping runs of 0.42 to 0.44 us, and the logic around the model in Icarus |
-| peaking | tt | 1 free-running run, then 4 to 6 search runs of 74 ns an edge for 4 edges, on the core's schematic |
+| lock | ss_cold, tt, ff_hot | 1 free-running run of 52 ns over both bank ends, the model's runs and low edge walks of the 2 codes on either side of each input (114 ns and 99 to 109 ns), then 3 lock runs of 70 ns and a 60 ns code 0 run with 1.2 Vppd; 2 more lock runs at tt; at ss_cold 2 with 0.5 Vppd, a free-running run and a lock run with 100 fF a side and the code change; at ff_hot 2 with 1.2 Vppd |
+| lockrange | ss_cold, tt, ff_hot | 1 free-running run, the model's runs and low edge walks of codes 0, 8 and 15, then 2 to 12 search runs of 94 ns an edge for 6 edges, to 2 MHz at tt and 4 MHz elsewhere |
+| lockmap | tt | 1 free-running run, the model's runs and low edge walks of all 16 codes (114 ns and 99 to 109 ns), 3 code-stepping runs of 0.42 to 0.44 us, and the logic around the model in Icarus |
+| peaking | tt | 1 free-running run, then 4 to 6 search runs of 74 ns an edge for 4 edges, on the core's schematic with the five other blocks extracted |
 | mismatch | 10 samples at ss_cold | 1 free-running run of 52 ns and 2 lock runs of 70 ns a sample |
 | core | ss_cold, tt, ff_hot | 1 free-running run |
-| startup | 10 samples at each corner | the bias alone, 13.5 us |
+| startup | 10 samples at each corner | the extracted bias alone, 13.5 us, from a command bench |
 | powerdown, injection | ff_hot, tt | 50 ns transient, AC |
 | logic, flow | none | Verilator and Icarus, OpenROAD-flow-scripts on 2 cores |
 
-The largest bench at one corner in the CI run of commit 2cc43fb, lockmap at tt, took 18.0 CPU minutes, every ngspice run on one thread. In that run a 70 ns lock run took 21 to 28 CPU s, a 114 ns model parameter run 35 to 46 s and a 52 ns free-running run 18 to 19 s (`python3 -m halver.runtime --runs`). The operating-range rows added 5 lock bench runs at ss_cold (113 CPU s: two with 0.5 Vppd, a free-running and a lock run with 100 fF a side, and the code change) and 2 at ff_hot (52 CPU s, with 1.2 Vppd), 2.8 CPU minutes in all, costed from single runs of the lock bench at those corners before they went into CI. The whole bench table of that run:
+The largest bench at one corner in the CI run of commit 24acb1b, lockmap at tt, took 28.2 CPU minutes, every ngspice run on one thread, against the 40 allowed. In that run a 70 ns lock run took up to 30 CPU s, a 114 ns model parameter run 34 to 44 s, a low edge walk 31 to 43 s, a search run 23 to 37 s and a free-running run 16 to 23 s (`python3 -m halver.runtime --runs`). The whole bench table of that run:
 
 | bench | corner | ngspice runs | CPU minutes |
 | --- | --- | --- | --- |
-| lock | ss_cold / tt / ff_hot | 17 / 14 / 14 | 7.91 / 6.86 / 7.02 |
-| lockrange | ss_cold / tt / ff_hot | 25 / 35 / 27 | 12.88 / 18.51 / 13.79 |
-| lockmap | tt | 21 | 17.99 |
-| peaking | tt | 18 | 6.95 |
-| mismatch | 10 samples at ss_cold | 4 a sample | 1.10 to 1.16 a sample, 11.3 in all |
-| core | ss_cold / tt / ff_hot | 2 each | 0.28 / 0.29 / 0.28 |
-| flow, logic | | | 3.79, 0.54 |
-| startup, powerdown, injection | | decks inside signoff | not accounted |
+| lock | ss_cold / tt / ff_hot | 23 / 20 / 20 | 11.50 / 10.37 / 10.23 |
+| lockrange | ss_cold / tt / ff_hot | 30 / 38 / 30 | 15.70 / 20.25 / 15.96 |
+| lockmap | tt | 37 | 28.15 |
+| peaking | tt | 18 | 7.03 |
+| mismatch | 10 samples at ss_cold | 4 a sample | 1.21 to 1.30 a sample, 12.7 in all |
+| core | ss_cold / tt / ff_hot | 2 each | 0.41 / 0.30 / 0.33 |
+| startup | 10 samples at each corner | 1 a sample | 0.06 a sample, 1.8 in all |
+| flow, logic | | | 3.77, 0.52 |
+| powerdown, injection | | decks inside signoff | not accounted |
 
 
-Every ngspice run of a command bench records its own CPU time beside its deck (run.cpu beside run.sp), and every command bench ends its log with its CPU time, children included, and its count of ngspice runs. `python3 -m halver.runtime OUT...` prints a table of them from signoff's output folders, and `.ci/run` prints it after the sign-off; `--runs` lists every run with its kind. The startup, powerdown and injection decks run inside signoff, and ngspice prints no resource summary after their .control sections, so the table lists them as not accounted. With HALVER_JOBS unset the pool takes the process's CPU affinity, so `taskset -c 6,7` gives two slots.
+Every ngspice run of a command bench records its own CPU time beside its deck (run.cpu beside run.sp), and every command bench ends its log with its CPU time, children included, and its count of ngspice runs. `python3 -m halver.runtime OUT...` prints a table of them from signoff's output folders, and `.ci/run` prints it after the sign-off; `--runs` lists every run with its kind. The powerdown and injection decks run inside signoff, and ngspice prints no resource summary after their .control sections, so the table lists them as not accounted. The start-up deck runs from a command bench (`benches/startup.py`), which finds the drawn bias's reference device by its terminals, so it is accounted. With HALVER_JOBS unset the pool takes the process's CPU affinity, so `taskset -c 6,7` gives two slots.
 
 What one run costs at tt:
 
