@@ -11,7 +11,7 @@ Unless a section names another run, figures are from the run named in the README
 | pin | direction | function |
 | --- | --- | --- |
 | clk_in_p, clk_in_n | in | 4.2 to 4.8 GHz clock, 0.5 to 1.2 Vppd from 50 ohm a side; AC-coupled inside |
-| pd | in | power-down, high = off; 1.8 V logic |
+| pd | in | power-down, high = off; 1.8 V logic; hold high for at least 2.5 us after vdda comes up |
 | code0 to code3 | in | bank code, code0 the LSB; code 0 is the highest frequency; 1.8 V logic |
 | out_p, out_n | out | half-rate tank outputs to the lane's clock buffer, DC level vdda; 31 to 100 fF a side, wire included |
 | div_clk | out | f_in/32, rail to rail; held low in power-down |
@@ -25,7 +25,15 @@ After pd falls the bias lines settle within 8 to 19 ns, depending on the corner,
 
 The buffer's second pair is switched fully from 0.5 Vppd up at every corner, so the drive at M_inj's gate follows that pair's tail current rather than the input swing. In a run of the buffer with M_inj's gate network alone at ff_hot and 4.8 GHz, the drive rises by 12.5% from 0.6 to 1.2 Vppd, where a single pair gave 63% more.
 
-In power-down the bias, every tail and the converter are off. Three resistive dividers stay on (the buffer's input common mode, the prescaler's clock common mode and the bank's mid-rail), so that wake-up waits for no coupling network. They draw most of the 5.8 uA that the macro takes in power-down at ff_hot.
+In power-down the bias, every tail and the converter are off. Three resistive dividers stay on (the buffer's input common mode, the prescaler's clock common mode and the bank's mid-rail), so that wake-up waits for no coupling network. They draw most of the 5.6 uA that the macro takes in power-down at ff_hot. The wake-up figures assume that these dividers have settled. After vdda comes up, pd must stay high for at least 2.5 us. Released sooner, the macro does not lock within 50 ns.
+
+The 2.5 us is the slowest divider's time to settle within 1% (4.6 time constants) at ss_cold, worked by hand from the schematics. There res_high_po of 0.35 um width is about 1.06 kohm per um (12.5% above typical at the slow corner, 3% below at -40 C), and the MIMs carry 2.23 fF/um2.
+
+| divider | source resistance | capacitance on its node | time constant | to 1% |
+| --- | --- | --- | --- | --- |
+| bank mid-rail (vmid) | 265 kohm, two 500 um arms | 2.0 pF: its 10 um MIM and, with every bit off, both sides of the bank's MIMs through the bit drivers | 0.53 us | 2.4 us |
+| buffer input common mode | 303 kohm, 400 and 1000 um arms | 0.78 pF: its 10 um MIM, both 10 um input coupling MIMs and the preamplifier's gates | 0.24 us | 1.1 us |
+| prescaler clock common mode | 239 kohm, 300 and 900 um arms | 0.75 pF: its 10 um MIM and both 10 um stage-1 coupling MIMs | 0.18 us | 0.82 us |
 
 An off bank bit rests near mid-rail. In power-down its driver holds it at vmid. While awake each off bit is also held by a divider of its own, switched at both rails, because a bit that turns off at pd release starts from 0 V and the vmid driver alone gives 0.1 uA at ss_cold. Before the dividers, a code step from 15 in power-down to 0 at pd release (4.8 GHz, ss_cold) left the lock phase 8.3 degrees from that of code 0 held throughout, with the MSB's bank nodes still at 0 V after 70 ns. The dividers draw 79 uA at code 0 at tt while awake and nothing in power-down (5.759 uA at ff_hot with code 15, 5.760 uA with code 0, as before). They leave the free-running frequency and swing of codes 0 and 15 at ss_cold unchanged (2.4028 and 1.8735 GHz, 1342 and 783 mVpp).
 
