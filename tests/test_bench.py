@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import tempfile
 import unittest
@@ -7,15 +6,7 @@ from unittest import mock
 import numpy as np
 
 from halver import bench, measure
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from support import ROOT, Netlists, load_bench
 
 
 def load_lock_bench():
@@ -248,14 +239,7 @@ class Stress(unittest.TestCase):
         self.assertAlmostEqual(value, 1.9)
 
 
-class CoreNetlist(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.remove, handle.name)
-        return handle.name
-
+class CoreNetlist(Netlists):
     def test_schematic_and_extracted(self):
         schematic = ".subckt ilfd_core out_p out_n vssa\nXMp out_p out_n cs vssa sky130_fd_pr__nfet_01v8 w=4\n.ends\n"
         extracted = schematic.replace(".ends", "Cw1 out_p vssa 4.1e-14\n.ends")

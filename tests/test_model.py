@@ -7,8 +7,7 @@ import unittest
 import numpy as np
 
 from halver import bench, measure, model
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from support import ROOT, load_bench
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
@@ -231,38 +230,41 @@ class AdlerRecord(unittest.TestCase):
         self.assertAlmostEqual(self.fit.low / self.LOW, 1, delta=0.02)
 
 
-class Walk(unittest.TestCase):
-    def track(self, frequency, increments):
-        return measure.Track(frequency, np.arange(len(increments) + 1) * 0.45e-9,
-                             np.concatenate(([0.0], np.cumsum(increments))))
+# per-cycle increments of p: dying out, and staying near 0.04 rad
+HELD = [0.06, 0.04, 0.03, 0.02, 0.01, 0.007, 0.005, 0.003]
+SLIP = [0.06, 0.055, 0.05, 0.045, 0.042, 0.04, 0.04, 0.041]
 
+
+def increment_track(frequency, increments):
+    """A step's Track with these increments of p, one a 0.45 ns tank cycle."""
+    return measure.Track(frequency, np.arange(len(increments) + 1) * 0.45e-9,
+                         np.concatenate(([0.0], np.cumsum(increments))))
+
+
+class Walk(unittest.TestCase):
     def test_bracket_is_last_held_and_first_slip(self):
-        held = [0.06, 0.04, 0.03, 0.02, 0.01, 0.007, 0.005, 0.003]
-        slip = [0.06, 0.055, 0.05, 0.045, 0.042, 0.04, 0.04, 0.041]
-        tracks = [self.track(4.5e9 * (1 + offset), held) for offset in (0.01, 0.02, 0.03)]
-        tracks += [self.track(4.5e9 * 1.04, slip), self.track(4.5e9 * 1.05, held)]
+        tracks = [increment_track(4.5e9 * (1 + offset), HELD) for offset in (0.01, 0.02, 0.03)]
+        tracks += [increment_track(4.5e9 * 1.04, SLIP), increment_track(4.5e9 * 1.05, HELD)]
         found, bracket, slip = model.walk(tracks, range(len(tracks)))
         self.assertEqual(found, [0, 1, 2])
         self.assertEqual(bracket, model.Bracket(4.5e9 * 1.03, 4.5e9 * 1.04))
         self.assertEqual(slip, 3)
 
     def test_every_step_held(self):
-        held = [0.06, 0.04, 0.03, 0.02, 0.01, 0.007, 0.005, 0.003]
-        tracks = [self.track(4.5e9 * (1 - offset), held) for offset in (0.01, 0.02)]
+        tracks = [increment_track(4.5e9 * (1 - offset), HELD) for offset in (0.01, 0.02)]
         found, bracket, slip = model.walk(tracks, range(2))
         self.assertEqual((bracket.outside, slip), (None, None))
 
     def test_bottleneck_is_the_slowest_cycle(self):
         # increments 0.06 down to 0.03 and back up: the slowest cycle is the fourth
-        track = self.track(4.6e9, [0.06, 0.05, 0.04, 0.03, 0.035, 0.05])
+        track = increment_track(4.6e9, [0.06, 0.05, 0.04, 0.03, 0.035, 0.05])
         tank, phase = measure.bottleneck(track)
         self.assertAlmostEqual(tank, 1 / 0.45e-9, delta=1)
         self.assertAlmostEqual(phase, 0.15 + 0.03 / 2, places=9)
 
     def test_first_step_slipping_fails(self):
-        slip = [0.06, 0.055, 0.05, 0.045, 0.042, 0.04, 0.04, 0.041]
         with self.assertRaises(measure.MeasureError):
-            model.walk([self.track(4.6e9, slip)], range(1))
+            model.walk([increment_track(4.6e9, SLIP)], range(1))
 
     def test_clamp_either_side(self):
         fit = model.Relation(2.25e9, 0.0, 0.6, 80e6, 80e6, 0.0, 0.0)
@@ -279,13 +281,6 @@ class Walk(unittest.TestCase):
 
 
 class LowWalk(unittest.TestCase):
-    HELD = [0.06, 0.04, 0.03, 0.02, 0.01, 0.007, 0.005, 0.003]
-    SLIP = [0.06, 0.055, 0.05, 0.045, 0.042, 0.04, 0.04, 0.041]
-
-    def track(self, frequency, increments):
-        return measure.Track(frequency, np.arange(len(increments) + 1) * 0.45e-9,
-                             np.concatenate(([0.0], np.cumsum(increments))))
-
     def test_plan_reaches_through_the_bracket(self):
         # inside -4.0%, outside -4.6%: five coarse steps to the inside, the inside again, then ten of 2.7 MHz
         bracket = model.Bracket(4.5e9 * 0.96, 4.5e9 * 0.954)
@@ -307,25 +302,25 @@ class LowWalk(unittest.TestCase):
 
     def test_bracket_of_the_fine_steps(self):
         frequencies = [4.455e9, 4.41e9, 4.32e9, 4.3173e9, 4.3146e9, 4.3119e9, 4.3092e9]
-        tracks = [self.track(4.5e9, self.HELD)]
-        tracks += [self.track(frequency, self.HELD if frequency > 4.313e9 else self.SLIP) for frequency in frequencies]
+        tracks = [increment_track(4.5e9, HELD)]
+        tracks += [increment_track(frequency, HELD if frequency > 4.313e9 else SLIP) for frequency in frequencies]
         self.assertEqual(model.low_bracket(tracks), model.Bracket(4.3146e9, 4.3119e9))
 
     def test_still_step_holds(self):
         # increments at the noise floor that do not die out: held by stillness, not by convergence
-        track = self.track(4.3e9, [0.0016, 0.0014, 0.0018, 0.0015, 0.0017, 0.0016, 0.0015, 0.0016])
+        track = increment_track(4.3e9, [0.0016, 0.0014, 0.0018, 0.0015, 0.0017, 0.0016, 0.0015, 0.0016])
         self.assertFalse(measure.converging(track))
         self.assertTrue(measure.still(track, 1))
         self.assertTrue(model.fine_holds(track))
 
     def test_slow_drift_slips(self):
         # p rising 0.006 rad a cycle, 2 MHz at a 2.1 GHz tank, slips; half of it holds
-        self.assertFalse(model.fine_holds(self.track(4.3e9, [0.006] * 8)))
-        self.assertTrue(model.fine_holds(self.track(4.3e9, [0.003] * 8)))
+        self.assertFalse(model.fine_holds(increment_track(4.3e9, [0.006] * 8)))
+        self.assertTrue(model.fine_holds(increment_track(4.3e9, [0.003] * 8)))
 
     def test_sense_of_the_slip(self):
         # the same drift falling is a ring swinging back on the low side, and a slip on the high side
-        falling = self.track(4.3e9, [-0.001, -0.003, -0.005, -0.007, -0.008, -0.008, -0.008, -0.008])
+        falling = increment_track(4.3e9, [-0.001, -0.003, -0.005, -0.007, -0.008, -0.008, -0.008, -0.008])
         self.assertTrue(measure.still(falling, 1))
         self.assertFalse(measure.still(falling, -1))
         self.assertTrue(model.fine_holds(falling))
@@ -335,15 +330,15 @@ class LowWalk(unittest.TestCase):
     def test_still_uses_the_last_cycles(self):
         # the same increments in both orders: small at the end holds, small at the start does not
         rising = [0.001, 0.001, 0.001, 0.002, 0.004, 0.006, 0.008, 0.010]
-        self.assertFalse(measure.still(self.track(4.3e9, rising), 1))
-        self.assertTrue(measure.still(self.track(4.3e9, rising[::-1]), 1))
+        self.assertFalse(measure.still(increment_track(4.3e9, rising), 1))
+        self.assertTrue(measure.still(increment_track(4.3e9, rising[::-1]), 1))
 
     def test_every_fine_step_held(self):
-        tracks = [self.track(frequency, self.HELD) for frequency in (4.5e9, 4.32e9, 4.3173e9, 4.293e9)]
+        tracks = [increment_track(frequency, HELD) for frequency in (4.5e9, 4.32e9, 4.3173e9, 4.293e9)]
         self.assertEqual(model.low_bracket(tracks), model.Bracket(4.293e9, None))
 
     def test_first_step_slipping_fails(self):
-        tracks = [self.track(4.5e9, self.HELD), self.track(4.455e9, self.SLIP)]
+        tracks = [increment_track(4.5e9, HELD), increment_track(4.455e9, SLIP)]
         with self.assertRaises(measure.MeasureError):
             model.low_bracket(tracks)
 
@@ -496,14 +491,6 @@ class ScanAroundModel(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
-
-
-def load_bench(name):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 class BenchChoices(unittest.TestCase):

@@ -1,19 +1,10 @@
-import importlib.util
-import os
-import tempfile
 import unittest
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from support import Netlists, load_bench
+
 STEP = 10e-12
-
-
-def load_prescaler_bench():
-    spec = importlib.util.spec_from_file_location("prescaler", os.path.join(ROOT, "benches", "prescaler.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def divided(frequency, low=0.0, high=1.8, tstop=60e-9, start=10e-9):
@@ -27,7 +18,7 @@ def divided(frequency, low=0.0, high=1.8, tstop=60e-9, start=10e-9):
 
 class Judge(unittest.TestCase):
     def setUp(self):
-        self.prescaler = load_prescaler_bench()
+        self.prescaler = load_bench("prescaler")
 
     def test_rail_to_rail_at_a_sixteenth(self):
         for frequency in (2.1e9, 2.4e9):
@@ -53,16 +44,9 @@ class Judge(unittest.TestCase):
         self.assertEqual(edges, 0)
 
 
-class Blocks(unittest.TestCase):
+class Blocks(Netlists):
     def setUp(self):
-        self.prescaler = load_prescaler_bench()
-
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.remove, handle.name)
-        return handle.name
+        self.prescaler = load_bench("prescaler")
 
     def test_drawn_prescaler(self):
         netlist = self.write(".subckt prescaler in_p in_n\nX0 a b c vssa sky130_fd_pr__nfet_01v8 w=2\n"

@@ -1,20 +1,9 @@
-import importlib.util
 import os
 import re
-import tempfile
 import unittest
 
 from halver import bench, model
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from support import ROOT, Netlists, load_bench
 
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -65,15 +54,6 @@ X118 nref nref vssa vssa {NFET} w=2.8 l=0.7
 C3 nref vssa 5.1e-15
 .ends bias
 """
-
-
-class Netlists(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.remove, handle.name)
-        return handle.name
 
 
 class DeviceLookup(Netlists):
